@@ -1,0 +1,1 @@
+"""Measurements for the silepa Class-E power amplifier."""

@@ -1,0 +1,173 @@
+"""Bench post-processor, run as python3 -m silepa.post pa|modes with SIGNOFF_DIR set."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from silepa import measure
+from silepa.netlist import read_deck
+from silepa.rawfile import read_raw
+
+# Bench vectors
+TIME = "time"
+V_OUT = "v(rf_out)"
+V_EN = "v(en)"
+V_VDD = "v(vdd_src)"
+I_VDD = "i(vvdd)"
+V_DRAIN = "v(vdrain_src)"
+I_DRAIN = "i(vvdrain)"
+V_RF_SOURCE = "v(rf_src)"
+V_RF_IN = "v(rf_in)"
+V_GATE = "v(xdut.gate)"
+
+# Bench values
+F0 = 2.44e9
+R_LOAD = 50.0
+R_SOURCE = 50.0
+DECK = "run.sp"
+PA_RAW = "pa.raw"
+MODES_RAW = "modes.raw"
+
+# pa timing
+PA_EN_RISE = 10e-9
+PA_EN_FALL = 140e-9
+PA_STOP = 170e-9
+FINAL_PERIODS = 40
+EDGE_TOLERANCE = 1e-9
+END_TOLERANCE = 1e-12
+
+# Settling
+ENVELOPE_STEP = 1 / 8
+WAKE_BAND_DB = 1.0
+BIAS_BAND_V = 10e-3
+
+# modes sleep window, after en's last falling crossing
+SLEEP_FROM = 100e-9
+SLEEP_TO = 105e-9
+
+
+class PostError(Exception):
+    pass
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise PostError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def vector(raw, name):
+    if name not in raw:
+        raise PostError(f"{raw.path}: vector {name} is missing")
+    return raw[name]
+
+
+def peak(raw, folder, info):
+    devices = read_deck(folder / DECK).devices()
+    worst = measure.peak_voltage(raw, devices, lv_only=True)
+    info.append(f"peak voltage {worst.volts:.4f} V at {worst.device} {worst.pair} "
+                f"t {worst.time * 1e9:.4f} ns")
+    return worst.volts
+
+
+def en_level(raw):
+    return 0.5 * float(np.max(vector(raw, V_VDD)))
+
+
+def post_pa(folder):
+    raw = read_raw(folder / PA_RAW)
+    t = vector(raw, TIME)
+    if t[-1] < PA_STOP - END_TOLERANCE:
+        raise PostError(f"run ends at {t[-1] * 1e9:.4f} ns, before {PA_STOP * 1e9:.4f} ns")
+    info = []
+
+    # Enable edges
+    level = en_level(raw)
+    v_en = vector(raw, V_EN)
+    t_rise = measure.crossing(t, v_en, level, "rising", "first")
+    t_fall = measure.crossing(t, v_en, level, "falling", "first")
+    if abs(t_rise - PA_EN_RISE) > EDGE_TOLERANCE:
+        raise PostError(f"en rises at {t_rise * 1e9:.4f} ns, expected {PA_EN_RISE * 1e9:.4f} ns")
+
+    # The final window ends at PA_EN_FALL, so en must not fall before it.
+    if not PA_EN_FALL - END_TOLERANCE <= t_fall <= PA_EN_FALL + EDGE_TOLERANCE:
+        raise PostError(f"en falls at {t_fall * 1e9:.4f} ns, expected {PA_EN_FALL * 1e9:.4f} ns "
+                        f"to {(PA_EN_FALL + EDGE_TOLERANCE) * 1e9:.4f} ns")
+    window = (PA_EN_FALL - FINAL_PERIODS / F0, PA_EN_FALL)
+
+    # Power and efficiency over the final window
+    v_out = vector(raw, V_OUT)
+    p_out = measure.pout_w(t, v_out, window, F0, R_LOAD)
+    p_drain = measure.supply_power(t, vector(raw, V_DRAIN), vector(raw, I_DRAIN), window)
+    p_vdd = measure.supply_power(t, vector(raw, V_VDD), vector(raw, I_VDD), window)
+    p_in = measure.input_power(t, vector(raw, V_RF_SOURCE), vector(raw, V_RF_IN), R_SOURCE, window)
+    figures = {"pout_dbm": measure.pout_dbm(t, v_out, window, F0, R_LOAD)}
+    figures.update(measure.efficiencies(p_out, p_in, p_drain, p_vdd))
+    figures["h2_dbc"] = measure.h2_dbc(t, v_out, window, F0)
+    info.append(f"output power {p_out * 1e3:.4f} mW, input power {p_in * 1e3:.4f} mW")
+    info.append(f"drain supply {p_drain * 1e3:.4f} mW, vdd supply {p_vdd * 1e3:.4f} mW")
+
+    # Stress and start-up
+    figures["vpeak_v"] = peak(raw, folder, info)
+    figures["t_wake_ns"] = measure.t_wake_ns(
+        t, v_out, v_en, level, window, F0, WAKE_BAND_DB, ENVELOPE_STEP)
+    figures["t_bias_ns"] = measure.t_bias_ns(
+        t, vector(raw, V_GATE), v_en, level, window, F0, BIAS_BAND_V, ENVELOPE_STEP)
+    return figures, info
+
+
+def post_modes(folder):
+    raw = read_raw(folder / MODES_RAW)
+    t = vector(raw, TIME)
+    info = []
+    figures = {"vpeak_v": peak(raw, folder, info)}
+
+    # Sleep currents
+    t_sleep = measure.crossing(t, vector(raw, V_EN), en_level(raw), "falling", "last")
+    t_from, t_to = t_sleep + SLEEP_FROM, t_sleep + SLEEP_TO
+    if t[-1] < t_to:
+        raise PostError(f"run ends at {t[-1] * 1e9:.4f} ns, before the sleep window ends at "
+                        f"{t_to * 1e9:.4f} ns")
+    i_vdd = -1e6 * measure.mean_current(t, vector(raw, I_VDD), t_from, t_to)
+    i_drain = -1e6 * measure.mean_current(t, vector(raw, I_DRAIN), t_from, t_to)
+    figures["i_vdd_sleep_ua"] = i_vdd
+    figures["i_vdrain_sleep_ua"] = i_drain
+    figures["i_sleep_ua"] = i_vdd + i_drain
+    info.append(f"sleep window {t_from * 1e9:.4f} ns to {t_to * 1e9:.4f} ns")
+    return figures, info
+
+
+BENCHES = {"pa": post_pa, "modes": post_modes}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m silepa.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args(argv)
+
+    try:
+        figures, info = BENCHES[arguments.bench](run_folder())
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise PostError(f"{name} is not finite")
+    except Exception as error:
+        message = " ".join(str(error).split())
+        print(f"silepa.post {arguments.bench}: error: {type(error).__name__}: {message}",
+              file=sys.stderr)
+        return 1
+
+    lines = [f"info: {line}" for line in info]
+    lines += [f"{name} = {float(value):.6g}" for name, value in figures.items()]
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

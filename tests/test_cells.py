@@ -1,0 +1,203 @@
+"""pa_seq mapped onto sg13g2 standard cells, at transistor level in ngspice."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SIGNALS = ["clk", "rst_n", "en", "drv_on", "rf_on", "clamp", "bias_on", "fast", "ready"]
+OUTPUTS = SIGNALS[3:]
+VDD = 1.2
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import verilog_to_spice  # noqa: E402
+
+
+def require(tool):
+    path = shutil.which(tool)
+    if path is None:
+        pytest.fail(f"{tool} is not on PATH")
+    return path
+
+
+def kit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set")
+    path = Path(pdk_root) / "ihp-sg13g2"
+    if not (path / "libs.tech/ngspice/.spiceinit").is_file():
+        pytest.fail(f"no IHP SG13G2 kit under {pdk_root}")
+    return path
+
+
+def read_wrdata(path):
+    rows = [line.split() for line in path.read_text().splitlines()]
+    header, data = rows[0], [list(map(float, row)) for row in rows[1:] if row]
+    columns = {name: [row[index] for row in data] for index, name in enumerate(header)}
+    time = columns.pop(header[0])
+    return time, {name[2:-1]: values for name, values in columns.items()}
+
+
+def crossings(time, values, level):
+    edges = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1] - level, values[index] - level
+        if before < 0 <= after or before >= 0 > after:
+            fraction = before / (before - after)
+            when = time[index - 1] + fraction * (time[index] - time[index - 1])
+            edges.append((when, "rise" if after >= 0 else "fall"))
+    return edges
+
+
+@pytest.fixture(scope="module")
+def mapped():
+    require("make")
+    require("yosys")
+    kit()
+    subprocess.run(["make", "-f", "mk/rtl.mk", "build/rtl/pa_seq_cells.spice"], cwd=ROOT, check=True)
+    for name in ["pa_seq_cells.v", "pa_seq_cells.json", "pa_seq_cells.spice"]:
+        if not (ROOT / "build/rtl" / name).is_file():
+            pytest.fail(f"build/rtl/{name} was not built")
+    return ROOT / "build/rtl"
+
+
+@pytest.fixture(scope="module")
+def runs(mapped, tmp_path_factory):
+    ngspice = require("ngspice")
+    pdk = kit()
+
+    # The kit's start-up file loads the OSDI models and needs PDK set.
+    work = tmp_path_factory.mktemp("cells")
+    spiceinit = (pdk / "libs.tech/ngspice/.spiceinit").read_text()
+    (work / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\nset rndseed=1\n")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+
+    # Both decks run at once, one thread each.
+    jobs = {}
+    for case in ["wake", "leak"]:
+        deck = (CASES / f"pa_seq_cells_{case}.cir").read_text().replace("$ROOT", str(ROOT))
+        (work / f"{case}.cir").write_text(deck)
+        log = open(work / f"{case}.log", "w")
+        jobs[case] = (subprocess.Popen([ngspice, "-b", f"{case}.cir"], cwd=work, env=env,
+                                       stdout=log, stderr=subprocess.STDOUT), log)
+    for case, (process, log) in jobs.items():
+        if process.wait(timeout=600) != 0:
+            pytest.fail(f"ngspice {case} failed, log in {work / (case + '.log')}")
+        log.close()
+    return work
+
+
+def test_mapped_netlist_passes_the_testbench(mapped, tmp_path):
+    iverilog = require("iverilog")
+    vvp = require("vvp")
+    models = kit() / "libs.ref/sg13g2_stdcell/verilog"
+    image = tmp_path / "pa_seq_gates.vvp"
+    build = subprocess.run(
+        [iverilog, "-g2012", "-DGATE_LEVEL", "-s", "pa_seq_tb", "-o", str(image),
+         str(models / "sg13g2_udp.v"), str(models / "sg13g2_stdcell.v"),
+         str(mapped / "pa_seq_cells.v"), str(ROOT / "tests/rtl/pa_seq_tb.sv")],
+        capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run([vvp, "-n", str(image)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    print(run.stdout)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_wake_and_sleep_at_tt(runs):
+    time, columns = read_wrdata(runs / "pa_seq_cells_wake.txt")
+    edges = {name: crossings(time, columns[name], VDD / 2) for name in SIGNALS}
+    clock = [when for when, kind in edges["clk"] if kind == "rise"]
+
+    def edge_index(when):
+        return max(index for index, edge in enumerate(clock) if edge < when)
+
+    moves = {}
+    for name in OUTPUTS:
+        moves[name] = []
+        for when, kind in edges[name]:
+            index = edge_index(when)
+            assert 0.05e-9 < when - clock[index] < 1e-9, f"{name} {kind} late after edge {index}"
+            moves[name].append((kind, index))
+        print(name, moves[name])
+
+    (rise, _), (fall, _) = edges["en"]
+    start = edge_index(rise) + 3
+    stop = edge_index(fall) + 3
+    assert moves["drv_on"] == [("rise", start), ("fall", stop + 2)]
+    assert moves["rf_on"] == [("rise", start + 2), ("fall", stop)]
+    assert moves["clamp"] == [("fall", start + 2), ("rise", stop + 1)]
+    assert moves["bias_on"] == [("rise", start + 3), ("fall", stop + 1)]
+    assert moves["fast"] == [("rise", start + 3), ("fall", start + 10)]
+    assert moves["ready"] == [("rise", start + 16), ("fall", stop)]
+
+    # Sleep levels near the rails at the end
+    final = {name: columns[name][-1] for name in OUTPUTS}
+    for name, value in final.items():
+        target = VDD if name == "clamp" else 0.0
+        assert abs(value - target) < 0.02 * VDD, f"{name} ends at {value:.3f} V"
+
+
+def test_sleep_current_at_ff_hot(runs):
+    log = (runs / "leak.log").read_text()
+    current = float(re.search(r"sleep supply current (\S+) A", log).group(1))
+    limits = tomllib.loads((ROOT / "signoff/silepa.limits.toml").read_text())
+    budget = next(row["max"] for row in limits["spec"] if row["name"] == "power_down_current")
+    print(f"sleep supply current {-current * 1e6:.3f} uA")
+    assert 0 < -current * 1e6 < budget
+    assert float(re.search(r"clamp_sleep\s*=\s*(\S+)", log).group(1)) > 1.3
+    assert float(re.search(r"drv_on_sleep\s*=\s*(\S+)", log).group(1)) < 0.02
+
+
+# Converter checks on small hand-made netlists
+def tiny_netlist(cells):
+    return {"modules": {"top": {
+        "ports": {"a": {"direction": "input", "bits": [2]}, "y": {"direction": "output", "bits": [3]}},
+        "netnames": {},
+        "cells": cells,
+    }}}
+
+
+PINS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"], "sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"]}
+INV = {"port_directions": {"A": "input", "Y": "output"}}
+NAND = {"port_directions": {"A": "input", "B": "input", "Y": "output"}}
+
+
+def test_converter_orders_pins_from_the_spice_library():
+    cells = {"u1": dict(INV, type="sg13g2_inv_1", connections={"A": [2], "Y": [3]})}
+    text = verilog_to_spice.convert(tiny_netlist(cells), PINS, "tiny")
+    assert ".subckt tiny a y VDD VSS" in text
+    assert "X0 y a VDD VSS sg13g2_inv_1" in text
+
+
+@pytest.mark.parametrize("cells, message", [
+    ({"u1": dict(INV, type="sg13g2_buf_1", connections={"A": [2], "Y": [3]})}, "no SPICE subcircuit"),
+    ({"u1": dict(NAND, type="sg13g2_nand2_1", connections={"A": [2], "B": ["1"], "Y": [3]})}, "constant"),
+    ({"u1": dict(NAND, type="sg13g2_nand2_1", connections={"A": [2], "B": [9], "Y": [3]})}, "floats"),
+    ({"u1": dict(NAND, type="sg13g2_nand2_1", connections={"A": [2], "Y": [3]})}, "not connected"),
+    ({"u1": dict(INV, type="sg13g2_inv_1", connections={"A": [2], "Z": [3]})}, "pin Z"),
+])
+def test_converter_refuses_what_it_cannot_map(cells, message):
+    with pytest.raises(verilog_to_spice.NetlistError, match=message):
+        verilog_to_spice.convert(tiny_netlist(cells), PINS, "tiny")
+
+
+def test_converter_on_the_mapped_sequencer(mapped):
+    netlist = json.loads((mapped / "pa_seq_cells.json").read_text())
+    module = netlist["modules"]["pa_seq"]
+    flop_pins = {
+        bits[0]: f"{cell['type']}.{pin}"
+        for cell in module["cells"].values() if cell["type"].startswith("sg13g2_dfrbp")
+        for pin, bits in cell["connections"].items() if pin in ("Q", "Q_N")
+    }
+    for name in OUTPUTS:
+        assert module["ports"][name]["bits"][0] in flop_pins, f"{name} is not a flip-flop output"
+    text = (mapped / "pa_seq_cells.spice").read_text()
+    assert ".subckt pa_seq_cells clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS" in text

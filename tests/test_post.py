@@ -1,0 +1,265 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import CASES, run_ngspice, write_raw
+from silepa import post
+
+ROOT = Path(__file__).resolve().parents[1]
+F0 = 2.44e9
+T = 1 / F0
+W = 2 * np.pi * F0
+T_STEP = 10e-9 + 49 * T
+SPIKE = 150e-9
+
+
+def jittered_grid(t_stop, points_per_period=100, seed=3):
+    rng = np.random.default_rng(seed)
+    nominal = T / points_per_period
+    t = np.concatenate(([0.0], np.cumsum(nominal * rng.uniform(0.6, 1.4, int(2 * t_stop / nominal)))))
+    return np.append(t[t < t_stop], t_stop)
+
+
+def edge(t, t_edge, width=100e-12):
+    return np.clip((t - t_edge) / width + 0.5, 0, 1)
+
+
+def devices_nets(t, en, rf_out, gate, rf_in):
+    return {
+        "v(en)": en,
+        "v(rf_out)": rf_out,
+        "v(xdut.gate)": gate,
+        "v(rf_in)": rf_in,
+        "v(xdut.xdrv.net1)": np.full_like(t, 1.2),
+    }
+
+
+def pa_vectors(t_stop=170e-9):
+    """10 dBm out, -26.02 dBc, 20 mW drain, 5 mW vdd and 0.4 mW in over the final window."""
+    t = jittered_grid(t_stop)
+    en = 1.2 * (edge(t, 10e-9) - edge(t, 140e-9))
+    on = (t >= 10e-9) & (t < 141e-9)
+    carrier = np.sin(W * (t - 10e-9))
+    spike = 1.6 * np.clip(1 - np.abs(t - SPIKE) / 1e-9, 0, None)
+    rf_out = (np.where(t < T_STEP, 0.3, 1.0) * carrier + 0.05 * np.sin(2 * W * (t - 10e-9))) * on
+    rf_out += spike
+    gate = (np.where(t < T_STEP, 0.35, 0.5) + 0.3 * carrier) * on
+    vectors = {
+        "time": t,
+        "v(vdd_src)": np.full_like(t, 1.2),
+        "i(vvdd)": np.full_like(t, -5e-3 / 1.2),
+        "v(vdrain_src)": np.full_like(t, 0.33),
+        "i(vvdrain)": -20e-3 / 0.33 * (1 + 0.5 * np.cos(W * t)),
+        "v(rf_src)": 0.4 * np.cos(W * t),
+    }
+    vectors.update(devices_nets(t, en, rf_out, gate, 0.2 * np.cos(W * t)))
+    return vectors, spike.max()
+
+
+def modes_vectors(t_stop=200e-9):
+    """en pulses 10-30 ns and 50-80 ns; sleep currents settle to 3 uA and 1.5 uA after 170 ns."""
+    t = jittered_grid(t_stop, points_per_period=10)
+    en = 1.2 * (edge(t, 10e-9) - edge(t, 30e-9) + edge(t, 50e-9) - edge(t, 80e-9))
+    late = t >= 170e-9
+    vectors = {
+        "time": t,
+        "v(vdd_src)": np.full_like(t, 1.2),
+        "i(vvdd)": np.where(late, -3e-6, -50e-6),
+        "v(vdrain_src)": np.full_like(t, 0.33),
+        "i(vvdrain)": np.where(late, -1.5e-6, -20e-6),
+    }
+    zero = np.zeros_like(t)
+    vectors.update(devices_nets(t, en, zero, 0.9 * en, zero))
+    return vectors
+
+
+def run_folder(tmp_path, name, vectors):
+    for deck in ("run.sp", "cells.spice"):
+        shutil.copy(CASES / "two_level" / deck, tmp_path / deck)
+    write_raw(tmp_path / name, vectors)
+    return tmp_path
+
+
+def figures_of(text):
+    figures = {}
+    for line in text.splitlines():
+        if line.startswith("info: "):
+            assert "=" not in line
+            continue
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def run_main(monkeypatch, capsys, folder, bench):
+    if folder is None:
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main([bench])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def test_pa_end_to_end_cli(tmp_path):
+    vectors, spike = pa_vectors()
+    folder = run_folder(tmp_path, "pa.raw", vectors)
+    environment = {"SIGNOFF_DIR": str(folder), "HOME": str(tmp_path), "PATH": os.environ["PATH"],
+                   "PYTHONDONTWRITEBYTECODE": "1"}
+    result = subprocess.run([sys.executable, "-m", "silepa.post", "pa"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    figures = figures_of(result.stdout)
+    assert list(figures) == ["pout_dbm", "drain_eff_pct", "pae_pct", "p_total_mw", "h2_dbc",
+                             "vpeak_v", "t_wake_ns", "t_bias_ns"]
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+    assert figures["drain_eff_pct"] == pytest.approx(50.0, rel=2e-3)
+    assert figures["pae_pct"] == pytest.approx(38.4, rel=2e-3)
+    assert figures["p_total_mw"] == pytest.approx(25.0, rel=1e-4)
+    assert figures["h2_dbc"] == pytest.approx(-26.02, abs=0.02)
+    assert figures["vpeak_v"] == pytest.approx(spike, rel=1e-5)
+    # A window 25 % on the 0.3 V side of the step is the last one more than 1 dB low.
+    assert figures["t_wake_ns"] == pytest.approx((49.75 * T) * 1e9, abs=1e-4)
+    assert figures["t_bias_ns"] == pytest.approx((49.875 * T) * 1e9, abs=1e-4)
+    assert "info: peak voltage" in result.stdout and "xdut.xcore.xm1" in result.stdout
+
+
+def test_modes_end_to_end(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path, "modes.raw", modes_vectors())
+    code, out, err = run_main(monkeypatch, capsys, folder, "modes")
+    assert code == 0, err
+    figures = figures_of(out)
+    assert list(figures) == ["vpeak_v", "i_vdd_sleep_ua", "i_vdrain_sleep_ua", "i_sleep_ua"]
+    assert figures["vpeak_v"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["i_vdd_sleep_ua"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["i_vdrain_sleep_ua"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["i_sleep_ua"] == pytest.approx(4.5, rel=1e-6)
+
+
+MODES_DECK = """silepa modes deck with stand-in devices
+.include cells.spice
+vvdd vdd_src 0 1.2
+vvdrain vdrain_src 0 0.33
+ven en 0 pulse(0 1.2 10n 100p 100p 20n 1u)
+rvdd vdd_src 0 400k
+rdrain vdrain_src 0 220k
+xdut vdd_src vdrain_src en 0 silepa_pa
+.subckt sg13_lv_nmos d g s b w=1u l=0.13u
+rleak d s 1e12
+.ends
+.control
+tran 0.1n 140n
+set filetype=binary
+write modes.raw
+quit
+.endc
+.end
+"""
+
+MODES_CELLS = """* stand-in amplifier
+.subckt silepa_pa vdd vdrain en vss
+xm1 vdd en gate vss sg13_lv_nmos w=1u l=0.13u
+rg gate vss 1k
+xm2 vdrain gate vss vss sg13_lv_nmos
+.ends
+"""
+
+
+def test_modes_on_ngspice_output(tmp_path, monkeypatch, capsys):
+    # ngspice sees stand-in kit devices, which the netlist reader still treats as leaves.
+    (tmp_path / "cells.spice").write_text(MODES_CELLS)
+    run_ngspice(MODES_DECK, tmp_path, "run.sp")
+    code, out, err = run_main(monkeypatch, capsys, tmp_path, "modes")
+    assert code == 0, err
+    figures = figures_of(out)
+    assert figures["vpeak_v"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["i_vdd_sleep_ua"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["i_vdrain_sleep_ua"] == pytest.approx(1.5, rel=1e-4)
+    assert figures["i_sleep_ua"] == pytest.approx(4.5, rel=1e-4)
+    assert "at xdut.xm1 d-g t 0.0000 ns" in out
+
+
+def test_modes_run_too_short(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path, "modes.raw", modes_vectors(t_stop=184e-9))
+    code, out, err = run_main(monkeypatch, capsys, folder, "modes")
+    assert (code, out) == (1, "")
+    assert "before the sleep window ends" in err
+
+
+def test_signoff_dir_unset_cli(tmp_path):
+    environment = {"HOME": str(tmp_path), "PATH": os.environ["PATH"], "PYTHONDONTWRITEBYTECODE": "1"}
+    result = subprocess.run([sys.executable, "-m", "silepa.post", "pa"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert (result.returncode, result.stdout) == (1, "")
+    assert result.stderr.count("\n") == 1 and "SIGNOFF_DIR is not set" in result.stderr
+
+
+def drop(name):
+    def change(vectors):
+        del vectors[name]
+    return change
+
+
+def poison(name):
+    def change(vectors):
+        vectors[name][len(vectors[name]) // 2] = np.nan
+    return change
+
+
+def enable(rise, fall):
+    def change(vectors):
+        vectors["v(en)"] = 1.2 * (edge(vectors["time"], rise) - edge(vectors["time"], fall))
+    return change
+
+
+def truncate(stop):
+    def change(vectors):
+        keep = vectors["time"] <= stop
+        for name in vectors:
+            vectors[name] = vectors[name][keep]
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop("v(xdut.xdrv.net1)"), r"xdut.xdrv.xm5: terminal voltage v\(xdut.xdrv.net1\)"),
+    (drop("i(vvdrain)"), r"vector i\(vvdrain\) is missing"),
+    (poison("v(rf_out)"), "NaN"),
+    (truncate(169.9e-9), "before 170.0000 ns"),
+    (enable(12e-9, 140e-9), "en rises at 12.0000 ns"),
+    (enable(10e-9, 139.5e-9), "en falls at 139.5000 ns"),
+])
+def test_pa_bad_record(tmp_path, monkeypatch, capsys, change, message):
+    vectors, _ = pa_vectors()
+    change(vectors)
+    folder = run_folder(tmp_path, "pa.raw", vectors)
+    code, out, err = run_main(monkeypatch, capsys, folder, "pa")
+    assert (code, out) == (1, "")
+    assert err.count("\n") == 1
+    assert re.search(message, err), err
+
+
+@pytest.mark.parametrize("missing, message", [
+    ("pa.raw", "raw file not found"),
+    ("run.sp", "netlist not found"),
+    ("cells.spice", "included file not found"),
+])
+def test_pa_missing_file(tmp_path, monkeypatch, capsys, missing, message):
+    vectors, _ = pa_vectors()
+    folder = run_folder(tmp_path, "pa.raw", vectors)
+    (folder / missing).unlink()
+    code, out, err = run_main(monkeypatch, capsys, folder, "pa")
+    assert (code, out) == (1, "")
+    assert message in err
+
+
+def test_signoff_dir_missing(tmp_path, monkeypatch, capsys):
+    code, out, err = run_main(monkeypatch, capsys, tmp_path / "nowhere", "pa")
+    assert (code, out) == (1, "")
+    assert "is not a folder" in err
