@@ -1,5 +1,4 @@
 * silepa device bench: switch and header figures per micron
-* Run by `make device`, which writes corner.inc (model sections, temperature, vg_high, vds_off) beside it.
 .include corner.inc
 .param wtest=10u
 
@@ -21,14 +20,14 @@ Vhdr hdr 0 {vdd_off}
 Vlvp_d lvp_d 0 0
 Xlvp lvp_d hdr hdr hdr sg13_lv_pmos w={wtest} l=0.13u ng=10 ad=1.9e-12 as=2.08e-12 pd=13.8e-6 ps=16.04e-6
 Vhvp_d hvp_d 0 0
-Xhvp hvp_d hdr hdr hdr sg13_hv_pmos w={wtest} l=0.45u ng=10 ad=1.9e-12 as=2.08e-12 pd=13.8e-6 ps=16.04e-6
+Xhvp hvp_d hdr hdr hdr sg13_hv_pmos w={wtest} l=0.4u ng=10 ad=1.9e-12 as=2.08e-12 pd=13.8e-6 ps=16.04e-6
 
 * header candidates on, 50 mV across
 Vhon hon 0 {vdd_on}
 Vlvp_on lvp_on 0 {vdd_on-0.05}
 Xlvpon lvp_on 0 hon hon sg13_lv_pmos w={wtest} l=0.13u ng=10 ad=1.9e-12 as=2.08e-12 pd=13.8e-6 ps=16.04e-6
 Vhvp_on hvp_on 0 {vdd_on-0.05}
-Xhvpon hvp_on 0 hon hon sg13_hv_pmos w={wtest} l=0.45u ng=10 ad=1.9e-12 as=2.08e-12 pd=13.8e-6 ps=16.04e-6
+Xhvpon hvp_on 0 hon hon sg13_hv_pmos w={wtest} l=0.4u ng=10 ad=1.9e-12 as=2.08e-12 pd=13.8e-6 ps=16.04e-6
 
 * gate and drain charge against a 0 to 1.2 V ramp
 Vgq gq 0 pwl(0 0 1n 1.2)
@@ -59,8 +58,8 @@ echo "ron_hvp_ohm_um = $&ron_hvp"
 tran 1p 1n
 meas tran qg integ i(vgq) from=0 to=1n
 meas tran qd integ i(vdq) from=0 to=1n
-let cg = -qg/1.2/um*1e15
-let cd = -qd/1.2/um*1e15
+let cg = -qg/1.2/10*1e15
+let cd = -qd/1.2/10*1e15
 echo "cg_ff_um = $&cg"
 echo "cd_ff_um = $&cd"
 .endc

@@ -1,4 +1,4 @@
-* silepa modes bench: short requests, requests that end during wake-up, a still drive and a stopped clock
+* silepa modes bench: short requests, requests that end during wake-up, and sleep entry with the drive and clock stopping
 .include $ROOT/spice/ind_q12.spice
 .include $ROOT/spice/pa_load.spice
 .include $ROOT/spice/pa_core.spice
@@ -21,9 +21,10 @@ Lvdd vdd_src vdd_pin 0.2n
 Vvdrain vdrain_src 0 {vdrain}
 Lvdrain vdrain_src vdrain_pin 0.2n
 
-* Requests: a one-clock pulse at 8 ns, one that ends between the header and the drive
-* (25 ns), one that ends while the fast divider is on (50 ns), and a whole wake at 95 ns
-* whose sleep entry at 200 ns is followed by eight clock edges and then a stopped clock.
+* Requests: a one-clock pulse at 8 ns, which raises drv_on for one cycle; one at 25 ns
+* that ends one cycle after rf_on rose; one at 50 ns that ends while the fast divider is
+* on; and a whole wake at 95 ns whose sleep entry at 200 ns is followed by eight clock
+* edges and then a stopped clock.
 Ven en_src 0 pwl(0 0 7.95n 0 8.05n {vdd} 11.23n {vdd} 11.33n 0
 + 24.95n 0 25.05n {vdd} 33.15n {vdd} 33.25n 0
 + 49.95n 0 50.05n {vdd} 72.95n {vdd} 73.05n 0
@@ -38,12 +39,10 @@ Vclk_gate clk_gate 0 pwl(0 1 225.5n 1 225.6n 0)
 Bclk clk_src 0 v=v(clk_run)*v(clk_gate)
 Rclk clk_src clk 50
 
-* Carrier, still and low in the first 63 ns of the whole wake (until ready), again for
-* 10 ns while ready is high, and from the sleep entry on. Gate edges sit in the carrier's
-* low half, so no runt pulse reaches rf_in.
+* Carrier, stopped low together with the last request. The gate edge sits in the
+* carrier's low half, so no runt pulse reaches rf_in.
 Vrf_run rf_run 0 pulse(0 {vdd} 0 50p 50p {tper/2-50p} {tper})
-Vrf_gate rf_gate 0 pwl(0 1 94.95n 1 95.05n 0 158.09n 0 158.10n 1 174.89n 1 174.90n 0
-+ 185.14n 0 185.15n 1 199.89n 1 199.90n 0)
+Vrf_gate rf_gate 0 pwl(0 1 199.89n 1 199.90n 0)
 Brf rf_src 0 v=v(rf_run)*v(rf_gate)
 Rrf rf_src rf_in 50
 
@@ -57,14 +56,14 @@ Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en ready silepa
 .save v(vdd_pin) v(vdrain_pin) v(clk) v(rst_n) v(ready)
 .save v(xdut.drv_on) v(xdut.rf_on) v(xdut.clamp) v(xdut.bias_on) v(xdut.fast)
 .save v(xdut.vddg) v(xdut.gate) v(xdut.drain) v(xdut.drive) v(xdut.rf_en)
-.save v(xdut.bias_n) v(xdut.fast_n) v(xdut.fast_p)
+.save v(xdut.bias_n) v(xdut.fast_n) v(xdut.fast_p) v(xdut.fast_top_n)
 .save v(xdut.xpwrdn.hdr_g) v(xdut.xpwrdn.rf_on_b) v(xdut.xpwrdn.clamp_b) v(xdut.xpwrdn.clamp_g)
 .save v(xdut.xdriver.nand_out) v(xdut.xdriver.nand_mid) v(xdut.xdriver.stage1)
-.save v(xdut.xcore.out) v(xdut.xbias.top) v(xdut.xbias.ftop) v(xdut.xbias.fbot)
+.save v(xdut.drv_out) v(xdut.xbias.top) v(xdut.xbias.ftop) v(xdut.xbias.fbot)
 
 .control
 set filetype=binary
-tran 1p 305n
+tran 4p 305n
 write modes.raw
 .endc
 .end

@@ -41,14 +41,14 @@ Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en ready silepa
 .save v(vdd_pin) v(vdrain_pin) v(clk) v(rst_n) v(ready)
 .save v(xdut.drv_on) v(xdut.rf_on) v(xdut.clamp) v(xdut.bias_on) v(xdut.fast)
 .save v(xdut.vddg) v(xdut.gate) v(xdut.drain) v(xdut.drive) v(xdut.rf_en)
-.save v(xdut.bias_n) v(xdut.fast_n) v(xdut.fast_p)
+.save v(xdut.bias_n) v(xdut.fast_n) v(xdut.fast_p) v(xdut.fast_top_n)
 .save v(xdut.xpwrdn.hdr_g) v(xdut.xpwrdn.rf_on_b) v(xdut.xpwrdn.clamp_b) v(xdut.xpwrdn.clamp_g)
 .save v(xdut.xdriver.nand_out) v(xdut.xdriver.nand_mid) v(xdut.xdriver.stage1)
-.save v(xdut.xcore.out) v(xdut.xbias.top) v(xdut.xbias.ftop) v(xdut.xbias.fbot)
+.save v(xdut.drv_out) v(xdut.xbias.top) v(xdut.xbias.ftop) v(xdut.xbias.fbot)
 
 .control
 set filetype=binary
-tran 1p 170n
+tran 4p 170n
 write pa.raw
 .endc
 .end

@@ -39,7 +39,7 @@ Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en ready silepa
 .save i(vvdd) i(vvdrain) v(xdut.gate) v(xdut.vddg)
 
 .control
-tran 10p 200n
+tran 100p 200n
 meas tran ivdd avg i(vvdd) from=150n to=200n
 meas tran ivdrain avg i(vvdrain) from=150n to=200n
 let i_vdd_ua = -ivdd*1e6

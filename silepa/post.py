@@ -1,4 +1,4 @@
-"""Bench post-processor, run as python3 -m silepa.post pa|modes with SIGNOFF_DIR set."""
+"""Bench post-processor, run as python3 -m silepa.post pa|modes|drive with SIGNOFF_DIR set."""
 
 import argparse
 import os
@@ -30,6 +30,7 @@ R_SOURCE = 50.0
 DECK = "run.sp"
 PA_RAW = "pa.raw"
 MODES_RAW = "modes.raw"
+DRIVE_RAW = "drive.raw"
 
 # pa timing
 PA_EN_RISE = 10e-9
@@ -144,7 +145,14 @@ def post_modes(folder):
     return figures, info
 
 
-BENCHES = {"pa": post_pa, "modes": post_modes}
+def post_drive(folder):
+    raw = read_raw(folder / DRIVE_RAW)
+    vector(raw, TIME)
+    info = []
+    return {"vpeak_v": peak(raw, folder, info)}, info
+
+
+BENCHES = {"pa": post_pa, "modes": post_modes, "drive": post_drive}
 
 
 def main(argv=None):

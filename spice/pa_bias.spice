@@ -1,16 +1,22 @@
-* pa_bias: switched rsil dividers that set the switch gate's mean level
-.subckt pa_bias bias_n fast_n fast_p gate VDD VSS
+* pa_bias: switched rsil dividers from VDD to the last stage's output, tapped at the switch gate
+.subckt pa_bias bias_n fast_n fast_p fast_top_n gate drv_out VDD VSS
 
-* main divider, ratio 0.55 and about 590 ohm Thevenin, 0.5 mA while on
-* the cut switch (about 50 ohm) is counted in the top leg
+* The bottom legs return to the last stage's output, not to VSS. Cc holds the gate at
+* k times that output plus the divider's level, so the gate's low level sits near
+* 0.09 VDD whether or not the drive toggles. A still drive then leaves the switch off,
+* and the first pulse after it cannot lift the gate above its normal high level.
+
+* main divider, ratio 0.09 and about 200 ohm Thevenin; the cut switch (about 50 ohm)
+* is counted in the top leg
 XMbp top bias_n VDD VDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-XRtop top gate VSS rsil w=1u l=147.4u
-XRbot gate VSS VSS rsil w=1u l=189.2u
+XRtop top gate VSS rsil w=1u l=312u
+XRbot gate drv_out VSS rsil w=2u l=61.7u
 
-* fast-charge divider, same ratio at one fifth of the resistance
-* both legs are cut, because its 250 ohm bottom leg would otherwise load the gate swing
-XMfp ftop fast_n VDD VDD sg13_lv_pmos w=100u l=0.13u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
-XRftop ftop gate VSS rsil w=2u l=55u
-XRfbot gate fbot VSS rsil w=2u l=70.2u
-XMfn fbot fast_p VSS VSS sg13_lv_nmos w=50u l=0.13u ng=6 ad=9.5p as=12p pd=52.28u ps=69.55u
+* fast-charge divider, same ratio at one third of the resistance; both legs are cut,
+* the bottom one by a transmission gate because the last stage's output swings rail to rail
+XMfp ftop fast_top_n VDD VDD sg13_lv_pmos w=100u l=0.13u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
+XRftop ftop gate VSS rsil w=2u l=204.4u
+XRfbot gate fbot VSS rsil w=4u l=32.4u
+XMfn fbot fast_p drv_out VSS sg13_lv_nmos w=30u l=0.13u ng=4 ad=5.7p as=7.95p pd=31.52u ps=47.12u
+XMftp fbot fast_n drv_out VDD sg13_lv_pmos w=60u l=0.13u ng=6 ad=11.4p as=14.4p pd=62.28u ps=82.88u
 .ends pa_bias

@@ -1,5 +1,5 @@
 * pa_core: last driver stage, coupling capacitor and Class-E switch
-.subckt pa_core drive gate drain VDDG VSS
+.subckt pa_core drive gate drain out VDDG VSS
 
 * last stage, sized for about 40 ps edges into Cc in series with the switch gate
 XMlp out drive VDDG VDDG sg13_lv_pmos w=480u l=0.13u ng=48 ad=91.2p as=94.2p pd=498.2u ps=518.8u

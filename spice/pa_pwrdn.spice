@@ -1,5 +1,5 @@
 * pa_pwrdn: driver supply header, switch-gate clamp and control buffers on VDD
-.subckt pa_pwrdn drv_on rf_on clamp bias_on fast VDD VDDG gate rf_en bias_n fast_n fast_p VSS
+.subckt pa_pwrdn drv_on rf_on clamp bias_on fast VDD VDDG gate rf_en bias_n fast_n fast_p fast_top_n VSS
 
 * header gate, pull-down sized so VDDG and its 150 pF settle within the two cycles
 * before rf_on at ss, yet ramp over a few ns instead of pulling an amp from VDD
@@ -24,14 +24,18 @@ XMcb_p clamp_g clamp_b VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p 
 XMcb_n clamp_g clamp_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMclamp gate clamp_g VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
-* divider switch drives; the switches' far ends follow the gate's full swing while
-* off, so these hold their gates against about 20 fF of overlap each
+* divider switch drives; the switches' far ends follow the gate's and the last stage's
+* swing while off, so these hold their gates against their overlap capacitance
 XMba_p bias_n bias_on VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMba_n bias_n bias_on VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMfa_p fast_n fast VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-XMfa_n fast_n fast VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMfb_p fast_p fast_n VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
-XMfb_n fast_p fast_n VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMfa_p fast_n fast VDD VDD sg13_lv_pmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+XMfa_n fast_n fast VSS VSS sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XMfb_p fast_p fast_n VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+XMfb_n fast_p fast_n VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+* fast divider's top switch, its own drive with a weak pull-down on purpose: a fast fall
+* kicked the divider's top node below VSS through the switch, 1.48 V across it at ff
+XMft_p fast_top_n fast VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XMft_n fast_top_n fast VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * VDD decoupling, 14 x 15 pF, with a separate damping branch against the pin inductance
 

@@ -1,9 +1,9 @@
 * silepa: Class-E transmit amplifier, top level
 .subckt silepa VDD VDRAIN VSS rf_in rf_out clk rst_n en ready
 Xseq clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS pa_seq
-Xpwrdn drv_on rf_on clamp bias_on fast VDD VDDG gate rf_en bias_n fast_n fast_p VSS pa_pwrdn
+Xpwrdn drv_on rf_on clamp bias_on fast VDD VDDG gate rf_en bias_n fast_n fast_p fast_top_n VSS pa_pwrdn
 Xdriver rf_in rf_en drive VDDG VSS pa_driver
-Xcore drive gate drain VDDG VSS pa_core
-Xbias bias_n fast_n fast_p gate VDD VSS pa_bias
+Xcore drive gate drain drv_out VDDG VSS pa_core
+Xbias bias_n fast_n fast_p fast_top_n gate drv_out VDD VSS pa_bias
 Xload drain rf_out VDRAIN VSS pa_load
 .ends silepa

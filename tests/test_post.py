@@ -186,6 +186,22 @@ def test_modes_on_ngspice_output(tmp_path, monkeypatch, capsys):
     assert "at xdut.xm1 d-g t 0.0000 ns" in out
 
 
+def test_drive_end_to_end(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path, "drive.raw", modes_vectors())
+    code, out, err = run_main(monkeypatch, capsys, folder, "drive")
+    assert code == 0, err
+    figures = figures_of(out)
+    assert list(figures) == ["vpeak_v"]
+    assert figures["vpeak_v"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_drive_missing_raw(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path, "modes.raw", modes_vectors())
+    code, out, err = run_main(monkeypatch, capsys, folder, "drive")
+    assert (code, out) == (1, "")
+    assert "drive.raw" in err
+
+
 def test_modes_run_too_short(tmp_path, monkeypatch, capsys):
     folder = run_folder(tmp_path, "modes.raw", modes_vectors(t_stop=184e-9))
     code, out, err = run_main(monkeypatch, capsys, folder, "modes")

@@ -1,0 +1,54 @@
+# silepa: build, main job and tests
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/silepa.toml
+
+# signoff runs the benches' posts as python3, so the project's environment goes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv pa test pytest signoff device clean
+
+all: venv rtl
+
+include mk/rtl.mk
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+# main job: the pa bench at the typical corner, figures printed
+pa: all
+	signoff sim $(CONFIG) pa --corner tt --samples 0
+
+test: pytest signoff
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+# switch and header figures per micron at five corners, for the design notes
+DEVICE_CORNERS := tt:27:1.18:0.33:1.2 ss:85:1.06:0.31:1.08 ff:85:1.30:0.35:1.32 ss:-40:1.06:0.31:1.08 ff:-40:1.30:0.35:1.32
+
+device:
+	@for corner in $(DEVICE_CORNERS); do \
+	  IFS=: read process temp vg vds vdd <<< "$$corner"; \
+	  dir=build/device/$$process$$temp; mkdir -p $$dir; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/device.sp $$dir/; \
+	  printf '%s\n' \
+	    ".lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_$$process" \
+	    ".lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_$$process" \
+	    ".temp $$temp" ".param vg_high=$$vg vds_off=$$vds vdd_off=$$vdd vdd_on=$$vdd" > $$dir/corner.inc; \
+	  echo "== $$process $$temp C, gate high $$vg V, drain $$vds V, VDD $$vdd V"; \
+	  (cd $$dir && PDK=ihp-sg13g2 ngspice -b device.sp 2>&1 | grep '_um = ') || exit 1; \
+	done
+
+clean: rtl-clean
+	rm -rf build
