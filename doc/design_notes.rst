@@ -40,26 +40,29 @@ for the driver's 20 mA would take most of the sleep budget by itself.
 Chosen sizes
 ------------
 
-==========================  ===============================  ======================================
-Device                      Size                             Reason
-==========================  ===============================  ======================================
-Switch                      2.5 mm / 0.13 um, 250 fingers    0.44 ohm at ss, 85 C; 2.0 uA off at ff, 85 C
-Header                      hv PMOS 12 mm / 0.4 um           1.9 ohm at ss, 85 C; 0.24 uA off at ff, 85 C
-Last driver stage           240 / 480 um                     about 40 ps edges into Cc and the gate
-Coupling capacitor Cc       4 x 82 um x 82 um cap_cmim       40 pF, about 7 times the gate
-Gate clamp                  20 um nmos                       small next to the gate's 3.3 pF
-==========================  ===============================  ======================================
+=====================  ================================  ============================================
+Device                 Size                              Reason
+=====================  ================================  ============================================
+Switch                 2.5 mm / 0.13 um, 250 fingers     0.44 ohm at ss, 85 C; 2.0 uA off at ff, 85 C
+Header                 hv PMOS 12 mm / 0.4 um            1.9 ohm at ss, 85 C; 0.24 uA off at ff, 85 C
+Last driver stage      240 / 480 um                      about 40 ps edges into Cc and the gate
+Coupling capacitor Cc  4 x 82 um x 82 um cap_cmim        40 pF, about 7 times the gate
+Gate clamp             20 um nmos                        small next to the gate's 3.3 pF
+Main bias divider      rsil 2150 + 218 ohm, 40 um cut    ratio 0.09 to the last stage's output, 9 ns
+Fast-charge divider    rsil 713 + 59 ohm, cut both legs  one third of the main's resistance
+=====================  ================================  ============================================
 
 The gate's charge of 1.3 fF/um at zero drain bias is half the 2.5 fF/um assumed in the
 plan. In the circuit the drain swings against the overlap capacitance, so the effective
 load is higher, and the 40 pF coupling capacitor gives a gate swing of 0.88 of VDD at tt
-(0.009 V to 1.18 V in run ``pa`` at tt).
+(0.009 V to 1.18 V in a pa run at tt with the first bias network).
 
-The sleep current at ff, 85 C comes out at 5.4 uA in the sleep bench (run ``sleep`` at
-ff_hot, schematic): 3.95 uA from VDRAIN, which is the switch and its drain junction, and
-1.49 uA from VDD, which is the header (about 0.25 uA), the sequencer's 88 cells (about
-0.7 uA, from the cell test in ``tests/test_cells.py``), and the control buffers and
-divider switches.
+The sleep current at ff, 85 C comes out at 5.5 uA in the sleep bench (``signoff run``,
+bench ``sleep`` at ff_hot, schematic): 3.95 uA from VDRAIN, which is the switch and its
+drain junction, and 1.58 uA from VDD. The VDD share is the header (about 0.25 uA from the
+device figures), the sequencer's 88 cells (0.71 uA in the cell test at ff, 85 C, slightly
+over the 0.7 uA the plan gave the logic; the test holds it under 1 uA), and the control
+buffers and divider switches.
 
 Driver polarity
 ---------------
@@ -96,17 +99,35 @@ Divider switch gates kicked by the gate swing
    three times stronger, and the peak at tt fell to 1.30 V.
 
 Drive held still through wake-up
-   The modes bench holds rf_in low from en's rise until ready. The bias divider then
-   charges the gate to its DC level (0.66 V at tt) with no swing about it, and the first
-   drive pulse after ready lifts the gate to that level plus k VDD: 1.72 V at tt and
-   1.88 V at ff_hot, across the gate clamp. A 10 ns pause while awake lifts the gate's
-   high level to about 1.34 V by the same mechanism. Cause: the gate's mean is set by a
-   DC divider behind an AC coupling capacitor, which only holds the swing in place while
-   the drive toggles. This is not fixed yet. The ports table asks the radio to keep
-   rf_in toggling from en's rise until eight clock cycles after en falls, and the case
-   stays in the modes bench, where the row is listed as missed. A gate bias that
-   restores the low level (a clamp to the low level in place of the mean-setting divider)
-   is the circuit fix we intend to try.
+   The drive bench holds rf_in low from en's rise until ready, and pauses it for 10 ns
+   while awake. With the first bias network, an rsil divider from VDD to VSS, the
+   divider charged the still gate to its DC level (0.66 V at tt), and the first drive
+   pulse lifted the gate to that level plus k VDD: 1.72 V at tt and 1.88 V at ff_hot,
+   across the gate clamp. The 10 ns pause gave 1.55 V at tt. Cause: a divider to VSS
+   sets the gate's mean, which only holds the swing in place while the drive toggles.
+   Fix: both dividers now return to the last stage's output instead of VSS, at a ratio
+   of 0.09. The gate then sits at k times that output plus 0.09 VDD less a small share
+   of the output's mean, so its low level stays near 0.1 V whether or not the drive
+   toggles, and a still drive leaves the switch off. The fast divider's bottom leg is cut
+   by a transmission gate, since the output swings rail to rail. The worst peak in the
+   drive bench is now 1.46 V at ff_cold, and the output at ss_hot rose from 8.9 dBm to
+   9.4 dBm because the low level moved up from about 0 V to 0.1 V.
+
+NAND stack kicked below ground at sleep entry
+   With rf_in resting low, the NAND's lower device turns off when rf_en falls, and its
+   overlap capacitance kicked the floating middle node of the stack to -0.2 V. That put
+   1.52 V across the upper device at ff_cold (modes bench, at the sleep entry). Fix: a
+   70 fF cap_cmim on the middle node. The modes bench peak fell to 1.44 V.
+
+Fast divider switch kicked at turn-on
+   The new transmission gate put more overlap capacitance on the fast divider's control
+   nets, and the first stronger drivers sharpened the edge that turns the top switch on.
+   Its drain then dipped below VSS, 1.48 V across the switch at ff_cold, and a weak
+   pull-down on the shared net let the transmission gate kick it 0.18 V below ground,
+   1.50 V across its driver. Fix: the top switch gets its own driver with a 4 um
+   pull-down, and the transmission gate keeps a strong one. The peaks are now 1.45 V to
+   1.46 V at ff_cold. The margin at ff_cold is thin and is worth a look when the core
+   is drawn.
 
 Peak-voltage netlist reader refused the kit's include
    The bench runner inlines the kit's bond-pad model with ``.include``, which the reader

@@ -77,14 +77,15 @@ now. "Later release" names the release whose part (layout, model) the check need
        the feed current grow to about 0.3 A, which the switch then interrupts into 6.8 ohm,
        ringing the drain to about 2 V.
      - serious
-     - The driver's polarity was chosen so that rf_in resting low keeps the switch off,
-       and the ports table asks for rf_in to toggle from en's rise until eight clock
-       cycles after en falls, or rest low. Holding rf_in low through wake-up is still
-       unsafe in this design, because the bias divider then charges the gate to its DC
-       level and the first pulse lifts it to 1.7 to 1.9 V (design notes).
-     - modes bench: rf_in still until ready, a 10 ns pause while awake, and rf_in
-       stopping low together with en. The peak-voltage row of the modes bench is missed
-       and listed as open.
+     - The driver's polarity makes rf_in resting low keep the switch off, and the ports
+       table asks for rf_in to toggle from en's rise until eight clock cycles after en
+       falls, or rest low. Holding rf_in low through wake-up first lifted the gate to
+       1.7 V to 1.9 V on the next pulse, so the bias dividers now return to the last
+       stage's output and the gate's low level no longer depends on the drive toggling
+       (design notes, Drive held still through wake-up).
+     - modes bench (rf_in stopping low together with en at the sleep entry); drive bench
+       and its own peak-voltage row (rf_in low from en's rise until ready, and a 10 ns
+       pause while awake), 1.46 V at worst on the schematic.
    * - 9
      - An extracted core without drain, source and gate metal resistance can read 8.1 dBm
        at ss_hot while the drawn array's 0.2 ohm of buses brings the real output to about

@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -16,6 +15,9 @@ CASES = ROOT / "tests" / "cases"
 SIGNALS = ["clk", "rst_n", "en", "drv_on", "rf_on", "clamp", "bias_on", "fast", "ready"]
 OUTPUTS = SIGNALS[3:]
 VDD = 1.2
+
+# the sequencer's share of the sleep current in the design notes' budget
+LOGIC_SLEEP_BUDGET_UA = 1.0
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import verilog_to_spice  # noqa: E402
@@ -148,10 +150,8 @@ def test_wake_and_sleep_at_tt(runs):
 def test_sleep_current_at_ff_hot(runs):
     log = (runs / "leak.log").read_text()
     current = float(re.search(r"sleep supply current (\S+) A", log).group(1))
-    limits = tomllib.loads((ROOT / "signoff/silepa.limits.toml").read_text())
-    budget = next(row["max"] for row in limits["spec"] if row["name"] == "power_down_current")
     print(f"sleep supply current {-current * 1e6:.3f} uA")
-    assert 0 < -current * 1e6 < budget
+    assert 0 < -current * 1e6 < LOGIC_SLEEP_BUDGET_UA
     assert float(re.search(r"clamp_sleep\s*=\s*(\S+)", log).group(1)) > 1.3
     assert float(re.search(r"drv_on_sleep\s*=\s*(\S+)", log).group(1)) < 0.02
 
