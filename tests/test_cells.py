@@ -3,12 +3,13 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from tests.helpers import require, read_wrdata, crossings
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -23,13 +24,6 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import verilog_to_spice  # noqa: E402
 
 
-def require(tool):
-    path = shutil.which(tool)
-    if path is None:
-        pytest.fail(f"{tool} is not on PATH")
-    return path
-
-
 def kit():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -38,25 +32,6 @@ def kit():
     if not (path / "libs.tech/ngspice/.spiceinit").is_file():
         pytest.fail(f"no IHP SG13G2 kit under {pdk_root}")
     return path
-
-
-def read_wrdata(path):
-    rows = [line.split() for line in path.read_text().splitlines()]
-    header, data = rows[0], [list(map(float, row)) for row in rows[1:] if row]
-    columns = {name: [row[index] for row in data] for index, name in enumerate(header)}
-    time = columns.pop(header[0])
-    return time, {name[2:-1]: values for name, values in columns.items()}
-
-
-def crossings(time, values, level):
-    edges = []
-    for index in range(1, len(values)):
-        before, after = values[index - 1] - level, values[index] - level
-        if before < 0 <= after or before >= 0 > after:
-            fraction = before / (before - after)
-            when = time[index - 1] + fraction * (time[index] - time[index - 1])
-            edges.append((when, "rise" if after >= 0 else "fall"))
-    return edges
 
 
 @pytest.fixture(scope="module")

@@ -6,36 +6,12 @@ from pathlib import Path
 
 import pytest
 
+from tests.helpers import require, read_wrdata, crossings
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
 SIGNALS = ["clk", "rst_n", "en", "drv_on", "rf_on", "clamp", "bias_on", "fast", "ready"]
-
-
-def require(tool):
-    path = shutil.which(tool)
-    if path is None:
-        pytest.fail(f"{tool} is not on PATH")
-    return path
-
-
-def read_wrdata(path):
-    rows = [line.split() for line in path.read_text().splitlines()]
-    header, data = rows[0], [list(map(float, row)) for row in rows[1:] if row]
-    columns = {name: [row[index] for row in data] for index, name in enumerate(header)}
-    time = columns.pop(header[0])
-    return time, {name[2:-1]: values for name, values in columns.items()}
-
-
-def crossings(time, values, level):
-    edges = []
-    for index in range(1, len(values)):
-        before, after = values[index - 1] - level, values[index] - level
-        if before < 0 <= after or before >= 0 > after:
-            fraction = before / (before - after)
-            when = time[index - 1] + fraction * (time[index] - time[index - 1])
-            edges.append((when, "rise" if after >= 0 else "fall"))
-    return edges
 
 
 @pytest.fixture(scope="module")

@@ -1,19 +1,13 @@
 """Directed testbench of the pa_seq RTL under Icarus."""
 
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from tests.helpers import require
+
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def require(tool):
-    path = shutil.which(tool)
-    if path is None:
-        pytest.fail(f"{tool} is not on PATH")
-    return path
 
 
 def test_pa_seq_testbench(tmp_path):

@@ -39,7 +39,7 @@ each at 85 C and -40 C, with the passives' matching corners.
 | Second harmonic (dBc) | stretch, -25 | -23.8 | -24.6 | -24.9 | -21.7 | -21.7 |
 | Peak device voltage, pa bench (V) | at most 1.5 | 1.31 | 1.18 | 1.22 | 1.43 | 1.45 |
 | Peak device voltage, modes bench (V) | at most 1.5 | 1.31 | 1.18 | 1.22 | 1.42 | 1.45 |
-| Peak device voltage, still drive (V) | at most 1.5 | 1.38 | 1.23 | 1.24 | 1.44 | 1.46 |
+| Peak device voltage, drive bench (V) | at most 1.5 | 1.35 | 1.23 | 1.24 | 1.44 | 1.46 |
 | Wake-up (ns) | at most 100 | 18.1 | 18.5 | 18.6 | 17.8 | 17.8 |
 | Gate bias start-up (ns) | at most 100 | 43.3 | 48.4 | 49.7 | 24.0 | 43.2 |
 | Power-down current (uA) | at most 10 at ff, 85 C | | | | 5.53 | |
