@@ -47,9 +47,9 @@ now. "Later release" names the release whose part (layout, model) the check need
      - clk must run for eight cycles after en falls; rst_n sets every control to its sleep
        level; a request that ends during wake-up goes to the sleep steps from the step
        reached.
-     - modes bench (one-clock pulse, en falling in the Power and Settle steps, clk stopped
-       eight cycles after en falls) with ``vpeak_v`` and the supply current 100 ns after
-       sleep entry; ``tests/rtl/pa_seq_tb.sv`` for the same sequences.
+     - modes bench (a one-clock pulse, en falling in the Power, Drive and Settle steps,
+       clk stopped eight cycles after en falls) with ``vpeak_v`` and the supply current
+       100 ns after sleep entry; ``tests/rtl/pa_seq_tb.sv`` for the same sequences.
    * - 5
      - The sleep current was not measurable: the RTL sequencer draws no current, and a
        200 ns run from an awake state cannot settle micro-amp nodes.

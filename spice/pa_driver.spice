@@ -8,7 +8,7 @@ XMgp2 nand_out rf_en VDDG VDDG sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p
 XMgn1 nand_out rf_in nand_mid VSS sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 XMgn2 nand_mid rf_en VSS VSS sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 * With rf_in resting low the stack's middle node floats when rf_en falls, and the
-* overlap of the lower device kicked it to -0.2 V, 1.52 V under the upper one at ff.
+* overlap of the lower device kicked it to -0.2 V, 1.52 V across the upper one at ff.
 * About 70 fF here holds the kick to a few tens of millivolts.
 XCmid nand_mid VSS cap_cmim w=7u l=7u
 Cwire_in rf_in VSS 20f

@@ -6,7 +6,7 @@
 XMhgp hdr_g drv_on VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMhgn hdr_g drv_on VSS VSS sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
-* header, thick oxide for 0.03 nA/um off at ff and 85 C, 12 mm for about 2 ohm at ss
+* header, thick oxide for 0.02 nA/um off at ff and 85 C, 12 mm for about 1.9 ohm at ss
 XMhdr VDDG hdr_g VDD VDD sg13_hv_pmos w=12000u l=0.4u ng=1200 ad=2280p as=2283p pd=12460u ps=12480u
 Cwire_vddg VDDG VSS 0.2p
 
@@ -32,13 +32,13 @@ XMfa_p fast_n fast VDD VDD sg13_lv_pmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=
 XMfa_n fast_n fast VSS VSS sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 XMfb_p fast_p fast_n VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 XMfb_n fast_p fast_n VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+
 * fast divider's top switch, its own drive with a weak pull-down on purpose: a fast fall
 * kicked the divider's top node below VSS through the switch, 1.48 V across it at ff
 XMft_p fast_top_n fast VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 XMft_n fast_top_n fast VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * VDD decoupling, 14 x 15 pF, with a separate damping branch against the pin inductance
-
 XCvdd1 VDD VSS cap_cmim w=100u l=100u
 XCvdd2 VDD VSS cap_cmim w=100u l=100u
 XCvdd3 VDD VSS cap_cmim w=100u l=100u

@@ -47,7 +47,7 @@ def test_ngspice_binary_and_ascii_agree(rc_folder):
 
 
 def test_hand_written_ascii():
-    raw = read_raw(CASES / "rc_ascii.raw")
+    raw = read_raw(CASES / "rc_ascii_raw.txt")
     assert list(raw) == ["time", "v(in)", "v(x1.mid)", "i(v1)"]
     assert raw.time.tolist() == [0.0, 1e-9, 3e-9]
     assert raw["v(x1.mid)"].tolist() == [0.0, 0.25, 0.75]
@@ -68,7 +68,7 @@ def test_truncated_binary(rc_folder, tmp_path):
 
 
 def test_truncated_ascii(tmp_path):
-    text = (CASES / "rc_ascii.raw").read_text().rstrip().rsplit("\n", 1)[0]
+    text = (CASES / "rc_ascii_raw.txt").read_text().rstrip().rsplit("\n", 1)[0]
     (tmp_path / "cut.raw").write_text(text + "\n")
     with pytest.raises(RawFileError, match="truncated"):
         read_raw(tmp_path / "cut.raw")
@@ -94,7 +94,7 @@ def test_no_time_vector(tmp_path, raw_writer):
 
 
 def test_garbled_ascii_value(tmp_path):
-    text = (CASES / "rc_ascii.raw").read_text().replace("2.500000000000000e-01", "2.5e-0x1")
+    text = (CASES / "rc_ascii_raw.txt").read_text().replace("2.500000000000000e-01", "2.5e-0x1")
     (tmp_path / "bad.raw").write_text(text)
     with pytest.raises(RawFileError, match="unparseable"):
         read_raw(tmp_path / "bad.raw")
