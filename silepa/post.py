@@ -147,7 +147,6 @@ def post_modes(folder):
 
 def post_drive(folder):
     raw = read_raw(folder / DRIVE_RAW)
-    vector(raw, TIME)
     info = []
     return {"vpeak_v": peak(raw, folder, info)}, info
 
