@@ -9,11 +9,19 @@ CONFIG := signoff/silepa.toml
 # signoff runs the benches' posts as python3, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv pa test pytest signoff device clean
+.PHONY: all venv benches pa test pytest signoff device clean
 
-all: venv rtl
+all: venv rtl benches
 
 include mk/rtl.mk
+
+# every terminal net of the netlists that the benches simulate, for their save lists
+SAVES := build/benches/saves.inc
+
+benches: $(SAVES)
+
+$(SAVES): $(CONFIG) $(wildcard signoff/*.toml) $(wildcard spice/*.spice) silepa/saves.py silepa/netlist.py $(VENV)/.done
+	$(PYTHON) -m silepa.saves $(CONFIG) -o $@
 
 venv: $(VENV)/.done
 

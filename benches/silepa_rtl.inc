@@ -1,11 +1,5 @@
 * silepa with its sequencer as RTL, supplies through 0.2 nH, the 50 ohm load and the saved nets
-.include $ROOT/spice/ind_q12.spice
-.include $ROOT/spice/pa_load.spice
-.include $ROOT/spice/pa_core.spice
-.include $ROOT/spice/pa_driver.spice
-.include $ROOT/spice/pa_bias.spice
-.include $ROOT/spice/pa_pwrdn.spice
-.include $ROOT/spice/silepa.spice
+.include $ROOT/benches/silepa_cells.inc
 .include $ROOT/benches/pa_seq_rtl.inc
 
 * sequencer view: the RTL through d_cosim
@@ -24,12 +18,9 @@ Cready ready 0 10f
 
 Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en ready silepa
 
-* figures' vectors, then every terminal net of the thin-oxide devices
+* figures' vectors, then every terminal net of the thin-oxide devices, listed at build time
 .save v(rf_out) v(en) v(vdd_src) i(vvdd) v(vdrain_src) i(vvdrain) v(rf_src) v(rf_in)
 .save v(vdd_pin) v(vdrain_pin) v(clk) v(rst_n) v(ready)
 .save v(xdut.drv_on) v(xdut.rf_on) v(xdut.clamp) v(xdut.bias_on) v(xdut.fast)
-.save v(xdut.vddg) v(xdut.gate) v(xdut.drain) v(xdut.drive) v(xdut.rf_en)
-.save v(xdut.bias_n) v(xdut.fast_n) v(xdut.fast_p) v(xdut.fast_top_n)
-.save v(xdut.xpwrdn.hdr_g) v(xdut.xpwrdn.rf_on_b) v(xdut.xpwrdn.clamp_b) v(xdut.xpwrdn.clamp_g)
-.save v(xdut.xdriver.nand_out) v(xdut.xdriver.nand_mid) v(xdut.xdriver.stage1)
-.save v(xdut.drv_out) v(xdut.xbias.top) v(xdut.xbias.ftop) v(xdut.xbias.fbot)
+.save v(xdut.vddg) v(xdut.gate) v(xdut.drain)
+.include $ROOT/build/benches/saves.inc

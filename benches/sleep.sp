@@ -1,11 +1,5 @@
 * silepa sleep bench: power-down current with the sequencer as kit cells at transistor level
-.include $ROOT/spice/ind_q12.spice
-.include $ROOT/spice/pa_load.spice
-.include $ROOT/spice/pa_core.spice
-.include $ROOT/spice/pa_driver.spice
-.include $ROOT/spice/pa_bias.spice
-.include $ROOT/spice/pa_pwrdn.spice
-.include $ROOT/spice/silepa.spice
+.include $ROOT/benches/silepa_cells.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/rtl/pa_seq_cells.spice
 

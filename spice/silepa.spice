@@ -3,7 +3,12 @@
 Xseq clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS pa_seq
 Xpwrdn drv_on rf_on clamp bias_on fast VDD VDDG gate rf_en bias_n fast_n fast_p fast_top_n VSS pa_pwrdn
 Xdriver rf_in rf_en drive VDDG VSS pa_driver
-Xcore drive gate drain drv_out VDDG VSS pa_core
+Xcore drive core_gate core_drain drv_out VDDG core_vss pa_core
 Xbias bias_n fast_n fast_p fast_top_n gate drv_out VDD VSS pa_bias
 Xload drain rf_out VDRAIN VSS pa_load
+
+* core wiring, computed from the drawn metal and vias by layout/pa_core.tcl
+Rcore_gate gate core_gate {r_core_gate}
+Rcore_drain core_drain drain {r_core_drain}
+Rcore_source core_vss VSS {r_core_source}
 .ends silepa

@@ -1,0 +1,3 @@
+[library]
+cells = ["inv", "core"]
+schematic = "tests/cases/saves/{cell}.spice"
