@@ -9,7 +9,7 @@ CONFIG := signoff/silepa.toml
 # signoff runs the benches' posts as python3, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv benches pa test pytest signoff device clean
+.PHONY: all venv benches pa test pytest signoff device mim clean
 
 all: venv rtl benches
 
@@ -41,6 +41,10 @@ pytest: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# MIM area per block against MIM.g and MIM.gR
+mim: venv
+	$(PYTHON) -m silepa.mim spice/*.spice
 
 # switch and header figures per micron at five corners, for the design notes
 DEVICE_CORNERS := tt:27:1.18:0.33:1.2 ss:85:1.06:0.31:1.08 ff:85:1.30:0.35:1.32 ss:-40:1.06:0.31:1.08 ff:-40:1.30:0.35:1.32
