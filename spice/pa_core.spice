@@ -4,14 +4,39 @@
 * last stage, sized for about 40 ps edges into Cc in series with the switch gate
 XMlp out drive VDDG VDDG sg13_lv_pmos w=480u l=0.13u ng=48 ad=91.2p as=94.2p pd=498.2u ps=518.8u
 XMln out drive VSS VSS sg13_lv_nmos w=240u l=0.13u ng=24 ad=45.6p as=48.6p pd=249.1u ps=269.7u
-Cwire_out out VSS 0.1p
 
-* Cc about 7 Cg, so the gate swings by k = 0.87 of VDDG
-XCc1 gate out cap_cmim w=82u l=82u
-XCc2 gate out cap_cmim w=82u l=82u
-XCc3 gate out cap_cmim w=82u l=82u
-XCc4 gate out cap_cmim w=82u l=82u
-Cwire_gate gate VSS 0.1p
+* Cc about 7 Cg, so the gate swings by k = 0.87 of VDDG. Thirty 30 um units (40.5 pF),
+* since Magic's cap_cmim generator stops at 30 um and MIM.g allows 5625 um2 a device
+XCc1 gate out cap_cmim w=30u l=30u
+XCc2 gate out cap_cmim w=30u l=30u
+XCc3 gate out cap_cmim w=30u l=30u
+XCc4 gate out cap_cmim w=30u l=30u
+XCc5 gate out cap_cmim w=30u l=30u
+XCc6 gate out cap_cmim w=30u l=30u
+XCc7 gate out cap_cmim w=30u l=30u
+XCc8 gate out cap_cmim w=30u l=30u
+XCc9 gate out cap_cmim w=30u l=30u
+XCc10 gate out cap_cmim w=30u l=30u
+XCc11 gate out cap_cmim w=30u l=30u
+XCc12 gate out cap_cmim w=30u l=30u
+XCc13 gate out cap_cmim w=30u l=30u
+XCc14 gate out cap_cmim w=30u l=30u
+XCc15 gate out cap_cmim w=30u l=30u
+XCc16 gate out cap_cmim w=30u l=30u
+XCc17 gate out cap_cmim w=30u l=30u
+XCc18 gate out cap_cmim w=30u l=30u
+XCc19 gate out cap_cmim w=30u l=30u
+XCc20 gate out cap_cmim w=30u l=30u
+XCc21 gate out cap_cmim w=30u l=30u
+XCc22 gate out cap_cmim w=30u l=30u
+XCc23 gate out cap_cmim w=30u l=30u
+XCc24 gate out cap_cmim w=30u l=30u
+XCc25 gate out cap_cmim w=30u l=30u
+XCc26 gate out cap_cmim w=30u l=30u
+XCc27 gate out cap_cmim w=30u l=30u
+XCc28 gate out cap_cmim w=30u l=30u
+XCc29 gate out cap_cmim w=30u l=30u
+XCc30 gate out cap_cmim w=30u l=30u
 
 * switch, 2.5 mm for 0.44 ohm at ss and 85 C against 2 uA off at ff and 85 C
 XMsw drain gate VSS VSS sg13_lv_nmos w=2500u l=0.13u ng=250 ad=475p as=478p pd=2595u ps=2616u
