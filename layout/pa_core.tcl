@@ -95,7 +95,9 @@ proc gate_row {cx cy nf spine_east} {
     foreach sign {1 -1} {
         set y1 [expr {$cy + $sign * 5.12}]
         set y2 [expr {$cy + $sign * 5.32}]
+        set y3 [expr {$cy + $sign * 6.0}]
         rect metal2 $spine_east [expr {min($y1, $y2)}] [expr {$cx - $half + 0.05}] [expr {max($y1, $y2)}]
+        rect metal2 $spine_east [expr {min($y1, $y3)}] [expr {$cx - $half - 0.35}] [expr {max($y1, $y3)}]
     }
 }
 
@@ -222,3 +224,120 @@ expand
 gds write $out/pa_core.gds
 lassign [box values] x1 y1 x2 y2
 puts "pa_core: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um"
+
+# Interconnect resistance of the switch, from the metal and vias drawn above. Contacts
+# to silicide are left out, since the kit's model carries them in its RSW1 (fitted on
+# contacted devices). Current enters each stripe evenly along its 10 um, and each row's
+# bars evenly along the row; a path fed evenly over a length L and left at one end
+# counts L/3.
+proc parallel {args} {
+    set sum 0.0
+    foreach value $args { set sum [expr {$sum + 1.0 / $value}] }
+    return [expr {1.0 / $sum}]
+}
+
+set stripe_length [expr {2 * $stripe_top}]
+set stripe_ohm_um [expr {1.0 / (0.26 / $rs_m1 + 0.2 / $rs_mx)}]
+set open_length [expr {$stripe_top + $bar_inner + 0.1}]
+set via2_length [expr {$bar_outer - $bar_inner - 0.2}]
+set via1_cuts [via_cuts 0.2 $via1_length]
+set via2_cuts [via_cuts 0.2 $via2_length]
+set stripe_ohm [expr {$r_via / $via1_cuts + $r_via / $via2_cuts
+    + pow($open_length / $stripe_length, 2) * $stripe_ohm_um * $open_length / 3.0
+    + pow($via2_length / $stripe_length, 2) * $stripe_ohm_um * $via2_length / 3.0}]
+
+set bar_ohm_um [expr {$rs_mx / (3 * ($bar_outer - $bar_inner))}]
+set row_length [expr {$switch_nf * $pitch}]
+set drain_stripes [expr {$switch_nf / 2 + 1}]
+set source_stripes [expr {$switch_nf + 1 - $drain_stripes}]
+set drain_reach [expr {[lindex $drain_bus 0] - $switch_half}]
+set source_reach [expr {-$switch_half - [lindex $vss_bus 1]}]
+set drain_row [expr {$stripe_ohm / $drain_stripes + $bar_ohm_um * ($row_length / 3.0 + $drain_reach)}]
+set source_row [expr {$stripe_ohm / $source_stripes + $bar_ohm_um * ($row_length / 3.0 + $source_reach)}]
+
+# Each bus is fed by the rows over its height and left at its centre label on TopMetal2,
+# through every via level in series.
+set bus_width [expr {[lindex $drain_bus 1] - [lindex $drain_bus 0]}]
+set bus_height [expr {2 * $switch_top}]
+set bus_sheet [parallel [expr {$rs_mx / 3.0}] $rs_tm1 $rs_tm2]
+set row_span [expr {($switch_rows - 1) / 2.0 * $row_pitch}]
+set bus_ohm [expr {$bus_sheet * $row_span / $bus_width / 6.0
+    + 2 * $r_via / [via_cuts [expr {$bus_width - 0.2}] [expr {$bus_height - 0.2}]]
+    + $r_topvia1 / [topvia1_cuts [expr {$bus_width - 0.8}] [expr {$bus_height - 0.8}]]
+    + $r_topvia2 / [topvia2_cuts $bus_width $bus_height]}]
+
+set r_drain [expr {$drain_row / $switch_rows + $bus_ohm}]
+set r_source [expr {$source_row / $switch_rows + $bus_ohm}]
+set cont_cuts [cuts 9.86 0.16 0.18 0.0]
+set r_contacts [expr {$r_cont / $cont_cuts / ($drain_stripes * $switch_rows)}]
+
+# Gate: Elmore delay from Cc's top plate to the farthest finger's poly contact, every
+# row loaded by 2.5 fF per um of width (the gate with its Miller share, as planned)
+set row_farads [expr {2.5e-15 * 10 * $switch_nf}]
+set gate_farads [expr {$row_farads * $switch_rows}]
+set m12_sheet [parallel $rs_m1 $rs_mx]
+set feed_width [expr {2 * $feed_half}]
+set drop_side [expr {[lindex $drop 1] - [lindex $drop 0]}]
+set feed_ohm [expr {$rs_tm1 * (6.8 / $feed_width)
+    + 4 * $r_via / [via_cuts [expr {$drop_side - 0.2}] [expr {$feed_width - 0.2}]]
+    + $r_topvia1 / [topvia1_cuts [expr {$drop_side - 0.8}] [expr {$feed_width - 0.8}]]
+    + $m12_sheet * (([lindex $spine 0] + [lindex $spine 1]) / 2.0 - [lindex $drop 1]) / $feed_width}]
+set spine_ohm_um [expr {$m12_sheet / ([lindex $spine 1] - [lindex $spine 0])}]
+set spine_delay 0.0
+for {set k [expr {$switch_rows / 2}]} {$k < $switch_rows} {incr k} {
+    set y [expr {($k - ($switch_rows - 1) / 2.0) * $row_pitch}]
+    set spine_delay [expr {$spine_delay + $spine_ohm_um * $y * $row_farads}]
+}
+set reach_ohm [expr {$rs_mx * ($switch_half + 0.35 - [lindex $spine 1]) / (2 * 0.88)}]
+set gate_bar_ohm_um [expr {1.0 / (2 * (0.21 / $rs_m1 + 0.2 / $rs_mx))}]
+set row_delay [expr {($reach_ohm + $gate_bar_ohm_um * $row_length / 2.0) * $row_farads}]
+set gate_delay [expr {$feed_ohm * $gate_farads + $spine_delay + $row_delay}]
+set r_gate [expr {$gate_delay / $gate_farads}]
+set poly_ohm [expr {$rs_poly * 10 / 0.13}]
+set finger_delay [expr {$poly_ohm / 8.0 * 2.5e-15 * 10}]
+
+# Electromigration: SG13G2 Process Specification section 2.15 (11 years at 105 C), held
+# against the drain's RMS current at ff. The ideal Class-E switch current has an RMS of
+# 1.54 and a peak of 2.86 times its mean, so the planned 0.25 A peak gives 0.134 A.
+set i_rms 0.134
+set stripe_amps [expr {$i_rms / ($drain_stripes * $switch_rows) * $open_length / $stripe_length}]
+set em [list \
+    stripe [expr {$stripe_amps / (0.36e-3 + 0.6e-3)}] \
+    via2 [expr {$i_rms / ($drain_stripes * $switch_rows * $via2_cuts) / 0.4e-3}] \
+    bar [expr {$i_rms / $switch_rows / (3 * 2e-3 * ($bar_outer - $bar_inner))}] \
+    bus [expr {$i_rms / 2.0 / ($bus_width * (15e-3 + 16e-3))}]]
+
+set wires [open $out/pa_core_wires.spice w]
+puts $wires "* pa_core interconnect, from layout/pa_core.tcl"
+puts $wires ".param r_core_drain=[format %.4g $r_drain]"
+puts $wires ".param r_core_source=[format %.4g $r_source]"
+puts $wires ".param r_core_gate=[format %.4g $r_gate]"
+close $wires
+
+set report [open $out/pa_core_wires.txt w]
+puts $report "drain [format %.4f $r_drain] ohm: stripes [format %.4f [expr {$stripe_ohm / $drain_stripes / $switch_rows}]], bars [format %.4f [expr {($drain_row - $stripe_ohm / $drain_stripes) / $switch_rows}]], bus [format %.4f $bus_ohm]"
+puts $report "source [format %.4f $r_source] ohm: stripes [format %.4f [expr {$stripe_ohm / $source_stripes / $switch_rows}]], bars [format %.4f [expr {($source_row - $stripe_ohm / $source_stripes) / $switch_rows}]], bus [format %.4f $bus_ohm]"
+puts $report "drain and source [format %.4f [expr {$r_drain + $r_source}]] ohm (budget 0.05); drain contacts [format %.4f $r_contacts] ohm, in the model"
+puts $report "stripe: via1 $via1_cuts cuts, via2 $via2_cuts cuts, [format %.3f $stripe_ohm] ohm"
+puts $report "gate [format %.3f $r_gate] ohm, delay [format %.2f [expr {$gate_delay * 1e12}]] ps (budget 5): feed [format %.3f $feed_ohm] ohm, spine [format %.2f [expr {$spine_delay * 1e12}]] ps, row [format %.2f [expr {$row_delay * 1e12}]] ps, load [format %.2f [expr {$gate_farads * 1e12}]] pF"
+puts $report "finger poly [format %.0f $poly_ohm] ohm end to end, [format %.2f [expr {$finger_delay * 1e12}]] ps to its middle"
+set shares {}
+foreach {part share} $em { lappend shares "$part [format %.2f $share]" }
+puts $report "EM at [format %.3f $i_rms] A RMS, share of the limit: [join $shares {, }]"
+close $report
+puts [exec cat $out/pa_core_wires.txt]
+
+# capacitance-only extraction, one device per finger, for scripts/reduce_extracted.py
+cd $out
+load pa_core
+select top cell
+extract no resistance
+extract do capacitance
+extract do coupling
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o pa_core.extracted.spice
+quit -noprompt

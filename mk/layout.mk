@@ -1,0 +1,29 @@
+# Drawn core: layout, interconnect resistances, reduced extraction and its picture
+
+MAGIC ?= magic
+KLAYOUT ?= klayout
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_BUILD := build/layout
+CORE_PORTS := drive gate drain out VDDG VSS
+
+.PHONY: layout layout-png layout-clean
+
+layout: $(LAYOUT_BUILD)/pa_core.reduced.spice
+
+# The script writes the GDS, pa_core_wires.spice and Magic's extraction in one run.
+$(LAYOUT_BUILD)/pa_core.gds $(LAYOUT_BUILD)/pa_core_wires.spice $(LAYOUT_BUILD)/pa_core.extracted.spice &: layout/pa_core.tcl mk/layout.mk
+	@mkdir -p $(LAYOUT_BUILD)
+	LAYOUT_OUT=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/pa_core.tcl \
+	    < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1 || { tail -20 $(LAYOUT_BUILD)/magic.log; exit 1; }
+	@grep -A8 '^pa_core:' $(LAYOUT_BUILD)/magic.log
+
+$(LAYOUT_BUILD)/pa_core.reduced.spice: $(LAYOUT_BUILD)/pa_core.extracted.spice scripts/reduce_extracted.py
+	$(PYTHON) scripts/reduce_extracted.py $< --subckt pa_core --ports "$(CORE_PORTS)" -o $@
+
+layout-png: doc/pa_core_layout.png
+
+doc/pa_core_layout.png: $(LAYOUT_BUILD)/pa_core.gds scripts/layout_png.py
+	QT_QPA_PLATFORM=offscreen $(KLAYOUT) -zz -rd gds=$< -rd png=$@ -rd width=900 -r scripts/layout_png.py
+
+layout-clean:
+	rm -rf $(LAYOUT_BUILD)

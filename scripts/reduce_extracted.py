@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Merge Magic's per-finger MOS devices into one device with ng for each set of four nets."""
+
+import argparse
+import re
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+MOS = re.compile(r"sg13_(lv|hv)_[np]mos$")
+SUMMED = ("w", "ad", "as", "pd", "ps")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class ReduceError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise ReduceError(f"not a number: {text!r}")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+def lines_of(text):
+    """Logical lines, with '+' continuations joined and comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise ReduceError("a continuation line comes first")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def read_subckt(text, name):
+    """The element lines of .subckt name, and its port list."""
+    body, ports, inside = [], None, False
+    for line in lines_of(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside, ports = True, words[2:]
+        elif words[0].lower() == ".ends" and inside:
+            return body, ports
+        elif inside:
+            body.append(line)
+    raise ReduceError(f"no complete .subckt {name} in the extracted netlist")
+
+
+def parse_device(line):
+    words = line.split()
+    values = OrderedDict()
+    nodes = []
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            values[key.lower()] = value
+        else:
+            nodes.append(word)
+    if len(nodes) < 2:
+        raise ReduceError(f"cannot read {line!r}")
+    return words[0], nodes[:-1], nodes[-1], values
+
+
+def reduce(text, name, ports):
+    body, _ = read_subckt(text, name)
+    groups = OrderedDict()
+    kept = []
+    seen = set()
+    for line in body:
+        first = line[0].upper()
+        if first == "X":
+            element, nodes, model, values = parse_device(line)
+            if MOS.match(model.lower()):
+                if len(nodes) != 4:
+                    raise ReduceError(f"{element} has {len(nodes)} nodes, not 4")
+                missing = [key for key in (*SUMMED, "l") if key not in values]
+                if missing:
+                    raise ReduceError(f"{element} lacks {', '.join(missing)}")
+                drain, gate, source, bulk = nodes
+                key = (model, min(drain, source), max(drain, source), gate, bulk, values["l"])
+                groups.setdefault(key, []).append((drain, source, values))
+            else:
+                kept.append(line)
+            seen.update(nodes)
+        elif first in "CR":
+            words = line.split()
+            if len(words) < 4:
+                raise ReduceError(f"cannot read {line!r}")
+            number(words[3])
+            kept.append(line)
+            seen.update(words[1:3])
+        else:
+            raise ReduceError(f"unexpected line {line!r}")
+    if not groups:
+        raise ReduceError("the extracted netlist holds no MOS device")
+    absent = [port for port in ports if port not in seen]
+    if absent:
+        raise ReduceError(f"ports not in the extracted netlist: {' '.join(absent)}")
+
+    merged = []
+    for number_of, ((model, _, _, gate, bulk, length), fingers) in enumerate(groups.items()):
+        # Magic names drain and source per finger at random. The side on the bulk's net is
+        # the source; failing that, most fingers decide.
+        orientations = [(drain, source) for drain, source, _ in fingers]
+        drain, source = max(set(orientations), key=lambda pair: (pair[1] == bulk, orientations.count(pair), -orientations.index(pair)))
+        total = dict.fromkeys(SUMMED, 0.0)
+        for finger_drain, _, values in fingers:
+            flipped = finger_drain != drain
+            for key in SUMMED:
+                other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(key, key) if flipped else key
+                total[key] += number(values[other])
+        sizes = " ".join(f"{key}={total[key] * 1e12:.6g}p" if key in ("ad", "as") else f"{key}={total[key] * 1e6:.6g}u"
+                         for key in SUMMED)
+        # pre_layout=0, as for any extracted device: the wiring's capacitance is in the netlist.
+        merged.append(f"XM{number_of} {drain} {gate} {source} {bulk} {model} {sizes} l={length} ng={len(fingers)} pre_layout=0")
+
+    header = [f"* {name}, Magic's extraction with fingers merged by scripts/reduce_extracted.py",
+              f".subckt {name} {' '.join(ports)}"]
+    return "\n".join(header + merged + kept + [f".ends {name}", ""])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("extracted", type=Path)
+    parser.add_argument("--subckt", required=True)
+    parser.add_argument("--ports", required=True, help="port order, space separated")
+    parser.add_argument("-o", "--output", type=Path, required=True)
+    args = parser.parse_args(argv)
+    try:
+        if not args.extracted.is_file():
+            raise ReduceError(f"{args.extracted} does not exist")
+        text = reduce(args.extracted.read_text(), args.subckt, args.ports.split())
+    except ReduceError as error:
+        print(f"reduce_extracted: {error}", file=sys.stderr)
+        return 1
+    args.output.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
