@@ -1,0 +1,70 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES
+
+SCRIPT = Path(__file__).parents[1] / "scripts" / "reduce_extracted.py"
+spec = importlib.util.spec_from_file_location("reduce_extracted", SCRIPT)
+reduce_extracted = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(reduce_extracted)
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("XM"):
+            values = dict(word.split("=") for word in words[6:])
+            found[tuple(words[1:5])] = {key: reduce_extracted.number(value) if key != "pre_layout" else value
+                                        for key, value in values.items()}
+    return found
+
+
+def run(tmp_path, case, ports="d g s g2"):
+    output = tmp_path / "reduced.spice"
+    code = reduce_extracted.main([str(CASES / case), "--subckt", "cell", "--ports", ports, "-o", str(output)])
+    return code, output
+
+
+def test_fingers_on_the_same_nets_merge(tmp_path):
+    code, output = run(tmp_path, "reduce_fingers.spice")
+    assert code == 0
+    text = output.read_text()
+    assert ".subckt cell d g s g2" in text
+    merged = devices(text)[("d", "g", "s", "s")]
+    assert merged["ng"] == 3
+    assert merged["w"] == pytest.approx(30e-6)
+    # the flipped finger adds its source junction to the drain's
+    assert merged["ad"] == pytest.approx(1.9e-12 + 3.4e-12 + 1.9e-12)
+    assert merged["as"] == pytest.approx(3 * 1.9e-12)
+    assert merged["pd"] == pytest.approx(10.38e-6 + 20.68e-6 + 10.38e-6)
+
+
+def test_fingers_on_other_nets_stay_apart(tmp_path):
+    _, output = run(tmp_path, "reduce_fingers.spice")
+    found = devices(output.read_text())
+    assert set(found) == {("d", "g", "s", "s"), ("d", "g2", "s", "s")}
+    assert found[("d", "g2", "s", "s")]["ng"] == 1
+
+
+def test_capacitors_are_kept(tmp_path):
+    _, output = run(tmp_path, "reduce_fingers.spice")
+    lines = output.read_text().splitlines()
+    assert "C0 d s 0.5p" in lines
+    assert "C1 g s 12.5f" in lines
+    assert "X4 g d cap_cmim l=30u w=30u" in lines
+
+
+@pytest.mark.parametrize("case", ["no_such_file.spice", "reduce_missing_ps.spice", "reduce_truncated.spice"])
+def test_missing_or_garbled_input_fails(tmp_path, case):
+    code, output = run(tmp_path, case, ports="d g s")
+    assert code != 0
+    assert not output.exists()
+
+
+def test_a_port_missing_from_the_layout_fails(tmp_path):
+    code, output = run(tmp_path, "reduce_fingers.spice", ports="d g s VDD")
+    assert code != 0
+    assert not output.exists()
