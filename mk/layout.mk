@@ -18,7 +18,7 @@ $(LAYOUT_BUILD)/pa_core.gds $(LAYOUT_BUILD)/pa_core_wires.spice $(LAYOUT_BUILD)/
 	@grep -A8 '^pa_core:' $(LAYOUT_BUILD)/magic.log
 
 $(LAYOUT_BUILD)/pa_core.reduced.spice: $(LAYOUT_BUILD)/pa_core.extracted.spice scripts/reduce_extracted.py
-	$(PYTHON) scripts/reduce_extracted.py $< --subckt pa_core --ports "$(CORE_PORTS)" -o $@
+	python3 scripts/reduce_extracted.py $< --subckt pa_core --ports "$(CORE_PORTS)" -o $@
 
 layout-png: doc/pa_core_layout.png
 

@@ -32,7 +32,8 @@ for (layer, datatype), colour, filled in LAYERS:
     props.dither_pattern = 0 if filled else 1
     props.transparent = not filled
     view.insert_layer(view.end_layers(), props)
-view.zoom_fit()
-box = view.box()
+box = view.cellview(index).layout().top_cell().dbbox().enlarged(5, 5)
 height = int(width * box.height() / box.width())
+view.resize(width, height)
+view.zoom_box(box)
 view.save_image(png, width, height)
