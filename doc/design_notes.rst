@@ -46,7 +46,7 @@ Device                 Size                              Reason
 Switch                 2.5 mm / 0.13 um, 250 fingers     0.44 ohm at ss, 85 C; 2.0 uA off at ff, 85 C
 Header                 hv PMOS 12 mm / 0.4 um            1.9 ohm at ss, 85 C; 0.24 uA off at ff, 85 C
 Last driver stage      240 / 480 um                      about 40 ps edges into Cc and the gate
-Coupling capacitor Cc  4 x 82 um x 82 um cap_cmim        40 pF, about 7 times the gate
+Coupling capacitor Cc  30 x 30 um x 30 um cap_cmim        40.5 pF, about 7 times the gate
 Gate clamp             20 um nmos                        small next to the gate's 3.3 pF
 Main bias divider      rsil 2150 + 218 ohm, 40 um cut    ratio 0.09 to the last stage's output, 9 ns
 Fast-charge divider    rsil 713 + 59 ohm, cut both legs  one third of the main's resistance
@@ -72,6 +72,231 @@ inverse of rf_in, so an rf_in that stops high would leave the switch off but one
 stops low would turn it fully on. We use a NAND followed by two inverters instead, so
 the last stage's output is rf_in AND rf_en. It rests low whenever rf_in rests low or
 rf_en is low. The taper is then 3.5 to 4 per stage over three stages instead of four.
+
+Drawn core
+----------
+
+The drawn cell is pa_core: the last driver stage, the coupling capacitor Cc and the
+switch, with the schematic's ports. ``make layout`` runs ``layout/pa_core.tcl`` in Magic,
+which places the kit's generated devices (``sg13g2::sg13_lv_nmos``, ``sg13_lv_pmos`` and
+``cap_cmim``) and draws the straps, buses and vias. The same run writes the GDS, the
+interconnect resistances (``build/layout/pa_core_wires.spice``) and Magic's
+capacitance-only extraction, and ``scripts/reduce_extracted.py`` then merges the fingers
+into ``build/layout/pa_core.reduced.spice``, the cell's extracted netlist. ``make
+layout-png`` draws ``doc/pa_core_layout.png``. Figures below are from the extracted
+layout unless a line says schematic.
+
+Placement
+~~~~~~~~~
+
+From west to east the cell holds the last stage, Cc and the switch. The drain bus is on
+the east edge, where the load network attaches.
+
+==============  =============================================  ==============================================
+Part            Placement                                      Reason
+==============  =============================================  ==============================================
+Switch          10 rows of 25 fingers of 10 um, each row in    short rows keep the lateral resistance of the
+                its own guard ring; drain and source on         bars low, and every row sees the same path
+                alternate Metal1 and Metal2 stripes
+Drain path      Metal3 to Metal5 bars over the north half of   Via2 lands only where a stripe meets its own
+                each row, into a 30 um bus from Metal3 to      bar; the bus is on the load side
+                TopMetal2 on the east
+Source path     the same bars over the south half, into a      mirror of the drain, so both see the same
+                30 um VSS bus on the west                      resistance
+Gate            poly contacted at both ends of every finger,   every finger sees the same gate path
+                Metal1 and Metal2 bars, an 8 um spine under
+                the VSS bus fed at its centre
+Cc              5 by 6 array of 30 um cap_cmim, columns        the bottom plate's substrate capacitance loads
+                joined on both plates, top plate to the gate   the last stage, not the gate
+                through one TopVia1 drop beside the array
+Last stage      two PMOS rows and one NMOS row of 24 fingers   short connection to Cc's bottom plate, rails on
+                west of Cc, drains east to the out bus on      the stage's own side
+                Metal3 to Metal5, sources west to the VDDG
+                and VSS rails
+==============  =============================================  ==============================================
+
+The last stage's VSS rail joins the switch's VSS bus by a TopMetal2 strap below the
+array. The cell is 292.76 um by 198.40 um, 58,085 um², as ``signoff run
+signoff/pa_core.toml`` reports it (pa_core.area_um2). Cc alone takes 27,000 um² of MIM.
+
+Interconnect resistance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The layout script computes the resistances from the geometry that it draws, with the
+typical sheet and via resistances of the SG13G2 Process Specification (Rev. 1.2,
+sections 2.7, 2.13 and 2.14). Cut counts follow the array rules that Magic uses when it
+writes the GDS.
+
+===========================  ==================  =====================
+Layer                        Sheet (mohm/sq)     Via (ohm a cut)
+===========================  ==================  =====================
+Metal1                       110                 Cont 17 (not counted)
+Metal2 to Metal5             88                  Via1 to Via4, 9
+TopMetal1                    18                  TopVia1, 2.2
+TopMetal2                    11                  TopVia2, 1.1
+Gate poly (Rsil, salicided)  7000
+===========================  ==================  =====================
+
+We count from Metal1 up. The contacts to silicide add 0.0045 ohm on each side, but the
+kit's model already holds them in its series resistance (RSW1 of 130 ohm um, 0.052 ohm
+at 2.5 mm), which was fitted on contacted devices.
+
+For the drain, each stripe carries its current through 24 Via1 cuts, along the stripe to
+its bar and through 10 Via2 cuts, 1.44 ohm a stripe. Current enters a stripe evenly along
+its length, so a stretch of length L that is left at one end counts L/3, and the same
+holds for each row's bars on their way to the bus. The bus is fed by the ten rows over
+its height and left at its centre, through every via level in series, which is the
+pessimistic reading.
+
+=================  ==============  ==============  ==============
+Path               Stripes (ohm)   Bars (ohm)      Bus (ohm)
+=================  ==============  ==============  ==============
+Drain, 0.0187      0.0111          0.0032          0.0044
+Source, 0.0187     0.0111          0.0032          0.0044
+=================  ==============  ==============  ==============
+
+Drain and source together add 0.0375 ohm against the budget of 0.05 ohm. Our first strap
+plan failed this budget on paper, see below.
+
+The gate path is judged by its delay. We take an Elmore delay from Cc's top plate to the
+poly contact of the farthest finger, with every row loaded by 2.5 fF per um of width
+(the plan's figure, which counts the Miller share; the device bench gives 1.33 fF/um at
+zero drain bias), 6.25 pF in all. The feed from the array through the TopVia1 drop to the
+spine's centre is 0.35 ohm and costs 2.2 ps, the spine 0.62 ps and a row's bars 0.95 ps,
+so the farthest finger is reached after 3.77 ps against the budget of 5 ps. The gate
+resistance handed to the top level is that delay over the load, 0.604 ohm. Each finger's
+own poly (538 ohm end to end, contacted at both ends) adds 1.7 ps to the middle of the
+finger, which belongs to the device and is the same for every finger.
+
+The three values go to the top level as ``r_core_drain``, ``r_core_source`` and
+``r_core_gate`` (build/layout/pa_core_wires.spice, from ``make layout``).
+
+Electromigration
+~~~~~~~~~~~~~~~~
+
+We size the metal by the maximum current densities of the SG13G2 Process Specification,
+section 2.15 (11 years at 105 C): 0.36 mA for a Metal1 line of 0.16 to 0.36 um, 0.6 mA
+for a Metal2 line of 0.2 to 0.3 um, 2 mA/um for wider Metal2 to Metal5, 15 and 16 mA/um
+for TopMetal1 and TopMetal2, and 0.4, 1.4 and 10 mA a cut for Via1 to Via4, TopVia1 and
+TopVia2. The drain's RMS current at ff was not simulated. We take it from the plan's
+0.25 A peak and the ideal Class-E switch current, whose RMS is 1.54 times and peak
+2.86 times its mean, which gives 0.134 A RMS. The plan's drain power at ff and 0.35 V
+(22 mW, so 63 mA mean and 97 mA RMS) stays below that.
+
+=========================================  =================
+Part at 0.134 A RMS                        Share of limit
+=========================================  =================
+Stripe, Metal1 and Metal2 at the bar edge  0.59
+Via2 crossing                              0.26
+Row bars, Metal3 to Metal5                 0.53
+Bus, TopMetal1 and TopMetal2               0.07
+=========================================  =================
+
+Extraction and the reduced netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts 322 MOS fingers and the 30 MIM units. The reduced netlist merges the
+fingers that share all four nets into three devices with ng (250, 48 and 24), sums w
+and the junction areas and perimeters, and keeps every capacitor. Magic's drain and
+source names vary from finger to finger, so the side on the bulk's net is taken as the
+source and the areas are swapped with it. Every merged device gets ``pre_layout=0``, as
+signoff gives Magic's own devices, because the wiring's capacitance is now in the
+netlist. The wiring capacitance is 2188 fF (pa_core.wiring_fF of ``signoff run
+signoff/pa_core.toml``).
+
+=================  ==============
+Nets               Wiring (fF)
+=================  ==============
+drain, VSS         990
+gate, VSS          384
+out, VSS           333
+out, VDDG          175
+gate, out          134
+gate, drain        55
+drive, VDDG        50
+drive, VSS         43
+drive, out         16
+VDDG, VSS          9
+=================  ==============
+
+Most of the drain's wiring capacitance is the interleaved drain and source stripes of
+the switch.
+
+Sign-off of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/pa_core.toml`` passes DRC (the kit's KLayout deck, no violation),
+LVS (33 devices and 6 ports), pex, the core row at tt, ss_hot and ff_cold, and the planted
+layout fault (a missing TopVia1 array in the gate feed, which LVS refuses). The whole run
+takes about 50 s on the shared machine, and ``make layout`` about 7 s from a clean build.
+
+One pa run at tt (``signoff sim signoff/silepa.toml pa --corner tt``) confirms that the main
+configuration takes the reduced netlist and that the post finds every terminal. It gave
+10.42 dBm, 48.4 % drain efficiency, 25.3 % PAE, 43.4 mW and a peak of 1.33 V, before Csh is
+re-centred and without the interconnect resistances at the core's ports, so these are no
+release figures.
+
+The core bench (``benches/core.sp``) drives pa_core from a 10 ohm source, the estimate of
+the second driver stage (9.4 ohm for its 80 um NMOS and 9.9 ohm for its 200 um PMOS at tt
+from the device figures). The main divider is written in as pa_bias's rsil legs without
+the cut switch, and the drain sits on 6.5 ohm from the drain rail. The drive rests high,
+which leaves the last stage's output low, starts at 1 ns and runs to 60 ns, more than
+five divider time constants of about 9 ns. The row holds the gate's swing over the last
+five periods to at least 1.02 V.
+
+==========  ==============  ==============  ==============
+Corner      Gate low (V)    Gate high (V)   Swing (V)
+==========  ==============  ==============  ==============
+tt          0.077           1.236           1.159
+ss_hot      0.055           1.121           1.066
+ff_cold     0.099           1.347           1.248
+==========  ==============  ==============  ==============
+
+On the schematic at tt the swing is 1.164 V (``signoff sim signoff/pa_core.toml core
+--corner tt --schematic``). With only 10 of the 30 Cc units, a schematic copy gave 1.003 V
+at tt, below the limit, so the row catches a broken array.
+
+Drain charge for Csh
+~~~~~~~~~~~~~~~~~~~~
+
+The drain charge over a 0 to 1.2 V ramp, with every other port at 0 V, comes from
+``benches/core_charge.sp`` (``signoff sim signoff/pa_core.toml charge --corner tt``, with
+and without ``--schematic``).
+
+==================  ==============  ==========================
+Netlist             Charge (pC)     Equivalent capacitance (pF)
+==================  ==============  ==========================
+Schematic           1.652           1.377
+Extracted, reduced  2.487           2.073
+Difference          0.835           0.696
+==================  ==============  ==========================
+
+The MIM part of Csh in pa_load is to be cut by 0.70 pF, and the drain's wire load in
+pa_load removed, since the extraction now carries the bus.
+
+Layout failures
+~~~~~~~~~~~~~~~
+
+First strap plan over budget
+   The first plan took the drain of each row up to TopMetal1 and through TopVia2 into a
+   TopMetal2 plate over the switch, with the source on TopMetal1 bars beside it. A
+   TopMetal1 bar of 3.7 um holds one row of TopVia2 cuts, so the drain alone came to
+   about 0.048 ohm in the hand calculation, with the plate's own lateral resistance on
+   top. Fix: both nets leave each row sideways on Metal3 to Metal5 bars into full-stack
+   buses beside the switch, 30 um wide, and the gate spine moved under the VSS bus.
+
+Planted label fault refused by the build
+   The first planted fault put the VDDG label on the VSS rail. The reduction script
+   refused the extraction because a port was missing, so the fault's build failed before
+   LVS could see it, which signoff counts as no catch. Fix: the planted fault is now a
+   missing TopVia1 array in the gate feed, which leaves every port in place and which LVS
+   refuses.
+
+Merged switch written the wrong way round
+   Magic names drain and source per finger, and the first reduction took the orientation
+   of the majority, 130 fingers against 120, which put the switch's drain on VSS. It was
+   the same device electrically, but the drain junction then sat on the source. Fix: the
+   side on the bulk's net is the source.
 
 Design failures
 ---------------

@@ -8,6 +8,9 @@ CORE_PORTS := drive gate drain out VDDG VSS
 
 .PHONY: layout layout-png layout-clean
 
+# The main configuration simulates the reduced extraction, so every build makes it.
+all: layout
+
 layout: $(LAYOUT_BUILD)/pa_core.reduced.spice
 
 # The script writes the GDS, pa_core_wires.spice and Magic's extraction in one run.
@@ -15,7 +18,7 @@ $(LAYOUT_BUILD)/pa_core.gds $(LAYOUT_BUILD)/pa_core_wires.spice $(LAYOUT_BUILD)/
 	@mkdir -p $(LAYOUT_BUILD)
 	LAYOUT_OUT=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/pa_core.tcl \
 	    < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1 || { tail -20 $(LAYOUT_BUILD)/magic.log; exit 1; }
-	@grep -A8 '^pa_core:' $(LAYOUT_BUILD)/magic.log
+	@grep -A7 '^pa_core:' $(LAYOUT_BUILD)/magic.log
 
 $(LAYOUT_BUILD)/pa_core.reduced.spice: $(LAYOUT_BUILD)/pa_core.extracted.spice scripts/reduce_extracted.py
 	python3 scripts/reduce_extracted.py $< --subckt pa_core --ports "$(CORE_PORTS)" -o $@
