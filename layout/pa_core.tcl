@@ -43,7 +43,7 @@ set r_via 9.0
 set r_topvia1 2.2
 set r_topvia2 1.1
 
-# cut arrays as Magic writes them (ihp-sg13g2-cifout.tech squares-grid)
+# cut arrays as Magic writes them for this kit (its squares-grid output rules)
 proc cuts {length size space border} {
     return [expr {max(0, int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-9)))}]
 }
