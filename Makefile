@@ -14,6 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 all: venv rtl benches
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # every terminal net of the netlists that the benches simulate, for their save lists
 SAVES := build/benches/saves.inc
