@@ -21,7 +21,7 @@ SAVES := build/benches/saves.inc
 
 benches: $(SAVES)
 
-$(SAVES): $(CONFIG) $(wildcard signoff/*.toml) $(wildcard spice/*.spice) silepa/saves.py silepa/netlist.py $(VENV)/.done
+$(SAVES): $(CONFIG) $(wildcard signoff/*.toml) $(wildcard spice/*.spice) $(LAYOUT_BUILD)/pa_core.reduced.spice silepa/saves.py silepa/netlist.py $(VENV)/.done
 	$(PYTHON) -m silepa.saves $(CONFIG) -o $@
 
 venv: $(VENV)/.done

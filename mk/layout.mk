@@ -11,7 +11,7 @@ CORE_PORTS := drive gate drain out VDDG VSS
 # The main configuration simulates the reduced extraction, so every build makes it.
 all: layout
 
-layout: $(LAYOUT_BUILD)/pa_core.reduced.spice
+layout: $(LAYOUT_BUILD)/pa_core.reduced.spice $(LAYOUT_BUILD)/pa_core.per_finger.spice
 
 # The script writes the GDS, pa_core_wires.spice and Magic's extraction in one run.
 $(LAYOUT_BUILD)/pa_core.gds $(LAYOUT_BUILD)/pa_core_wires.spice $(LAYOUT_BUILD)/pa_core.extracted.spice &: layout/pa_core.tcl mk/layout.mk

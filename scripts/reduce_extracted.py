@@ -68,7 +68,7 @@ def parse_device(line):
     return words[0], nodes[:-1], nodes[-1], values
 
 
-def reduce(text, name, ports):
+def reduce(text, name, ports, merge=True):
     body, _ = read_subckt(text, name)
     groups = OrderedDict()
     kept = []
@@ -85,6 +85,8 @@ def reduce(text, name, ports):
                     raise ReduceError(f"{element} lacks {', '.join(missing)}")
                 drain, gate, source, bulk = nodes
                 key = (model, min(drain, source), max(drain, source), gate, bulk, values["l"])
+                if not merge:
+                    key += (element,)
                 groups.setdefault(key, []).append((drain, source, values))
             else:
                 kept.append(line)
@@ -105,11 +107,13 @@ def reduce(text, name, ports):
         raise ReduceError(f"ports not in the extracted netlist: {' '.join(absent)}")
 
     merged = []
-    for number_of, ((model, _, _, gate, bulk, length), fingers) in enumerate(groups.items()):
+    for number_of, ((model, _, _, gate, bulk, length, *_), fingers) in enumerate(groups.items()):
         # Magic names drain and source per finger at random. The side on the bulk's net is
         # the source; failing that, most fingers decide.
         orientations = [(drain, source) for drain, source, _ in fingers]
         drain, source = max(set(orientations), key=lambda pair: (pair[1] == bulk, orientations.count(pair), -orientations.index(pair)))
+        if drain == bulk:
+            drain, source = source, drain
         total = dict.fromkeys(SUMMED, 0.0)
         for finger_drain, _, values in fingers:
             flipped = finger_drain != drain
@@ -121,7 +125,8 @@ def reduce(text, name, ports):
         # pre_layout=0, as for any extracted device: the wiring's capacitance is in the netlist.
         merged.append(f"XM{number_of} {drain} {gate} {source} {bulk} {model} {sizes} l={length} ng={len(fingers)} pre_layout=0")
 
-    header = [f"* {name}, Magic's extraction with fingers merged by scripts/reduce_extracted.py",
+    how = "merged" if merge else "kept apart"
+    header = [f"* {name}, Magic's extraction with fingers {how} by scripts/reduce_extracted.py",
               f".subckt {name} {' '.join(ports)}"]
     return "\n".join(header + merged + kept + [f".ends {name}", ""])
 
@@ -132,11 +137,14 @@ def main(argv=None):
     parser.add_argument("--subckt", required=True)
     parser.add_argument("--ports", required=True, help="port order, space separated")
     parser.add_argument("-o", "--output", type=Path, required=True)
+    parser.add_argument("--per-finger", action="store_true",
+                        help="keep every finger as its own device, for comparison runs")
     args = parser.parse_args(argv)
     try:
         if not args.extracted.is_file():
             raise ReduceError(f"{args.extracted} does not exist")
-        text = reduce(args.extracted.read_text(), args.subckt, args.ports.split())
+        text = reduce(args.extracted.read_text(), args.subckt, args.ports.split(),
+                      merge=not args.per_finger)
     except ReduceError as error:
         print(f"reduce_extracted: {error}", file=sys.stderr)
         return 1

@@ -39,8 +39,9 @@ def _read_config(path, seen=()):
 
 def cell_views(config_path):
     """Map each listed cell to the netlist file that signoff simulates for it."""
-    cells, pattern, own = [], None, {}
+    cells, pattern, own, variables = [], None, {}, {}
     for part in _read_config(config_path):
+        variables.update(part.get("vars", {}))
         library = part.get("library", {})
         cells += library.get("cells", [])
         pattern = library.get("schematic", pattern)
@@ -57,7 +58,10 @@ def cell_views(config_path):
         view = entry.get("extracted") or entry.get("schematic") or pattern
         if not view:
             raise SavesError(f"{config_path}: cell {name} has no netlist")
-        views[name] = Path(view.replace("{cell}", name))
+        view = view.replace("{cell}", name)
+        for variable, value in sorted(variables.items(), key=lambda item: -len(item[0])):
+            view = view.replace(f"${variable}", str(value))
+        views[name] = Path(view)
     return views
 
 

@@ -68,3 +68,14 @@ def test_a_port_missing_from_the_layout_fails(tmp_path):
     code, output = run(tmp_path, "reduce_fingers.spice", ports="d g s VDD")
     assert code != 0
     assert not output.exists()
+
+
+def test_per_finger_keeps_every_finger(tmp_path):
+    output = tmp_path / "fingers.spice"
+    code = reduce_extracted.main([str(CASES / "reduce_fingers.spice"), "--subckt", "cell", "--ports", "d g s g2",
+                                  "--per-finger", "-o", str(output)])
+    assert code == 0
+    lines = [line.split() for line in output.read_text().splitlines() if line.startswith("XM")]
+    switch = [words for words in lines if words[2] == "g"]
+    assert len(switch) == 3
+    assert all(words[1:5] == ["d", "g", "s", "s"] and "ng=1" in words for words in switch)
