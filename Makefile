@@ -14,6 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 all: venv rtl
 
 include mk/rtl.mk
+include mk/crossings.mk
 
 venv: $(VENV)/.done
 
