@@ -23,15 +23,16 @@ XM2p drive stage1 VDDG VDDG sg13_lv_pmos w=200u l=0.13u ng=20 ad=38p as=41p pd=2
 XM2n drive stage1 VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
 Cwire_drive drive VSS 50f
 
-* gated-rail decoupling, 10 x 15 pF, carries the last stage's edges
-XCdg1 VDDG VSS cap_cmim w=100u l=100u
-XCdg2 VDDG VSS cap_cmim w=100u l=100u
-XCdg3 VDDG VSS cap_cmim w=100u l=100u
-XCdg4 VDDG VSS cap_cmim w=100u l=100u
-XCdg5 VDDG VSS cap_cmim w=100u l=100u
-XCdg6 VDDG VSS cap_cmim w=100u l=100u
-XCdg7 VDDG VSS cap_cmim w=100u l=100u
-XCdg8 VDDG VSS cap_cmim w=100u l=100u
-XCdg9 VDDG VSS cap_cmim w=100u l=100u
-XCdg10 VDDG VSS cap_cmim w=100u l=100u
+* gated-rail decoupling, 11 x 8.4 pF, carries the last stage's edges
+XCdg1 VDDG VSS cap_cmim w=75u l=75u
+XCdg2 VDDG VSS cap_cmim w=75u l=75u
+XCdg3 VDDG VSS cap_cmim w=75u l=75u
+XCdg4 VDDG VSS cap_cmim w=75u l=75u
+XCdg5 VDDG VSS cap_cmim w=75u l=75u
+XCdg6 VDDG VSS cap_cmim w=75u l=75u
+XCdg7 VDDG VSS cap_cmim w=75u l=75u
+XCdg8 VDDG VSS cap_cmim w=75u l=75u
+XCdg9 VDDG VSS cap_cmim w=75u l=75u
+XCdg10 VDDG VSS cap_cmim w=75u l=75u
+XCdg11 VDDG VSS cap_cmim w=75u l=75u
 .ends pa_driver
