@@ -2,8 +2,8 @@
 .subckt pa_pwrdn drv_on rf_on clamp bias_on fast VDD VDDG gate rf_en bias_n fast_n fast_p fast_top_n VSS
 
 * header gate. The pull-down is weak on purpose: at 16 um it charged VDDG in 1.5 ns at ff
-* and rang the VDD pin up to 1.40 V through its 0.2 nH. At 8 um VDDG still reaches about
-* 80 % of the rail by rf_on at ss and -40 C.
+* and rang the VDD pin up to 1.40 V through its 0.2 nH. At 8 um VDDG still reaches two
+* thirds of the rail by rf_on at ss and -40 C, early enough for the wake-up.
 XMhgp hdr_g drv_on VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMhgn hdr_g drv_on VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
