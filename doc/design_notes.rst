@@ -73,6 +73,58 @@ stops low would turn it fully on. We use a NAND followed by two inverters instea
 the last stage's output is rf_in AND rf_en. It rests low whenever rf_in rests low or
 rf_en is low. The taper is then 3.5 to 4 per stage over three stages instead of four.
 
+Stress margin
+-------------
+
+Every sg13_lv device must stay under 1.5 V across any terminal pair, and we keep
+0.1 V of that as margin, so vpeak_v is held to 1.40 V in the pa, modes and drive
+benches. The table gives the final figures at the five main corners, all on the
+schematic from ``signoff sim signoff/silepa.toml`` runs of the named benches (pa,
+modes, drive at each corner, sleep at ff_hot). The sleep-entry current is
+i_sleep_ua of the modes bench. The power-down current is 5.51 uA at ff_hot in the
+sleep bench, where release 1 gave 5.5 uA.
+
+=======  ========  ======  ======  =======  =======  =======  =======  =======  ========
+Corner   Pout dBm  DE %    PAE %   pa V     modes V  drive V  wake ns  bias ns  sleep uA
+=======  ========  ======  ======  =======  =======  =======  =======  =======  ========
+tt       10.50     47.1    23.8    1.293    1.293    1.295    19.3     45.3     0.076
+ss_hot   9.45      38.6    22.6    1.194    1.187    1.194    20.7     51.4     0.094
+ss_cold  9.69      41.7    24.0    1.196    1.223    1.178    20.8     51.3     0.000
+ff_hot   10.72     49.3    22.1    1.397    1.397    1.399    18.6     43.6     4.651
+ff_cold  10.91     51.2    23.0    1.394    1.397    1.398    18.6     44.2     0.028
+=======  ========  ======  ======  =======  =======  =======  =======  =======  ========
+
+In release 1 the same benches gave 1.460 V (drive) and 1.451 V (modes) at ff_cold,
+and 9.42 dBm, 39.1 % and 22.6 % PAE at ss_hot. Total power at tt is 46.9 mW. The
+design failures below say how the peaks came down. The cold crossings still exceed
+1.40 V, as Corner crossings shows.
+
+MIM area and decoupling
+-----------------------
+
+Every cap_cmim in pa_pwrdn, pa_driver and pa_bias is now at most 5625 um2, the kit's
+MIM.g limit for one device. The decoupling is written as repeated 75 um squares of
+8.4 pF each. Note that Magic's generator stops at 30 um, so the drawn decoupling will
+need smaller units or hand-drawn plates of the same area.
+
+The release 1 decoupling was sized without a run that showed it was needed, so we
+tried less of it. VDD went from 14 + 14 units of 15 pF (direct and damped) to 13 + 13
+units of 8.4 pF, and VDDG from 150 pF to 93 pF. MOS capacitors on VDDG were not
+tried. The smaller VDDG was needed anyway for the header's slower turn-on (see the
+design failures below), and halving the VDD decoupling cost little. The VDD pin's
+ripple while driving widened from 24 mV to 36 mV peak to peak (drive bench, ff_cold),
+and every row keeps its margin in the stress margin runs above, so the smaller
+decoupling is kept.
+
+===========  ==================  ==================  ============================
+Block        MIM, release 1      MIM now             Devices now
+===========  ==================  ==================  ============================
+pa_pwrdn     280,000 um2         150,250 um2         26 decoupling, 5 control nets
+pa_driver    100,049 um2         61,924 um2          11 decoupling, 1 NAND node
+pa_bias      0                   0
+Total        380,049 um2         212,174 um2
+===========  ==================  ==================  ============================
+
 Design failures
 ---------------
 
@@ -129,6 +181,57 @@ Fast divider switch kicked at turn-on
    1.46 V at ff_cold. The margin at ff_cold is thin and is worth a look when the core
    is drawn.
 
+Divider switches kicked at turn-on, second round
+   The figures in this entry and the three after it come from ``signoff sim`` on the
+   schematic, with signoff/silepa.toml for the five main corners and
+   signoff/crossings.toml for fs_cold, the bench and corner named beside each. In
+   release 1 the peak voltage was still 1.45 V to 1.46 V at ff_cold in all three
+   mode benches and 1.49 V in the drive bench at fs, -40 C, 1.32 V and 0.35 V. Three
+   nets caused it, each a small node that floats or is weakly held while a sharp edge
+   reaches it through overlap or channel capacitance. While a divider is off, its top
+   node (``top`` or ``ftop``) rests near VSS through the top resistor, and the top
+   switch's falling gate edge kicked it 0.13 V to 0.14 V below VSS, which put 1.46 V
+   across ``xbias.xmfp`` at 29.9 ns in the drive bench (1.49 V at fs, -40 C). While
+   the transmission gate is on, its channel couples the last stage's full swing into
+   ``fast_n`` and ``fast_p``. When ``fast`` fell at 134.8 ns in the modes bench, the
+   weakening pull-down let a falling drive edge pull ``fast_n`` to -0.13 V, 1.45 V
+   across ``xpwrdn.xmfa_p``. And when ``rf_en`` rose in step with an rf_in edge, both
+   NAND pull-ups turned off before the stack could pull down, so the NAND output went
+   0.12 V above VDDG. Fix: 1 pF cap_cmim on ``bias_n``, ``fast_n``, ``fast_p`` and
+   ``rf_en``, and 2 pF on ``fast_top_n``. At ff_cold the top switches' gates now
+   fall in 0.5 ns (main) and 0.9 ns (fast), 90 % to 10 %, and ``rf_en`` rises in
+   1.1 ns (2.8 ns at ss_cold), and the held nets stay within 0.05 V of the rails. The kicks
+   are gone from the worst-device list at every corner. The margin we lose is small
+   (bias start-up 51.4 ns against 48.4 ns at ss_hot).
+
+VDD pin rang at header turn-on
+   Once the kicks were gone, the next peak was the VDD pin itself, 1.399 V at ff_cold
+   in the drive bench, 2.4 ns after ``drv_on`` rose. The 16 um pull-down brought the
+   header gate down in about 1 ns, and VDDG drew up to 160 mA to charge in 1.5 ns.
+   The 0.2 nH pin inductance kept that current flowing after VDDG was full, and VDD
+   and VDDG rang up to 1.40 V and 1.38 V. Changing the VDD decoupling and its damping
+   branch moved the peak by less than 15 mV in a lumped model fed with that current,
+   so the current step itself had to shrink. Fix: the header gate's pull-down is now
+   8 um, and VDDG has 93 pF instead of 152 pF, so it still reaches two thirds of the
+   rail by ``rf_on`` at ss_cold (0.73 V of 1.08 V, pa bench) and the output settles
+   in 20.8 ns there. The VDD pin now peaks at 1.357 V at ff_cold (drive bench). The
+   wake-up time at ss_hot went from 18.5 ns to 20.7 ns.
+
+Header turn-off kicked VDDG above VDD
+   With VDDG at 76 pF, the header gate's rise at sleep entry coupled through the
+   header's overlap capacitance into the now floating VDDG, which settled at 1.349 V.
+   The NAND stack's middle node sat at -0.054 V from the ``rf_en`` fall, so the upper
+   NAND device saw 1.402 V (modes bench, ff_cold, 236 ns). Fix: VDDG got 93 pF (11
+   units) and ``rf_en`` 1 pF instead of 0.3 pF. The modes bench peak is now 1.397 V.
+
+Remaining floor at 1.40 V
+   The worst pair is now the transmission gate's PMOS from its bulk (VDD) to its
+   source on the last stage's output, which dips about 60 mV below ground just before
+   each of its rising edges. The dip comes from the last stage's own overlap
+   capacitance and was already 1.395 V in release 1. It sets a floor near 1.397 V at
+   ff_cold and ff_hot that the control blocks cannot lower, and it reaches 1.43 V at
+   the cold crossings (see Corner crossings).
+
 Peak-voltage netlist reader refused the kit's include
    The bench runner inlines the kit's bond-pad model with ``.include``, which the reader
    first rejected. It now skips any include from the kit's model folder, as it already
@@ -140,3 +243,60 @@ Waveform file of 360 MB
    terminal nets of the thin-oxide devices, and the post fails if any terminal of any
    such device in the simulated netlist is missing, so a device added later cannot be
    skipped silently.
+
+Corner crossings
+----------------
+
+The main corners pair slow transistors with low supplies and fast ones with high
+supplies. The crossings pair them the other way, and set transistors against
+passives, within the specification's ranges. They live in their own configuration,
+signoff/crossings.toml, which shares its cells, options and benches with
+signoff/silepa.toml and repeats the specification's limits for the figures that the
+pa, modes, drive and sleep benches print. ``make crossings`` runs it, and CI does not.
+
+==========================  =======  ======  ======  ======  ======
+Crossing                    Process  Temp    VDD     VDRAIN  Passives
+==========================  =======  ======  ======  ======  ======
+ss_cold_high                ss       -40 C   1.32 V  0.35 V  wcs
+ff_hot_low                  ff       85 C    1.08 V  0.31 V  bcs
+ss_hot_bcs                  ss       85 C    1.08 V  0.31 V  bcs
+ff_cold_wcs                 ff       -40 C   1.32 V  0.35 V  wcs
+sf_hot                      sf       85 C    1.08 V  0.31 V  typical
+sf_cold                     sf       -40 C   1.32 V  0.35 V  typical
+fs_hot                      fs       85 C    1.08 V  0.31 V  typical
+fs_cold                     fs       -40 C   1.32 V  0.35 V  typical
+ss_hot_vdd_low_drain_high   ss       85 C    1.08 V  0.35 V  wcs
+ff_cold_vdd_high_drain_low  ff       -40 C   1.32 V  0.31 V  bcs
+==========================  =======  ======  ======  ======  ======
+
+The results below come from one run of ``make crossings`` (``signoff run
+signoff/crossings.toml -j 3``) on the schematic, with every block in this release's
+state. The voltages are vpeak_v of the pa, modes and drive benches, the sleep current
+is i_sleep_ua of the modes bench, and the power-down current is i_pd_ua of the sleep
+bench. The run passed every row.
+
+==========================  ========  =======  =======  =======  =======  =======  =======  =======  ========  =======
+Crossing                    Pout dBm  DE %     PAE %    pa V     modes V  drive V  wake ns  bias ns  sleep uA  pd uA
+==========================  ========  =======  =======  =======  =======  =======  =======  =======  ========  =======
+ss_cold_high                11.23     45.5     23.3     1.427    1.428    1.431    19.4     44.7     0.001     0.003
+ff_hot_low                  9.32      46.9     22.7     1.169    1.169    1.166    18.9     45.3     4.275     5.001
+ss_hot_bcs                  9.29      42.9     23.7     1.189    1.195    1.160    20.2     50.6     0.093     0.121
+ff_cold_wcs                 11.32     46.1     23.1     1.398    1.398    1.401    18.9     24.6     0.027     0.052
+sf_hot                      9.48      43.8     22.9     1.169    1.171    1.164    19.5     45.9     0.458     0.725
+sf_cold                     11.27     49.0     24.1     1.404    1.403    1.405    18.8     44.2     0.005     0.012
+fs_hot                      9.61      44.4     23.2     1.177    1.177    1.167    19.8     47.0     1.840     1.960
+fs_cold                     11.29     49.2     24.0     1.412    1.411    1.413    18.9     44.3     0.009     0.017
+ss_hot_vdd_low_drain_high   10.46     38.2     24.6     1.204    1.198    1.205    20.7     51.8     0.099     0.127
+ff_cold_vdd_high_drain_low  9.84      51.4     20.0     1.391    1.393    1.393    18.6     44.2     0.027     0.051
+==========================  ========  =======  =======  =======  =======  =======  =======  =======  ========  =======
+
+Every row of the specification holds at every crossing. The peak voltage, though,
+passes our own 1.40 V design margin only at the hot crossings and at ff with 1.32 V
+and 0.31 V. It reaches 1.403 V to 1.431 V at ss_cold_high, sf_cold, fs_cold and
+ff_cold_wcs. In every one of these the worst pair is the transmission gate's PMOS
+from VDD (its bulk, and its gate while the gate is off) to the last stage's output,
+which dips 0.07 V to 0.10 V below ground just before each of its rising edges. The
+dip is deepest with a slow PMOS in the last stage (ss and fs at -40 C). It is the last
+stage's own overlap kick, so the fix belongs with the core, and it stays open until
+the core is drawn. Bias start-up at ff_cold_wcs reads 24.6 ns against 44 ns to 52 ns
+at the other crossings. We have not looked into why, and it is within its row.
