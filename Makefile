@@ -15,6 +15,7 @@ all: venv rtl benches
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # every terminal net of the netlists that the benches simulate, for their save lists
 SAVES := build/benches/saves.inc
