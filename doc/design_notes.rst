@@ -297,7 +297,7 @@ Merged switch written the wrong way round
    of the majority, 130 fingers against 120, which put the switch's drain on VSS. It was
    the same device electrically, but the drain junction then sat on the source. Fix: the
    side on the bulk's net is the source.
-=======
+
 Stress margin
 -------------
 
