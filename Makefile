@@ -9,7 +9,7 @@ CONFIG := signoff/silepa.toml
 # signoff runs the benches' posts as python3, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv pa test pytest signoff device clean
+.PHONY: all venv pa test pytest signoff device switch-loss clean
 
 all: venv rtl
 
@@ -49,6 +49,10 @@ device:
 	  echo "== $$process $$temp C, gate high $$vg V, drain $$vds V, VDD $$vdd V"; \
 	  (cd $$dir && PDK=ihp-sg13g2 ngspice -b device.sp 2>&1 | grep '_um = ') || exit 1; \
 	done
+
+# drain voltage at turn-on and the switch's loss split at five corners, two runs at a time
+switch-loss: all
+	$(PYTHON) scripts/switch_loss.py -j 2
 
 clean: rtl-clean
 	rm -rf build
