@@ -1,48 +1,71 @@
 * pa_load: parallel-circuit Class-E load network and drain-rail decoupling
 .subckt pa_load drain rf_out VDRAIN VSS
 
-* rail bypass at the feed's supply end, 14 x 15 pF, no series resistance
-Xbyp1 VDRAIN VSS cap_cmim w=100u l=100u
-Xbyp2 VDRAIN VSS cap_cmim w=100u l=100u
-Xbyp3 VDRAIN VSS cap_cmim w=100u l=100u
-Xbyp4 VDRAIN VSS cap_cmim w=100u l=100u
-Xbyp5 VDRAIN VSS cap_cmim w=100u l=100u
-Xbyp6 VDRAIN VSS cap_cmim w=100u l=100u
-Xbyp7 VDRAIN VSS cap_cmim w=100u l=100u
-Xbyp8 VDRAIN VSS cap_cmim w=100u l=100u
-Xbyp9 VDRAIN VSS cap_cmim w=100u l=100u
-Xbyp10 VDRAIN VSS cap_cmim w=100u l=100u
-Xbyp11 VDRAIN VSS cap_cmim w=100u l=100u
-Xbyp12 VDRAIN VSS cap_cmim w=100u l=100u
-Xbyp13 VDRAIN VSS cap_cmim w=100u l=100u
-Xbyp14 VDRAIN VSS cap_cmim w=100u l=100u
+* rail bypass at the feed's supply end, 25 x 8.4 pF, no series resistance
+Xbyp1 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp2 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp3 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp4 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp5 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp6 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp7 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp8 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp9 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp10 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp11 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp12 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp13 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp14 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp15 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp16 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp17 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp18 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp19 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp20 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp21 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp22 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp23 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp24 VDRAIN VSS cap_cmim w=75u l=75u
+Xbyp25 VDRAIN VSS cap_cmim w=75u l=75u
 
-* damping branch, about sqrt(0.2 nH / 210 pF) against the pin inductance
+* damping branch, about sqrt(0.2 nH / 211 pF) against the pin inductance
 Xdamp_r VDRAIN vdamp VSS rsil w=20u l=1.4u
-Xdamp1 vdamp VSS cap_cmim w=100u l=100u
-Xdamp2 vdamp VSS cap_cmim w=100u l=100u
-Xdamp3 vdamp VSS cap_cmim w=100u l=100u
-Xdamp4 vdamp VSS cap_cmim w=100u l=100u
-Xdamp5 vdamp VSS cap_cmim w=100u l=100u
-Xdamp6 vdamp VSS cap_cmim w=100u l=100u
-Xdamp7 vdamp VSS cap_cmim w=100u l=100u
-Xdamp8 vdamp VSS cap_cmim w=100u l=100u
-Xdamp9 vdamp VSS cap_cmim w=100u l=100u
-Xdamp10 vdamp VSS cap_cmim w=100u l=100u
-Xdamp11 vdamp VSS cap_cmim w=100u l=100u
-Xdamp12 vdamp VSS cap_cmim w=100u l=100u
-Xdamp13 vdamp VSS cap_cmim w=100u l=100u
-Xdamp14 vdamp VSS cap_cmim w=100u l=100u
+Xdamp1 vdamp VSS cap_cmim w=75u l=75u
+Xdamp2 vdamp VSS cap_cmim w=75u l=75u
+Xdamp3 vdamp VSS cap_cmim w=75u l=75u
+Xdamp4 vdamp VSS cap_cmim w=75u l=75u
+Xdamp5 vdamp VSS cap_cmim w=75u l=75u
+Xdamp6 vdamp VSS cap_cmim w=75u l=75u
+Xdamp7 vdamp VSS cap_cmim w=75u l=75u
+Xdamp8 vdamp VSS cap_cmim w=75u l=75u
+Xdamp9 vdamp VSS cap_cmim w=75u l=75u
+Xdamp10 vdamp VSS cap_cmim w=75u l=75u
+Xdamp11 vdamp VSS cap_cmim w=75u l=75u
+Xdamp12 vdamp VSS cap_cmim w=75u l=75u
+Xdamp13 vdamp VSS cap_cmim w=75u l=75u
+Xdamp14 vdamp VSS cap_cmim w=75u l=75u
+Xdamp15 vdamp VSS cap_cmim w=75u l=75u
+Xdamp16 vdamp VSS cap_cmim w=75u l=75u
+Xdamp17 vdamp VSS cap_cmim w=75u l=75u
+Xdamp18 vdamp VSS cap_cmim w=75u l=75u
+Xdamp19 vdamp VSS cap_cmim w=75u l=75u
+Xdamp20 vdamp VSS cap_cmim w=75u l=75u
+Xdamp21 vdamp VSS cap_cmim w=75u l=75u
+Xdamp22 vdamp VSS cap_cmim w=75u l=75u
+Xdamp23 vdamp VSS cap_cmim w=75u l=75u
+Xdamp24 vdamp VSS cap_cmim w=75u l=75u
+Xdamp25 vdamp VSS cap_cmim w=75u l=75u
 
-* DC feed, 0.732 R / w at R = 6.4 ohm
-Xfeed VDRAIN drain ind_q12 l=0.306n
+* DC feed, resonating with the drain's total capacitance near 1.5 f0
+Xfeed VDRAIN drain ind_q12 l=0.4n
 
 * shunt capacitance, topped up from the switch's own drain capacitance
-Xsh drain VSS cap_cmim w=59u l=59u
+Xsh drain VSS cap_cmim w=45u l=45u
 Cwire_drain drain VSS 0.2p
 
-* series resonator at f0, loaded Q about 0.7
-Xc0 drain mid0 cap_cmim w=97u l=97u
+* series resonator, C0 as 2 units
+Xc0_1 drain mid0 cap_cmim w=68.6u l=68.6u
+Xc0_2 drain mid0 cap_cmim w=68.6u l=68.6u
 Xl0 mid0 mid1 ind_q12 l=0.297n
 
 * L-match, 50 ohms down to about 4.8 ohms
