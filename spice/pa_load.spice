@@ -70,6 +70,10 @@ Xl0 mid0 mid1 ind_q12 l=0.297n
 
 * L-match, 50 ohms down to about 4.8 ohms
 Xlm mid1 rf_out ind_q12 l=0.963n
-Xcm rf_out VSS cap_cmim w=51.6u l=51.6u
+Xcm rf_out VSS cap_cmim w=43.33u l=43.33u
 Cwire_out rf_out VSS 0.05p
+
+* second-harmonic trap, series resonant at 2 f0
+Xtrap_l rf_out trap ind_q12 l=1.2n
+Xtrap_c trap VSS cap_cmim w=24.26u l=24.26u
 .ends pa_load
