@@ -73,6 +73,176 @@ stops low would turn it fully on. We use a NAND followed by two inverters instea
 the last stage's output is rf_in AND rf_en. It rests low whenever rf_in rests low or
 rf_en is low. The taper is then 3.5 to 4 per stage over three stages instead of four.
 
+Load network and turn-on
+------------------------
+
+In release 1 the switch turned on with its drain still well above zero, 0.16 V at tt
+and 0.37 V at ss, 85 C. The cause is the gate rather than the network. The gate's
+edges take 80 ps at tt and about 150 ps at ss, and it sits above the switch's threshold
+for 61 % of the period at tt and 71 % at ss, 85 C, so the switch turns on before the
+drain has come down. We re-centred the load network for the gate we have and left the
+driver as it was. The values are below (capacitances at the typical cap corner). The
+trap and the smaller Cm belong to the second harmonic and are described there.
+
+=================  =================================  =================================
+Part               Release 1                          Now
+=================  =================================  =================================
+Csh, MIM part      one 59 um square, 5.23 pF          one 45 um square, 3.05 pF
+Lfeed              0.306 nH                           0.40 nH
+C0                 one 97 um square, 14.1 pF          two 68.6 um squares, 14.1 pF
+L0                 0.297 nH                           0.297 nH
+L-match            0.963 nH, 51.6 um square (4.0 pF)  0.963 nH, 43.33 um square (2.82 pF)
+2 f0 trap          none                               1.2 nH, 24.26 um square (0.89 pF)
+Driver, P/N        50/20 um and 200/80 um             50/20 um and 200/80 um
+=================  =================================  =================================
+
+The drain node now holds about 4.7 pF at tt (the MIM, the 0.2 pF wire load and about
+1.5 pF of switch), which resonates with Lfeed near 1.5 f0. Cwire_drain stays in place,
+so when the drawn core arrives its measured difference in drain charge is taken off the
+45 um square.
+
+The loss split comes from ``make switch-loss``, which runs ``scripts/switch_loss.py``.
+The script writes a copy of the pa bench with zero-volt sources in the switch's drain
+and in the gated rail to the driver and the last stage, runs it through ``signoff sim``
+at each corner, and reads the waveforms with ``silepa.loss``. The pa bench's post runs
+on the same run, so its figures come with the split. Two replica devices sit in the
+deck. A 10 um switch device with its gate ramped at 50 mV drain gives the threshold at
+100 nA per square, and a copy of the switch with its drain ramped to 0.8 V gives the
+energy its own capacitance holds against drain voltage. The columns are:
+
+* v_on, the drain voltage when the gate rises through the threshold, averaged over the
+  40 periods before en falls.
+* Conduction, the mean of the switch's drain current times the drain voltage while the
+  gate is above the threshold. It includes the turn-off edge, which is most of the
+  switch loss at ss because the gate falls slowly while the drain rises, and the part of
+  the turn-on dump that flows from the MIM through the channel.
+* Turn-on, f times the energy the drain node holds at v_on less what it holds at the
+  lowest drain voltage that follows, that is 1/2 C V² f for the MIM and wire plus the
+  switch's own charge energy from the replica. We count half of C V² because the network
+  charges the drain without loss, so only the discharge is spent in the switch.
+* Switch, the mean of drain current times drain voltage over whole periods, which is
+  the switch's real dissipation. Because conduction already holds part of the dump, the
+  three switch columns add up only near zero-voltage turn-on.
+* Gate drive, the power from VDDG into the driver chain and the last stage.
+
+The remaining columns are the pa bench's own figures. Each corner has three rows:
+release 1 (R1), the re-centred network before the trap, and the network as committed,
+with the trap. Every figure comes from the schematic, in the runs ``signoff sim
+build/switch_loss/switch_loss.toml switch_loss`` at each corner. The release 1 row at
+ss, 85 C gives the peak voltage of the pa bench itself (``signoff sim
+signoff/silepa.toml pa --corner ss_hot``), because the first version of the replicas
+ramped to 1.2 V and set that figure.
+
+=======  ========  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======  =====
+Corner   Network   v_on   Cond.  Turn-  Sw.    Gate   Pout   Eff.   PAE    Total  h2      Vpeak
+                   (V)    (mW)   on     (mW)   (mW)   (dBm)  (%)    (%)    (mW)   (dBc)   (V)
+                                 (mW)
+=======  ========  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======  =====
+tt       R1        0.157  3.35   0.21   3.69   22.3   10.49  47.1   23.8   46.8   -23.8   1.311
+tt       centred   0.140  3.07   0.11   3.52   22.1   10.46  48.1   24.1   46.0   -23.0   1.312
+tt       trap      0.145  2.97   0.12   3.42   22.1   10.35  47.6   23.6   45.7   -39.2   1.312
+ss_hot   R1        0.372  5.51   1.26   5.68   15.6   9.42   39.1   22.6   38.5   -24.6   1.184
+ss_hot   centred   0.223  5.01   0.31   5.09   15.7   9.43   40.6   23.0   37.9   -23.9   1.184
+ss_hot   trap      0.238  4.93   0.35   5.02   15.7   9.26   39.5   22.3   37.6   -29.2   1.184
+ss_cold  R1        0.211  4.50   0.41   4.65   16.0   9.63   41.7   23.7   38.7   -24.9   1.223
+ss_cold  centred   0.105  4.19   0.06   4.49   16.1   9.62   42.3   23.8   38.4   -23.9   1.223
+ss_cold  trap      0.112  4.12   0.07   4.41   16.1   9.46   41.3   23.0   38.1   -29.4   1.222
+ff_hot   R1        0.163  2.90   0.21   3.26   28.3   10.72  49.3   22.1   53.1   -21.7   1.425
+ff_hot   centred   0.157  2.53   0.13   2.98   28.0   10.70  51.2   22.6   51.8   -21.2   1.425
+ff_hot   trap      0.165  2.42   0.15   2.85   28.1   10.59  51.1   22.2   51.3   -31.6   1.425
+ff_cold  R1        0.130  2.20   0.13   2.52   28.1   10.90  51.2   23.1   53.1   -21.7   1.452
+ff_cold  centred   0.163  1.98   0.14   2.37   27.8   10.86  53.0   23.4   51.8   -21.2   1.451
+ff_cold  trap      0.166  1.88   0.15   2.25   27.9   10.75  52.9   23.0   51.3   -31.5   1.451
+=======  ========  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======  =====
+
+Re-centring raised the drain efficiency by 0.6 to 1.9 points at every corner, and the
+switch loss fell by 0.15 to 0.6 mW. Output power moved by 0.04 dB or less. The drain
+voltage at turn-on fell at tt and at both ss corners, most at ss, 85 C, and rose slightly
+at ff, -40 C. With the trap as well, the switch loses 0.24 to 0.66 mW less than in
+release 1, and the drain efficiency is higher at every corner except ss, -40 C, where it
+is 0.4 points lower.
+
+The switch still does not turn on at zero volts anywhere. With this gate, a network that
+brings v_on to zero needs a larger RF current in the feed. We chose the values with
+``scripts/network_sweep.py``, which simulates the switch and pa_load alone under one
+period of the gate recorded in a switch loss run, about 3 s a point. On the release 1
+gate waveforms at tt and ss, 85 C it gives 47.5 % and 40.2 % for the chosen values, and
+for 42 um of Csh, 0.36 nH of feed and 0.33 nH of L0, which reaches v_on of 0.00 V at tt
+and 0.05 V at ss, 85 C, it gives 43.3 % and 36.6 %. Going further needs a shorter,
+sharper gate pulse, which is the last stage's job and is not in pa_load or pa_driver
+(see the failures below). Before the trap the second harmonic was 0.5 to 1 dB worse than
+in release 1, because the smaller Csh filters less.
+
+The drain's own peak rose from 1.26 V to 1.33 V at ff, -40 C (from the same runs), and
+the switch's worst pair from 1.30 V to 1.33 V. The peak-voltage figure is still set by
+control devices in pa_pwrdn and the driver's input gate, 1.45 V at ff, -40 C, unchanged
+within 2 mV.
+
+MIM devices and decoupling
+--------------------------
+
+Every cap_cmim in pa_load is now at most 75 um square, inside the kit's 5625 um² per
+device (MIM.g), and repeated as instances rather than multiplied. The rail bypass and
+the damping bank each went from 14 squares of 100 um to 25 squares of 75 um (211 pF,
+against 210 pF before), and C0 from one 97 um square to two of 68.6 um. The damping
+resistor is unchanged.
+
+=================  ================  ================
+MIM in pa_load     Release 1 (um²)   Now (um²)
+=================  ================  ================
+Rail bypass        140,000           140,625
+Damping bank       140,000           140,625
+Csh                3,481             2,025
+C0                 9,409             9,412
+Cm                 2,663             1,877
+2 f0 trap          none              589
+Total              295,553           295,153
+=================  ================  ================
+
+We tried a smaller rail decoupling once: 12 units in each bank (101 pF each, 149,100 um²
+of MIM in pa_load), with the damping resistor lengthened from 1.4 um to 2.0 um to keep it
+near the square root of 0.2 nH over the bank. On the network above, before the trap, it
+cost 2.2 to 2.5 points of drain efficiency at every corner (48.1 % to 45.9 % at tt,
+40.6 % to 38.7 % at ss, 85 C) and 0.8 mW of total power at tt, with output power down by
+up to 0.08 dB (``signoff sim build/switch_loss/switch_loss.toml switch_loss`` at all five
+corners, schematic). Every row still passed, but the efficiency margins shrank, so we
+kept the full banks. The feed carries RF current, and with half the bypass its supply
+end is no longer a good RF ground.
+
+Second harmonic
+---------------
+
+Release 1 gave -23.8 dBc at tt and -21.7 dBc at ff, and the re-centred network is 0.5 to
+1 dB worse. Tuning the network moves the second harmonic by a dB or two at best, so we
+added filtering: a series trap from rf_out to VSS, 1.2 nH of ind_q12 with a 24.26 um
+cap_cmim (0.89 pF), resonant at 2 f0. At f0 the trap looks like 1.18 pF, so Cm was cut
+from 51.6 um to 43.33 um to keep the match.
+
+The trap sits at the 50 ohm output, where its own series resistance (1.53 ohm, the
+same at every frequency in ind_q12) is small against the load, and where its 2 f0 impedance only
+has to beat Cm's 12 ohm. Its width is the main choice. The MIM moves by 10 % between the
+slow and fast cap corners, which detunes any fixed trap by about 5 %. With 2 nH or 3 nH
+the detuned trap met Cm in a parallel resonance near 2 f0 at ss, 85 C and gave -24 dBc
+or worse in the quick sweep of the switch and network. At 1.2 nH the trap's reactance
+slope is low enough that the corners stay below -29 dBc. The figures are in the table of
+the load network above, from the switch loss runs at all five corners (schematic), and
+the plain pa bench at all five corners gave the same figures.
+
+==========  ============  ============
+Corner      Before trap   With trap
+==========  ============  ============
+tt          -23.0 dBc     -39.2 dBc
+ss_hot      -23.9 dBc     -29.2 dBc
+ss_cold     -23.9 dBc     -29.4 dBc
+ff_hot      -21.2 dBc     -31.6 dBc
+ff_cold     -21.2 dBc     -31.5 dBc
+==========  ============  ============
+
+The trap costs 0.11 dB of output power at tt and ff and 0.17 dB at ss, and 0.1 to 1.0
+points of drain efficiency. Every binding row still passes at every corner, and the
+smallest margin is still output power at ss, 85 C, now 9.26 dBm against 8 dBm (9.42 dBm
+in release 1). We kept the trap on that basis.
+
 Design failures
 ---------------
 
@@ -140,3 +310,28 @@ Waveform file of 360 MB
    terminal nets of the thin-oxide devices, and the post fails if any terminal of any
    such device in the simulated netlist is missing, so a device added later cannot be
    skipped silently.
+
+Shorter gate pulse from the driver's ratios
+   To bring the switch's turn-on after the drain's return to zero we skewed the chain so
+   that drive rises early and falls late (pa bench with probes at tt and ss, 85 C,
+   schematic, release 1 network). Stages of 40/30 um and 240/60 um (P/N) left the gate's
+   high level at 0.9 V at ss, 85 C and the output at 3.9 dBm, because the 60 um pull-down
+   could not bring drive down within a half period. Stages of 50/30 and 260/80 um brought
+   v_on at ss, 85 C from 0.37 V to 0.13 V, but the output fell to 8.4 dBm and the drain
+   efficiency to 36.9 %. Part of that loss is the gate's level, which the bias divider
+   takes from the mean of the last stage's output, so it fell by about 0.1 V with the
+   shorter pulse. A milder 50/26 and 240/80 um reached 0.09 V at ss, 85 C and 0.11 V at
+   tt, with 8.8 dBm and 38.1 % at ss, 85 C, and a sweep of Csh, Lfeed, L0 and Cm on its
+   gate waveform could not lift ss, 85 C above 8.9 dBm. Scaling both stages by 1.3 at the
+   old ratios made v_on at ss, 85 C worse (0.56 V), since a stronger chain keeps the gate
+   up longer. Fix: the driver keeps its release 1 sizes, and the network was re-centred
+   for the existing gate instead.
+
+Switch loss replicas set the peak voltage
+   The loss bench's replica devices first ramped to 1.2 V, which became the bench's peak
+   voltage at ss, 85 C. Fix: both ramps now stop at 0.8 V, above any drain voltage at
+   turn-on and below every peak the bench reports.
+
+MIM devices over MIM.g
+   The 100 um decoupling squares and the 97 um C0 were over the kit's 5625 um² per MIM
+   device and could not be drawn. Fix: units of at most 75 um, repeated.

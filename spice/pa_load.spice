@@ -56,19 +56,19 @@ Xdamp23 vdamp VSS cap_cmim w=75u l=75u
 Xdamp24 vdamp VSS cap_cmim w=75u l=75u
 Xdamp25 vdamp VSS cap_cmim w=75u l=75u
 
-* DC feed, resonating with the drain's total capacitance near 1.5 f0
+* DC feed, resonant with the drain's 4.7 pF near 1.5 f0
 Xfeed VDRAIN drain ind_q12 l=0.4n
 
 * shunt capacitance, topped up from the switch's own drain capacitance
 Xsh drain VSS cap_cmim w=45u l=45u
 Cwire_drain drain VSS 0.2p
 
-* series resonator, C0 as 2 units
+* series resonator at f0, loaded Q about 0.7
 Xc0_1 drain mid0 cap_cmim w=68.6u l=68.6u
 Xc0_2 drain mid0 cap_cmim w=68.6u l=68.6u
 Xl0 mid0 mid1 ind_q12 l=0.297n
 
-* L-match, 50 ohms down to about 4.8 ohms
+* L-match, 50 ohms down to about 4.8 ohms, Cm trimmed for the trap's 1.18 pF at f0
 Xlm mid1 rf_out ind_q12 l=0.963n
 Xcm rf_out VSS cap_cmim w=43.33u l=43.33u
 Cwire_out rf_out VSS 0.05p
