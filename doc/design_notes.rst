@@ -226,7 +226,8 @@ the detuned trap met Cm in a parallel resonance near 2 f0 at ss, 85 C and gave -
 or worse in the quick sweep of the switch and network. At 1.2 nH the trap's reactance
 slope is low enough that the corners stay below -29 dBc. The figures are in the table of
 the load network above, from the switch loss runs at all five corners (schematic), and
-the plain pa bench at all five corners gave the same figures.
+the plain pa bench at all five corners gave the same figures (the peak voltage within
+1 mV).
 
 ==========  ============  ============
 Corner      Before trap   With trap
@@ -242,6 +243,12 @@ The trap costs 0.11 dB of output power at tt and ff and 0.17 dB at ss, and 0.1 t
 points of drain efficiency. Every binding row still passes at every corner, and the
 smallest margin is still output power at ss, 85 C, now 9.26 dBm against 8 dBm (9.42 dBm
 in release 1). We kept the trap on that basis.
+
+The committed network was checked with
+``signoff sim signoff/silepa.toml pa modes drive --corner tt,ss_hot,ss_cold,ff_hot,ff_cold
+--samples 0`` (schematic). Every row of those benches is met at every corner. The peak
+voltages are 1.452 V in the pa bench, 1.452 V in the modes bench and 1.460 V in the
+drive bench, all at ff, -40 C, and the sleep-entry current is 4.67 uA at ff, 85 C.
 
 Design failures
 ---------------
