@@ -41,7 +41,9 @@ test: pytest signoff
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core first, so the last verdict printed is the whole amplifier's
 signoff: all
+	signoff run signoff/pa_core.toml
 	signoff run $(CONFIG)
 
 # MIM area per block against MIM.g and MIM.gR
