@@ -222,6 +222,29 @@ VDDG, VSS          9
 Most of the drain's wiring capacitance is the interleaved drain and source stripes of
 the switch.
 
+The netlisting convention alone moves the figures, so we compared three views of the
+same core once at tt, each with the core's port resistances in the top level and the
+release 1 load network (``signoff sim signoff/silepa.toml pa --corner tt --samples 0``,
+with ``--schematic`` for the first and ``-D core_view=per_finger`` for the second, which
+keeps Magic's 322 fingers apart). CPU time is ngspice's user time for one run.
+
+=====================  ========  ==========  ======  ========  ========  =========
+Core netlist           Pout      Drain eff.  PAE     Total     h2        CPU
+=====================  ========  ==========  ======  ========  ========  =========
+Schematic              10.36     46.4 %      23.6 %  45.8 mW   -23.8     2 min 24 s
+Extracted, per finger  9.94      46.5 %      20.6 %  47.6 mW   -26.3     19 min 33 s
+Extracted, reduced     10.28     47.5 %      24.6 %  43.1 mW   -24.5     2 min 28 s
+=====================  ========  ==========  ======  ========  ========  =========
+
+The per-finger netlist loses 0.35 dB and 4 points of PAE against the reduced one,
+although both hold the same capacitors. That is the kit model's treatment of separate
+fingers against one device with ng, the effect finding 17 of the design review
+describes, and it is not a layout effect. The reduced netlist keeps a pa run at about
+the schematic's CPU time. Against the schematic, the extracted core gives 0.08 dB less
+output and 2.7 mW less total power. The merged devices differ from the schematic's in
+their junction areas, taken from the layout, and in ``pre_layout=0``; we have not run the
+two apart.
+
 Sign-off of the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -229,12 +252,6 @@ Sign-off of the drawn core
 LVS (33 devices and 6 ports), pex, the core row at tt, ss_hot and ff_cold, and the planted
 layout fault (a missing TopVia1 array in the gate feed, which LVS refuses). The whole run
 takes about 50 s on the shared machine, and ``make layout`` about 7 s from a clean build.
-
-One pa run at tt (``signoff sim signoff/silepa.toml pa --corner tt``) confirms that the main
-configuration takes the reduced netlist and that the post finds every terminal. It gave
-10.42 dBm, 48.4 % drain efficiency, 25.3 % PAE, 43.4 mW and a peak of 1.33 V, before Csh is
-re-centred and without the interconnect resistances at the core's ports, so these are no
-release figures.
 
 The core bench (``benches/core.sp``) drives pa_core from a 10 ohm source, the estimate of
 the second driver stage (9.4 ohm for its 80 um NMOS and 9.9 ohm for its 200 um PMOS at tt
@@ -271,8 +288,9 @@ Extracted, reduced  2.487           2.073
 Difference          0.835           0.696
 ==================  ==============  ==========================
 
-The MIM part of Csh in pa_load is to be cut by 0.70 pF, and the drain's wire load in
-pa_load removed, since the extraction now carries the bus.
+The MIM part of Csh in pa_load was cut by this 0.70 pF, from a 45 um to a 39.5 um square
+of cap_cmim (3.05 pF to 2.35 pF at typical), and the drain's 0.2 pF wire load in pa_load
+was removed, since the extraction now carries the bus.
 
 Layout failures
 ~~~~~~~~~~~~~~~
@@ -670,6 +688,16 @@ Switch loss replicas set the peak voltage
 MIM devices over MIM.g
    The 100 um decoupling squares and the 97 um C0 were over the kit's 5625 um² per MIM
    device and could not be drawn. Fix: units of at most 75 um, repeated.
+
+Thin-oxide header hardly raises the sleep current
+   A header drawn in thin oxide was the first choice of planted circuit fault, but the
+   sleep bench at ff, 85 C gave 7.47 uA with sg13_lv_pmos at 0.4 um and 7.53 uA at
+   0.13 um, against 5.51 uA with the thick-oxide header (``signoff sim
+   signoff/silepa.toml sleep --corner ff_hot`` on patched copies, schematic core), so the
+   row does not catch it. In sleep the gated rail floats up until the leakage of the
+   blocks behind it matches the header's, so the header sees little drain voltage. The
+   planted fault is instead the bias divider's cut switch wired to bias_on rather than
+   bias_n, which leaves the divider on while asleep: 592.6 uA in the same bench.
 
 Corner crossings
 ----------------

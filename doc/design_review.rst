@@ -95,3 +95,68 @@ now. "Later release" names the release whose part (layout, model) the check need
        and gate, and merged fingers get terminal resistances computed from the drawn
        metal and vias.
      - Later release (drawn core); kept as an open item in the pending list.
+   * - 10
+     - The Magic cap_cmim generator stops at 30 um, so four 82 um Cc units come out at
+       5.4 pF and fail LVS, and an 82 um unit drawn by hand breaks MIM.g.
+     - serious
+     - Cc is 30 generator units of 30 um (27,000 um²), repeated as 30 instances in the
+       schematic. The gate swing was rechecked with the extracted plates.
+     - DRC and LVS of pa_core in ``signoff/pa_core.toml``, and its core gate-swing row
+       at tt, ss_hot and ff_cold.
+   * - 11
+     - The benches saved a fixed list of nets, so a net added by extraction or by the
+       core's port resistances would make the peak-voltage measurement fail at every
+       corner.
+     - serious
+     - ``make`` writes the save list from the netlists that the configuration simulates
+       (``python3 -m silepa.saves``), and the measurement still fails on a missing
+       terminal.
+     - The pa, modes and drive benches on the extracted core; ``tests/test_saves.py``
+       (an extracted view with an inner net, a missing cell file, a bad configuration);
+       ``tests/test_measure.py`` for a missing terminal.
+   * - 12
+     - Cutting Csh by the whole extracted drain capacitance removes the switch's junction
+       twice and leaves the drain about 21 % under its design capacitance.
+     - serious
+     - Csh's MIM was cut by the difference of drain charge between the schematic and the
+       extracted core over a 0 to 1.2 V ramp (0.70 pF at tt), and pa_load's 0.2 pF drain
+       wire load was removed.
+     - The drain charge table and the turn-on table in the design notes; the pa bench's
+       drain efficiency at every corner.
+   * - 13
+     - A core bench without the divider reads the gate's first drive level, not the
+       layout, because the gate has no DC path inside the core.
+     - serious
+     - The core bench holds pa_bias's main divider legs, starts with the drive at rest and
+       runs 60 ns, over five divider time constants.
+     - The core_gate_swing row of ``signoff/pa_core.toml`` (a Cc of 10 units misses it).
+   * - 14
+     - A model bench that lists only pa_core and pa_load cannot build the whole amplifier.
+     - serious
+     - The model bench will list all six leaf cells and include the top level.
+     - Next release (model); pending item python_model.
+   * - 15
+     - 71 MIM devices broke MIM.g, and the schematic held 702,000 um² of MIM, four times the
+       kit's recommended total for a chip (MIM.gR).
+     - moderate
+     - Every MIM is within 5625 um² as repeated instances. The control blocks' decoupling
+       was cut from 573 pF to 312 pF, and a halved VDRAIN bank was tried and not kept
+       (design notes, MIM area and decoupling). The total is now 534,327 um², 3.06 times
+       MIM.gR.
+     - ``tests/test_mim.py`` on every schematic, ``make mim``, the drawn core's DRC, and
+       the pa, modes, drive and sleep benches after the change.
+   * - 16
+     - A routed sequencer made inside the flow bench is missing or stale when the sleep
+       bench runs.
+     - serious
+     - The flow will run in the build, from a make target that CI calls.
+     - Next release (logic flow); pending items logic_flow and routed_sequencer.
+   * - 17
+     - A per-finger extracted core takes 8.5 minutes of CPU for one pa run and moves the
+       figures through the model's treatment of ng alone.
+     - serious
+     - The simulated core is Magic's extraction with the fingers that share all four nets
+       merged into one device with ng (``scripts/reduce_extracted.py``), every extracted
+       capacitor kept.
+     - LVS of the drawn core; the three-way comparison and CPU times in the design notes
+       (Extraction and the reduced netlist).

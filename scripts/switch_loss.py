@@ -34,7 +34,7 @@ REPLICA_LENGTH = 0.13e-6
 
 PROBES = """\
 * switch and gate-drive probes, zero-volt sources in the top level's nets
-Vprobe_sw drain drain_sw 0
+Vprobe_sw core_drain drain_sw 0
 Vprobe_core VDDG vddg_core 0
 Vprobe_drv VDDG vddg_drv 0
 """
@@ -72,8 +72,8 @@ def probe_top():
     text = (ROOT / "spice/silepa.spice").read_text()
     text = replace_once(text, "\nXdriver rf_in rf_en drive VDDG VSS pa_driver",
                         "\nXdriver rf_in rf_en drive vddg_drv VSS pa_driver", "silepa")
-    text = replace_once(text, "\nXcore drive gate drain drv_out VDDG VSS pa_core",
-                        "\nXcore drive gate drain_sw drv_out vddg_core VSS pa_core", "silepa")
+    text = replace_once(text, "\nXcore drive core_gate core_drain drv_out VDDG core_vss pa_core",
+                        "\nXcore drive core_gate drain_sw drv_out vddg_core core_vss pa_core", "silepa")
     return replace_once(text, "\n.ends silepa", "\n" + PROBES + ".ends silepa", "silepa")
 
 
@@ -117,8 +117,10 @@ def write_bench():
     folder.mkdir(parents=True, exist_ok=True)
 
     # The pa deck with the probed top in place of silepa, so its post still applies.
+    cells = (ROOT / "benches/silepa_cells.inc").read_text()
+    cells = replace_once(cells, ".include $ROOT/spice/silepa.spice\n", probe_top(), "silepa_cells.inc")
     inc = (ROOT / "benches/silepa_rtl.inc").read_text()
-    inc = replace_once(inc, ".include $ROOT/spice/silepa.spice\n", probe_top(), "silepa_rtl.inc")
+    inc = replace_once(inc, ".include $ROOT/benches/silepa_cells.inc\n", cells, "silepa_rtl.inc")
     deck = (ROOT / "benches/pa.sp").read_text()
     deck = replace_once(deck, "* silepa pa bench:", "* silepa switch loss bench, the pa bench with probes:",
                         "pa.sp")
