@@ -391,10 +391,10 @@ L-match            0.963 nH, 51.6 um square (4.0 pF)  0.963 nH, 43.33 um square 
 Driver, P/N        50/20 um and 200/80 um             50/20 um and 200/80 um
 =================  =================================  =================================
 
-The drain node now holds about 4.7 pF at tt (the MIM, the 0.2 pF wire load and about
-1.5 pF of switch), which resonates with Lfeed near 1.5 f0. Cwire_drain stays in place,
-so when the drawn core arrives its measured difference in drain charge is taken off the
-45 um square.
+On the schematic core the drain node holds about 4.7 pF at tt (the MIM, the 0.2 pF wire
+load and about 1.5 pF of switch), which resonates with Lfeed near 1.5 f0. With the drawn
+core the Csh square was cut to 39.5 um by the extra drain charge of the extraction, and
+the wire load was removed (Drain charge for Csh).
 
 The loss split comes from ``make switch-loss``, which runs ``scripts/switch_loss.py``.
 The script writes a copy of the pa bench with zero-volt sources in the switch's drain
@@ -457,7 +457,25 @@ at ff, -40 C. With the trap as well, the switch loses 0.24 to 0.66 mW less than 
 release 1, and the drain efficiency is higher at every corner except ss, -40 C, where it
 is 0.4 points lower.
 
-The switch still does not turn on at zero volts anywhere. With this gate, a network that
+The same bench on the extracted core, with Csh cut to 39.5 um and the drain's wire load
+removed, gives the table below (``make switch-loss`` on the committed design). The pa
+figures agree with the sign-off run to the digits shown. The drain now comes down
+further before turn-on at every corner, and the turn-on loss is under 0.1 mW. Most of
+the switch's loss is conduction, which includes the slow turn-off at ss.
+
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======  =====
+Corner   v_on   Cond.  Turn-  Sw.    Gate   Pout   Eff.   PAE    Total  h2      Vpeak
+         (V)    (mW)   on     (mW)   (mW)   (dBm)  (%)    (%)    (mW)   (dBc)   (V)
+                       (mW)
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======  =====
+tt       0.095  3.38   0.04   3.64   19.6   10.35  46.9   24.9   43.4   -38.7   1.275
+ss_hot   0.050  5.19   0.01   5.18   15.2   9.20   39.0   22.4   37.1   -28.7   1.182
+ss_cold  0.023  4.51   0.00   4.76   15.4   9.43   40.3   23.1   37.8   -28.7   1.208
+ff_hot   0.115  2.74   0.06   2.99   24.8   10.56  50.7   23.6   48.0   -31.2   1.383
+ff_cold  0.138  2.20   0.08   2.48   24.6   10.71  52.2   24.4   48.0   -31.2   1.389
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======  =====
+
+The switch still does not turn on at exactly zero volts anywhere. With this gate, a network that
 brings v_on to zero needs a larger RF current in the feed. We chose the values with
 ``scripts/network_sweep.py``, which simulates the switch and pa_load alone under one
 period of the gate recorded in a switch loss run, about 3 s a point. On the release 1
@@ -473,11 +491,12 @@ the switch's worst pair from 1.30 V to 1.33 V. The peak-voltage figure is still 
 control devices in pa_pwrdn and the driver's input gate, 1.45 V at ff, -40 C, unchanged
 within 2 mV.
 
-MIM devices and decoupling
---------------------------
+Drain-rail MIM and decoupling
+-----------------------------
 
 Every cap_cmim in pa_load is now at most 75 um square, inside the kit's 5625 um² per
-device (MIM.g), and repeated as instances rather than multiplied. The rail bypass and
+device (MIM.g), and repeated as instances rather than multiplied. Csh in the table is
+the 39.5 um square cut for the drawn core (``make mim`` gives the areas). The rail bypass and
 the damping bank each went from 14 squares of 100 um to 25 squares of 75 um (211 pF,
 against 210 pF before), and C0 from one 97 um square to two of 68.6 um. The damping
 resistor is unchanged.
@@ -487,11 +506,11 @@ MIM in pa_load     Release 1 (um²)   Now (um²)
 =================  ================  ================
 Rail bypass        140,000           140,625
 Damping bank       140,000           140,625
-Csh                3,481             2,025
+Csh                3,481             1,560
 C0                 9,409             9,412
 Cm                 2,663             1,877
 2 f0 trap          none              589
-Total              295,553           295,153
+Total              295,553           294,688
 =================  ================  ================
 
 We tried a smaller rail decoupling once: 12 units in each bank (101 pF each, 149,100 um²
@@ -724,34 +743,48 @@ ss_hot_vdd_low_drain_high   ss       85 C    1.08 V  0.35 V  wcs
 ff_cold_vdd_high_drain_low  ff       -40 C   1.32 V  0.31 V  bcs
 ==========================  =======  ======  ======  ======  ======
 
-The results below come from one run of ``make crossings`` (``signoff run
-signoff/crossings.toml -j 3``) on the schematic, with every block in this release's
-state. The voltages are vpeak_v of the pa, modes and drive benches, the sleep current
-is i_sleep_ua of the modes bench, and the power-down current is i_pd_ua of the sleep
-bench. The run passed every row.
+The first run of ``make crossings`` was on the schematic core, before the load network
+was re-centred and before the drawn core came in. It passed every row, but the peak
+voltage reached 1.403 V to 1.431 V at ss_cold_high, sf_cold, fs_cold and ff_cold_wcs,
+in every case across the transmission gate's PMOS from VDD to the last stage's output,
+which dipped 0.07 V to 0.10 V below ground before each of its rising edges.
+
+The table below is the run on the committed design, with the extracted core (``make
+crossings CROSSINGS_JOBS=6``, that is ``signoff run signoff/crossings.toml -j 6``). The
+voltages are vpeak_v of the pa, modes and drive benches, the sleep current is
+i_sleep_ua of the modes bench, and the power-down current is i_pd_ua of the sleep bench.
+The run passed every row.
 
 ==========================  ========  =======  =======  =======  =======  =======  =======  =======  ========  =======
 Crossing                    Pout dBm  DE %     PAE %    pa V     modes V  drive V  wake ns  bias ns  sleep uA  pd uA
 ==========================  ========  =======  =======  =======  =======  =======  =======  =======  ========  =======
-ss_cold_high                11.23     45.5     23.3     1.427    1.428    1.431    19.4     44.7     0.001     0.003
-ff_hot_low                  9.32      46.9     22.7     1.169    1.169    1.166    18.9     45.3     4.275     5.001
-ss_hot_bcs                  9.29      42.9     23.7     1.189    1.195    1.160    20.2     50.6     0.093     0.121
-ff_cold_wcs                 11.32     46.1     23.1     1.398    1.398    1.401    18.9     24.6     0.027     0.052
-sf_hot                      9.48      43.8     22.9     1.169    1.171    1.164    19.5     45.9     0.458     0.725
-sf_cold                     11.27     49.0     24.1     1.404    1.403    1.405    18.8     44.2     0.005     0.012
-fs_hot                      9.61      44.4     23.2     1.177    1.177    1.167    19.8     47.0     1.840     1.960
-fs_cold                     11.29     49.2     24.0     1.412    1.411    1.413    18.9     44.3     0.009     0.017
-ss_hot_vdd_low_drain_high   10.46     38.2     24.6     1.204    1.198    1.205    20.7     51.8     0.099     0.127
-ff_cold_vdd_high_drain_low  9.84      51.4     20.0     1.391    1.393    1.393    18.6     44.2     0.027     0.051
+ss_cold_high                11.13     43.5     24.0     1.419    1.423    1.402    19.4     44.7     0.001     0.003
+ff_hot_low                  9.18      48.7     24.3     1.149    1.149    1.152    18.8     45.3     4.275     5.001
+ss_hot_bcs                  9.06      47.6     24.6     1.183    1.185    1.159    20.1     48.6     0.093     0.121
+ff_cold_wcs                 11.24     44.0     24.0     1.396    1.395    1.402    19.0     24.4     0.027     0.052
+sf_hot                      9.35      44.1     23.9     1.160    1.160    1.161    19.5     45.4     0.458     0.725
+sf_cold                     11.11     48.5     25.2     1.396    1.395    1.395    18.8     44.2     0.005     0.012
+fs_hot                      9.45      44.7     24.1     1.165    1.165    1.168    19.7     46.6     1.840     1.960
+fs_cold                     11.13     48.6     25.1     1.390    1.389    1.388    18.9     44.6     0.009     0.017
+ss_hot_vdd_low_drain_high   10.23     38.7     24.4     1.194    1.194    1.213    20.7     48.7     0.099     0.127
+ff_cold_vdd_high_drain_low  9.65      52.3     21.2     1.386    1.389    1.389    18.5     44.2     0.027     0.051
 ==========================  ========  =======  =======  =======  =======  =======  =======  =======  ========  =======
 
-Every row of the specification holds at every crossing. The peak voltage, though,
-passes our own 1.40 V design margin only at the hot crossings and at ff with 1.32 V
-and 0.31 V. It reaches 1.403 V to 1.431 V at ss_cold_high, sf_cold, fs_cold and
-ff_cold_wcs. In every one of these the worst pair is the transmission gate's PMOS
-from VDD (its bulk, and its gate while the gate is off) to the last stage's output,
-which dips 0.07 V to 0.10 V below ground just before each of its rising edges. The
-dip is deepest with a slow PMOS in the last stage (ss and fs at -40 C). It is the last
-stage's own overlap kick, so the fix belongs with the core, and it stays open until
-the core is drawn. Bias start-up at ff_cold_wcs reads 24.6 ns against 44 ns to 52 ns
-at the other crossings. We have not looked into why, and it is within its row.
+Every row of the specification holds at every crossing, and the worst peak is 1.423 V.
+Our own 0.1 V margin (1.40 V) holds at the five corners and at eight crossings, and is
+missed by little at two:
+
+* ss_cold_high, 1.419 V (pa) and 1.423 V (modes), across the NAND's rf_in device in the
+  driver (nand_out to VSS) during wake-up, about 0.1 V above VDDG. It comes while rf_en
+  rises slowly through its 1 pF edge cap and rf_in toggles. We take it to be rf_in's
+  edges coupling into nand_out while the NAND holds it weakly, but no run has confirmed
+  that yet. The drive bench there reads 1.402 V across the transmission gate's
+  PMOS, the dip of the last stage's output seen in the first run, now smaller.
+* ff_cold_wcs, 1.402 V (drive) across the switch, drain to source, at the first pulses
+  after the drive's pause, with the high drain rail and the slow passives' corner.
+
+Neither is fixed in this release. The NAND kick wants its output held firmly while rf_en
+moves (a stronger NAND, or rf_en gating ahead of it), which changes the driver's timing,
+and we left it for a run over every corner. The list of open items keeps the margin.
+Bias start-up at ff_cold_wcs reads 24.4 ns against 44 ns to 49 ns at the other
+crossings. We have not looked into why, and it is within its row.

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and
-the plan, and a second reading of the plan added two more cases. Each line below is a
-fault that was shown by a worked case, with what we did about it and what covers it
-now. "Later release" names the release whose part (layout, model) the check needs.
+the plan, and a second reading of the plan added two more cases. The plan for the drawn
+core, the model and the logic flow was read again after release 1, which added findings
+10 to 17. Each line below is a fault that was shown by a worked case, with what we did
+about it and what covers it now. "Next release" names the release whose part (model,
+logic flow) the check needs.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +25,7 @@ now. "Later release" names the release whose part (layout, model) the check need
      - Load network designed at 6.4 ohm with an L-match to 4.8 ohm, L0 at a loaded Q of
        0.7, Cc at about 7 Cg with a 0.55 divider, a 2.5 mm switch chosen from the device
        bench, and the feed's supply end bypassed with no series resistance.
-     - pa bench ``pout_dbm`` at every corner (8.9 dBm at ss_hot on the schematic);
+     - pa bench ``pout_dbm`` at every corner (9.20 dBm at ss_hot with the extracted core);
        device figures in the design notes.
    * - 2
      - A driver that idled high kicked the gate through Cc at every start and stop, to
@@ -57,8 +59,8 @@ now. "Later release" names the release whose part (layout, model) the check need
      - Switch and header widths chosen together from the device bench. The sleep bench
        starts asleep with rst_n low at the operating point and runs the sequencer as kit
        cells at transistor level.
-     - sleep bench ``i_pd_ua`` at ff_hot (5.4 uA on the schematic), with the split by
-       supply in the design notes. The routed sequencer is a later release.
+     - sleep bench ``i_pd_ua`` at ff_hot (5.51 uA with the extracted core), with the split by
+       supply in the design notes. The routed sequencer is the next release.
    * - 6
      - The gate capacitance, Cc, bias time constants and driver power disagreed, giving
        71 mW in total and 12 % PAE.
@@ -71,7 +73,8 @@ now. "Later release" names the release whose part (layout, model) the check need
        CI 36 to 72 minutes.
      - moderate
      - The pa run is 170 ns long, and the extracted core must keep it under 5 minutes.
-     - Bench CPU times in the README. The extracted core is a later release.
+     - Bench CPU and wall times in the README: one pa run at tt with the merged extracted
+       core takes about the schematic's CPU time (finding 17).
    * - 8
      - An rf_in that stops at the level that turns the switch on while rf_on is high lets
        the feed current grow to about 0.3 A, which the switch then interrupts into 6.8 ohm,
@@ -85,16 +88,17 @@ now. "Later release" names the release whose part (layout, model) the check need
        (design notes, Drive held still through wake-up).
      - modes bench (rf_in stopping low together with en at the sleep entry); drive bench
        and its own peak-voltage row (rf_in low from en's rise until ready, and a 10 ns
-       pause while awake), 1.46 V at worst on the schematic.
+       pause while awake), 1.39 V at worst with the extracted core.
    * - 9
      - An extracted core without drain, source and gate metal resistance can read 8.1 dBm
        at ss_hot while the drawn array's 0.2 ohm of buses brings the real output to about
        7.9 dBm.
      - moderate
-     - The drawn core must be simulated with the interconnect resistance of drain, source
-       and gate, and merged fingers get terminal resistances computed from the drawn
-       metal and vias.
-     - Later release (drawn core); kept as an open item in the pending list.
+     - The layout script computes the drain, source and gate resistance from the metal and
+       vias it draws (0.019, 0.019 and 0.60 ohm), and the top level puts them in series
+       with pa_core's ports.
+     - Every bench on the extracted core; the calculation in the design notes
+       (Interconnect resistance).
    * - 10
      - The Magic cap_cmim generator stops at 30 um, so four 82 um Cc units come out at
        5.4 pF and fail LVS, and an 82 um unit drawn by hand breaks MIM.g.
@@ -141,7 +145,7 @@ now. "Later release" names the release whose part (layout, model) the check need
      - moderate
      - Every MIM is within 5625 um² as repeated instances. The control blocks' decoupling
        was cut from 573 pF to 312 pF, and a halved VDRAIN bank was tried and not kept
-       (design notes, MIM area and decoupling). The total is now 534,327 um², 3.06 times
+       (design notes, MIM area and decoupling). The total is now 533,862 um², 3.05 times
        MIM.gR.
      - ``tests/test_mim.py`` on every schematic, ``make mim``, the drawn core's DRC, and
        the pa, modes, drive and sleep benches after the change.

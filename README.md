@@ -55,10 +55,11 @@ Over eight fixed-seed mismatch samples at tt, the output power lies between 10.3
 rows at tt are met: drain efficiency 46.9 % against 45 %, and the second harmonic, now
 with a trap at 2 f0, -28.7 dBc at worst against -25 dBc.
 
-The peak device voltage at every corner is 1.39 V at most, 0.11 V under the limit. At
-four crossings of the supply, temperature and process ranges outside the five corners it
-reaches 1.40 V to 1.43 V, still within the limit; the design notes (Corner crossings)
-give the table, which comes from `make crossings` and is not part of CI.
+The peak device voltage at every corner is 1.39 V at most, 0.11 V under the limit. Ten
+crossings of the supply, temperature and process ranges outside the five corners meet
+every row too (`make crossings`, which CI does not run; table in the design notes,
+Corner crossings). There the peak reaches 1.42 V at ss, -40 C with 1.32 V and 0.35 V, and
+1.40 V at ff, -40 C with the slow passives, just over our own 0.1 V margin.
 
 ## Layout
 
@@ -73,9 +74,9 @@ tt, ss_hot and ff_cold). The script computes the wiring resistances from what it
 0.019 ohm for the drain, 0.019 ohm for the source and 0.60 ohm for the gate, with a gate
 bus delay of 3.8 ps to the farthest finger. `make layout-png` draws the picture.
 
-The schematics hold 534,327 um² of MIM in all, 3.06 times the kit's recommended total for
+The schematics hold 533,862 um² of MIM in all, 3.05 times the kit's recommended total for
 a chip (MIM.gR, 174,800 um²), and every MIM device is within MIM.g's 5625 um² (`make mim`
-prints the area per block). Most of it is supply decoupling: 295,153 um² on the drain
+prints the area per block). Most of it is supply decoupling: 294,688 um² on the drain
 rail, 150,250 um² on VDD and 61,924 um² on the gated driver rail. Cc takes 27,000 um².
 
 ## Usage
@@ -131,15 +132,18 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 | silepa | modes | `benches/modes.sp` | vpeak_v, i_vdd_sleep_ua, i_vdrain_sleep_ua, i_sleep_ua | all five | 129 s to 214 s |
 | silepa | drive | `benches/drive.sp` | vpeak_v | all five | 83 s to 123 s |
 | silepa | sleep | `benches/sleep.sp` | i_pd_ua | ff, 85 C | 66 s |
-| pa_core | core | `benches/core.sp` | gate_swing_v | tt, ss_hot, ff_cold | a few seconds |
-| pa_core | charge | `benches/core_charge.sp` | drain charge, for re-centring Csh (no row) | not run by CI | a few seconds |
+| pa_core | core | `benches/core.sp` | gate_swing_v | tt, ss_hot, ff_cold | 5 s to 6 s |
+| pa_core | charge | `benches/core_charge.sp` | drain charge, for re-centring Csh (no row) | not run by CI, tt by hand | |
 
 The wall times are those of single-threaded ngspice runs in the sign-off run above, with
 eight runs sharing eight cores. That run took 9 minutes 52 seconds in all, and
-`signoff run signoff/pa_core.toml` about one minute. One pa run at tt with the extracted
-core took 2 minutes 28 seconds of CPU, against 2 minutes 24 seconds with the schematic
-core and 19 minutes 33 seconds with Magic's fingers kept apart (design notes, Extraction
-and the reduced netlist).
+`signoff run signoff/pa_core.toml` about one minute. One pa run at tt on this release
+took 3 minutes 3 seconds of CPU (`signoff sim signoff/silepa.toml pa --corner tt
+--samples 0`, with six other runs sharing the machine). In the comparison of core
+netlists on the release 1 load network, a pa run at tt took 2 minutes 28 seconds with
+the merged extracted core, 2 minutes 24 seconds with the schematic core and 19 minutes
+33 seconds with Magic's fingers kept apart (design notes, Extraction and the reduced
+netlist).
 
 Every bench drives its inputs through 50 ohms with real edges, feeds each supply through
 0.2 nH, and loads the output with 50 ohms. In pa, modes and drive the sequencer runs as
