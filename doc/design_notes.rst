@@ -57,9 +57,10 @@ plan. In the circuit the drain swings against the overlap capacitance, so the ef
 load is higher, and the 40 pF coupling capacitor gives a gate swing of 0.88 of VDD at tt
 (0.009 V to 1.18 V in a pa run at tt with the first bias network).
 
-The sleep current at ff, 85 C comes out at 5.5 uA in the sleep bench (``signoff run``,
-bench ``sleep`` at ff_hot, schematic): 3.95 uA from VDRAIN, which is the switch and its
-drain junction, and 1.58 uA from VDD. The VDD share is the header (about 0.25 uA from the
+The sleep current at ff, 85 C comes out at 5.51 uA in the sleep bench (``signoff run
+signoff/silepa.toml``, bench ``sleep`` at ff_hot, extracted core): 3.95 uA from VDRAIN,
+which is the switch and its drain junction, and 1.56 uA from VDD. Release 1 gave 5.5 uA
+on the schematic, with 1.58 uA from VDD. The VDD share is the header (about 0.25 uA from the
 device figures), the sequencer's 88 cells (0.71 uA in the cell test at ff, 85 C, slightly
 over the 0.7 uA the plan gave the logic; the test holds it under 1 uA), and the control
 buffers and divider switches.
@@ -321,9 +322,11 @@ Stress margin
 
 Every sg13_lv device must stay under 1.5 V across any terminal pair, and we keep
 0.1 V of that as margin, so vpeak_v is held to 1.40 V in the pa, modes and drive
-benches. The table gives the final figures at the five main corners, all on the
-schematic from ``signoff sim signoff/silepa.toml`` runs of the named benches (pa,
-modes, drive at each corner, sleep at ff_hot). The sleep-entry current is
+benches. The table gives the figures right after these fixes at the five main corners,
+on the schematic core with the release 1 load network, from ``signoff sim
+signoff/silepa.toml`` runs of the named benches (pa, modes, drive at each corner, sleep
+at ff_hot). The committed design, with the extracted core and the re-centred network,
+reads 1.39 V at worst over the same benches (README, Results). The sleep-entry current is
 i_sleep_ua of the modes bench. The power-down current is 5.51 uA at ff_hot in the
 sleep bench, where release 1 gave 5.5 uA.
 
@@ -339,8 +342,8 @@ ff_cold  10.91     51.2    23.0    1.394    1.397    1.398    18.6     44.2     
 
 In release 1 the same benches gave 1.460 V (drive) and 1.451 V (modes) at ff_cold,
 and 9.42 dBm, 39.1 % and 22.6 % PAE at ss_hot. Total power at tt is 46.9 mW. The
-design failures below say how the peaks came down. The cold crossings still exceed
-1.40 V, as Corner crossings shows.
+design failures below say how the peaks came down. Two crossings still exceed 1.40 V,
+as Corner crossings shows.
 
 MIM area and decoupling
 -----------------------
