@@ -76,8 +76,10 @@ bus delay of 3.8 ps to the farthest finger. `make layout-png` draws the picture.
 
 The schematics hold 533,862 um² of MIM in all, 3.05 times the kit's recommended total for
 a chip (MIM.gR, 174,800 um²), and every MIM device is within MIM.g's 5625 um² (`make mim`
-prints the area per block). Most of it is supply decoupling: 294,688 um² on the drain
-rail, 150,250 um² on VDD and 61,924 um² on the gated driver rail. Cc takes 27,000 um².
+prints the area per block). Most of it is supply decoupling: 294,688 um² in pa_load
+(the drain rail's bypass and damping banks and the network), 150,250 um² in pa_pwrdn (VDD
+decoupling and the control nets' edge capacitors) and 61,924 um² in pa_driver (VDDG
+decoupling and the NAND's middle node). Cc takes 27,000 um².
 
 ## Usage
 
