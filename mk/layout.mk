@@ -23,6 +23,10 @@ $(LAYOUT_BUILD)/pa_core.gds $(LAYOUT_BUILD)/pa_core_wires.spice $(LAYOUT_BUILD)/
 $(LAYOUT_BUILD)/pa_core.reduced.spice: $(LAYOUT_BUILD)/pa_core.extracted.spice scripts/reduce_extracted.py
 	python3 scripts/reduce_extracted.py $< --subckt pa_core --ports "$(CORE_PORTS)" -o $@
 
+# every finger its own device, for the comparison with the merged netlist
+$(LAYOUT_BUILD)/pa_core.per_finger.spice: $(LAYOUT_BUILD)/pa_core.extracted.spice scripts/reduce_extracted.py
+	python3 scripts/reduce_extracted.py $< --subckt pa_core --ports "$(CORE_PORTS)" --per-finger -o $@
+
 layout-png: doc/pa_core_layout.png
 
 doc/pa_core_layout.png: $(LAYOUT_BUILD)/pa_core.gds scripts/layout_png.py
