@@ -9,7 +9,7 @@ CONFIG := signoff/silepa.toml
 # signoff runs the benches' posts as python3, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv benches pa test pytest signoff device mim switch-loss clean
+.PHONY: all venv benches pa test pytest signoff device mim switch-loss sweeps clean
 
 all: venv rtl benches
 
@@ -69,6 +69,11 @@ device:
 # drain voltage at turn-on and the switch's loss split at five corners, two runs at a time
 switch-loss: all
 	$(PYTHON) scripts/switch_loss.py -j 2
+
+# AM-AM, AM-PM and harmonics from the model at tt over 0.05 to 0.4 V, with transistor points
+# at 0.15, 0.25, 0.33 and 0.35 V, as CSV in build/sweeps (model_tt.csv, transistor_tt.csv)
+sweeps: all
+	SILEPA_SWEEPS=$(CURDIR)/build/sweeps signoff sim $(CONFIG) model --corner tt -j 1 --out build/signoff/sweeps
 
 clean: rtl-clean
 	rm -rf build

@@ -84,12 +84,12 @@ def read_wrdata(path, names):
     header = [name.lower() for name in lines[0]]
     if header[1:] != [name.lower() for name in names]:
         raise BenchError(f"{path}: columns {header[1:]}, expected {list(names)}")
+    if len(lines) < 2 or any(len(row) != len(header) for row in lines[1:]):
+        raise BenchError(f"{path}: no rows, or rows without {len(header)} columns")
     try:
         table = np.array([[float(value) for value in row] for row in lines[1:]])
     except ValueError:
         raise BenchError(f"{path}: a value is not a number") from None
-    if table.ndim != 2 or table.shape[0] < 1 or table.shape[1] != len(header):
-        raise BenchError(f"{path}: rows do not all have {len(header)} columns")
     if not np.all(np.isfinite(table)):
         raise BenchError(f"{path}: holds values that are not finite")
     return {name: table[:, column] for column, name in enumerate(header)}
@@ -383,23 +383,22 @@ def write_csv(path, rows):
             writer.writerow([f"{value:.6g}" for value in row])
 
 
-def sweeps(corner, parameters, destination):
-    """Model over the whole drain range and three transistor points, as CSV."""
+def sweeps(corner, parameters, transistor, destination):
+    """Model over the whole drain range and transistor points, as CSV; phase from the corner's supply."""
     reference, rows = model.sweep(parameters)
     model_rows = [[result.vdrain, result.pout_dbm, result.drain_eff_pct, phase,
                    *result.harmonics_dbc] for result, phase in rows]
     write_csv(destination / "model_tt.csv", model_rows)
 
     transistor_rows = []
-    base = None
-    for vdrain in (corner.vdrain, *TRANSISTOR_SUPPLIES):
-        point = Corner(corner.root, corner.folder, vdrain)
-        figures = amplifier(point, f"amplifier_{int(round(vdrain * 1000))}mv")
-        print(figures["report"])
-        if base is None:
-            base = figures["phase_deg"]
-            continue
-        phase = (figures["phase_deg"] - base + 180) % 360 - 180
+    for vdrain in sorted((corner.vdrain, *TRANSISTOR_SUPPLIES)):
+        if vdrain == corner.vdrain:
+            figures = transistor
+        else:
+            point = Corner(corner.root, corner.folder, vdrain)
+            figures = amplifier(point, f"amplifier_{int(round(vdrain * 1000))}mv")
+            print(figures["report"])
+        phase = (figures["phase_deg"] - transistor["phase_deg"] + 180) % 360 - 180
         transistor_rows.append([vdrain, figures["pout_dbm"], figures["drain_eff_pct"], phase,
                                 *figures["h_dbc"]])
     write_csv(destination / "transistor_tt.csv", transistor_rows)
@@ -414,7 +413,8 @@ def sweeps(corner, parameters, destination):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sweeps", type=Path, help="also write the supply sweeps as CSV here")
+    parser.add_argument("--sweeps", type=Path, default=os.environ.get("SILEPA_SWEEPS"),
+                        help="also write the supply sweeps as CSV here (or SILEPA_SWEEPS)")
     arguments = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR")
@@ -457,7 +457,7 @@ def main(argv=None):
 
     if arguments.sweeps:
         try:
-            sweeps(corner, parameters, arguments.sweeps)
+            sweeps(corner, parameters, transistor, Path(arguments.sweeps))
         except (BenchError, model.ModelError, measure.MeasureError, OSError) as error:
             print(f"sweeps failed: {error}", file=sys.stderr)
             return 1
