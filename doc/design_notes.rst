@@ -567,6 +567,224 @@ The committed network was checked with
 voltages are 1.452 V in the pa bench, 1.452 V in the modes bench and 1.460 V in the
 drive bench, all at ff, -40 C, and the sleep-entry current is 4.67 uA at ff, 85 C.
 
+Model
+-----
+
+The model in ``silepa/model.py`` solves the periodic steady state of the switch and
+pa_load over one carrier period. The switch is a current that follows the gate waveform,
+in parallel with the drain's own nonlinear charge. The load network enters through its
+two-port parameters from drain to rf_out, held as a scikit-rf Network.
+
+Formulation
+~~~~~~~~~~~
+
+The drain node obeys
+
+.. math::
+
+   \frac{d}{dt}\left[Q_{core}(v) + C_{sh} v\right] = i_{load}(t) - i_{sw}(v_{gate}(t), v),
+   \qquad i_{load}(t) = I_0 + \mathrm{Re} \sum_{k=1}^{5} I_k e^{j k \omega_0 t}
+
+where Q_core is the core's drain charge and C_sh the high-frequency shunt capacitance of
+pa_load at the drain port. C_sh is fitted to Im Y = ωC - 1/(ωL) over the network's points
+from 6 f0 to 10 f0, and taken out of the network's admittance, Y'(k f0) = Y(k f0) - jkω0
+C_sh. At harmonics 1 to 5 the network is therefore exact, and above them only the shunt
+capacitance is kept, which dominates the network there. The shooting unknowns
+are v(0), I_0 and the five complex I_k, twelve numbers in all, and the residuals are:
+
+=============================  ===========================================
+Residual                       Equation
+=============================  ===========================================
+Periodicity                    v(T) - v(0) = 0
+DC path through the feed       R_dc I_0 - (VDRAIN - V_0) = 0
+Network at k f0, k = 1 to 5    I_k + Y'(k f0) V_k = 0 (real and imaginary)
+=============================  ===========================================
+
+V_0 and V_k are the mean and harmonic phasors of v(t) over the period. One period is
+integrated by BDF2 on 1024 steps (backward Euler for the first), with a scalar Newton
+solve at each step, and scipy's ``root`` (hybr) drives the residuals to zero. Its
+Jacobian comes from finite differences, all thirteen trial trajectories integrated in
+one pass. A solve takes 2 to 3 s.
+
+Output power is ``|H_1 V_1|² / (2 · 50 ohm)``, where H_k is v(rf_out)/v(drain) at k f0
+from the same two-port. Drain efficiency is that power over VDRAIN I_0, the harmonics are
+``|H_k V_k| / |H_1 V_1|`` in dBc, and the phase is that of H_1 V_1 against the start of the
+gate waveform's period. AM-PM is the phase relative to the one at the corner's own
+supply.
+
+Parameters
+~~~~~~~~~~
+
+Every parameter comes from the model bench's own runs at the corner (``python3 -m
+silepa.model_bench``, the bench ``model`` of signoff/silepa.common.toml). The bench
+writes its decks into the run folder, each including the corner's header and the
+netlist that signoff gives, so pa_core is the extracted reduced netlist and the other
+blocks are their schematics. It writes the parameters to ``model_parameters.json`` in
+the run folder and the model reads them back from there. A missing or garbled file, a
+missing key or a value that is not finite stops the model with an error.
+
+==========================  ================================================================
+Parameter                   Run
+==========================  ================================================================
+pa_load two-port            AC sweep of pa_load alone from f0/4 to 10 f0 in steps of f0/4,
+                            each port in turn driven from 50 ohms with the other on
+                            50 ohms, VDRAIN through 0.2 nH to its source
+R_dc                        operating point with the drain at 0 V and VDRAIN at the corner's
+                            supply (0.511 ohm, the feed's series loss, at every corner)
+Switch current              DC sweep of pa_core's switch through the core's drain and source
+                            wiring, drain -0.2 V to 1.5 V, gate 0 V to 1.6 V, 20 mV steps,
+                            last stage held off
+Drain charge                drain ramped from -0.2 V to 1.5 V in 0.5 ns with the gate at
+                            0 V, the switch's DC current at the same drain voltage removed
+Gate waveform               v(xdut.core_gate) of the whole amplifier, averaged over its last
+                            20 periods and sampled at 256 points a period
+==========================  ================================================================
+
+The switch is used as the whole table, current against gate and drain voltage, linear
+between points. Its slope at 0 V drain, the on-conductance g(v_gate), is in the file too.
+The drain capacitance of the extracted core falls from 2.30 pF near -0.2 V to 1.91 pF
+near 1.5 V (ff_hot), about 1 pF of which is the extracted wiring. C_sh comes out at 2.13 pF at
+tt, 2.36 pF at the slow cap corner and 1.90 pF at the fast one.
+
+The whole-amplifier run includes the top level silepa with the sequencer replaced by its
+awake levels, each through 50 ohms (drv_on, rf_on and bias_on at VDD, clamp at 0 V). fast
+is held high for the first 15 ns so the gate's mean reaches the divider's level sooner.
+rf_in, the supplies through 0.2 nH and the 50 ohm load are those of the pa bench, and the
+run is 40 ns long. Output power and drain efficiency come from the last 20 whole periods.
+The bench checks that the run has settled by splitting those periods into two sets of 10.
+The gate's mean must agree within 2 mV and the output power within 0.02 dB, or the bench
+fails. At every corner the gate's mean moved by 1.1 mV or less and the output by 0.004 dB
+or less. One bench run takes about 30 s of CPU.
+
+Agreement
+~~~~~~~~~
+
+From ``signoff sim signoff/silepa.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold
+-j 2`` (extracted core). The transistor figures are the whole-amplifier run of the same
+bench, and agree with the pa bench at tt (10.35 dBm).
+
+=======  ============  ============  ==========  ============  ============
+Corner   Transistors   Model (dBm)   Error (dB)  Drain eff.,   Drain eff.,
+         (dBm)                                   transistors   model
+=======  ============  ============  ==========  ============  ============
+tt       10.352        10.522        0.170       46.9 %        47.8 %
+ss_hot   9.195         9.375         0.181       39.0 %        39.7 %
+ss_cold  9.422         9.667         0.246       40.2 %        41.3 %
+ff_hot   10.562        10.669        0.107       50.7 %        51.3 %
+ff_cold  10.710        10.832        0.121       52.2 %        53.0 %
+=======  ============  ============  ==========  ============  ============
+
+The model reads 0.1 to 0.25 dB high and about 1 point high in drain efficiency at every
+corner. It holds the gate waveform fixed, so it leaves out the current that the gate's
+edges push into the drain through the gate-drain capacitance, and it treats the switch as
+quasi-static. We have not run the two apart. The harmonics agree within 0.7 dB for h2
+and within 1.4 dB for h3 at every corner.
+
+We compared three formulations on the parameter files of that run, by running the model
+alone on each file. The first is the plain one, a conductance g(v_gate) taken at small
+drain voltage and the network truncated at the fifth harmonic with no shunt split. The
+committed one keeps the whole switch table and the shunt split.
+
+=======  ===================  ===================  ===================
+Corner   Conductance, no      Conductance and      Switch table and
+         shunt split (dB)     shunt split (dB)     shunt split (dB)
+=======  ===================  ===================  ===================
+tt       +0.211               +0.199               +0.170
+ss_hot   +0.248               +0.232               +0.181
+ss_cold  +0.324               +0.302               +0.246
+ff_hot   +0.056               +0.055               +0.107
+ff_cold  +0.148               +0.149               +0.121
+=======  ===================  ===================  ===================
+
+The conductance alone misses the switch's saturation while the gate falls and the drain
+rises, which matters most at ss, where the gate is slowest. At ff_hot it happens to land
+closer, but with a drain efficiency 1.4 points below the table's. Doubling the
+integration steps to 2048 moved the output by 0.0001 dB at tt.
+
+Supply sweep
+~~~~~~~~~~~~
+
+``make sweeps`` runs the model bench at tt with SILEPA_SWEEPS set, which adds the model
+over 0.05 V to 0.4 V in 10 mV steps and whole-amplifier runs at 0.15, 0.25 and 0.35 V. It
+writes build/sweeps/model_tt.csv and build/sweeps/transistor_tt.csv, and the
+transistor file also holds the 0.33 V run. Both have the same columns:
+
+=============  ==============================================================
+Column         Meaning
+=============  ==============================================================
+vdrain_v       drain supply (V)
+pout_dbm       output power into 50 ohms at f0 (dBm)
+drain_eff_pct  output power over the drain supply's DC power (%)
+phase_deg      output phase at f0 less the phase at 0.33 V (degrees)
+h2_dbc         second harmonic at rf_out relative to the fundamental (dBc)
+h3_dbc         third harmonic (dBc)
+h4_dbc         fourth harmonic (dBc)
+h5_dbc         fifth harmonic (dBc)
+=============  ==============================================================
+
+The run at tt took 2 min (extracted core). A selection of its rows:
+
+========  ==============  ==============  ===========  ===========  =========  =========
+VDRAIN    Model (dBm)     Transistors     Model        Transistors  Model h2   Model
+(V)                       (dBm)           phase (°)    phase (°)    (dBc)      eff. (%)
+========  ==============  ==============  ===========  ===========  =========  =========
+0.05      -5.88                           -4.19                     -38.6      48.0
+0.10      0.15                            -3.25                     -38.5      48.1
+0.15      3.68            3.45            -2.42        -6.22        -38.5      48.1
+0.25      8.11            7.92            -0.99        -1.86        -38.4      47.9
+0.33      10.52           10.35           0            0            -38.4      47.8
+0.35      11.03           10.86           0.23         0.35         -38.4      47.8
+0.40      12.19                           0.78                      -38.3      47.7
+========  ==============  ==============  ===========  ===========  =========  =========
+
+AM-AM follows the square law of an ideal switch closely, 18.07 dB from 0.05 V to 0.4 V
+against 18.06 dB for the square of the supply ratio, because the drain efficiency stays
+near 48 % over the range. The output power agrees within 0.23 dB at the three transistor
+points. AM-PM does not agree as well. The transistors give 6.2 degrees of lag at 0.15 V
+and the model 2.4 degrees. The model keeps the gate waveform of the 0.33 V run at every
+supply, whereas in the amplifier the gate moves with the drain swing through the
+gate-drain capacitance. This is our reading, and no run has separated it yet. The
+harmonics move by less than 1 dB over the whole range.
+
+Planted fault
+~~~~~~~~~~~~~
+
+tests/faults/lmatch_cm_drain_side.patch connects the L-match's shunt capacitor Cm at
+mid1, the drain side of Lm, instead of at rf_out. It is the [[fault]]
+lmatch_cm_drain_side in signoff/silepa.toml and must fail the row function_typ. On a
+patched copy of the project, ``signoff sim signoff/silepa.toml pa model --corner tt
+--samples 0 -j 2`` (extracted core) gave 4.98 dBm in the pa bench against the row's 8 dBm,
+and the model's output fell from 10.52 dBm to 5.02 dBm (transistors 4.97 dBm in the model
+bench, error 0.05 dB). The drain then sees 3.44 + j7.51 ohm at f0 with the shunt split
+off, against 2.92 + j2.90 ohm.
+
+Tests
+~~~~~
+
+tests/test_model.py runs the model on the ideal Class-E amplifier with an RF choke at
+50 % duty and infinite loaded Q, from the design equations of Class-E RF Power
+Amplifiers (N. O. Sokal, QEX, January/February 2001): C = 1/(5.4466 ωR), an excess
+reactance of 1.1525 R, and P = 0.576801 V²/R. With 10 ohm at the drain, 1 V and a 1e4 S
+switch the model gives the textbook power within 6e-5 and a turn-on voltage of 0.1 mV.
+Doubling C, conjugating the network (a swapped phase) and moving the network's values by
+one harmonic each move the power by more than ten times the test's 0.2 % tolerance. The
+drain's slope at turn-on converges only in proportion to the step, since the switch
+changes state within one step (0.09 V per period at 1024 steps, 0.02 at 4096), so that
+tolerance is looser.
+
+Model failures
+~~~~~~~~~~~~~~
+
+Drain charge that fell with voltage at ff_hot
+   The first bench ramped the drain from -0.3 V over 2 ns and integrated the source's
+   current as charge. At ff and 85 C the switch, with its gate at 0 V, conducts 7 mA at
+   -0.3 V drain through its channel and junction, so the integral fell at the start of
+   the ramp and the parameter check refused the file (``signoff sim
+   signoff/silepa.toml model --corner ff_hot``). Fix: the ramp starts at -0.2 V, lasts
+   0.5 ns so the displacement current is larger, and the DC current from the gate-off
+   row of the switch table is subtracted at each drain voltage before the integral. The
+   lowest drain voltage in any corner's model solution is -0.07 V (ss_cold).
+
 Design failures
 ---------------
 

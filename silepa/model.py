@@ -18,7 +18,7 @@ SWEEP_SUPPLIES = np.round(np.arange(0.05, 0.4001, 0.01), 3)
 # The shunt capacitance at the drain port is fitted on the network from this harmonic up.
 SHUNT_FIT_FROM = 6
 
-NEWTON_TOLERANCE = 1e-12
+NEWTON_TOLERANCE = 1e-11
 STEP_ITERATIONS = 30
 STEP_TOLERANCE = 1e-13
 
@@ -65,13 +65,11 @@ class DrainCharge:
         object.__setattr__(self, "_slopes", np.concatenate(([slopes[0]], slopes, [slopes[-1]])))
 
     def charge(self, v):
+        """Charge and capacitance at v."""
         index = np.searchsorted(self.drain_v, v)
         anchor = np.clip(index - 1, 0, self.drain_v.size - 1)
         return self.charge_c[anchor] + self._slopes[index] * (v - self.drain_v[anchor]), \
             self._slopes[index]
-
-    def capacitance(self, v):
-        return self.charge(np.asarray(v, dtype=float))[1]
 
 
 @dataclass(frozen=True)
@@ -371,7 +369,7 @@ class Circuit:
         unknowns: rows v(0), I0 and Re, Im of I_k, one column per trial.
           r0 = v(T) - v(0)                         periodicity of the drain
           r1 = R_dc I0 - (vdrain - V0)             DC path from VDRAIN through the feed
-          r_k = (I_k + Y_k V_k) / |Y_ref|          network at k f0, re and im, in volts
+          r_k = (I_k + Y_k V_k) / max |Y_k|        network at k f0, re and im, in volts
         """
         count = self.orders.size
         i_harmonics = unknowns[2::2][:count] + 1j * unknowns[3::2][:count]
@@ -405,15 +403,14 @@ def solve_circuit(circuit, vdrain, guess=None, iterations=40):
     count = circuit.orders.size
     if guess is None:
         guess = np.zeros(2 + 2 * count)
-        guess[0] = 0.0
-        guess[1] = vdrain / max(circuit.load.r_dc_ohm, 1.0) * 0.1
+        guess[1] = 0.1 * vdrain / max(circuit.load.r_dc_ohm, 1.0)
 
     def function(x):
         values, jacobian, _ = _jacobian(circuit, x, vdrain)
         return values, jacobian
 
     solution = optimize.root(function, guess, jac=True, method="hybr",
-                             options={"xtol": 1e-11, "maxfev": 20 * iterations})
+                             options={"xtol": NEWTON_TOLERANCE, "maxfev": 20 * iterations})
     values, _, waveform = _jacobian(circuit, solution.x, vdrain)
     if not np.all(np.isfinite(values)) or np.max(np.abs(values)) > 1e-9 + 1e-7 * vdrain:
         raise ModelError(f"shooting did not converge at vdrain {vdrain:.4g} V: "

@@ -380,7 +380,7 @@ def write_csv(path, rows):
         writer = csv.writer(stream)
         writer.writerow(SWEEP_COLUMNS)
         for row in rows:
-            writer.writerow([f"{value:.6g}" for value in row])
+            writer.writerow([f"{round(value, 6) + 0.0:.6g}" for value in row])
 
 
 def sweeps(corner, parameters, transistor, destination):
