@@ -572,8 +572,9 @@ Model
 
 The model in ``silepa/model.py`` solves the periodic steady state of the switch and
 pa_load over one carrier period. The switch is a current that follows the gate waveform,
-in parallel with the drain's own nonlinear charge. The load network enters through its
-two-port parameters from drain to rf_out, held as a scikit-rf Network.
+in parallel with the drain's own nonlinear charge, and the gate's edges push charge into
+the drain through the device. The load network enters through its two-port parameters
+from drain to rf_out, held as a scikit-rf Network.
 
 Formulation
 ~~~~~~~~~~~
@@ -582,15 +583,18 @@ The drain node obeys
 
 .. math::
 
-   \frac{d}{dt}\left[Q_{core}(v) + C_{sh} v\right] = i_{load}(t) - i_{sw}(v_{gate}(t), v),
+   \frac{d}{dt}\left[Q_{core}(v) + C_{sh} v\right] = i_{load}(t) - i_{sw}(v_{gate}, v)
+   - \frac{\partial Q_d}{\partial v_{gate}}(v_{gate}, v) \frac{dv_{gate}}{dt},
    \qquad i_{load}(t) = I_0 + \mathrm{Re} \sum_{k=1}^{5} I_k e^{j k \omega_0 t}
 
-where Q_core is the core's drain charge and C_sh the high-frequency shunt capacitance of
-pa_load at the drain port. C_sh is fitted to Im Y = ωC - 1/(ωL) over the network's points
-from 6 f0 to 10 f0, and taken out of the network's admittance, Y'(k f0) = Y(k f0) - jkω0
-C_sh. At harmonics 1 to 5 the network is therefore exact, and above them only the shunt
-capacitance is kept, which dominates the network there. The shooting unknowns
-are v(0), I_0 and the five complex I_k, twelve numbers in all, and the residuals are:
+where Q_core is the core's drain charge with the gate at 0 V, the last term is the charge
+that a moving gate pushes into the drain's terminal, and C_sh is the high-frequency shunt
+capacitance of pa_load at the drain port. C_sh is fitted to Im Y = ωC - 1/(ωL) over the
+network's points from 6 f0 to 10 f0, and taken out of the network's admittance, Y'(k f0)
+= Y(k f0) - jkω0 C_sh. At harmonics 1 to 5 the network is therefore exact, and above
+them only the shunt capacitance is kept, which dominates the network there. The
+shooting unknowns are v(0), I_0 and the five complex I_k, twelve numbers in all, and the
+residuals are:
 
 =============================  ===========================================
 Residual                       Equation
@@ -604,12 +608,12 @@ V_0 and V_k are the mean and harmonic phasors of v(t) over the period. One perio
 integrated by BDF2 on 1024 steps (backward Euler for the first), with a scalar Newton
 solve at each step, and scipy's ``root`` (hybr) drives the residuals to zero. Its
 Jacobian comes from finite differences, all thirteen trial trajectories integrated in
-one pass. A solve takes 2 to 3 s.
+one pass. A solve takes about 5 s.
 
 Output power is ``|H_1 V_1|² / (2 · 50 ohm)``, where H_k is v(rf_out)/v(drain) at k f0
 from the same two-port. Drain efficiency is that power over VDRAIN I_0, the harmonics are
-``|H_k V_k| / |H_1 V_1|`` in dBc, and the phase is that of H_1 V_1 against the start of the
-gate waveform's period. AM-PM is the phase relative to the one at the corner's own
+``|H_k V_k| / |H_1 V_1|`` in dBc, and the phase is that of H_1 V_1 against the start of
+the gate waveform's period. AM-PM is the phase relative to the one at the corner's own
 supply.
 
 Parameters
@@ -634,8 +638,11 @@ R_dc                        operating point with the drain at 0 V and VDRAIN at 
 Switch current              DC sweep of pa_core's switch through the core's drain and source
                             wiring, drain -0.2 V to 1.5 V, gate 0 V to 1.6 V, 20 mV steps,
                             last stage held off
-Drain charge                drain ramped from -0.2 V to 1.5 V in 0.5 ns with the gate at
+Drain charge Q_core         drain ramped from -0.2 V to 1.5 V in 0.5 ns with the gate at
                             0 V, the switch's DC current at the same drain voltage removed
+Gate coupling               imaginary part of the drain's current at 100 MHz under a gate
+                            AC source, over ω, at 11 drain voltages from -0.2 V to 1.5 V and
+                            gate voltages from 0 V to 1.6 V in 50 mV steps
 Gate waveform               v(xdut.core_gate) of the whole amplifier, averaged over its last
                             20 periods and sampled at 256 points a period
 ==========================  ================================================================
@@ -643,8 +650,10 @@ Gate waveform               v(xdut.core_gate) of the whole amplifier, averaged o
 The switch is used as the whole table, current against gate and drain voltage, linear
 between points. Its slope at 0 V drain, the on-conductance g(v_gate), is in the file too.
 The drain capacitance of the extracted core falls from 2.30 pF near -0.2 V to 1.91 pF
-near 1.5 V (ff_hot), about 1 pF of which is the extracted wiring. C_sh comes out at 2.13 pF at
-tt, 2.36 pF at the slow cap corner and 1.90 pF at the fast one.
+near 1.5 V (ff_hot), about 1 pF of which is the extracted wiring. C_sh comes out at
+2.13 pF at tt, 2.36 pF at the slow cap corner and 1.90 pF at the fast one. The gate
+coupling dQ_d/dv_gate is -0.6 pF to -0.8 pF with the gate at 0 V and -1.3 pF to -1.8 pF
+with the gate at 1.2 V, where the channel's share counts too.
 
 The whole-amplifier run includes the top level silepa with the sequencer replaced by its
 awake levels, each through 50 ohms (drv_on, rf_on and bias_on at VDD, clamp at 0 V). fast
@@ -654,7 +663,7 @@ run is 40 ns long. Output power and drain efficiency come from the last 20 whole
 The bench checks that the run has settled by splitting those periods into two sets of 10.
 The gate's mean must agree within 2 mV and the output power within 0.02 dB, or the bench
 fails. At every corner the gate's mean moved by 1.1 mV or less and the output by 0.004 dB
-or less. One bench run takes about 30 s of CPU.
+or less. One bench run takes about 1 min of CPU.
 
 Agreement
 ~~~~~~~~~
@@ -667,47 +676,51 @@ bench, and agree with the pa bench at tt (10.35 dBm).
 Corner   Transistors   Model (dBm)   Error (dB)  Drain eff.,   Drain eff.,
          (dBm)                                   transistors   model
 =======  ============  ============  ==========  ============  ============
-tt       10.352        10.522        0.170       46.9 %        47.8 %
-ss_hot   9.195         9.375         0.181       39.0 %        39.7 %
-ss_cold  9.422         9.667         0.246       40.2 %        41.3 %
-ff_hot   10.562        10.669        0.107       50.7 %        51.3 %
-ff_cold  10.710        10.832        0.121       52.2 %        53.0 %
+tt       10.352        10.366        0.015       46.9 %        47.0 %
+ss_hot   9.195         9.228         0.033       39.0 %        39.2 %
+ss_cold  9.422         9.453         0.031       40.2 %        40.4 %
+ff_hot   10.562        10.576        0.014       50.7 %        50.8 %
+ff_cold  10.710        10.724        0.014       52.2 %        52.3 %
 =======  ============  ============  ==========  ============  ============
 
-The model reads 0.1 to 0.25 dB high and about 1 point high in drain efficiency at every
-corner. It holds the gate waveform fixed, so it leaves out the current that the gate's
-edges push into the drain through the gate-drain capacitance, and it treats the switch as
-quasi-static. We have not run the two apart. The harmonics agree within 0.7 dB for h2
-and within 1.4 dB for h3 at every corner.
+The harmonics agree within 0.7 dB for h2 and within 0.5 dB for h3 at every corner.
 
-We compared three formulations on the parameter files of that run, by running the model
-alone on each file. The first is the plain one, a conductance g(v_gate) taken at small
-drain voltage and the network truncated at the fifth harmonic with no shunt split. The
-committed one keeps the whole switch table and the shunt split.
+We reached this formulation in four steps, each compared at all five corners. The first
+three were run by the model alone on the parameter files of one run of the bench above,
+before the gate coupling was measured. The fourth column is the committed bench.
 
-=======  ===================  ===================  ===================
-Corner   Conductance, no      Conductance and      Switch table and
-         shunt split (dB)     shunt split (dB)     shunt split (dB)
-=======  ===================  ===================  ===================
-tt       +0.211               +0.199               +0.170
-ss_hot   +0.248               +0.232               +0.181
-ss_cold  +0.324               +0.302               +0.246
-ff_hot   +0.056               +0.055               +0.107
-ff_cold  +0.148               +0.149               +0.121
-=======  ===================  ===================  ===================
+=======  ==============  ==============  ==============  ==============
+Corner   Conductance,    Conductance,    Switch table,   Switch table,
+         no shunt split  shunt split     shunt split     shunt split,
+         (dB)            (dB)            (dB)            gate coupling
+                                                         (dB)
+=======  ==============  ==============  ==============  ==============
+tt       +0.211          +0.199          +0.170          +0.015
+ss_hot   +0.248          +0.232          +0.181          +0.033
+ss_cold  +0.324          +0.302          +0.246          +0.031
+ff_hot   +0.056          +0.055          +0.107          +0.014
+ff_cold  +0.148          +0.149          +0.121          +0.014
+=======  ==============  ==============  ==============  ==============
 
-The conductance alone misses the switch's saturation while the gate falls and the drain
-rises, which matters most at ss, where the gate is slowest. At ff_hot it happens to land
-closer, but with a drain efficiency 1.4 points below the table's. Doubling the
-integration steps to 2048 moved the output by 0.0001 dB at tt.
+The first is the plain formulation, a conductance g(v_gate) taken at small drain
+voltage and the network truncated at the fifth harmonic. The conductance alone misses the
+switch's saturation while the gate falls and the drain rises, which matters most at ss,
+where the gate is slowest. At ff_hot it lands closer, but with a drain efficiency 1.4
+points below the table's. With the table the model still read 0.1 to 0.25 dB high and
+about 1 point high in drain efficiency at every corner. The missing piece was the gate's
+push into the drain. The rising gate lifts the drain just as the switch turns on, and
+the falling gate holds it down at turn-off, each by 1 to 1.5 pC against the drain node's
+5 pC of swing. Measuring dQ_d/dv_gate at the corner and adding its current brought every
+corner within 0.035 dB. Doubling the integration steps to 2048 moved the output by
+0.0001 dB at tt.
 
 Supply sweep
 ~~~~~~~~~~~~
 
 ``make sweeps`` runs the model bench at tt with SILEPA_SWEEPS set, which adds the model
 over 0.05 V to 0.4 V in 10 mV steps and whole-amplifier runs at 0.15, 0.25 and 0.35 V. It
-writes build/sweeps/model_tt.csv and build/sweeps/transistor_tt.csv, and the
-transistor file also holds the 0.33 V run. Both have the same columns:
+writes build/sweeps/model_tt.csv and build/sweeps/transistor_tt.csv, and the transistor
+file also holds the 0.33 V run. Both have the same columns:
 
 =============  ==============================================================
 Column         Meaning
@@ -722,29 +735,30 @@ h4_dbc         fourth harmonic (dBc)
 h5_dbc         fifth harmonic (dBc)
 =============  ==============================================================
 
-The run at tt took 2 min (extracted core). A selection of its rows:
+The run at tt took about 4 min (extracted core). A selection of its rows:
 
 ========  ==============  ==============  ===========  ===========  =========  =========
 VDRAIN    Model (dBm)     Transistors     Model        Transistors  Model h2   Model
 (V)                       (dBm)           phase (°)    phase (°)    (dBc)      eff. (%)
 ========  ==============  ==============  ===========  ===========  =========  =========
-0.05      -5.88                           -4.19                     -38.6      48.0
-0.10      0.15                            -3.25                     -38.5      48.1
-0.15      3.68            3.45            -2.42        -6.22        -38.5      48.1
-0.25      8.11            7.92            -0.99        -1.86        -38.4      47.9
-0.33      10.52           10.35           0            0            -38.4      47.8
-0.35      11.03           10.86           0.23         0.35         -38.4      47.8
-0.40      12.19                           0.78                      -38.3      47.7
+0.05      -6.05                           -24.95                    -40.1      51.7
+0.10      -0.15                           -11.89                    -39.6      47.4
+0.15      3.42            3.45            -6.92        -6.22        -39.2      47.0
+0.25      7.93            7.92            -2.20        -1.86        -38.9      47.0
+0.33      10.37           10.35           0            0            -38.7      47.0
+0.35      10.88           10.86           0.45         0.35         -38.7      47.0
+0.40      12.05                           1.45                      -38.6      47.0
 ========  ==============  ==============  ===========  ===========  =========  =========
 
-AM-AM follows the square law of an ideal switch closely, 18.07 dB from 0.05 V to 0.4 V
-against 18.06 dB for the square of the supply ratio, because the drain efficiency stays
-near 48 % over the range. The output power agrees within 0.23 dB at the three transistor
-points. AM-PM does not agree as well. The transistors give 6.2 degrees of lag at 0.15 V
-and the model 2.4 degrees. The model keeps the gate waveform of the 0.33 V run at every
-supply, whereas in the amplifier the gate moves with the drain swing through the
-gate-drain capacitance. This is our reading, and no run has separated it yet. The
-harmonics move by less than 1 dB over the whole range.
+The output power agrees within 0.03 dB at the three transistor points, and AM-PM within
+0.7 degrees. Between 0.1 V and 0.4 V the drain efficiency stays near 47 %, so AM-AM
+follows the square law of the supply. The phase lags more and more towards low supply,
+because the gate's push into the drain stays the same while the load's current shrinks
+with the supply. Below 0.1 V that push is a large part of the drain's swing, so the model
+gives 51.7 % at 0.05 V and 25 degrees of lag. No transistor point checks that end. The
+model keeps the gate waveform of the 0.33 V run at every supply, and has no gate node of
+its own. Before the gate coupling was in, the model gave 2.4 degrees of lag at 0.15 V
+against the transistors' 6.2.
 
 Planted fault
 ~~~~~~~~~~~~~
@@ -752,11 +766,12 @@ Planted fault
 tests/faults/lmatch_cm_drain_side.patch connects the L-match's shunt capacitor Cm at
 mid1, the drain side of Lm, instead of at rf_out. It is the [[fault]]
 lmatch_cm_drain_side in signoff/silepa.toml and must fail the row function_typ. On a
-patched copy of the project, ``signoff sim signoff/silepa.toml pa model --corner tt
---samples 0 -j 2`` (extracted core) gave 4.98 dBm in the pa bench against the row's 8 dBm,
-and the model's output fell from 10.52 dBm to 5.02 dBm (transistors 4.97 dBm in the model
-bench, error 0.05 dB). The drain then sees 3.44 + j7.51 ohm at f0 with the shunt split
-off, against 2.92 + j2.90 ohm.
+patched copy of the project, ``signoff sim signoff/silepa.toml pa --corner tt --samples
+0`` (extracted core) gave 4.98 dBm in the pa bench against the row's 8 dBm. ``signoff sim
+signoff/silepa.toml model --corner tt`` on the same copy gave 5.02 dBm from the model,
+against 10.37 dBm without the fault, and 4.97 dBm from the bench's transistor run (error
+0.05 dB). The drain then sees 3.44 + j7.51 ohm at f0 with the shunt split off, against
+2.92 + j2.90 ohm.
 
 Tests
 ~~~~~
@@ -770,7 +785,9 @@ Doubling C, conjugating the network (a swapped phase) and moving the network's v
 one harmonic each move the power by more than ten times the test's 0.2 % tolerance. The
 drain's slope at turn-on converges only in proportion to the step, since the switch
 changes state within one step (0.09 V per period at 1024 steps, 0.02 at 4096), so that
-tolerance is looser.
+tolerance is looser. The gate coupling is tested with the switch held off and a
+sinusoidal gate, where the drain's fundamental follows from the network and the node
+capacitance in size and phase.
 
 Model failures
 ~~~~~~~~~~~~~~
@@ -784,6 +801,15 @@ Drain charge that fell with voltage at ff_hot
    0.5 ns so the displacement current is larger, and the DC current from the gate-off
    row of the switch table is subtracted at each drain voltage before the integral. The
    lowest drain voltage in any corner's model solution is -0.07 V (ss_cold).
+
+Model 0.1 to 0.25 dB high at every corner
+   With the switch table and the shunt split the model met the 0.5 dB row, but read
+   high at all five corners by 0.11 to 0.25 dB, with the drain efficiency about 1 point
+   high as well. Cause: the drain charge was taken with the gate held still, so the
+   current that the gate's edges push into the drain was missing. Fix: the bench
+   measures dQ_d/dv_gate over gate and drain voltage at the corner and the model adds
+   that current. The error is now 0.035 dB or less, and the model's AM-PM at 0.15 V went
+   from 2.4 to 6.9 degrees of lag against the transistors' 6.2.
 
 Design failures
 ---------------

@@ -29,6 +29,22 @@ class ModelError(ValueError):
 
 # Parts
 
+def gate_rows(table, table_gate, gate):
+    """Rows of a gate-by-drain table at each gate voltage, linear between table rows."""
+    position = np.clip(np.interp(gate, table_gate, np.arange(table_gate.size)),
+                       0, table_gate.size - 1 - 1e-12)
+    index = position.astype(int)
+    fraction = (position - index)[:, None]
+    return (1 - fraction) * table[index] + fraction * table[index + 1]
+
+
+def row_value(grid, row, v):
+    """Value and slope of one table row at v, linear between points and beyond the ends."""
+    index = np.clip(np.searchsorted(grid, v) - 1, 0, grid.size - 2)
+    slope = (row[index + 1] - row[index]) / (grid[index + 1] - grid[index])
+    return row[index] + slope * (v - grid[index]), slope
+
+
 @dataclass(frozen=True)
 class Switch:
     """Switch current against gate and drain voltage, linear between table points."""
@@ -46,11 +62,20 @@ class Switch:
         """Current against drain voltage at each gate voltage, one row per time step."""
         if not self.tabulated:
             return np.interp(gate, self.gate_v, self.conductance_s)
-        position = np.clip(np.interp(gate, self.gate_v, np.arange(self.gate_v.size)),
-                           0, self.gate_v.size - 1 - 1e-12)
-        index = position.astype(int)
-        fraction = (position - index)[:, None]
-        return (1 - fraction) * self.current_a[index] + fraction * self.current_a[index + 1]
+        return gate_rows(self.current_a, self.gate_v, gate)
+
+
+@dataclass(frozen=True)
+class GateCoupling:
+    """dQ_drain/dv_gate of the switch against gate and drain voltage, in farads.
+
+    A moving gate pushes (dQ/dv_gate) dv_gate/dt into the drain's terminal, which the
+    gate-off drain charge does not hold.
+    """
+
+    gate_v: np.ndarray
+    drain_v: np.ndarray
+    dq_dvg_f: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -173,6 +198,7 @@ class Parameters:
     drain_charge: DrainCharge
     network: skrf.Network
     r_dc_ohm: float
+    gate_coupling: GateCoupling | None = None
     extra: dict = field(default_factory=dict)
 
     def load(self, shunt=True):
@@ -234,9 +260,23 @@ def parse_parameters(data, where="parameters"):
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
                            s=s_real + 1j * s_imag, z0=z0, name="pa_load")
 
+    # gate coupling is optional, and the drain sees no gate edge without it
+    coupling = None
+    if "gate_coupling" in data:
+        section = _section(data, "gate_coupling", where)
+        name = f"{where}: gate_coupling"
+        coupling_gate = _array(section, "gate_v", name)
+        coupling_drain = _array(section, "drain_v", name)
+        _increasing(coupling_gate, "gate_v", name)
+        _increasing(coupling_drain, "drain_v", name)
+        table = _array(section, "dq_dvg_f", name, ndim=2)
+        if table.shape != (coupling_gate.size, coupling_drain.size):
+            raise ModelError(f"{name}: dq_dvg_f must be gate_v by drain_v")
+        coupling = GateCoupling(coupling_gate, coupling_drain, table)
+
     extra = data.get("extra", {})
     return Parameters(f0, vdrain, gate_time, gate_v, switch, DrainCharge(charge_v, charge),
-                      network, r_dc, extra if isinstance(extra, dict) else {})
+                      network, r_dc, coupling, extra if isinstance(extra, dict) else {})
 
 
 def read_parameters(path):
@@ -251,14 +291,14 @@ def read_parameters(path):
 
 
 def parameters_to_json(f0, vdrain, gate_time, gate_v, switch, drain_charge, network, r_dc_ohm,
-                       extra=None):
+                       gate_coupling=None, extra=None):
     """The parameter file's content, as parse_parameters reads it."""
     section = {"gate_v": list(map(float, switch.gate_v)),
                "conductance_s": list(map(float, switch.conductance_s))}
     if switch.tabulated:
         section["drain_v"] = list(map(float, switch.drain_v))
         section["current_a"] = np.asarray(switch.current_a, dtype=float).tolist()
-    return {
+    content = {
         "f0_hz": float(f0),
         "vdrain_v": float(vdrain),
         "gate": {"time_s": list(map(float, gate_time)), "volts": list(map(float, gate_v))},
@@ -271,6 +311,11 @@ def parameters_to_json(f0, vdrain, gate_time, gate_v, switch, drain_charge, netw
                     "r_dc_ohm": float(r_dc_ohm)},
         "extra": extra or {},
     }
+    if gate_coupling is not None:
+        content["gate_coupling"] = {"gate_v": list(map(float, gate_coupling.gate_v)),
+                                    "drain_v": list(map(float, gate_coupling.drain_v)),
+                                    "dq_dvg_f": np.asarray(gate_coupling.dq_dvg_f).tolist()}
+    return content
 
 
 # Steady state
@@ -295,7 +340,8 @@ class Result:
 class Circuit:
     """The drain node over one period of N steps, for any number of trial unknowns at once."""
 
-    def __init__(self, f0, gate_time, gate_v, switch, drain_charge, load, steps=STEPS):
+    def __init__(self, f0, gate_time, gate_v, switch, drain_charge, load, steps=STEPS,
+                 gate_coupling=None):
         self.f0 = f0
         self.period = 1 / f0
         self.steps = steps
@@ -312,17 +358,28 @@ class Circuit:
         self.gate = np.interp(self.time % self.period, wrapped, values)
         self.switch_rows = switch.rows(self.gate)
 
+        # current that the gate's slope pushes into the drain, per drain voltage
+        self.gate_coupling = gate_coupling
+        if gate_coupling is not None:
+            before = np.interp((self.time - self.h) % self.period, wrapped, values)
+            after = np.interp((self.time + self.h) % self.period, wrapped, values)
+            slope = (after - before) / (2 * self.h)
+            self.coupling_rows = gate_rows(gate_coupling.dq_dvg_f, gate_coupling.gate_v,
+                                           self.gate) * slope[:, None]
+
         self.phasors = np.exp(1j * np.outer(self.orders, 2 * np.pi * f0 * self.time))
 
     def switch_current(self, step, v):
-        """Switch current and its slope against drain voltage at one step."""
-        if not self.switch.tabulated:
+        """Current into the switch's drain and its slope against drain voltage at one step."""
+        if self.switch.tabulated:
+            current, slope = row_value(self.switch.drain_v, self.switch_rows[step], v)
+        else:
             g = self.switch_rows[step]
-            return g * v, np.full_like(v, g)
-        grid, row = self.switch.drain_v, self.switch_rows[step]
-        index = np.clip(np.searchsorted(grid, v) - 1, 0, grid.size - 2)
-        slope = (row[index + 1] - row[index]) / (grid[index + 1] - grid[index])
-        return row[index] + slope * (v - grid[index]), slope
+            current, slope = g * v, np.full_like(v, g)
+        if self.gate_coupling is not None:
+            pushed, change = row_value(self.gate_coupling.drain_v, self.coupling_rows[step], v)
+            current, slope = current + pushed, slope + change
+        return current, slope
 
     def charge(self, v):
         q, c = self.drain_charge.charge(v)
@@ -423,7 +480,7 @@ def steady_state(parameters, vdrain=None, load=None, steps=STEPS, guess=None):
     vdrain = parameters.vdrain if vdrain is None else float(vdrain)
     load = parameters.load() if load is None else load
     circuit = Circuit(parameters.f0, parameters.gate_time, parameters.gate_v, parameters.switch,
-                      parameters.drain_charge, load, steps)
+                      parameters.drain_charge, load, steps, parameters.gate_coupling)
     return _result(circuit, vdrain, *solve_circuit(circuit, vdrain, guess))
 
 
@@ -446,7 +503,7 @@ def sweep(parameters, supplies=SWEEP_SUPPLIES, reference=None, steps=STEPS):
     reference = parameters.vdrain if reference is None else reference
     load = parameters.load()
     circuit = Circuit(parameters.f0, parameters.gate_time, parameters.gate_v, parameters.switch,
-                      parameters.drain_charge, load, steps)
+                      parameters.drain_charge, load, steps, parameters.gate_coupling)
     start = _result(circuit, reference, *solve_circuit(circuit, reference))
     results = {}
     supplies = np.asarray(supplies, dtype=float)

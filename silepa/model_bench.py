@@ -30,6 +30,11 @@ DRAIN_FROM, DRAIN_TO, DRAIN_STEP = -0.2, 1.5, 0.02
 GATE_FROM, GATE_TO, GATE_STEP = 0.0, 1.6, 0.02
 RAMP_TIME = 0.5e-9
 
+# gate coupling, from the imaginary part of the drain's current at 100 MHz under gate AC
+COUPLING_DRAIN = (-0.2, 0.0, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2, 1.5)
+COUPLING_GATE_STEP = 0.05
+COUPLING_FREQUENCY = 1e8
+
 # whole-amplifier run: fast charge for the first 15 ns, then 20 periods measured at the end
 AMP_STOP = 40e-9
 AMP_STEP = 4e-12
@@ -93,6 +98,30 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(table)):
         raise BenchError(f"{path}: holds values that are not finite")
     return {name: table[:, column] for column, name in enumerate(header)}
+
+
+def echoed_table(output, name, rows, columns):
+    """A table echoed as lines 'name row column value', in the given rows and columns."""
+    found = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if fields[:1] != [name]:
+            continue
+        try:
+            row, column, value = (float(field) for field in fields[1:])
+        except ValueError:
+            raise BenchError(f"bad line {line.strip()!r}") from None
+        found[(round(row, 6), round(column, 6))] = value
+    table = np.empty((len(rows), len(columns)))
+    for i, row in enumerate(rows):
+        for j, column in enumerate(columns):
+            key = (round(row, 6), round(column, 6))
+            if key not in found:
+                raise BenchError(f"ngspice output lacks {name} at {row} and {column}")
+            table[i, j] = found[key]
+    if len(found) != table.size or not np.all(np.isfinite(table)):
+        raise BenchError(f"{name}: {len(found)} points for a table of {table.size}, or not finite")
+    return table
 
 
 def echoed(output, name):
@@ -201,13 +230,15 @@ def load_network(corner):
 # Switch and drain charge
 
 def core_deck(corner):
+    drains = " ".join(f"{value:g}" for value in COUPLING_DRAIN)
+    gates = " ".join(f"{value:g}" for value in coupling_gate())
     return f"""* silepa model bench: switch current and drain charge of pa_core
 {corner.includes()}
 
 * switch through the core's drain and source wiring, the last stage held off
 Vd d_src 0 0
 Rd d_src sw_drain {{r_core_drain}}
-Vg sw_gate 0 0
+Vg sw_gate 0 dc 0 ac 1
 Vdrive sw_drive 0 0
 Vout sw_out 0 0
 Vvddg sw_vddg 0 0
@@ -231,6 +262,15 @@ dc Vd {DRAIN_FROM} {DRAIN_TO} {DRAIN_STEP} Vg {GATE_FROM} {GATE_TO} {GATE_STEP}
 wrdata switch_dc.txt i(vd)
 tran 1p {RAMP_TIME}
 wrdata drain_charge.txt v(q_src) i(vq)
+foreach drain_volts {drains}
+  foreach gate_volts {gates}
+    alter vd dc = $drain_volts
+    alter vg dc = $gate_volts
+    ac lin 1 {COUPLING_FREQUENCY:g} {COUPLING_FREQUENCY:g}
+    let dq_dvg = -imag(i(vd))/(2*pi*{COUPLING_FREQUENCY:g})
+    echo "dq_dvg $gate_volts $drain_volts $&dq_dvg"
+  end
+end
 .endc
 .end
 """
@@ -240,8 +280,12 @@ def grid(start, stop, step):
     return np.round(np.linspace(start, stop, int(round((stop - start) / step)) + 1), 6)
 
 
+def coupling_gate():
+    return grid(GATE_FROM, GATE_TO, COUPLING_GATE_STEP)
+
+
 def core_tables(corner):
-    run_ngspice(corner.folder, "core", core_deck(corner))
+    output = run_ngspice(corner.folder, "core", core_deck(corner))
     drain = grid(DRAIN_FROM, DRAIN_TO, DRAIN_STEP)
     gate = grid(GATE_FROM, GATE_TO, GATE_STEP)
 
@@ -270,7 +314,12 @@ def core_tables(corner):
     if np.any(np.diff(volts) <= 0):
         raise BenchError("drain_charge.txt: the drain ramp is not rising")
     charge_grid = np.interp(drain, volts, charge)
-    return switch, model.DrainCharge(drain, charge_grid - np.interp(0.0, drain, charge_grid))
+    drain_charge = model.DrainCharge(drain, charge_grid - np.interp(0.0, drain, charge_grid))
+
+    # The deck negates i(vd), which ngspice counts into the source, to get the drain's current.
+    coupling_drain = np.array(COUPLING_DRAIN)
+    table = echoed_table(output, "dq_dvg", coupling_gate(), coupling_drain)
+    return switch, drain_charge, model.GateCoupling(coupling_gate(), coupling_drain, table)
 
 
 # Whole amplifier
@@ -428,13 +477,13 @@ def main(argv=None):
         spiceinit(corner.folder)
 
         network, r_dc = load_network(corner)
-        switch, drain_charge = core_tables(corner)
+        switch, drain_charge, gate_coupling = core_tables(corner)
         transistor = amplifier(corner)
         print(transistor["report"])
 
         content = model.parameters_to_json(F0, corner.vdrain, transistor["gate_time"],
                                            transistor["gate_v"], switch, drain_charge, network,
-                                           r_dc, {"corner": corner.name})
+                                           r_dc, gate_coupling, {"corner": corner.name})
         path = corner.folder / "model_parameters.json"
         path.write_text(json.dumps(content))
         parameters = model.read_parameters(path)

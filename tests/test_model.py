@@ -7,7 +7,7 @@ import pytest
 import skrf
 
 from silepa import model
-from silepa.model_bench import BenchError, echoed, read_wrdata
+from silepa.model_bench import BenchError, echoed, echoed_table, read_wrdata
 
 # Ideal Class E with an RF choke at 50 % duty and infinite loaded Q, from the design equations
 # of "Class-E RF Power Amplifiers", N. O. Sokal, QEX, January/February 2001:
@@ -120,6 +120,28 @@ def test_sweep_of_ideal_switch_is_square_law_with_flat_phase(ideal):
         assert abs(phase) < 0.1
 
 
+def test_gate_coupling_through_linear_network(tmp_path):
+    # switch held off, gate A cos(w t), constant dQ/dv_gate = -C_gd:
+    # V_1 = j w C_gd A / (Y(f0) + j w C), so the output is known in size and phase
+    content = ideal_content()
+    amplitude, c_gd = 0.1, 0.5e-12
+    time = np.arange(256) * PERIOD / 256
+    content["gate"] = {"time_s": list(time),
+                       "volts": list(0.2 + amplitude * np.cos(2 * np.pi * F0 * time))}
+    content["gate_coupling"] = {"gate_v": [0.0, 1.0], "drain_v": [-1.0, 5.0],
+                                "dq_dvg_f": [[-c_gd, -c_gd], [-c_gd, -c_gd]]}
+    parameters = model.read_parameters(write(tmp_path, content))
+    result = model.steady_state(parameters, steps=STEPS)
+
+    load = parameters.load()
+    omega = 2 * np.pi * F0
+    capacitance = SHUNT_FACTOR / (omega * R_DRAIN)
+    expected = load.transfer[0] * 1j * omega * c_gd * amplitude / (
+        load.admittance_s[0] + 1j * omega * capacitance)
+    assert result.pout_w == pytest.approx(abs(expected) ** 2 / (2 * model.R_LOAD), rel=1e-3)
+    assert result.phase_deg == pytest.approx(np.degrees(np.angle(expected)), abs=0.1)
+
+
 # Each slip must move the answer well outside the tolerance
 
 def test_doubled_capacitance_misses_textbook(tmp_path):
@@ -203,6 +225,14 @@ def test_missing_key_fails(tmp_path, section, key):
         model.read_parameters(write(tmp_path, content))
 
 
+def test_gate_coupling_of_wrong_shape_fails(tmp_path):
+    content = ideal_content()
+    content["gate_coupling"] = {"gate_v": [0.0, 1.0], "drain_v": [-1.0, 5.0],
+                                "dq_dvg_f": [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]}
+    with pytest.raises(model.ModelError, match="gate_v by drain_v"):
+        model.read_parameters(write(tmp_path, content))
+
+
 @pytest.mark.parametrize("value", [float("nan"), float("inf")])
 def test_non_finite_value_fails(tmp_path, value):
     content = ideal_content()
@@ -261,6 +291,17 @@ def test_garbled_wrdata_fails(tmp_path, text):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(BenchError, match="not written"):
         read_wrdata(tmp_path / "absent.txt", ["i(vd)"])
+
+
+def test_echoed_table_is_read_by_row_and_column():
+    output = "dq_dvg 0 -0.2 -7.8e-13\ndq_dvg 0 0 -7.6e-13\ndq_dvg 0.05 -0.2 -7.9e-13\n" \
+             "dq_dvg 0.05 0 -7.7e-13\n"
+    table = echoed_table(output, "dq_dvg", [0.0, 0.05], [-0.2, 0.0])
+    assert np.allclose(table, [[-7.8e-13, -7.6e-13], [-7.9e-13, -7.7e-13]])
+    with pytest.raises(BenchError, match="lacks dq_dvg"):
+        echoed_table(output, "dq_dvg", [0.0, 0.1], [-0.2, 0.0])
+    with pytest.raises(BenchError, match="bad line"):
+        echoed_table("dq_dvg 0 0 nan?\n", "dq_dvg", [0.0], [0.0])
 
 
 def test_echoed_value_is_read_once():
