@@ -1,9 +1,11 @@
-"""Reader for ngspice raw files, binary and ASCII."""
+"""ngspice raw files, read through spicelib, with the checks our measurements need."""
 
 from collections.abc import Mapping
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
+from spicelib.raw.raw_classes import SpiceReadException
 
 
 class RawFileError(ValueError):
@@ -40,84 +42,38 @@ class RawData(Mapping):
 
 
 def read_raw(path):
-    """Read the first plot of an ngspice raw file."""
+    """Read the first plot of an ngspice raw file, which must be a real transient."""
     path = Path(path)
     if not path.is_file():
         raise RawFileError(f"{path}: raw file not found")
-    data = path.read_bytes()
 
-    header = {}
-    names = []
-    position = 0
-    in_variables = False
-    while True:
-        end = data.find(b"\n", position)
-        if end < 0:
-            raise RawFileError(f"{path}: header ends without a Binary: or Values: line")
-        line = data[position:end].decode("ascii", errors="replace").rstrip("\r")
-        position = end + 1
-        keyword = line.strip().lower()
-        if keyword in ("binary:", "values:"):
-            body_format = keyword[:-1]
-            break
-        if in_variables and line[:1].isspace() and line.strip():
-            fields = line.split()
-            if len(fields) < 3:
-                raise RawFileError(f"{path}: bad variable line {line.strip()!r}")
-            names.append(fields[1].lower())
-            continue
-        in_variables = False
-        if ":" not in line:
-            if line.strip():
-                raise RawFileError(f"{path}: unexpected header line {line!r}")
-            continue
-        key, value = line.split(":", 1)
-        key = key.strip().lower()
-        header[key] = value.strip()
-        if key == "variables":
-            in_variables = True
+    # spicelib reports a short binary section as 'not enough data'
+    try:
+        raw = RawRead(path, dialect="ngspice", verbose=False)
+        header = raw.get_raw_property()
+        flags = set(header.get("Flags", "").lower().split())
+        if "complex" in flags:
+            raise RawFileError(f"{path}: complex data is not supported")
+        names = raw.get_trace_names()
+        waves = [np.array(raw.get_trace(name).get_wave(0), dtype=float) for name in names]
+    except SpiceReadException as error:
+        kind = "truncated" if "not enough data" in str(error).lower() else "unreadable"
+        raise RawFileError(f"{path}: {kind} ({error})") from None
+    except RawFileError:
+        raise
+    except ValueError as error:
+        raise RawFileError(f"{path}: unparseable value in Values: section ({error})") from None
 
     # header checks
-    flags = set(header.get("flags", "").lower().split())
-    if "complex" in flags:
-        raise RawFileError(f"{path}: complex data is not supported")
     if flags - KNOWN_FLAGS:
-        raise RawFileError(f"{path}: unknown flags {header.get('flags')!r}")
-    try:
-        count = int(header["no. variables"])
-        points = int(header["no. points"])
-    except (KeyError, ValueError):
-        raise RawFileError(f"{path}: missing or bad No. Variables / No. Points") from None
-    if count != len(names):
-        raise RawFileError(f"{path}: header lists {len(names)} variables, expects {count}")
+        raise RawFileError(f"{path}: unknown flags {header.get('Flags')!r}")
+    names = [name.lower() for name in names]
     if len(set(names)) != len(names):
         raise RawFileError(f"{path}: duplicate vector names")
     if "time" not in names:
         raise RawFileError(f"{path}: no time vector, not a transient plot")
-    if points < 1:
-        raise RawFileError(f"{path}: no points")
+    points = int(header.get("No. Points", 0))
+    if points < 1 or any(len(wave) != points for wave in waves):
+        raise RawFileError(f"{path}: truncated, vectors shorter than {points} points")
 
-    # values
-    if body_format == "binary":
-        size = count * points * 8
-        if len(data) - position < size:
-            raise RawFileError(
-                f"{path}: truncated, {(len(data) - position) // (8 * count)} of {points} points")
-        table = np.frombuffer(data, dtype="<f8", count=count * points, offset=position)
-        table = table.reshape(points, count)
-    else:
-        tokens = data[position:].split()
-        if len(tokens) < points * (count + 1):
-            raise RawFileError(
-                f"{path}: truncated, {len(tokens) // (count + 1)} of {points} points")
-        rows = np.array(tokens[: points * (count + 1)]).reshape(points, count + 1)
-        try:
-            indices = rows[:, 0].astype(int)
-            table = rows[:, 1:].astype(float)
-        except ValueError:
-            raise RawFileError(f"{path}: unparseable value in Values: section") from None
-        if not np.array_equal(indices, np.arange(points)):
-            raise RawFileError(f"{path}: point indices out of sequence")
-
-    vectors = {name: np.array(table[:, column]) for column, name in enumerate(names)}
-    return RawData(path, header.get("title", ""), header.get("plotname", ""), vectors)
+    return RawData(path, header.get("Title", ""), header.get("Plotname", ""), dict(zip(names, waves)))

@@ -76,7 +76,7 @@ def test_truncated_ascii(tmp_path):
 
 def test_header_claims_more_points(tmp_path, raw_writer):
     path = raw_writer(tmp_path / "short.raw", {"time": [0, 1e-9], "v(a)": [0, 1]}, points=3)
-    with pytest.raises(RawFileError, match="truncated, 2 of 3"):
+    with pytest.raises(RawFileError, match="truncated"):
         read_raw(path)
 
 
@@ -85,6 +85,15 @@ def test_rejected_flags(tmp_path, raw_writer, flags, message):
     path = raw_writer(tmp_path / "f.raw", {"time": [0, 1e-9], "v(a)": [0, 1]}, flags=flags)
     with pytest.raises(RawFileError, match=message):
         read_raw(path)
+
+
+def test_ac_sweep_rejected(tmp_path):
+    from conftest import run_ngspice
+    deck = "ac sweep\nv1 in 0 ac 1\nr1 in out 1k\nc1 out 0 1p\n" \
+           ".control\nac dec 5 1meg 1g\nset filetype=binary\nwrite ac.raw\nquit\n.endc\n.end\n"
+    folder = run_ngspice(deck, tmp_path)
+    with pytest.raises(RawFileError, match="complex data is not supported"):
+        read_raw(folder / "ac.raw")
 
 
 def test_no_time_vector(tmp_path, raw_writer):
