@@ -9,7 +9,7 @@ CONFIG := signoff/silepa.toml
 # signoff runs the benches' posts as python3, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv benches pa test pytest signoff device mim switch-loss clean
+.PHONY: all venv benches pa test pytest signoff device mim switch-loss datasheet clean
 
 all: venv rtl benches
 
@@ -29,7 +29,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test,doc]'
 	touch $@
 
 # main job: the pa bench at the typical corner, figures printed
@@ -69,6 +69,10 @@ device:
 # drain voltage at turn-on and the switch's loss split at five corners, two runs at a time
 switch-loss: all
 	$(PYTHON) scripts/switch_loss.py -j 2
+
+# datasheet table and curves, from a finished `make signoff` and `make sweeps`
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py --run build/signoff/silepa --sweeps build/sweeps --doc doc
 
 clean: rtl-clean
 	rm -rf build

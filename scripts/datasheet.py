@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+"""Datasheet curves and characteristics table, from a finished sign-off run and the model sweep."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from silepa import measure
+from silepa.rawfile import read_raw
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+BEGIN = ".. begin characteristics, written by scripts/datasheet.py"
+END = ".. end characteristics"
+FIGURE_SIZE = (5.0, 3.2)
+DPI = 100
+
+# row, parameter, conditions, bench; min and max span the corners the row was run at
+TABLE = (
+    ("pout", "Output power", "2.44 GHz into 50 ohms", "pa"),
+    ("drain_efficiency", "Drain efficiency", "", "pa"),
+    ("pae", "Power-added efficiency", "drain, VDD and RF input power", "pa"),
+    ("total_power", "Total supply power", "tt only", "pa"),
+    ("second_harmonic", "Second harmonic", "relative to the carrier", "pa"),
+    ("peak_voltage", "Peak sg13_lv device voltage", "wake-up, steady state, sleep entry", "pa"),
+    ("peak_voltage_modes", "Peak sg13_lv device voltage", "short requests, clock stopping", "modes"),
+    ("peak_voltage_drive_still", "Peak sg13_lv device voltage", "rf_in still, then paused", "drive"),
+    ("wake_up", "Wake-up time", "en to output within 1 dB", "pa"),
+    ("bias_startup", "Gate bias start-up", "en to gate mean within 10 mV", "pa"),
+    ("power_down_current", "Power-down current", "ff, 1.32 V, 0.35 V, 85 C", "sleep"),
+    ("sleep_entry_current", "Current after sleep entry", "100 ns after the last sleep entry", "modes"),
+    ("model_agreement", "Model output power error", "model against transistors", "model"),
+)
+
+LOGIC = (
+    ("logic_bench", "Sequencer bench, failed checks", "rtl"),
+    ("logic_reset", "Unknown outputs after reset", "rtl"),
+    ("logic_setup_slack", "Worst setup slack, slow and fast, 5 % derate", "flow"),
+    ("logic_hold_slack", "Worst hold slack, slow and fast, 5 % derate", "flow"),
+    ("logic_routing", "Routing violations", "flow"),
+)
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+# Sign-off figures
+
+def read_values(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no sign-off table; run `make signoff` first")
+    rows = {}
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            try:
+                value = float(record["value"])
+            except (KeyError, ValueError):
+                raise DatasheetError(f"{path}: bad line {record}") from None
+            rows.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+    return rows
+
+
+DECIMALS = {"dBm": 2, "%": 1, "mW": 1, "dBc": 1, "V": 3, "ns": 1, "uA": 2, "dB": 2, "": 0}
+
+
+def figure(value, unit, decimals=None):
+    if decimals is None:
+        if unit not in DECIMALS:
+            raise DatasheetError(f"no format for unit {unit!r}")
+        decimals = DECIMALS[unit]
+    return f"{value:.{decimals}f}"
+
+
+def characteristics(rows):
+    lines = []
+    header = ("Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Bench, corners")
+    body = []
+    for row, parameter, conditions, bench in TABLE:
+        if row not in rows:
+            raise DatasheetError(f"row {row} is missing from the sign-off table")
+        at = {where: value for where, value, _ in rows[row] if where in CORNERS}
+        if not at:
+            raise DatasheetError(f"row {row} has no corner figure")
+        unit = rows[row][0][2]
+        values = list(at.values())
+        corners = "all five" if len(at) == len(CORNERS) else ", ".join(at)
+        if len(at) > 1:
+            low, typical, high = (figure(min(values), unit), figure(at["tt"], unit),
+                                  figure(max(values), unit))
+        elif "tt" in at:
+            low, typical, high = "", figure(at["tt"], unit), ""
+        else:
+            low, typical, high = "", "", figure(values[0], unit)
+        body.append((parameter, conditions, low, typical, high, unit, f"{bench}, {corners}"))
+    for row, parameter, bench in LOGIC:
+        if row not in rows:
+            raise DatasheetError(f"row {row} is missing from the sign-off table")
+        where, value, unit = rows[row][0]
+        body.append((parameter, "", "", figure(value, unit, 3 if unit == "ns" else None), "", unit, bench))
+    lines += rst_table(header, body)
+    return lines
+
+
+def rst_table(header, body):
+    widths = [max(len(str(row[column])) for row in (header, *body)) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    def line(row):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+    return [rule, line(header), rule, *(line(row) for row in body), rule]
+
+
+def write_block(rst, lines):
+    text = rst.read_text()
+    if BEGIN not in text or END not in text:
+        raise DatasheetError(f"{rst}: markers for the characteristics table are missing")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    rst.write_text(head + BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + END + tail)
+
+
+# Waveforms of the pa bench at tt
+
+PA_EN_RISE = 10e-9
+PA_WINDOW_END = 140e-9
+WAVE_PERIODS = 3
+
+
+def drain_gate(raw, png):
+    t = raw.time
+    start = PA_WINDOW_END - WAVE_PERIODS / measure.F0
+    keep = (t >= start) & (t <= PA_WINDOW_END)
+    fig, axis = plt.subplots(figsize=FIGURE_SIZE)
+    time_ps = (t[keep] - start) * 1e12
+    axis.plot(time_ps, raw["v(xdut.drain)"][keep], label="drain")
+    axis.plot(time_ps, raw["v(xdut.gate)"][keep], label="switch gate")
+    axis.set_xlabel("time (ps)")
+    axis.set_ylabel("voltage (V)")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=2, frameon=False)
+    save(fig, png)
+
+
+def wake_up(raw, png):
+    t = raw.time
+    ends, amplitude = measure.envelope(t, raw["v(rf_out)"], t_from=0.0, t_to=PA_WINDOW_END)
+    gate_ends, gate_mean = measure.period_mean(t, raw["v(xdut.gate)"], t_from=0.0, t_to=PA_WINDOW_END)
+    fig, axis = plt.subplots(figsize=FIGURE_SIZE)
+    axis.plot((ends - PA_EN_RISE) * 1e9, amplitude, label="rf_out amplitude")
+    axis.plot((gate_ends - PA_EN_RISE) * 1e9, gate_mean, label="switch gate mean")
+    axis.set_xlabel("time from en (ns)")
+    axis.set_ylabel("voltage (V)")
+    axis.set_xlim(-5, (PA_WINDOW_END - PA_EN_RISE) * 1e9)
+    axis.grid(alpha=0.3)
+    axis.legend(loc="lower right")
+    save(fig, png)
+
+
+# Model sweep against the drain supply
+
+def read_columns(path, names):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no sweep; run `make sweeps` first")
+    with open(path, newline="") as stream:
+        records = list(csv.DictReader(stream))
+    if not records:
+        raise DatasheetError(f"{path}: empty")
+    try:
+        return {name: np.array([float(record[name]) for record in records]) for name in names}
+    except (KeyError, ValueError) as error:
+        raise DatasheetError(f"{path}: column or value {error} unreadable") from None
+
+
+def supply_sweep(model, transistor, png):
+    fig, power = plt.subplots(figsize=FIGURE_SIZE)
+    efficiency = power.twinx()
+    power.plot(model["vdrain_v"], model["pout_dbm"], color="C0", label="output power, model")
+    power.plot(transistor["vdrain_v"], transistor["pout_dbm"], "o", color="C0",
+               label="output power, transistors")
+    efficiency.plot(model["vdrain_v"], model["drain_eff_pct"], color="C1", label="drain efficiency, model")
+    efficiency.plot(transistor["vdrain_v"], transistor["drain_eff_pct"], "s", color="C1",
+                    label="drain efficiency, transistors")
+    power.set_xlabel("drain supply (V)")
+    power.set_ylabel("output power (dBm)", color="C0")
+    efficiency.set_ylabel("drain efficiency (%)", color="C1")
+    power.grid(alpha=0.3)
+    handles = power.get_legend_handles_labels()
+    more = efficiency.get_legend_handles_labels()
+    power.legend(handles[0] + more[0], handles[1] + more[1], loc="lower right", fontsize="small")
+    save(fig, png)
+
+
+def am_am_pm(model, transistor, png):
+    fig, amplitude = plt.subplots(figsize=FIGURE_SIZE)
+    phase = amplitude.twinx()
+    amplitude.plot(model["vdrain_v"], model["vout_v"], color="C0", label="AM-AM, model")
+    amplitude.plot(transistor["vdrain_v"], transistor["vout_v"], "o", color="C0", label="AM-AM, transistors")
+    phase.plot(model["vdrain_v"], model["phase_deg"], color="C2", label="AM-PM, model")
+    phase.plot(transistor["vdrain_v"], transistor["phase_deg"], "s", color="C2", label="AM-PM, transistors")
+    amplitude.set_xlabel("drain supply (V)")
+    amplitude.set_ylabel("output amplitude (V)", color="C0")
+    phase.set_ylabel("output phase (degrees)", color="C2")
+    amplitude.grid(alpha=0.3)
+    handles = amplitude.get_legend_handles_labels()
+    more = phase.get_legend_handles_labels()
+    amplitude.legend(handles[0] + more[0], handles[1] + more[1], loc="lower right", fontsize="small")
+    save(fig, png)
+
+
+def save(fig, png):
+    fig.tight_layout()
+    fig.savefig(png, dpi=DPI)
+    plt.close(fig)
+    print(f"wrote {png}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=Path, default=Path("build/signoff/silepa"),
+                        help="folder of a finished signoff run of signoff/silepa.toml")
+    parser.add_argument("--sweeps", type=Path, default=Path("build/sweeps"), help="output of make sweeps")
+    parser.add_argument("--doc", type=Path, default=Path("doc"))
+    args = parser.parse_args(argv)
+
+    try:
+        rows = read_values(args.run / "spec" / "values.csv")
+        write_block(args.doc / "datasheet.rst", characteristics(rows))
+        raw = read_raw(args.run / "spec" / "pa" / "tt" / "pa.raw")
+        drain_gate(raw, args.doc / "datasheet_waveforms.png")
+        wake_up(raw, args.doc / "datasheet_wake_up.png")
+        columns = ("vdrain_v", "pout_dbm", "drain_eff_pct", "vout_v", "phase_deg")
+        model = read_columns(args.sweeps / "model_tt.csv", columns)
+        transistor = read_columns(args.sweeps / "transistor_tt.csv", columns)
+        supply_sweep(model, transistor, args.doc / "datasheet_supply.png")
+        am_am_pm(model, transistor, args.doc / "datasheet_am.png")
+    except (DatasheetError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
