@@ -9,7 +9,7 @@ CONFIG := signoff/silepa.toml
 # signoff runs the benches' posts as python3, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv benches pa test pytest signoff device mim switch-loss sweeps clean
+.PHONY: all venv benches pa test pytest signoff device mim switch-loss sweeps datasheet clean
 
 all: venv rtl benches
 
@@ -29,7 +29,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test,doc]'
 	touch $@
 
 # main job: the pa bench at the typical corner, figures printed
@@ -74,6 +74,10 @@ switch-loss: all
 # at 0.15, 0.25, 0.33 and 0.35 V, as CSV in build/sweeps (model_tt.csv, transistor_tt.csv)
 sweeps: all
 	SILEPA_SWEEPS=$(CURDIR)/build/sweeps signoff sim $(CONFIG) model --corner tt -j 1 --out build/signoff/sweeps
+
+# datasheet table and curves, from a finished `make signoff` and `make sweeps`
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py --run build/signoff/silepa --sweeps build/sweeps --doc doc
 
 clean: rtl-clean
 	rm -rf build
