@@ -1,29 +1,22 @@
-"""Directed testbench of the pa_seq RTL under Icarus."""
+"""The sequencer's RTL bench: random requests against the reference model, and the reset test."""
 
+import os
+import re
 import subprocess
 from pathlib import Path
-
-import pytest
 
 from tests.helpers import require
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_pa_seq_testbench(tmp_path):
-    iverilog = require("iverilog")
-    vvp = require("vvp")
-    image = tmp_path / "pa_seq_tb.vvp"
-
-    build = subprocess.run(
-        [iverilog, "-g2012", "-Wall", "-s", "pa_seq_tb", "-o", str(image),
-         str(ROOT / "rtl/pa_seq.sv"), str(ROOT / "tests/rtl/pa_seq_tb.sv")],
-        capture_output=True, text=True)
-    assert build.returncode == 0, build.stdout + build.stderr
-
-    run = subprocess.run([vvp, "-n", str(image)], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=120)
+def test_rtl_bench(tmp_path):
+    require("iverilog")
+    require("vvp")
+    run = subprocess.run(["bash", "scripts/rtl_bench.sh"], cwd=ROOT,
+                         env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                         capture_output=True, text=True, timeout=300)
     print(run.stdout)
     assert run.returncode == 0, run.stdout + run.stderr
-    summary = [line for line in run.stdout.splitlines() if line.endswith("failed")]
-    assert summary and summary[-1].endswith(" 0 failed"), run.stdout
+    figures = dict(re.findall(r"^(\w+) = (\d+)$", run.stdout, re.MULTILINE))
+    assert figures == {"failures": "0", "reset_unknowns": "0"}, run.stdout

@@ -1,0 +1,99 @@
+`timescale 1ns/1ps
+
+// Reference model of the wake and sleep sequence, written from the architecture's
+// sequence table rather than from the RTL. While waking, every output is a function
+// of the number of edges since drv_on rose. Once the synchronised request is low,
+// each edge takes the next sleep step whose controls are still up, and a new request
+// is taken only once drv_on has fallen.
+
+module pa_seq_ref #(
+    parameter int RF_CYCLE = 2,
+    parameter int BIAS_CYCLE = 3,
+    parameter int FAST_END_CYCLE = 10,
+    parameter int READY_CYCLE = 16
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    output logic drv_on,
+    output logic rf_on,
+    output logic clamp,
+    output logic bias_on,
+    output logic fast,
+    output logic ready
+);
+
+    typedef enum {OFF, UP, DOWN} phase_t;
+
+    phase_t phase;
+    int step;
+    int sleep_from;
+    logic first_stage, second_stage;
+    logic request;
+
+    task automatic sleep_levels();
+        {drv_on, rf_on, clamp, bias_on, fast, ready} = 6'b001000;
+    endtask
+
+    task automatic wake_levels();
+        drv_on = 1'b1;
+        rf_on = step >= RF_CYCLE;
+        clamp = step < RF_CYCLE;
+        bias_on = step >= BIAS_CYCLE;
+        fast = step >= BIAS_CYCLE && step < FAST_END_CYCLE;
+        ready = step >= READY_CYCLE;
+    endtask
+
+    initial sleep_from = -1;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            first_stage = 1'b0;
+            second_stage = 1'b0;
+            phase = OFF;
+            step = 0;
+            sleep_levels();
+        end else begin
+            // Synchroniser
+            request = second_stage;
+            second_stage = first_stage;
+            first_stage = en;
+
+            if (phase == UP && !request) begin
+                phase = DOWN;
+                sleep_from = step;
+            end
+
+            case (phase)
+                OFF: begin
+                    if (request) begin
+                        phase = UP;
+                        step = 0;
+                        wake_levels();
+                    end
+                end
+
+                UP: begin
+                    if (step < READY_CYCLE)
+                        step++;
+                    wake_levels();
+                end
+
+                DOWN: begin
+                    if (rf_on || ready) begin
+                        rf_on = 1'b0;
+                        ready = 1'b0;
+                    end else if (!clamp || bias_on || fast) begin
+                        clamp = 1'b1;
+                        bias_on = 1'b0;
+                        fast = 1'b0;
+                    end else begin
+                        drv_on = 1'b0;
+                        phase = OFF;
+                    end
+                end
+            endcase
+        end
+    end
+
+endmodule

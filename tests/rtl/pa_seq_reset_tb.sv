@@ -1,0 +1,83 @@
+`timescale 1ns/1ps
+
+// Unknown outputs under reset, counted on every clock from the assertion of rst_n
+// until the next request. The registers are left as Icarus starts them (X).
+
+module pa_seq_reset_tb;
+
+    localparam real PERIOD = 3.28;
+    localparam int READY_CYCLE = 16;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic en = 1'b0;
+    logic drv_on, rf_on, clamp, bias_on, fast, ready;
+    wire [5:0] outs = {drv_on, rf_on, clamp, bias_on, fast, ready};
+
+    pa_seq dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    int unknowns = 0;
+    int samples = 0;
+    bit counting = 1'b0;
+
+    task automatic count_unknowns();
+        samples++;
+        for (int i = 0; i < 6; i++)
+            if (outs[i] !== 1'b0 && outs[i] !== 1'b1)
+                unknowns++;
+    endtask
+
+    always @(negedge clk)
+        if (counting)
+            count_unknowns();
+
+    // Assert rst_n away from the clock edges, hold it, release it and count until the
+    // next request.
+    task automatic reset_once(input int hold_cycles, input string when);
+        int counted = unknowns;
+        @(negedge clk);
+        #(0.2 * PERIOD);
+        rst_n = 1'b0;
+        en = 1'b0;
+        counting = 1'b1;
+        #0.05;
+        count_unknowns();
+        repeat (hold_cycles) @(negedge clk);
+        #(0.3 * PERIOD);
+        rst_n = 1'b1;
+        repeat (READY_CYCLE) @(negedge clk);
+        counting = 1'b0;
+        $display("reset %s: %0d unknown outputs", when, unknowns - counted);
+    endtask
+
+    task automatic request(input int length);
+        @(negedge clk);
+        en = 1'b1;
+        repeat (length) @(negedge clk);
+    endtask
+
+    initial begin
+        // Power-up: registers unknown, clock running, reset not yet asserted
+        repeat (3) @(negedge clk);
+        if (!$isunknown(outs))
+            $display("note: outputs known before the first reset (%b)", outs);
+        reset_once(4, "at power-up");
+
+        // During the wake sequence, once awake, and in the sleep steps
+        request(6);
+        reset_once(2, "during wake-up");
+        request(READY_CYCLE + 8);
+        reset_once(1, "while awake");
+        request(READY_CYCLE + 8);
+        en = 1'b0;
+        repeat (3) @(negedge clk);
+        reset_once(3, "in the sleep steps");
+
+        $display("%0d samples", samples);
+        $display("reset_unknowns = %0d", unknowns);
+        $finish;
+    end
+
+endmodule
