@@ -16,6 +16,7 @@ all: venv rtl benches
 include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
 
 # every terminal net of the netlists that the benches simulate, for their save lists
 SAVES := build/benches/saves.inc
@@ -38,11 +39,11 @@ pa: all
 
 test: pytest signoff
 
-pytest: all
+pytest: all flow
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core first, so the last verdict printed is the whole amplifier's
-signoff: all
+signoff: all flow
 	signoff run signoff/pa_core.toml
 	signoff run $(CONFIG)
 

@@ -5,5 +5,5 @@ CROSSINGS_JOBS ?= 3
 
 .PHONY: crossings
 
-crossings: all
+crossings: all flow
 	signoff run $(CROSSINGS_CONFIG) -j $(CROSSINGS_JOBS)

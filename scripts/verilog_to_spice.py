@@ -74,8 +74,10 @@ def name_nets(module):
     return names, used
 
 
-def convert(netlist, cell_pins, subckt, top=None):
+def convert(netlist, cell_pins, subckt, top=None, port_order=None):
     module_name, module = pick_module(netlist, top)
+    if port_order is not None and sorted(port_order) != sorted(module["ports"]):
+        raise NetlistError(f"ports {sorted(module['ports'])} do not match --ports {sorted(port_order)}")
     names, used = name_nets(module)
 
     def net(bit):
@@ -100,10 +102,14 @@ def convert(netlist, cell_pins, subckt, top=None):
         kind = cell["type"]
         if kind not in cell_pins:
             raise NetlistError(f"cell {cell_name}: no SPICE subcircuit for {kind}")
-        directions = cell.get("port_directions")
-        if not directions:
-            raise NetlistError(f"cell {cell_name}: pin directions of {kind} unknown; read the Liberty file with read_liberty -lib")
+        # The cell's own directions cover only its connected pins, so unconnected ones
+        # (a clock tree's dummy load) take theirs from the Liberty blackbox.
+        library = netlist["modules"].get(kind, {}).get("ports", {})
+        directions = {pin: info["direction"] for pin, info in library.items()}
+        directions.update(cell.get("port_directions") or {})
         connections = cell["connections"]
+        if connections and not directions:
+            raise NetlistError(f"cell {cell_name}: pin directions of {kind} unknown; read the Liberty file with read_liberty -lib")
         for pin in connections:
             if pin not in cell_pins[kind]:
                 raise NetlistError(f"cell {cell_name}: pin {pin} is not on subcircuit {kind}")
@@ -145,7 +151,7 @@ def convert(netlist, cell_pins, subckt, top=None):
         if info["direction"] not in ("input", "output"):
             raise NetlistError(f"port {port} has direction {info['direction']}")
 
-    ports = list(module["ports"]) + list(SUPPLY_PINS)
+    ports = list(port_order or module["ports"]) + list(SUPPLY_PINS)
     header = [
         f"* {module_name} mapped onto sg13g2_stdcell, {len(instances)} cells",
         f".subckt {subckt} {' '.join(ports)}",
@@ -159,13 +165,15 @@ def main():
     parser.add_argument("--spice-lib", required=True, help="sg13g2_stdcell.spice, for the pin orders")
     parser.add_argument("--subckt", required=True, help="name of the subcircuit to write")
     parser.add_argument("--top", help="module to convert when the netlist holds several")
+    parser.add_argument("--ports", help="subcircuit port order, space separated (default: the module's)")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args()
 
     try:
         with open(args.netlist) as handle:
             netlist = json.load(handle)
-        text = convert(netlist, read_subckt_pins(args.spice_lib), args.subckt, args.top)
+        port_order = args.ports.split() if args.ports else None
+        text = convert(netlist, read_subckt_pins(args.spice_lib), args.subckt, args.top, port_order)
     except NetlistError as error:
         sys.exit(f"verilog_to_spice: {error}")
 

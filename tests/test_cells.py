@@ -72,20 +72,33 @@ def runs(mapped, tmp_path_factory):
     return work
 
 
-def test_mapped_netlist_passes_the_testbench(mapped, tmp_path):
+def run_gate_level(netlist, work):
     iverilog = require("iverilog")
     vvp = require("vvp")
     models = kit() / "libs.ref/sg13g2_stdcell/verilog"
-    image = tmp_path / "pa_seq_gates.vvp"
+    image = work / "pa_seq_gates.vvp"
     build = subprocess.run(
         [iverilog, "-g2012", "-DGATE_LEVEL", "-s", "pa_seq_tb", "-o", str(image),
-         str(models / "sg13g2_udp.v"), str(models / "sg13g2_stdcell.v"),
-         str(mapped / "pa_seq_cells.v"), str(ROOT / "tests/rtl/pa_seq_tb.sv")],
+         str(models / "sg13g2_udp.v"), str(models / "sg13g2_stdcell.v"), str(netlist),
+         str(ROOT / "tests/rtl/pa_seq_ref.sv"), str(ROOT / "tests/rtl/pa_seq_tb.sv")],
         capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
-    run = subprocess.run([vvp, "-n", str(image)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    run = subprocess.run([vvp, "-n", str(image)], cwd=work, capture_output=True, text=True, timeout=120)
     print(run.stdout)
     assert run.returncode == 0, run.stdout + run.stderr
+    assert re.search(r"^failures = 0$", run.stdout, re.MULTILINE), run.stdout
+
+
+def test_mapped_netlist_passes_the_testbench(mapped, tmp_path):
+    run_gate_level(mapped / "pa_seq_cells.v", tmp_path)
+
+
+# fill and antenna cells included, as the sleep bench simulates them
+def test_routed_netlist_passes_the_testbench(tmp_path):
+    routed = ROOT / "build/flow/pa_seq_routed.v"
+    if not routed.is_file():
+        pytest.fail(f"{routed.relative_to(ROOT)} is missing; run make flow")
+    run_gate_level(routed, tmp_path)
 
 
 def test_wake_and_sleep_at_tt(runs):

@@ -1,0 +1,28 @@
+# pa_seq timing, carrier divided by eight
+current_design pa_seq
+
+set period 3.28
+create_clock -name clk -period $period [get_ports clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [get_clocks clk]
+}
+
+# Derate on every step and corner
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Ports
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+set_input_delay -clock clk -max [expr {0.2 * $period}] [get_ports rst_n]
+set_input_delay -clock clk -min 0 [get_ports rst_n]
+set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]
+set_output_delay -clock clk -min 0 [all_outputs]
+
+# en is asynchronous and enters through the two-flop synchroniser, so it is bounded by
+# one period to the first flop and has no hold check. The zero input delay only gives
+# the port an arrival for the bound.
+set_input_delay -clock clk 0 [get_ports en]
+set_max_delay $period -ignore_clock_latency -from [get_ports en]
+set_false_path -hold -from [get_ports en]
