@@ -1,11 +1,11 @@
 * silepa sleep bench: power-down current with the sequencer as kit cells at transistor level
 .include $ROOT/benches/silepa_cells.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/build/rtl/pa_seq_cells.spice
+.include $ROOT/build/flow/pa_seq_routed.spice
 
-* sequencer view for this bench: the synthesised netlist on the kit's cells
+* sequencer view for this bench: the routed netlist from make flow, fill cells included
 .subckt pa_seq clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS
-Xcells clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS pa_seq_cells
+Xcells clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS pa_seq_routed
 .ends pa_seq
 
 * supplies, each through 0.2 nH of routing
