@@ -165,6 +165,33 @@ def test_converter_orders_pins_from_the_spice_library():
     assert "X0 y a VDD VSS sg13g2_inv_1" in text
 
 
+def test_converter_takes_the_port_order_given():
+    cells = {"u1": dict(INV, type="sg13g2_inv_1", connections={"A": [2], "Y": [3]})}
+    text = verilog_to_spice.convert(tiny_netlist(cells), PINS, "tiny", port_order=["y", "a"])
+    assert ".subckt tiny y a VDD VSS" in text
+    with pytest.raises(verilog_to_spice.NetlistError, match="do not match"):
+        verilog_to_spice.convert(tiny_netlist(cells), PINS, "tiny", port_order=["a", "b"])
+
+
+# As the routed netlist has them: a fill cell without pins, and a clock tree's dummy load
+# whose output is left open, its direction known only from the Liberty blackbox.
+def test_converter_keeps_fill_cells_and_open_outputs():
+    cells = {
+        "u1": dict(INV, type="sg13g2_inv_1", connections={"A": [2], "Y": [3]}),
+        "fill": {"type": "sg13g2_fill_1", "port_directions": {}, "connections": {}},
+        "load": {"type": "sg13g2_inv_1", "port_directions": {"A": "input"}, "connections": {"A": [2]}},
+    }
+    netlist = tiny_netlist(cells)
+    netlist["modules"]["sg13g2_inv_1"] = {
+        "attributes": {"blackbox": "00000000000000000000000000000001"},
+        "ports": {"A": {"direction": "input", "bits": [2]}, "Y": {"direction": "output", "bits": [3]}},
+    }
+    pins = dict(PINS, sg13g2_fill_1=["VDD", "VSS"])
+    text = verilog_to_spice.convert(netlist, pins, "tiny")
+    assert "VDD VSS sg13g2_fill_1" in text
+    assert re.search(r"^X\d+ open\d+_Y a VDD VSS sg13g2_inv_1$", text, re.MULTILINE), text
+
+
 @pytest.mark.parametrize("cells, message", [
     ({"u1": dict(INV, type="sg13g2_buf_1", connections={"A": [2], "Y": [3]})}, "no SPICE subcircuit"),
     ({"u1": dict(NAND, type="sg13g2_nand2_1", connections={"A": [2], "B": ["1"], "Y": [3]})}, "constant"),
