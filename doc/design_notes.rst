@@ -63,7 +63,8 @@ which is the switch and its drain junction, and 1.56 uA from VDD. Release 1 gave
 on the schematic, with 1.58 uA from VDD. The VDD share is the header (about 0.25 uA from the
 device figures), the sequencer's 88 cells (0.71 uA in the cell test at ff, 85 C, slightly
 over the 0.7 uA the plan gave the logic; the test holds it under 1 uA), and the control
-buffers and divider switches.
+buffers and divider switches. With the routed sequencer in the bench the total is
+5.71 uA (see Sequencer).
 
 Driver polarity
 ---------------
@@ -567,6 +568,169 @@ The committed network was checked with
 voltages are 1.452 V in the pa bench, 1.452 V in the modes bench and 1.460 V in the
 drive bench, all at ff, -40 C, and the sleep-entry current is 4.67 uA at ff, 85 C.
 
+Sequencer
+---------
+
+The sequencer (``rtl/pa_seq.sv``) has three checks of its own: a self-checking bench
+against a reference model, a reset test, and the stock OpenROAD flow, whose routed
+netlist the sleep bench then simulates. The rtl and flow benches have no corners, and
+their figures are judged at tt.
+
+RTL bench and reference model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference model (``tests/rtl/pa_seq_ref.sv``) was written from the sequence table of
+the architecture, not from the RTL, and takes the same four step cycles as parameters. It
+has its own two-flop synchroniser. While waking, every output is a function of the number
+of clock edges since drv_on rose:
+
+==================  ======  =====  =====  =======  ====  =====
+Edges since drv_on  drv_on  rf_on  clamp  bias_on  fast  ready
+==================  ======  =====  =====  =======  ====  =====
+0 and 1             1       0      1      0        0     0
+2 (RF_CYCLE)        1       1      0      0        0     0
+3 to 9              1       1      0      1        1     0
+10 to 15            1       1      0      1        0     0
+16 and later        1       1      0      1        0     1
+==================  ======  =====  =====  =======  ====  =====
+
+Once the synchronised request is low, each edge takes the next sleep step whose controls
+are still up. First rf_on and ready fall, then clamp rises as bias_on and fast fall,
+and then drv_on falls. A request that ends during wake-up therefore starts down from the
+step reached, and one that ends before rf_on only drops drv_on. A new request is taken
+only after drv_on has fallen. The table does not say when ready and fast fall on the way down, so
+the model drops ready with rf_on and fast with bias_on.
+
+The bench (``tests/rtl/pa_seq_tb.sv``) drives 2000 requests from a fixed seed (20261)
+and compares all six outputs with the model at every falling clock edge. It also fails
+any output that moves other than on a rising clock edge or at reset. The requests are
+drawn as follows:
+
+=======================  =====  ==================================================
+Request                  Share  Length
+=======================  =====  ==================================================
+Shorter than a clock     20 %   spans one rising edge or none, never ends on one
+Ending during wake-up    40 %   0 to 17 whole cycles plus a fraction
+Long                     20 %   18 to 80 cycles
+Reset partway            10 %   rst_n asserted for 1 to 5 cycles, en random on release
+Back to back             10 %   next request 0 to 3 cycles later, in the sleep steps
+=======================  =====  ==================================================
+
+After a quarter of the requests the clock stops eight cycles after en falls and stays
+stopped for 3 to 30 periods. The bench counts the wake step at which each request ended
+and fails if any step from 0 to 16 was never reached, or if no clock stop or reset came
+up. ``signoff sim signoff/silepa.toml rtl -j 1 --out build/signoff/logic_rtl`` (RTL)
+ran 60,986 clocks with 515 clock stops and 177 resets, with between 31 and 368
+requests ending at each wake step, and gave ``failures = 0``. The same bench passes on
+the synthesised netlist and on the routed netlist in Icarus at gate level
+(``tests/test_cells.py``).
+
+The planted logic fault (``tests/faults/clamp_release_late.patch``) releases the clamp
+one edge after rf_on rises. On a patched copy of the project the same command gave
+``failures = 1539``. Two slips tried by hand on patched copies in Icarus were caught as
+well. A walk down that always begins with the rf_on step, even before rf_on has risen,
+gave 723 failures, and a reset branch that leaves fast out gave 21 unknown outputs in
+the reset test below.
+
+Reset test
+~~~~~~~~~~
+
+``tests/rtl/pa_seq_reset_tb.sv`` starts with every register unknown, as Icarus leaves
+them, and the clock running. It asserts rst_n away from the clock edges four times: at
+power-up, during wake-up, while awake and in the sleep steps. Right after each assertion,
+at every clock while reset holds, and for 16 clocks after its release (until the next
+request), it counts the outputs that are X or Z. The run above took 77 samples of the
+six outputs and gave ``reset_unknowns = 0``. ``scripts/rtl_bench.sh`` compiles and runs
+both benches and fails if either does not compile, does not finish, or leaves out its
+figure.
+
+Flow
+~~~~
+
+``make flow`` runs OpenROAD-flow-scripts as installed (``$FLOW_HOME``, platform
+ihp-sg13g2) on the RTL, with ``flow/pa_seq/config.mk`` and ``constraint.sdc``, from an
+emptied ``build/flow``. It then writes the routed netlist for the sleep bench. The
+pytest and signoff targets depend on it.
+
+=====================  ==================================================  =====================================================
+Setting                Value                                               Reason
+=====================  ==================================================  =====================================================
+Corners                CORNERS = slow fast, stdcell slow_1p08V_125C and    repair and reports at both corners
+                       fast_1p32V_m40C
+Clock                  3.28 ns                                             carrier divided by eight
+Derate                 ``set_timing_derate -early 0.95 -late 1.05`` in     every stage writes its SDC with write_sdc, which keeps
+                       the SDC                                             it (seen in each results/\*.sdc)
+Ports                  delays of 20 % of the period on rst_n and the       en is asynchronous and has its own synchroniser
+                       outputs, 10 fF loads, sg13g2_buf_4 drive, en
+                       bounded by one period with no hold check
+Floorplan              die 150 um, core 110 um, 20 um in                   the platform's power ring needs a core of 100 um
+Tracks                 0.48 by 0.42 um on Metal1 to Metal5, layer          the platform's tracks miss the cells' grid
+                       adjustment 0.3
+Fill                   sg13g2_fill_1 to _8 only                            decap cells break rule M1.b
+Clock tree             CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100            Liberty's fanout limit of 8
+Repair                 SKIP_CTS_REPAIR_TIMING 1, POST_CTS_TCL reads the    repair against the built tree
+                       SDC again and repairs, margins 0.05 ns
+Seed and cores         OR_SEED 7, NUM_CORES 2
+=====================  ==================================================  =====================================================
+
+Two clean runs from an empty folder gave byte-identical ``6_final.def`` and routed
+netlists. The flow took 89 s of wall time on its own and 176 s while the machine ran
+other simulations, with NUM_CORES at 2. Detailed routing is the longest step, 52 s of
+the slower run.
+
+The flow bench (``flow/pa_seq/retime.tcl``) does not rely on the flow's reports. It reads
+``6_final.odb``, runs the router's rule check and the antenna check on it, extracts the
+routed wires with OpenRCX and the platform's rules, and times the result with the SDC at
+each corner in one OpenROAD session. The platform has one set of extraction rules, so
+both corners use nominal parasitics. Figures from ``signoff sim signoff/silepa.toml flow
+-j 1 --out build/signoff/logic_flow`` (routed layout, extracted):
+
+=====================  =========  =========
+Figure                 slow       fast
+=====================  =========  =========
+Setup slack            1.481 ns   2.143 ns
+Hold slack             0.293 ns   0.124 ns
+=====================  =========  =========
+
+The worst setup check is the recovery of rst_n at the clamp flip-flop, and the worst
+hold check is en_meta to en_sync at the fast corner. The router's check and the antenna
+check found no violations (``route_violations = 0``). The block holds 123 cells (18
+flip-flops, 74 combinational cells, 10 inverters, 14 buffers from port buffering and
+hold repair, 5 clock buffers and 2 dummy clock loads), 1858 um² in a core of
+11,583 um² (16 %), and 758 fill cells. No antenna diodes were needed.
+
+Routed netlist in the sleep bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flow's own ``6_final.v`` leaves out the physical-only cells, so ``make flow`` writes
+``build/flow/pa_seq_routed.v`` from ``6_final.odb`` with every placed cell. Yosys reads
+it against the kit's Liberty as blackboxes, and ``scripts/verilog_to_spice.py`` writes
+``build/flow/pa_seq_routed.spice`` with the sleep bench's port order. The platform has no
+tap cells, no decap or antenna cells were placed, and the kit's fill cells are empty
+subcircuits, so the extra leakage comes from the cells that the flow added. The bench
+fails with a missing include if the netlist has not been built.
+
+=========================================  ========  ===========  ========
+Sequencer in the sleep bench               VDD uA    VDRAIN uA    Total uA
+=========================================  ========  ===========  ========
+Synthesised, 88 cells                      1.555     3.952        5.507
+Routed, 123 cells and 758 fill cells       1.762     3.952        5.714
+=========================================  ========  ===========  ========
+
+Both rows come from ``signoff sim signoff/silepa.toml sleep --corner ff_hot -j 1`` (out
+``build/signoff/logic_sleep_synth`` with the earlier bench and ``logic_sleep`` with the
+routed netlist), with the extracted core and the sequencer's cells at transistor level
+without wiring. The routed sequencer adds 0.21 uA, and the row holds at 5.71 uA against
+10 uA.
+
+We also tried Yosys's ``write_spice`` (0.69) on the routed netlist. It writes each
+instance's pins in the order of the Liberty blackbox (CLK D Q RESET_B for
+sg13g2_dfrbpq_1) where the kit's subcircuit has Q CLK D RESET_B VDD VSS, and it leaves
+out VDD and VSS, because ``read_liberty -lib`` drops the power pins. Mapping the pins
+back is what ``verilog_to_spice.py`` already does, with its checks for floating inputs
+and undriven outputs, so we kept the converter and taught it the routed netlist's fill
+cells and open outputs.
+
 Design failures
 ---------------
 
@@ -720,6 +884,37 @@ Thin-oxide header hardly raises the sleep current
    blocks behind it matches the header's, so the header sees little drain voltage. The
    planted fault is instead the bias divider's cut switch wired to bias_on rather than
    bias_n, which leaves the divider on while asleep: 592.6 uA in the same bench.
+
+Asynchronous en left unconstrained
+   The first constraint file bounded en with ``set_max_delay`` alone. The flow bench's
+   ``check_setup`` then reported en without an input delay and the D pin of en_meta as
+   an unconstrained endpoint, and the bench stopped. Fix: a zero input delay on en,
+   which only gives the port an arrival for the bound, ahead of the bound and the hold
+   false path.
+
+Rule check after extraction
+   The flow bench first ran the router's rule check after ``extract_parasitics`` and
+   printed ``route_violations = 544``, all shorts, for a layout that the router had
+   finished with none. The same check on the same ``6_final.odb`` before extraction finds
+   none, so OpenRCX leaves the database in a state that the checker misreads. Fix: the
+   bench checks routing and antennas first and extracts afterwards. With three
+   flip-flops moved by one site in a copy, the check found 33 violations, so it does see
+   real ones.
+
+Converter stopped on the routed netlist
+   ``verilog_to_spice.py`` stopped on the first fill cell, which has no signal pins and
+   so no pin directions in Yosys's JSON. It then stopped on the clock tree's dummy loads,
+   inverters whose output is left open, because the JSON gives a cell's directions only
+   for its connected pins. Fix: every pin takes its direction from the Liberty
+   blackbox, and a cell without pins needs none.
+
+Short request ending on a clock edge
+   The first bench drew a short request's width freely, and one request ended exactly
+   on a rising edge. The RTL agreed with the model, but at gate level on the
+   synthesised netlist the flip-flop and the model sampled en on opposite sides of the
+   change (drv_on differed once, at 219,378 ns). The race was in the bench. Fix: both
+   ends of a short request lie between 0.05 and 0.95 of a cycle, so it spans one edge or
+   none.
 
 Corner crossings
 ----------------
