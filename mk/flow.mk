@@ -5,7 +5,7 @@ OPENROAD ?= openroad
 FLOW_NUM_CORES ?= 2
 FLOW_BUILD := build/flow
 FLOW_RESULTS := $(FLOW_BUILD)/results/ihp-sg13g2/pa_seq/base
-FLOW_SOURCES := rtl/pa_seq.sv $(wildcard flow/pa_seq/*.mk flow/pa_seq/*.sdc flow/pa_seq/*.tcl)
+FLOW_SOURCES := rtl/pa_seq.sv $(addprefix flow/pa_seq/,config.mk constraint.sdc make_tracks.tcl fastroute.tcl post_cts.tcl)
 ROUTED_NETLIST := $(FLOW_BUILD)/pa_seq_routed.spice
 SEQUENCER_PORTS := clk rst_n en drv_on rf_on clamp bias_on fast ready
 

@@ -1,7 +1,6 @@
 `timescale 1ns/1ps
 
-// Unknown outputs under reset, counted on every clock from the assertion of rst_n
-// until the next request. The registers are left as Icarus starts them (X).
+// Unknown outputs from each assertion of rst_n until the next request
 
 module pa_seq_reset_tb;
 

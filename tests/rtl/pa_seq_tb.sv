@@ -1,7 +1,6 @@
 `timescale 1ns/1ps
 
-// Seeded random requests against the reference model, every output compared on
-// every clock. Prints "failures = N".
+// Seeded random requests against the reference model
 
 module pa_seq_tb;
 
