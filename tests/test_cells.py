@@ -72,20 +72,33 @@ def runs(mapped, tmp_path_factory):
     return work
 
 
-def test_mapped_netlist_passes_the_testbench(mapped, tmp_path):
+def run_gate_level(netlist, work):
     iverilog = require("iverilog")
     vvp = require("vvp")
     models = kit() / "libs.ref/sg13g2_stdcell/verilog"
-    image = tmp_path / "pa_seq_gates.vvp"
+    image = work / "pa_seq_gates.vvp"
     build = subprocess.run(
         [iverilog, "-g2012", "-DGATE_LEVEL", "-s", "pa_seq_tb", "-o", str(image),
-         str(models / "sg13g2_udp.v"), str(models / "sg13g2_stdcell.v"),
-         str(mapped / "pa_seq_cells.v"), str(ROOT / "tests/rtl/pa_seq_tb.sv")],
+         str(models / "sg13g2_udp.v"), str(models / "sg13g2_stdcell.v"), str(netlist),
+         str(ROOT / "tests/rtl/pa_seq_ref.sv"), str(ROOT / "tests/rtl/pa_seq_tb.sv")],
         capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
-    run = subprocess.run([vvp, "-n", str(image)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    run = subprocess.run([vvp, "-n", str(image)], cwd=work, capture_output=True, text=True, timeout=120)
     print(run.stdout)
     assert run.returncode == 0, run.stdout + run.stderr
+    assert re.search(r"^failures = 0$", run.stdout, re.MULTILINE), run.stdout
+
+
+def test_mapped_netlist_passes_the_testbench(mapped, tmp_path):
+    run_gate_level(mapped / "pa_seq_cells.v", tmp_path)
+
+
+# fill and antenna cells included, as the sleep bench simulates them
+def test_routed_netlist_passes_the_testbench(tmp_path):
+    routed = ROOT / "build/flow/pa_seq_routed.v"
+    if not routed.is_file():
+        pytest.fail(f"{routed.relative_to(ROOT)} is missing; run make flow")
+    run_gate_level(routed, tmp_path)
 
 
 def test_wake_and_sleep_at_tt(runs):
@@ -150,6 +163,33 @@ def test_converter_orders_pins_from_the_spice_library():
     text = verilog_to_spice.convert(tiny_netlist(cells), PINS, "tiny")
     assert ".subckt tiny a y VDD VSS" in text
     assert "X0 y a VDD VSS sg13g2_inv_1" in text
+
+
+def test_converter_takes_the_port_order_given():
+    cells = {"u1": dict(INV, type="sg13g2_inv_1", connections={"A": [2], "Y": [3]})}
+    text = verilog_to_spice.convert(tiny_netlist(cells), PINS, "tiny", port_order=["y", "a"])
+    assert ".subckt tiny y a VDD VSS" in text
+    with pytest.raises(verilog_to_spice.NetlistError, match="do not match"):
+        verilog_to_spice.convert(tiny_netlist(cells), PINS, "tiny", port_order=["a", "b"])
+
+
+# As the routed netlist has them: a fill cell without pins, and a clock tree's dummy load
+# whose output is left open, its direction known only from the Liberty blackbox.
+def test_converter_keeps_fill_cells_and_open_outputs():
+    cells = {
+        "u1": dict(INV, type="sg13g2_inv_1", connections={"A": [2], "Y": [3]}),
+        "fill": {"type": "sg13g2_fill_1", "port_directions": {}, "connections": {}},
+        "load": {"type": "sg13g2_inv_1", "port_directions": {"A": "input"}, "connections": {"A": [2]}},
+    }
+    netlist = tiny_netlist(cells)
+    netlist["modules"]["sg13g2_inv_1"] = {
+        "attributes": {"blackbox": "00000000000000000000000000000001"},
+        "ports": {"A": {"direction": "input", "bits": [2]}, "Y": {"direction": "output", "bits": [3]}},
+    }
+    pins = dict(PINS, sg13g2_fill_1=["VDD", "VSS"])
+    text = verilog_to_spice.convert(netlist, pins, "tiny")
+    assert "VDD VSS sg13g2_fill_1" in text
+    assert re.search(r"^X\d+ open\d+_Y a VDD VSS sg13g2_inv_1$", text, re.MULTILINE), text
 
 
 @pytest.mark.parametrize("cells, message", [
