@@ -38,7 +38,7 @@ $(FLOW_BUILD)/pa_seq_routed.json: $(FLOW_BUILD)/pa_seq_routed.v $(STDCELL_LIB)
 	TMPDIR=/tmp $(YOSYS) -q -l $(FLOW_BUILD)/pa_seq_routed.log \
 	  -p 'read_liberty -lib $(STDCELL_LIB); read_verilog $<; hierarchy -check -top pa_seq; check -assert; write_json $@'
 
-$(ROUTED_NETLIST): $(FLOW_BUILD)/pa_seq_routed.json scripts/verilog_to_spice.py $(STDCELL_SPICE)
+$(ROUTED_NETLIST): $(FLOW_BUILD)/pa_seq_routed.json scripts/verilog_to_spice.py $(STDCELL_SPICE) $(VENV)/.done
 	$(PYTHON) scripts/verilog_to_spice.py --spice-lib $(STDCELL_SPICE) --subckt pa_seq_routed \
 	    --ports "$(SEQUENCER_PORTS)" -o $@ $<
 
