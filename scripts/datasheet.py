@@ -17,8 +17,9 @@ from silepa import measure
 from silepa.rawfile import read_raw
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-BEGIN = ".. begin characteristics, written by scripts/datasheet.py"
-END = ".. end characteristics"
+BEGIN = ".. begin {}, written by scripts/datasheet.py"
+END = ".. end {}"
+HARMONICS = (2, 3, 4, 5)
 FIGURE_SIZE = (5.0, 3.2)
 DPI = 100
 
@@ -68,7 +69,7 @@ def read_values(path):
     return rows
 
 
-DECIMALS = {"dBm": 2, "%": 1, "mW": 1, "dBc": 1, "V": 3, "ns": 1, "uA": 2, "dB": 2, "": 0}
+DECIMALS = {"dBm": 2, "%": 1, "mW": 1, "dBc": 1, "V": 3, "ns": 1, "uA": 2, "dB": 3, "": 0}
 
 
 def figure(value, unit, decimals=None):
@@ -117,13 +118,65 @@ def rst_table(header, body):
     return [rule, line(header), rule, *(line(row) for row in body), rule]
 
 
-def write_block(rst, lines):
+def write_block(rst, name, lines):
     text = rst.read_text()
-    if BEGIN not in text or END not in text:
-        raise DatasheetError(f"{rst}: markers for the characteristics table are missing")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    rst.write_text(head + BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + END + tail)
+    begin, end = BEGIN.format(name), END.format(name)
+    if begin not in text or end not in text:
+        raise DatasheetError(f"{rst}: markers for the {name} block are missing")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    rst.write_text(head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail)
+
+
+# Model against the transistors, from the model bench's own output at each corner
+
+# printed figure and its decimals
+MODEL_FIGURES = {"pout_transistor_dbm": 2, "pout_model_dbm": 2, "pout_error_db": 3,
+                 "drain_eff_transistor_pct": 1, "drain_eff_model_pct": 1}
+
+
+def model_corners(run):
+    body = []
+    for corner in CORNERS:
+        log = run / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            raise DatasheetError(f"{log}: the model bench's output is missing")
+        printed = {}
+        for line in log.read_text().splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals and name in MODEL_FIGURES:
+                try:
+                    printed[name] = float(value)
+                except ValueError:
+                    raise DatasheetError(f"{log}: bad line {line!r}") from None
+        missing = [name for name in MODEL_FIGURES if name not in printed]
+        if missing:
+            raise DatasheetError(f"{log}: no {', '.join(missing)}")
+        body.append((corner, *(f"{printed[name]:.{digits}f}" for name, digits in MODEL_FIGURES.items())))
+    header = ("Corner", "Transistors (dBm)", "Model (dBm)", "Error (dB)",
+              "Drain eff., transistors (%)", "Drain eff., model (%)")
+    return rst_table(header, body)
+
+
+SWEEP_POINTS = (0.05, 0.10, 0.15, 0.20, 0.25, 0.31, 0.33, 0.35, 0.40)
+
+
+def sweep_table(model, transistor):
+    body = []
+    for vdrain in SWEEP_POINTS:
+        row = np.flatnonzero(np.isclose(model["vdrain_v"], vdrain))
+        if row.size != 1:
+            raise DatasheetError(f"the model sweep has no single row at {vdrain} V")
+        row = row[0]
+        point = np.flatnonzero(np.isclose(transistor["vdrain_v"], vdrain))
+        measured = lambda name, digits: f"{transistor[name][point[0]]:.{digits}f}" if point.size else ""
+        body.append((f"{vdrain:.2f}", f"{model['pout_dbm'][row]:.2f}", measured("pout_dbm", 2),
+                     f"{model['drain_eff_pct'][row]:.1f}", measured("drain_eff_pct", 1),
+                     f"{model['phase_deg'][row]:.1f}", measured("phase_deg", 1),
+                     *(f"{model[f'h{k}_dbc'][row]:.1f}" for k in HARMONICS)))
+    header = ("VDRAIN", "Pout model", "Pout transistors", "DE model", "DE transistors",
+              "Phase model", "Phase transistors", *(f"h{k} model" for k in HARMONICS))
+    return rst_table(header, body)
 
 
 # Waveforms of the pa bench at tt
@@ -190,6 +243,7 @@ def supply_sweep(model, transistor, png):
     power.set_xlabel("drain supply (V)")
     power.set_ylabel("output power (dBm)", color="C0")
     efficiency.set_ylabel("drain efficiency (%)", color="C1")
+    efficiency.set_ylim(0, 60)
     power.grid(alpha=0.3)
     handles = power.get_legend_handles_labels()
     more = efficiency.get_legend_handles_labels()
@@ -197,11 +251,16 @@ def supply_sweep(model, transistor, png):
     save(fig, png)
 
 
+def amplitude_v(pout_dbm):
+    return np.sqrt(2 * measure.R_LOAD * 1e-3 * 10 ** (pout_dbm / 10))
+
+
 def am_am_pm(model, transistor, png):
     fig, amplitude = plt.subplots(figsize=FIGURE_SIZE)
     phase = amplitude.twinx()
-    amplitude.plot(model["vdrain_v"], model["vout_v"], color="C0", label="AM-AM, model")
-    amplitude.plot(transistor["vdrain_v"], transistor["vout_v"], "o", color="C0", label="AM-AM, transistors")
+    amplitude.plot(model["vdrain_v"], amplitude_v(model["pout_dbm"]), color="C0", label="AM-AM, model")
+    amplitude.plot(transistor["vdrain_v"], amplitude_v(transistor["pout_dbm"]), "o", color="C0",
+                   label="AM-AM, transistors")
     phase.plot(model["vdrain_v"], model["phase_deg"], color="C2", label="AM-PM, model")
     phase.plot(transistor["vdrain_v"], transistor["phase_deg"], "s", color="C2", label="AM-PM, transistors")
     amplitude.set_xlabel("drain supply (V)")
@@ -231,13 +290,16 @@ def main(argv=None):
 
     try:
         rows = read_values(args.run / "spec" / "values.csv")
-        write_block(args.doc / "datasheet.rst", characteristics(rows))
+        rst = args.doc / "datasheet.rst"
+        write_block(rst, "characteristics", characteristics(rows))
+        write_block(rst, "model agreement", model_corners(args.run))
+        columns = ("vdrain_v", "pout_dbm", "drain_eff_pct", "phase_deg", *(f"h{k}_dbc" for k in HARMONICS))
+        model = read_columns(args.sweeps / "model_tt.csv", columns)
+        transistor = read_columns(args.sweeps / "transistor_tt.csv", columns)
+        write_block(rst, "supply sweep", sweep_table(model, transistor))
         raw = read_raw(args.run / "spec" / "pa" / "tt" / "pa.raw")
         drain_gate(raw, args.doc / "datasheet_waveforms.png")
         wake_up(raw, args.doc / "datasheet_wake_up.png")
-        columns = ("vdrain_v", "pout_dbm", "drain_eff_pct", "vout_v", "phase_deg")
-        model = read_columns(args.sweeps / "model_tt.csv", columns)
-        transistor = read_columns(args.sweeps / "transistor_tt.csv", columns)
         supply_sweep(model, transistor, args.doc / "datasheet_supply.png")
         am_am_pm(model, transistor, args.doc / "datasheet_am.png")
     except (DatasheetError, measure.MeasureError, OSError, KeyError) as error:

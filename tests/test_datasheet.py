@@ -53,9 +53,10 @@ def test_missing_table_fails(tmp_path):
 
 def test_block_replaced_between_markers(tmp_path):
     rst = tmp_path / "datasheet.rst"
-    rst.write_text(f"head\n\n{datasheet.BEGIN}\n\nold\n\n{datasheet.END}\n\ntail\n")
-    datasheet.write_block(rst, ["new"])
-    assert rst.read_text() == f"head\n\n{datasheet.BEGIN}\n\nnew\n\n{datasheet.END}\n\ntail\n"
+    begin, end = datasheet.BEGIN.format("table"), datasheet.END.format("table")
+    rst.write_text(f"head\n\n{begin}\n\nold\n\n{end}\n\ntail\n")
+    datasheet.write_block(rst, "table", ["new"])
+    assert rst.read_text() == f"head\n\n{begin}\n\nnew\n\n{end}\n\ntail\n"
     rst.write_text("no markers\n")
     with pytest.raises(datasheet.DatasheetError, match="markers"):
-        datasheet.write_block(rst, ["new"])
+        datasheet.write_block(rst, "table", ["new"])
