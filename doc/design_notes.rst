@@ -57,8 +57,9 @@ plan. In the circuit the drain swings against the overlap capacitance, so the ef
 load is higher, and the 40 pF coupling capacitor gives a gate swing of 0.88 of VDD at tt
 (0.009 V to 1.18 V in a pa run at tt with the first bias network).
 
-The sleep current at ff, 85 C comes out at 5.51 uA in the sleep bench (``signoff run
-signoff/silepa.toml``, bench ``sleep`` at ff_hot, extracted core): 3.95 uA from VDRAIN,
+With the synthesised sequencer, the sleep current at ff, 85 C came out at 5.51 uA in the
+sleep bench (``signoff run signoff/silepa.toml`` of release 2, bench ``sleep`` at ff_hot,
+extracted core): 3.95 uA from VDRAIN,
 which is the switch and its drain junction, and 1.56 uA from VDD. Release 1 gave 5.5 uA
 on the schematic, with 1.58 uA from VDD. The VDD share is the header (about 0.25 uA from the
 device figures), the sequencer's 88 cells (0.71 uA in the cell test at ff, 85 C, slightly
@@ -328,8 +329,8 @@ on the schematic core with the release 1 load network, from ``signoff sim
 signoff/silepa.toml`` runs of the named benches (pa, modes, drive at each corner, sleep
 at ff_hot). The committed design, with the extracted core and the re-centred network,
 reads 1.39 V at worst over the same benches (README, Results). The sleep-entry current is
-i_sleep_ua of the modes bench. The power-down current is 5.51 uA at ff_hot in the
-sleep bench, where release 1 gave 5.5 uA.
+i_sleep_ua of the modes bench. The power-down current was 5.51 uA at ff_hot in the
+sleep bench with the synthesised sequencer, where release 1 gave 5.5 uA.
 
 =======  ========  ======  ======  =======  =======  =======  =======  =======  ========
 Corner   Pout dBm  DE %    PAE %   pa V     modes V  drive V  wake ns  bias ns  sleep uA
@@ -974,6 +975,17 @@ out VDD and VSS, because ``read_liberty -lib`` drops the power pins. Mapping the
 back is what ``verilog_to_spice.py`` already does, with its checks for floating inputs
 and undriven outputs, so we kept the converter and taught it the routed netlist's fill
 cells and open outputs.
+
+Raw files
+---------
+
+The benches' posts, the model bench and the datasheet script read ngspice's raw files
+through spicelib's RawRead. Our wrapper, ``silepa/rawfile.py``, keeps the checks that the
+measurements rely on (real transient data only, unique names, a time vector, every
+vector as long as the header's point count) and turns spicelib's errors into one error
+type that names the file. On the pa run at tt of release 2 it gave the same time and
+output vectors as our earlier reader, bit for bit, and the pa post printed the same
+figures.
 
 Design failures
 ---------------

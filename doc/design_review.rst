@@ -5,8 +5,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
 the plan, and a second reading of the plan added two more cases. The plan for the drawn
 core, the model and the logic flow was read again after release 1, which added findings
 10 to 17. Each line below is a fault that was shown by a worked case, with what we did
-about it and what covers it now. "Next release" names the release whose part (model,
-logic flow) the check needs.
+about it and what covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +50,9 @@ logic flow) the check needs.
        reached.
      - modes bench (a one-clock pulse, en falling in the Power, Drive and Settle steps,
        clk stopped eight cycles after en falls) with ``vpeak_v`` and the supply current
-       100 ns after sleep entry; ``tests/rtl/pa_seq_tb.sv`` for the same sequences.
+       100 ns after sleep entry; the sequencer's self-checking testbench
+       (``tests/rtl/pa_seq_tb.sv``, the rtl bench's ``failures``) for the same sequences
+       and seeded random ones.
    * - 5
      - The sleep current was not measurable: the RTL sequencer draws no current, and a
        200 ns run from an awake state cannot settle micro-amp nodes.
@@ -59,8 +60,8 @@ logic flow) the check needs.
      - Switch and header widths chosen together from the device bench. The sleep bench
        starts asleep with rst_n low at the operating point and runs the sequencer as kit
        cells at transistor level.
-     - sleep bench ``i_pd_ua`` at ff_hot (5.51 uA with the extracted core), with the split by
-       supply in the design notes. The routed sequencer is the next release.
+     - sleep bench ``i_pd_ua`` at ff_hot (5.71 uA with the extracted core and the routed
+       sequencer), with the split by supply in the design notes.
    * - 6
      - The gate capacitance, Cc, bias time constants and driver power disagreed, giving
        71 mW in total and 12 % PAE.
@@ -137,8 +138,10 @@ logic flow) the check needs.
    * - 14
      - A model bench that lists only pa_core and pa_load cannot build the whole amplifier.
      - serious
-     - The model bench will list all six leaf cells and include the top level.
-     - Next release (model); pending item python_model.
+     - The model bench lists all six leaf cells, includes the top level with the controls
+       at their awake levels through 50 ohms, and takes the gate waveform from its own
+       whole-amplifier run.
+     - model_agreement at every corner (0.033 dB at worst, ss_hot).
    * - 15
      - 71 MIM devices broke MIM.g, and the schematic held 702,000 um² of MIM, four times the
        kit's recommended total for a chip (MIM.gR).
@@ -153,8 +156,10 @@ logic flow) the check needs.
      - A routed sequencer made inside the flow bench is missing or stale when the sleep
        bench runs.
      - serious
-     - The flow will run in the build, from a make target that CI calls.
-     - Next release (logic flow); pending items logic_flow and routed_sequencer.
+     - The flow runs in the build (``make flow``, which CI calls before the tests) and
+       writes the routed netlist; the flow bench re-times that result.
+     - the sleep bench's ``i_pd_ua`` on the routed netlist (5.71 uA) and the flow rows
+       (setup slack 1.481 ns, hold slack 0.124 ns, no routing violation).
    * - 17
      - A per-finger extracted core takes 8.5 minutes of CPU for one pa run and moves the
        figures through the model's treatment of ng alone.

@@ -7,9 +7,12 @@ one 2.5 mm thin-oxide switch through a coupling capacitor, and a parallel-circui
 load network shapes the drain voltage and matches it to 50 ohms. A small sequencer on the
 carrier divided by eight brings the blocks up and down in a fixed order.
 
-This release simulates the drawn and extracted core (last driver stage, Cc and switch)
-in every bench, with the other blocks as schematics and the sequencer as RTL in the loop.
-The Python model, the sequencer's own bench and flow, and the datasheet come later.
+Every bench simulates the drawn and extracted core (last driver stage, Cc and switch),
+with the other blocks as schematics and the sequencer as RTL in the loop, or as its
+routed netlist of kit cells in the sleep bench. A Python model of the switch and load
+network predicts output power, AM-AM, AM-PM and harmonics against the drain supply from
+block runs at each corner. The sequencer has its own self-checking testbench, a reset
+test and the stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ```
  rf_in --> pa_driver ---drive---> pa_core -----drain-----> pa_load ------> rf_out
@@ -27,7 +30,7 @@ The Python model, the sequencer's own bench and flow, and the datasheet come lat
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/silepa.toml` on this
-release (report in `build/signoff/silepa/report.json`, table in
+release, made by `make test` (report in `build/signoff/silepa/report.json`, table in
 `build/signoff/silepa/spec/table.md`). pa_core is its extracted layout there (Magic's
 capacitance extraction with the fingers merged, and the drain, source and gate wiring
 resistances at its ports), and the other blocks are schematics. signoff labels these
@@ -47,8 +50,17 @@ rows "met on the schematic" because those blocks are not drawn. Corners are tt (
 | Peak device voltage, drive bench (V) | at most 1.5 | 1.27 | 1.16 | 1.20 | 1.38 | 1.39 |
 | Wake-up (ns) | at most 100 | 19.3 | 20.7 | 20.8 | 18.5 | 18.5 |
 | Gate bias start-up (ns) | at most 100 | 45.3 | 48.7 | 48.7 | 44.2 | 44.2 |
-| Power-down current (uA) | at most 10 at ff, 85 C | | | | 5.51 | |
+| Power-down current (uA) | at most 10 at ff, 85 C | | | | 5.71 | |
 | Current 100 ns after sleep entry (uA) | at most 10 | 0.08 | 0.09 | 0.0004 | 4.65 | 0.03 |
+| Model output power error (dB) | at most 0.5 | 0.015 | 0.033 | 0.031 | 0.014 | 0.013 |
+
+The model's figure is the magnitude of the difference between the model and a
+transistor run of the whole amplifier, both in the model bench at that corner; the
+model reads 0.01 dB to 0.03 dB high at every corner. The sequencer's rows come from the
+same run: the self-checking bench found no failed check and the reset test no unknown
+output, and the routed sequencer has a worst setup slack of 1.481 ns and a worst hold
+slack of 0.124 ns over the slow and fast corners with a 5 % derate, and no routing
+violation.
 
 Over eight fixed-seed mismatch samples at tt, the output power lies between 10.32 and
 10.38 dBm and the drain efficiency between 46.79 % and 47.07 % (same run). Both stretch
@@ -84,9 +96,11 @@ decoupling and the NAND's middle node). Cc takes 27,000 um².
 ## Usage
 
 The project needs `signoff`, the project's sign-off tool, on PATH, together with ngspice 45,
-Icarus Verilog, Yosys, Magic, KLayout and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). Python
-3.11 with numpy and scipy runs the measurements, and pytest the tests. The Makefile builds a
-virtual environment in `.venv` with them.
+Icarus Verilog, Yosys, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 kit under `PDK_ROOT` (default
+`/opt/pdk`). Python 3.11 with numpy, scipy and scikit-rf runs the measurements and the
+model, spicelib reads ngspice's raw files, matplotlib draws the datasheet's curves, and
+pytest runs the tests. The Makefile builds a virtual environment in `.venv` with them.
 
 Run the main job, the pa bench at the typical corner, which prints its figures:
 
@@ -94,18 +108,21 @@ Run the main job, the pa bench at the typical corner, which prints its figures:
 
 Run the tests, pytest and then the whole sign-off, first of the drawn core
 (`signoff/pa_core.toml`) and then of the amplifier (`signoff/silepa.toml`); this is what
-`.ci/run` calls:
+`.ci/run` calls, after `make flow` has routed the sequencer:
 
     make test
 
-Design runs that CI does not make: `make crossings` runs the benches at the crossings of
-the ranges (`signoff/crossings.toml`), `make switch-loss` gives the drain voltage at
-turn-on and the switch's loss split per corner, `make mim` the MIM area, and
-`make layout-png` the layout picture.
+Design runs that CI does not make: `make sweeps` runs the model over the drain supply
+with transistor points beside it, `make datasheet` writes the datasheet's tables and
+curves from a finished `make test` and `make sweeps`, `make crossings` runs the benches
+at the crossings of the ranges (`signoff/crossings.toml`), `make switch-loss` gives the
+drain voltage at turn-on and the switch's loss split per corner, `make mim` the MIM
+area, and `make layout-png` the layout picture.
 
-Only a run whose last line reads `SIGNOFF PASS` is signed off. The drawn core's
-configuration ends in `SIGNOFF PASS`; the amplifier's ends in `SIGNOFF OPEN`, with the
-items that are not met or not built yet in `signoff/pending`.
+Only a run whose last line reads `SIGNOFF PASS` is signed off. Both configurations end
+in `SIGNOFF PASS`. `signoff/pending` keeps two targets of our own that are not met, a
+0.1 V margin on the peak device voltage at two crossings and exact zero-voltage turn-on,
+each with its best figure.
 
 ## Ports
 
@@ -130,16 +147,20 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 
 | Configuration | Bench | Deck | Figures | Corners | Wall time of one run |
 |---|---|---|---|---|---|
-| silepa | pa | `benches/pa.sp` | pout_dbm, drain_eff_pct, pae_pct, p_total_mw, h2_dbc, vpeak_v, t_wake_ns, t_bias_ns | all five, and eight mismatch samples at tt | 103 s to 167 s |
-| silepa | modes | `benches/modes.sp` | vpeak_v, i_vdd_sleep_ua, i_vdrain_sleep_ua, i_sleep_ua | all five | 129 s to 214 s |
-| silepa | drive | `benches/drive.sp` | vpeak_v | all five | 83 s to 123 s |
-| silepa | sleep | `benches/sleep.sp` | i_pd_ua | ff, 85 C | 66 s |
-| pa_core | core | `benches/core.sp` | gate_swing_v | tt, ss_hot, ff_cold | 5 s to 6 s |
+| silepa | pa | `benches/pa.sp` | pout_dbm, drain_eff_pct, pae_pct, p_total_mw, h2_dbc, vpeak_v, t_wake_ns, t_bias_ns | all five, and eight mismatch samples at tt | 129 s to 208 s |
+| silepa | modes | `benches/modes.sp` | vpeak_v, i_vdd_sleep_ua, i_vdrain_sleep_ua, i_sleep_ua | all five | 158 s to 255 s |
+| silepa | drive | `benches/drive.sp` | vpeak_v | all five | 111 s to 148 s |
+| silepa | sleep | `benches/sleep.sp` | i_pd_ua | ff, 85 C | 90 s |
+| silepa | model | `silepa/model_bench.py` | pout_error_db, and the model's and transistors' power and drain efficiency | all five | 36 s to 48 s |
+| silepa | rtl | `scripts/rtl_bench.sh` | failures, reset_unknowns | none (RTL) | 2 s |
+| silepa | flow | `flow/pa_seq/retime.tcl` | setup_slack_ns, hold_slack_ns, route_violations | none (slow and fast Liberty inside) | 2 s |
+| pa_core | core | `benches/core.sp` | gate_swing_v | tt, ss_hot, ff_cold | 5 s to 7 s |
 | pa_core | charge | `benches/core_charge.sp` | drain charge, for re-centring Csh (no row) | not run by CI, tt by hand | |
 
 The wall times are those of single-threaded ngspice runs in the sign-off run above, with
-eight runs sharing eight cores. That run took 9 minutes 52 seconds in all, and
-`signoff run signoff/pa_core.toml` about one minute. One pa run at tt on this release
+eight runs sharing eight cores. Its spec check took 9 minutes 55 seconds and its planted
+faults 3 minutes 30 seconds, `signoff run signoff/pa_core.toml` about two minutes, and
+`make flow` 3 minutes 4 seconds before them. One pa run at tt on this release
 took 3 minutes 3 seconds of CPU (`signoff sim signoff/silepa.toml pa --corner tt
 --samples 0`, with six other runs sharing the machine). In the comparison of core
 netlists on the release 1 load network, a pa run at tt took 2 minutes 28 seconds with
@@ -150,26 +171,42 @@ netlist).
 Every bench drives its inputs through 50 ohms with real edges, feeds each supply through
 0.2 nH, and loads the output with 50 ohms. In pa, modes and drive the sequencer runs as
 its RTL in Icarus through ngspice's d_cosim, with output edges of the kit's flip-flop. In
-sleep it runs as the synthesised netlist of kit cells at transistor level. The peak
+sleep it runs as the routed netlist of kit cells from `make flow`, fill cells included, at
+transistor level and without its wiring. The peak
 device voltage is read from the netlist that was simulated, over every terminal pair of
 every sg13_lv device, and the measurement fails if any terminal's waveform is missing.
 
 The benches' save lists are written at build time from the netlists that the
-configuration simulates, so a net that extraction adds is saved too. The drawn core's
-configuration also plants a layout fault (a missing TopVia1 array in the gate feed,
-caught by LVS), and the amplifier's plants a circuit fault (the bias divider's cut switch
-wired to the wrong polarity, caught by the power-down current row).
+configuration simulates, so a net that extraction adds is saved too.
+
+The model bench makes its own short runs at each corner through the netlist that signoff
+gives it: an AC sweep of pa_load, the extracted core's switch current and drain charge
+tables, and one whole-amplifier run with the controls at their awake levels through
+50 ohms, which also gives the switch's gate waveform. The sequencer's testbench checks
+every output at every clock against a reference model over 2000 seeded random requests,
+and the flow bench re-times the routed result of `make flow` at the slow and fast
+corners and runs the router's rule and antenna checks on it.
+
+Four faults are planted, each as a patch applied to a copy of the project:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| A missing TopVia1 array in the core's gate feed | `tests/faults/gate_feed_no_topvia.patch` | LVS of pa_core |
+| The bias divider's cut switch wired to the wrong polarity | `tests/faults/bias_switch_polarity.patch` | power_down_current |
+| The L-match's shunt capacitor on the drain side of its inductor, which moves the model's output power from 10.37 dBm to 5.02 dBm | `tests/faults/lmatch_cm_drain_side.patch` | function_typ |
+| The clamp released one clock after rf_on rises | `tests/faults/clamp_release_late.patch` | logic_bench |
 
 The pytest suite covers the measurement code (synthetic sines of known power and
 harmonics, swapped supplies, a wake-up envelope that rises, settles and falls, worst-case
 picks in both orders, and missing or garbled inputs), the switch loss split, the save
 list writer, the finger merge of the extracted core, the MIM area report (every
-schematic MIM within MIM.g), the sequencer (a directed Icarus bench, the d_cosim wrapper
-in ngspice, and the mapped cells at transistor level) and the netlist converter.
+schematic MIM within MIM.g), the model (the ideal Class-E switch against its textbook
+power and zero-voltage turn-on, a doubled capacitance, a swapped phase and a wrong
+harmonic index, and missing or garbled parameter files), the datasheet's table writer,
+the sequencer (its self-checking bench on the RTL and at gate level on the synthesised
+and routed netlists, the d_cosim wrapper in ngspice, and the mapped cells at transistor
+level) and the netlist converter.
 
 `make device` prints the per-micron device figures from which the switch and header were
 sized (design notes, Device figures). The design review and what covers each of its
 findings are in the design review document under `doc/`.
-
-scikit-rf is not used: every figure comes from a discrete Fourier transform over whole
-carrier periods, which needs only numpy.
