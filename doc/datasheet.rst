@@ -4,7 +4,7 @@ silepa datasheet
 silepa is a Class-E transmit power amplifier for a duty-cycled 2.44 GHz
 constant-envelope radio on IHP SG13G2. It delivers 8 dBm or more into 50 ohms from a
 0.33 V drain rail with a drain efficiency of 39 % or more, wakes in about 20 ns, and
-draws about 5.5 uA asleep at the fast corner and 85 C. A tapered CMOS chain on the gated
+draws under 6 uA asleep at the fast corner and 85 C. A tapered CMOS chain on the gated
 rail VDDG drives one 2.5 mm thin-oxide switch through a 40 pF coupling capacitor, and a
 parallel-circuit Class-E network shapes the drain voltage so that the switch turns on
 near zero volts, then matches the drain to 50 ohms. A sequencer on the carrier divided
@@ -195,8 +195,9 @@ Bias           3            bias_on and fast rise, moving the gate's mean to the
                             divider's level
 Settle         10           fast falls
 Ready          16           ready rises
-Sleep          +1, +2, +3   after en falls, rf_on falls, then the clamp rises and the
-                            bias is cut, then drv_on falls
+Sleep          0, 1, 2      counted from the edge on which en is seen low: rf_on and
+                            ready fall, then the clamp rises as bias_on and fast fall,
+                            then drv_on falls
 =============  ===========  ============================================================
 
 A request that ends during the wake sequence goes down the sleep steps from the step
@@ -205,6 +206,9 @@ reached. The output is within 1 dB of its final level 18.5 ns to 20.8 ns after e
 
 Curves
 ------
+
+``make datasheet`` draws the first two curves from the same sign-off run, and writes the
+tables between markers in this file.
 
 Drain and switch gate voltages at tt over the last three carrier periods before en falls
 (pa bench at tt of the sign-off run, extracted core):
