@@ -824,8 +824,8 @@ their figures are judged at tt.
 RTL bench and reference model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The reference model (``tests/rtl/pa_seq_ref.sv``) was written from the sequence table of
-the architecture, not from the RTL, and takes the same four step cycles as parameters. It
+The reference model (``tests/rtl/pa_seq_ref.sv``) was written from the plan's sequence table
+(now in the datasheet, Wake and sleep sequence), not from the RTL, and takes the same four step cycles as parameters. It
 has its own two-flop synchroniser. While waking, every output is a function of the number
 of clock edges since drv_on rose:
 

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
-// Reference model of the wake and sleep sequence, written from the architecture's
-// sequence table rather than from the RTL. While waking, every output is a function
+// Reference model of the wake and sleep sequence, written from the sequence table
+// (datasheet, Wake and sleep sequence) rather than from the RTL. While waking, every output is a function
 // of the number of edges since drv_on rose. Once the synchronised request is low,
 // each edge takes the next sleep step whose controls are still up, and a new request
 // is taken only once drv_on has fallen.
