@@ -1172,6 +1172,18 @@ Short request ending on a clock edge
    ends of a short request lie between 0.05 and 0.95 of a cycle, so it spans one edge or
    none.
 
+Drive bench stopped at ss_cold in a clean build
+   In the first CI run of this release on a clean clone, the drive bench at ss_cold
+   stopped at 105.5 ns with "timestep too small" at the header gate
+   (xdut.xpwrdn.hdr_g), while the same bench had passed in the working tree. Cause:
+   Magic writes the core's five coupling capacitors in a different order, and either
+   way round, from one build to the next (one value also differed in its fifth digit),
+   and with one of those orders ngspice's step control fails at that point of the run.
+   Fix: the reducer sorts and renumbers the capacitors, so every build gives the same
+   netlist, and with it the drive run at ss_cold passes (``signoff sim
+   signoff/silepa.toml drive --corner ss_cold``, 1.205 V, extracted core). The run is
+   still sensitive to the order of the matrix at that corner, which we have not cured.
+
 Corner crossings
 ----------------
 

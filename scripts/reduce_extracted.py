@@ -72,6 +72,7 @@ def reduce(text, name, ports, merge=True):
     body, _ = read_subckt(text, name)
     groups = OrderedDict()
     kept = []
+    capacitors = []
     seen = set()
     for line in body:
         first = line[0].upper()
@@ -96,7 +97,10 @@ def reduce(text, name, ports, merge=True):
             if len(words) < 4:
                 raise ReduceError(f"cannot read {line!r}")
             number(words[3])
-            kept.append(line)
+            if first == "C":
+                capacitors.append((*sorted(words[1:3]), " ".join(words[3:])))
+            else:
+                kept.append(line)
             seen.update(words[1:3])
         else:
             raise ReduceError(f"unexpected line {line!r}")
@@ -124,6 +128,12 @@ def reduce(text, name, ports, merge=True):
                          for key in SUMMED)
         # pre_layout=0, as for any extracted device: the wiring's capacitance is in the netlist.
         merged.append(f"XM{number_of} {drain} {gate} {source} {bulk} {model} {sizes} l={length} ng={len(fingers)} pre_layout=0")
+
+    # Magic lists its coupling capacitors in a different order, either way round, from one
+    # run to the next, and ngspice's result then moves in the last digits. Sorted and renamed,
+    # they make the same netlist from every build.
+    kept += [f"C{index} {first} {second} {value}"
+             for index, (first, second, value) in enumerate(sorted(capacitors))]
 
     how = "merged" if merge else "kept apart"
     header = [f"* {name}, Magic's extraction with fingers {how} by scripts/reduce_extracted.py",

@@ -79,3 +79,16 @@ def test_per_finger_keeps_every_finger(tmp_path):
     switch = [words for words in lines if words[2] == "g"]
     assert len(switch) == 3
     assert all(words[1:5] == ["d", "g", "s", "s"] and "ng=1" in words for words in switch)
+
+
+def test_capacitor_order_and_orientation_do_not_matter(tmp_path):
+    text = (CASES / "reduce_fingers.spice").read_text()
+    shuffled = text.replace("C0 d s 0.5p", "C9 g s 12.5f").replace("C1 g s 12.5f", "C4 s d 0.5p")
+    (tmp_path / "shuffled.spice").write_text(shuffled)
+    code, output = run(tmp_path, "reduce_fingers.spice")
+    assert code == 0
+    first = output.read_text()
+    assert reduce_extracted.main([str(tmp_path / "shuffled.spice"), "--subckt", "cell", "--ports", "d g s g2",
+                                  "-o", str(tmp_path / "again.spice")]) == 0
+    assert (tmp_path / "again.spice").read_text() == first
+    assert "C0 d s 0.5p" in first and "C1 g s 12.5f" in first
