@@ -147,20 +147,20 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 
 | Configuration | Bench | Deck | Figures | Corners | Wall time of one run |
 |---|---|---|---|---|---|
-| silepa | pa | `benches/pa.sp` | pout_dbm, drain_eff_pct, pae_pct, p_total_mw, h2_dbc, vpeak_v, t_wake_ns, t_bias_ns | all five, and eight mismatch samples at tt | 129 s to 208 s |
-| silepa | modes | `benches/modes.sp` | vpeak_v, i_vdd_sleep_ua, i_vdrain_sleep_ua, i_sleep_ua | all five | 158 s to 255 s |
-| silepa | drive | `benches/drive.sp` | vpeak_v | all five | 111 s to 148 s |
-| silepa | sleep | `benches/sleep.sp` | i_pd_ua | ff, 85 C | 90 s |
-| silepa | model | `silepa/model_bench.py` | pout_error_db, and the model's and transistors' power and drain efficiency | all five | 36 s to 48 s |
+| silepa | pa | `benches/pa.sp` | pout_dbm, drain_eff_pct, pae_pct, p_total_mw, h2_dbc, vpeak_v, t_wake_ns, t_bias_ns | all five, and eight mismatch samples at tt | 130 s to 203 s |
+| silepa | modes | `benches/modes.sp` | vpeak_v, i_vdd_sleep_ua, i_vdrain_sleep_ua, i_sleep_ua | all five | 175 s to 236 s |
+| silepa | drive | `benches/drive.sp` | vpeak_v | all five | 87 s to 135 s |
+| silepa | sleep | `benches/sleep.sp` | i_pd_ua | ff, 85 C | 93 s |
+| silepa | model | `silepa/model_bench.py` | pout_error_db, and the model's and transistors' power and drain efficiency | all five | 27 s to 42 s |
 | silepa | rtl | `scripts/rtl_bench.sh` | failures, reset_unknowns | none (RTL) | 2 s |
-| silepa | flow | `flow/pa_seq/retime.tcl` | setup_slack_ns, hold_slack_ns, route_violations | none (slow and fast Liberty inside) | 2 s |
-| pa_core | core | `benches/core.sp` | gate_swing_v | tt, ss_hot, ff_cold | 5 s to 7 s |
+| silepa | flow | `flow/pa_seq/retime.tcl` | setup_slack_ns, hold_slack_ns, route_violations | none (slow and fast Liberty inside) | 1 s |
+| pa_core | core | `benches/core.sp` | gate_swing_v | tt, ss_hot, ff_cold | 5 s to 6 s |
 | pa_core | charge | `benches/core_charge.sp` | drain charge, for re-centring Csh (no row) | not run by CI, tt by hand | |
 
 The wall times are those of single-threaded ngspice runs in the sign-off run above, with
-eight runs sharing eight cores. Its spec check took 9 minutes 55 seconds and its planted
-faults 3 minutes 30 seconds, `signoff run signoff/pa_core.toml` about two minutes, and
-`make flow` 3 minutes 4 seconds before them. One pa run at tt on this release
+eight runs sharing eight cores. Its spec check took 9 minutes 21 seconds and its planted
+faults 4 minutes 14 seconds, and `signoff run signoff/pa_core.toml` about two minutes.
+`make flow` took 3 minutes 4 seconds in the working tree, with two cores. One pa run at tt on this release
 took 3 minutes 3 seconds of CPU (`signoff sim signoff/silepa.toml pa --corner tt
 --samples 0`, with six other runs sharing the machine). In the comparison of core
 netlists on the release 1 load network, a pa run at tt took 2 minutes 28 seconds with
