@@ -1179,10 +1179,13 @@ Drive bench stopped at ss_cold in a clean build
    Magic writes the core's five coupling capacitors in a different order, and either
    way round, from one build to the next (one value also differed in its fifth digit),
    and with one of those orders ngspice's step control fails at that point of the run.
-   Fix: the reducer sorts and renumbers the capacitors, so every build gives the same
-   netlist, and with it the drive run at ss_cold passes (``signoff sim
-   signoff/silepa.toml drive --corner ss_cold``, 1.205 V, extracted core). The run is
-   still sensitive to the order of the matrix at that corner, which we have not cured.
+   Fix: the reducer sorts and renumbers the capacitors, so every build lists them in one
+   order, and with it the drive run at ss_cold passes (``signoff sim
+   signoff/silepa.toml drive --corner ss_cold``, 1.205 V, extracted core, and again in
+   the clean-clone CI run). Magic's values still move in their last digit from build to
+   build (55.42991 fF against 55.42992 fF), which moved the sign-off figures in their
+   fifth digit between two runs. The run is still sensitive to the order of the matrix
+   at that corner, which we have not cured.
 
 Corner crossings
 ----------------

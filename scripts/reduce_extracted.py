@@ -130,8 +130,8 @@ def reduce(text, name, ports, merge=True):
         merged.append(f"XM{number_of} {drain} {gate} {source} {bulk} {model} {sizes} l={length} ng={len(fingers)} pre_layout=0")
 
     # Magic lists its coupling capacitors in a different order, either way round, from one
-    # run to the next, and ngspice's result then moves in the last digits. Sorted and renamed,
-    # they make the same netlist from every build.
+    # run to the next, and ngspice's step control then takes another path. Sorted and
+    # renamed, they come out in one order from every build.
     kept += [f"C{index} {first} {second} {value}"
              for index, (first, second, value) in enumerate(sorted(capacitors))]
 
