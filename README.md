@@ -160,7 +160,9 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 The wall times are those of single-threaded ngspice runs in the sign-off run above, with
 eight runs sharing eight cores. Its spec check took 9 minutes 21 seconds and its planted
 faults 4 minutes 14 seconds, and `signoff run signoff/pa_core.toml` about two minutes.
-`make flow` took 3 minutes 4 seconds in the working tree, with two cores. One pa run at tt on this release
+`make flow` took 3 minutes 4 seconds in the working tree, with two cores. `.ci/run` on a
+clean clone took 19 minutes 36 seconds in all, and its figures agreed with these to the
+fourth digit. One pa run at tt on this release
 took 3 minutes 3 seconds of CPU (`signoff sim signoff/silepa.toml pa --corner tt
 --samples 0`, with six other runs sharing the machine). In the comparison of core
 netlists on the release 1 load network, a pa run at tt took 2 minutes 28 seconds with
