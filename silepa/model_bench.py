@@ -324,7 +324,7 @@ def core_tables(corner):
 
 # Whole amplifier
 
-def amplifier_deck(corner):
+def amplifier_deck(corner, raw_name="amplifier.raw"):
     return f"""* silepa model bench: whole amplifier awake, at steady state
 {corner.includes(top=True)}
 
@@ -367,7 +367,7 @@ Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en ready silepa
 .control
 set filetype=binary
 tran {AMP_STEP:.4g} {AMP_STOP:.4g}
-write amplifier.raw
+write {raw_name}
 .endc
 .end
 """
@@ -375,7 +375,7 @@ write amplifier.raw
 
 def amplifier(corner, name="amplifier"):
     """Output power, drain efficiency and one period of the switch gate, after settling."""
-    run_ngspice(corner.folder, name, amplifier_deck(corner).replace("amplifier.raw", f"{name}.raw"))
+    run_ngspice(corner.folder, name, amplifier_deck(corner, f"{name}.raw"))
     raw = read_raw(corner.folder / f"{name}.raw")
     t = raw["time"]
     if t[-1] < AMP_STOP * (1 - 1e-9):
@@ -396,6 +396,7 @@ def amplifier(corner, name="amplifier"):
         raise BenchError(report + ", not settled")
 
     p_out = measure.pout_w(t, v_out, window)
+    fundamental = measure.harmonic(t, v_out, F0, *window, n=1)
     p_drain = measure.supply_power(t, raw["v(vdrain_src)"], raw["i(vvdrain)"], window)
 
     # one period of the gate, the average of the window's periods, from the window's start
@@ -406,10 +407,9 @@ def amplifier(corner, name="amplifier"):
         "pout_w": p_out,
         "pout_dbm": measure.pout_dbm(t, v_out, window),
         "drain_eff_pct": 100 * p_out / p_drain,
-        "h_dbc": [20 * np.log10(abs(measure.harmonic(t, v_out, F0, *window, n=k))
-                                / abs(measure.harmonic(t, v_out, F0, *window, n=1)))
+        "h_dbc": [20 * np.log10(abs(measure.harmonic(t, v_out, F0, *window, n=k)) / abs(fundamental))
                   for k in range(2, model.HARMONICS + 1)],
-        "phase_deg": float(np.degrees(np.angle(measure.harmonic(t, v_out, F0, *window, n=1)))),
+        "phase_deg": float(np.degrees(np.angle(fundamental))),
         "gate_time": phase,
         "gate_v": samples.mean(axis=0),
         "report": report,
