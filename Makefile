@@ -42,9 +42,10 @@ test: pytest signoff
 pytest: all flow
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core first, so the last verdict printed is the whole amplifier's
+# the drawn core first, then the margin view, so the last verdict printed is the whole amplifier's
 signoff: all flow
 	signoff run signoff/pa_core.toml
+	signoff run signoff/margin.toml
 	signoff run $(CONFIG)
 
 # MIM area per block against MIM.g and MIM.gR

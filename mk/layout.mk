@@ -11,7 +11,7 @@ CORE_PORTS := drive gate drain out VDDG VSS
 # The main configuration simulates the reduced extraction, so every build makes it.
 all: layout
 
-layout: $(LAYOUT_BUILD)/pa_core.reduced.spice $(LAYOUT_BUILD)/pa_core.per_finger.spice
+layout: $(LAYOUT_BUILD)/pa_core.reduced.spice $(LAYOUT_BUILD)/pa_core.per_finger.spice $(LAYOUT_BUILD)/pa_core.margin.spice
 
 # The script writes the GDS, pa_core_wires.spice and Magic's extraction in one run.
 $(LAYOUT_BUILD)/pa_core.gds $(LAYOUT_BUILD)/pa_core_wires.spice $(LAYOUT_BUILD)/pa_core.extracted.spice &: layout/pa_core.tcl mk/layout.mk
@@ -22,6 +22,10 @@ $(LAYOUT_BUILD)/pa_core.gds $(LAYOUT_BUILD)/pa_core_wires.spice $(LAYOUT_BUILD)/
 
 $(LAYOUT_BUILD)/pa_core.reduced.spice: $(LAYOUT_BUILD)/pa_core.extracted.spice scripts/reduce_extracted.py
 	python3 scripts/reduce_extracted.py $< --subckt pa_core --ports "$(CORE_PORTS)" -o $@
+
+# the margin view: the same merge at pre_layout=1, the kit's full overlap kept (signoff/margin.toml)
+$(LAYOUT_BUILD)/pa_core.margin.spice: $(LAYOUT_BUILD)/pa_core.extracted.spice scripts/reduce_extracted.py
+	python3 scripts/reduce_extracted.py $< --subckt pa_core --ports "$(CORE_PORTS)" --pre-layout 1 -o $@
 
 # every finger its own device, for the comparison with the merged netlist
 $(LAYOUT_BUILD)/pa_core.per_finger.spice: $(LAYOUT_BUILD)/pa_core.extracted.spice scripts/reduce_extracted.py

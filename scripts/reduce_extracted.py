@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Merge Magic's per-finger MOS devices into one device with ng for each set of four nets."""
+"""Merge Magic's per-finger MOS devices into one finger with m for each set of four nets."""
 
 import argparse
 import re
@@ -68,7 +68,7 @@ def parse_device(line):
     return words[0], nodes[:-1], nodes[-1], values
 
 
-def reduce(text, name, ports, merge=True):
+def reduce(text, name, ports, merge=True, pre_layout=0):
     body, _ = read_subckt(text, name)
     groups = OrderedDict()
     kept = []
@@ -124,10 +124,17 @@ def reduce(text, name, ports, merge=True):
             for key in SUMMED:
                 other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(key, key) if flipped else key
                 total[key] += number(values[other])
-        sizes = " ".join(f"{key}={total[key] * 1e12:.6g}p" if key in ("ad", "as") else f"{key}={total[key] * 1e6:.6g}u"
-                         for key in SUMMED)
-        # pre_layout=0, as for any extracted device: the wiring's capacitance is in the netlist.
-        merged.append(f"XM{number_of} {drain} {gate} {source} {bulk} {model} {sizes} l={length} ng={len(fingers)} pre_layout=0")
+        widths = {values["w"] for _, _, values in fingers}
+        if len(widths) != 1:
+            raise ReduceError(f"fingers of unequal width on one set of nets: {', '.join(sorted(widths))}")
+
+        # One finger with m, never one device with ng: the kit's card divides the outer
+        # fringe by ng, and m also scales the mismatch as separate fingers would.
+        count = len(fingers)
+        sizes = " ".join(f"{key}={total[key] / count * 1e12:.6g}p" if key in ("ad", "as")
+                         else f"{key}={total[key] / count * 1e6:.6g}u" for key in SUMMED)
+        merged.append(f"XM{number_of} {drain} {gate} {source} {bulk} {model} {sizes} l={length} ng=1 m={count} "
+                      f"pre_layout={pre_layout}")
 
     # Magic lists its coupling capacitors in a different order, either way round, from one
     # run to the next, and ngspice's step control then takes another path. Sorted and
@@ -149,12 +156,14 @@ def main(argv=None):
     parser.add_argument("-o", "--output", type=Path, required=True)
     parser.add_argument("--per-finger", action="store_true",
                         help="keep every finger as its own device, for comparison runs")
+    parser.add_argument("--pre-layout", type=int, choices=(0, 1), default=0,
+                        help="1 keeps the kit's full overlap and charge length, for the margin view")
     args = parser.parse_args(argv)
     try:
         if not args.extracted.is_file():
             raise ReduceError(f"{args.extracted} does not exist")
         text = reduce(args.extracted.read_text(), args.subckt, args.ports.split(),
-                      merge=not args.per_finger)
+                      merge=not args.per_finger, pre_layout=args.pre_layout)
     except ReduceError as error:
         print(f"reduce_extracted: {error}", file=sys.stderr)
         return 1

@@ -34,19 +34,39 @@ def test_fingers_on_the_same_nets_merge(tmp_path):
     text = output.read_text()
     assert ".subckt cell d g s g2" in text
     merged = devices(text)[("d", "g", "s", "s")]
-    assert merged["ng"] == 3
-    assert merged["w"] == pytest.approx(30e-6)
-    # the flipped finger adds its source junction to the drain's
-    assert merged["ad"] == pytest.approx(1.9e-12 + 3.4e-12 + 1.9e-12)
-    assert merged["as"] == pytest.approx(3 * 1.9e-12)
-    assert merged["pd"] == pytest.approx(10.38e-6 + 20.68e-6 + 10.38e-6)
+    assert merged["ng"] == 1
+    assert merged["m"] == 3
+    assert merged["w"] == pytest.approx(10e-6)
+    assert merged["pre_layout"] == "0"
+    # the flipped finger adds its source junction to the drain's, and m carries the sum
+    assert merged["ad"] == pytest.approx((1.9e-12 + 3.4e-12 + 1.9e-12) / 3, rel=1e-5)
+    assert merged["as"] == pytest.approx(1.9e-12)
+    assert merged["pd"] == pytest.approx((10.38e-6 + 20.68e-6 + 10.38e-6) / 3, rel=1e-5)
+
+
+def test_the_margin_view_keeps_the_full_overlap(tmp_path):
+    output = tmp_path / "margin.spice"
+    code = reduce_extracted.main([str(CASES / "reduce_fingers.spice"), "--subckt", "cell", "--ports", "d g s g2",
+                                  "--pre-layout", "1", "-o", str(output)])
+    assert code == 0
+    merged = devices(output.read_text())[("d", "g", "s", "s")]
+    assert merged["pre_layout"] == "1"
+    assert merged["m"] == 3
+
+
+def test_fingers_of_unequal_width_do_not_merge(tmp_path):
+    text = (CASES / "reduce_fingers.spice").read_text().replace("ps=20.68u w=10u", "ps=20.68u w=5u")
+    (tmp_path / "unequal.spice").write_text(text)
+    code = reduce_extracted.main([str(tmp_path / "unequal.spice"), "--subckt", "cell", "--ports", "d g s g2",
+                                  "-o", str(tmp_path / "out.spice")])
+    assert code != 0
 
 
 def test_fingers_on_other_nets_stay_apart(tmp_path):
     _, output = run(tmp_path, "reduce_fingers.spice")
     found = devices(output.read_text())
     assert set(found) == {("d", "g", "s", "s"), ("d", "g2", "s", "s")}
-    assert found[("d", "g2", "s", "s")]["ng"] == 1
+    assert found[("d", "g2", "s", "s")]["m"] == 1
 
 
 def test_capacitors_are_kept(tmp_path):
