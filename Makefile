@@ -9,7 +9,7 @@ CONFIG := signoff/silepa.toml
 # signoff runs the benches' posts as python3, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv benches pa test pytest signoff device mim switch-loss sweeps datasheet clean
+.PHONY: all venv benches pa test pytest signoff device mim switch-loss sweeps loadpull datasheet clean
 
 all: venv rtl benches
 
@@ -76,6 +76,11 @@ switch-loss: all
 # at 0.15, 0.25, 0.33 and 0.35 V, as CSV in build/sweeps (model_tt.csv, transistor_tt.csv)
 sweeps: all
 	SILEPA_SWEEPS=$(CURDIR)/build/sweeps signoff sim $(CONFIG) model --corner tt -j 1 --out build/signoff/sweeps
+
+# steady state at VSWR 2:1 over eight phases at tt, ss_hot and ff_cold, then lower VSWR at each
+# corner's worst phase, as CSV in build/loadpull
+loadpull: all
+	$(PYTHON) scripts/loadpull.py -j 2
 
 # datasheet table and curves, from a finished `make signoff` and `make sweeps`
 datasheet: venv

@@ -165,7 +165,7 @@ rect via1 [expr {[lindex $drop 1] + 0.1}] [expr {-$feed_half + 0.1}] [expr {[lin
 
 # last stage: two PMOS rows and one NMOS row of 24 fingers, drains east to the out bus,
 # sources west to the VDDG and VSS rails
-set stage_nf 24
+set stage_nf 36
 set stage_half [expr {$stage_nf * $pitch / 2.0}]
 set out_bus [list [expr {$cc_west - 12.0}] [expr {$cc_west - 2.0}]]
 set stage_x [expr {[lindex $out_bus 0] - $stage_half - 0.375}]

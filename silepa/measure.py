@@ -270,14 +270,20 @@ class PeakVoltage:
     time: float
 
 
-def peak_voltage(raw, devices, lv_only=True):
-    """Largest |v(a) - v(b)| over the six terminal pairs of every device over the whole run."""
+def peak_voltage(raw, devices, lv_only=True, t_from=None):
+    """Largest |v(a) - v(b)| over the six terminal pairs of every device, from t_from or over the whole run."""
     chosen = [device for device in devices if device.lv or not lv_only]
     if not chosen:
         raise MeasureError("no sg13_lv device in the netlist" if lv_only else "no device in the netlist")
     if "time" not in raw:
         raise MeasureError("raw data has no time vector")
     t, _ = _series(raw["time"])
+    if t_from is None:
+        kept = np.ones_like(t, dtype=bool)
+    else:
+        kept = t >= t_from
+        if not kept.any():
+            raise MeasureError(f"the run ends at {t[-1]:.4g} s, before {t_from:.4g} s")
 
     def node(net, device):
         if net == "0":
@@ -294,7 +300,7 @@ def peak_voltage(raw, devices, lv_only=True):
     for device in chosen:
         voltages = dict(zip("dgsb", (node(net, device) for net in device.nets)))
         for a, b in PAIRS:
-            difference = np.abs(voltages[a] - voltages[b])
+            difference = np.where(kept, np.abs(voltages[a] - voltages[b]), 0.0)
             index = int(np.argmax(difference))
             if best is None or difference[index] > best.volts:
                 best = PeakVoltage(float(difference[index]), device.name, f"{a}-{b}", float(t[index]))

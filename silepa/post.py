@@ -31,6 +31,7 @@ DECK = "run.sp"
 PA_RAW = "pa.raw"
 MODES_RAW = "modes.raw"
 DRIVE_RAW = "drive.raw"
+LOADPULL_RAW = "loadpull.raw"
 
 # pa timing
 PA_EN_RISE = 10e-9
@@ -39,6 +40,14 @@ PA_STOP = 170e-9
 FINAL_PERIODS = 40
 EDGE_TOLERANCE = 1e-9
 END_TOLERANCE = 1e-12
+
+# load-pull: steady state over the last 20 periods, device peaks over the last 20 ns
+LOADPULL_STOP = 60e-9
+LOADPULL_PERIODS = 20
+LOADPULL_PEAK_FROM = 40e-9
+LOADPULL_SETTLE_DB = 0.02
+V_LOAD_R = "v(load_r)"
+I_LOAD = "i(lseries)"
 
 # Settling
 ENVELOPE_STEP = 1 / 8
@@ -70,9 +79,9 @@ def vector(raw, name):
     return raw[name]
 
 
-def peak(raw, folder, info):
+def peak(raw, folder, info, t_from=None):
     devices = read_deck(folder / DECK).devices()
-    worst = measure.peak_voltage(raw, devices, lv_only=True)
+    worst = measure.peak_voltage(raw, devices, lv_only=True, t_from=t_from)
     info.append(f"peak voltage {worst.volts:.4f} V at {worst.device} {worst.pair} "
                 f"t {worst.time * 1e9:.4f} ns")
     return worst.volts
@@ -151,7 +160,43 @@ def post_drive(folder):
     return {"vpeak_v": peak(raw, folder, info)}, info
 
 
-BENCHES = {"pa": post_pa, "modes": post_modes, "drive": post_drive}
+def post_loadpull(folder):
+    raw = read_raw(folder / LOADPULL_RAW)
+    t = vector(raw, TIME)
+    if t[-1] < LOADPULL_STOP - END_TOLERANCE:
+        raise PostError(f"run ends at {t[-1] * 1e9:.4f} ns, before {LOADPULL_STOP * 1e9:.4f} ns")
+    window = (LOADPULL_STOP - LOADPULL_PERIODS / F0, LOADPULL_STOP)
+    v_load, i_load = vector(raw, V_LOAD_R), vector(raw, I_LOAD)
+
+    # Power into the load's resistance, at the fundamental: half of Re(V I*)
+    def delivered(span):
+        volts = measure.harmonic(t, v_load, F0, *span, n=1)
+        amps = measure.harmonic(t, i_load, F0, *span, n=1)
+        return 0.5 * float(np.real(volts * np.conj(amps)))
+
+    middle = 0.5 * (window[0] + window[1])
+    halves = [delivered(span) for span in ((window[0], middle), (middle, window[1]))]
+    if min(halves) <= 0:
+        raise PostError(f"no power reaches the load: {halves[0]:.4g} W then {halves[1]:.4g} W")
+    drift = 10 * np.log10(halves[1] / halves[0])
+    if abs(drift) > LOADPULL_SETTLE_DB:
+        raise PostError(f"output moves by {drift:.4f} dB between the window's halves, not settled")
+
+    p_out = delivered(window)
+    p_drain = measure.supply_power(t, vector(raw, V_DRAIN), vector(raw, I_DRAIN), window)
+    resistance = float(np.real(measure.harmonic(t, v_load, F0, *window, n=1)
+                               / measure.harmonic(t, i_load, F0, *window, n=1)))
+    info = [f"load resistance {resistance:.4f} ohm, output {p_out * 1e3:.4f} mW, "
+            f"drain supply {p_drain * 1e3:.4f} mW"]
+    figures = {
+        "pout_dbm": 10 * np.log10(p_out / 1e-3),
+        "drain_eff_pct": 100 * p_out / p_drain,
+        "vpeak_v": peak(raw, folder, info, t_from=LOADPULL_PEAK_FROM),
+    }
+    return figures, info
+
+
+BENCHES = {"pa": post_pa, "modes": post_modes, "drive": post_drive, "loadpull": post_loadpull}
 
 
 def main(argv=None):

@@ -1,9 +1,10 @@
 * pa_core: last driver stage, coupling capacitor and Class-E switch
 .subckt pa_core drive gate drain out VDDG VSS
 
-* last stage, sized for about 40 ps edges into Cc in series with the switch gate
-XMlp out drive VDDG VDDG sg13_lv_pmos w=480u l=0.13u ng=48 ad=91.2p as=94.2p pd=498.2u ps=518.8u
-XMln out drive VSS VSS sg13_lv_nmos w=240u l=0.13u ng=24 ad=45.6p as=48.6p pd=249.1u ps=269.7u
+* last stage, wide enough to swing its output close to both rails within a half period at
+* ss, 85 C, with the switch's full overlap capacitance behind Cc
+XMlp out drive VDDG VDDG sg13_lv_pmos w=720u l=0.13u ng=72 ad=136.8p as=139.8p pd=747.4u ps=768u
+XMln out drive VSS VSS sg13_lv_nmos w=360u l=0.13u ng=36 ad=68.4p as=71.4p pd=373.7u ps=394.3u
 
 * Cc about 7 Cg, so the gate swings by k = 0.87 of VDDG. Thirty 30 um units (40.5 pF),
 * since Magic's cap_cmim generator stops at 30 um and MIM.g allows 5625 um2 a device

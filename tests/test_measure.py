@@ -247,6 +247,20 @@ def test_peak_voltage_ground_and_hv():
     assert measure.peak_voltage(raw, devices, lv_only=False).volts == pytest.approx(3.0)
 
 
+def test_peak_voltage_from_a_start_time():
+    raw = stress_raw()
+    small = lv("x.small", ("p1", "n1", "0", "0"))
+    large = lv("x.large", ("0", "0", "p2", "n2"))
+    early = measure.peak_voltage(raw, [small, large], t_from=2e-9)
+    assert (early.volts, early.device) == (pytest.approx(1.2), "x.large")
+    late = measure.peak_voltage(raw, [small, large], t_from=8e-9)
+    assert late.volts == pytest.approx(0.0)
+    only_small = measure.peak_voltage(raw, [small], t_from=3e-9)
+    assert (only_small.volts, only_small.time) == (pytest.approx(1.0), pytest.approx(3e-9))
+    with pytest.raises(MeasureError, match="before"):
+        measure.peak_voltage(raw, [small], t_from=11e-9)
+
+
 def test_peak_voltage_missing_terminal_fails():
     devices = [lv("xm1", ("p1", "c", "0", "0")), lv("xm2", ("p1", "nowhere", "0", "0"))]
     with pytest.raises(MeasureError, match=r"xm2: terminal voltage v\(nowhere\)"):
