@@ -279,3 +279,56 @@ def test_signoff_dir_missing(tmp_path, monkeypatch, capsys):
     code, out, err = run_main(monkeypatch, capsys, tmp_path / "nowhere", "pa")
     assert (code, out) == (1, "")
     assert "is not a folder" in err
+
+
+def loadpull_vectors(drift=0.0, early_spike=1.7, late_spike=1.3):
+    """1 V across 25 ohm at 30 degrees of current lag, 33 mW from the drain rail."""
+    t = jittered_grid(60e-9)
+    amplitude = 1.0 + drift * (t - 40e-9) / 20e-9
+    v_load = amplitude * np.cos(W * t)
+    i_load = amplitude / 25.0 / np.cos(np.radians(30)) * np.cos(W * t - np.radians(30))
+    late = late_spike * np.clip(1 - np.abs(t - 50e-9) / 1e-9, 0, None)
+    spike = early_spike * np.clip(1 - np.abs(t - 20e-9) / 1e-9, 0, None) + late
+    vectors = {
+        "time": t,
+        "v(load_r)": v_load,
+        "i(lseries)": i_load,
+        "v(vdd_src)": np.full_like(t, 1.2),
+        "i(vvdd)": np.full_like(t, -10e-3),
+        "v(vdrain_src)": np.full_like(t, 0.33),
+        "i(vvdrain)": np.full_like(t, -0.1),
+    }
+    zero = np.zeros_like(t)
+    vectors.update(devices_nets(t, zero, spike, zero, zero))
+    return vectors, late.max()
+
+
+def test_loadpull_end_to_end(tmp_path, monkeypatch, capsys):
+    vectors, late = loadpull_vectors()
+    folder = run_folder(tmp_path, "loadpull.raw", vectors)
+    code, out, err = run_main(monkeypatch, capsys, folder, "loadpull")
+    assert code == 0, err
+    figures = figures_of(out)
+    assert list(figures) == ["pout_dbm", "drain_eff_pct", "vpeak_v"]
+    # 0.5 V I cos(30 degrees) = 20 mW, whatever the phase of the current
+    assert figures["pout_dbm"] == pytest.approx(10 * np.log10(20), abs=0.005)
+    assert figures["drain_eff_pct"] == pytest.approx(100 * 20 / 33, rel=2e-3)
+    # the start-up spike at 20 ns is left out, the one at 50 ns counts
+    assert figures["vpeak_v"] == pytest.approx(late, rel=1e-5) and late > 1.25
+    assert "load resistance 25.0" in out
+
+
+def test_loadpull_that_has_not_settled_fails(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path, "loadpull.raw", loadpull_vectors(drift=0.02)[0])
+    code, out, err = run_main(monkeypatch, capsys, folder, "loadpull")
+    assert code != 0
+    assert "not settled" in err
+
+
+def test_loadpull_without_load_current_fails(tmp_path, monkeypatch, capsys):
+    vectors, _ = loadpull_vectors()
+    del vectors["i(lseries)"]
+    folder = run_folder(tmp_path, "loadpull.raw", vectors)
+    code, out, err = run_main(monkeypatch, capsys, folder, "loadpull")
+    assert code != 0
+    assert "i(lseries) is missing" in err
