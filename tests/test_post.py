@@ -315,7 +315,7 @@ def test_loadpull_end_to_end(tmp_path, monkeypatch, capsys):
     assert figures["drain_eff_pct"] == pytest.approx(100 * 20 / 33, rel=2e-3)
     # the start-up spike at 20 ns is left out, the one at 50 ns counts
     assert figures["vpeak_v"] == pytest.approx(late, rel=1e-5) and late > 1.25
-    assert "load resistance 25.0" in out
+    assert "load resistance 18.75" in out
 
 
 def test_loadpull_that_has_not_settled_fails(tmp_path, monkeypatch, capsys):
