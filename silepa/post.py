@@ -49,6 +49,8 @@ LOADPULL_SETTLE_DB = 0.02
 V_LOAD_R = "v(load_r)"
 I_LOAD = "i(lseries)"
 
+HARMONIC_ORDERS = (2, 3, 4, 5)
+
 # Settling
 ENVELOPE_STEP = 1 / 8
 WAKE_BAND_DB = 1.0
@@ -130,6 +132,11 @@ def post_pa(folder):
         t, v_out, v_en, level, window, F0, WAKE_BAND_DB, ENVELOPE_STEP)
     figures["t_bias_ns"] = measure.t_bias_ns(
         t, vector(raw, V_GATE), v_en, level, window, F0, BIAS_BAND_V, ENVELOPE_STEP)
+
+    # Harmonics at the antenna port, for the filter they need
+    for order in HARMONIC_ORDERS:
+        amplitude = abs(measure.harmonic(t, v_out, F0, *window, n=order))
+        figures[f"h{order}_dbm"] = measure.power_dbm(amplitude, R_LOAD)
     return figures, info
 
 

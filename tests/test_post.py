@@ -118,12 +118,14 @@ def test_pa_end_to_end_cli(tmp_path):
     assert result.stderr == ""
     figures = figures_of(result.stdout)
     assert list(figures) == ["pout_dbm", "drain_eff_pct", "pae_pct", "p_total_mw", "h2_dbc",
-                             "vpeak_v", "t_wake_ns", "t_bias_ns"]
+                             "vpeak_v", "t_wake_ns", "t_bias_ns", "h2_dbm", "h3_dbm", "h4_dbm", "h5_dbm"]
     assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
     assert figures["drain_eff_pct"] == pytest.approx(50.0, rel=2e-3)
     assert figures["pae_pct"] == pytest.approx(38.4, rel=2e-3)
     assert figures["p_total_mw"] == pytest.approx(25.0, rel=1e-4)
     assert figures["h2_dbc"] == pytest.approx(-26.02, abs=0.02)
+    assert figures["h2_dbm"] == pytest.approx(10.0 - 26.02, abs=0.02)
+    assert max(figures[f"h{order}_dbm"] for order in (3, 4, 5)) < -60
     assert figures["vpeak_v"] == pytest.approx(spike, rel=1e-5)
     # A window 25 % on the 0.3 V side of the step is the last one more than 1 dB low.
     assert figures["t_wake_ns"] == pytest.approx((49.75 * T) * 1e9, abs=1e-4)
