@@ -158,6 +158,103 @@ def model_corners(run):
     return rst_table(header, body)
 
 
+# Harmonics at the antenna port, from the pa bench's own output at each corner
+
+F0_GHZ = 2.44
+# ETSI EN 300 328, transmitter unwanted emissions in the spurious domain, 1 GHz to 12.75 GHz
+ETSI_SPURIOUS_DBM = -30.0
+# 47 CFR 15.209 above 960 MHz, 500 uV/m at 3 m as EIRP, in the restricted bands of 15.205
+FCC_RESTRICTED_DBM = -41.2
+FCC_RESTRICTED_GHZ = ((4.5, 5.15), (7.25, 7.75), (8.025, 8.5), (9.0, 9.2), (9.3, 9.5), (10.6, 12.7))
+
+
+def printed_figures(log, names):
+    """The 'name = value' lines that a bench's post or command printed."""
+    if not log.is_file():
+        raise DatasheetError(f"{log}: the bench's output is missing")
+    printed = {}
+    for line in log.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name in names:
+            try:
+                printed[name] = float(value)
+            except ValueError:
+                raise DatasheetError(f"{log}: bad line {line!r}") from None
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise DatasheetError(f"{log}: no {', '.join(missing)}")
+    return printed
+
+
+def harmonics_table(run):
+    names = [f"h{k}_dbm" for k in HARMONICS]
+    levels = {corner: printed_figures(run / "spec" / "pa" / corner / "post.log", names) for corner in CORNERS}
+    body = []
+    for k in HARMONICS:
+        frequency = k * F0_GHZ
+        worst = max(levels[corner][f"h{k}_dbm"] for corner in CORNERS)
+        restricted = any(low <= frequency <= high for low, high in FCC_RESTRICTED_GHZ)
+        fcc = f"{max(0.0, worst - FCC_RESTRICTED_DBM):.1f}" if restricted else "not restricted"
+        body.append((f"h{k}", f"{frequency:.2f}", *(f"{levels[corner][f'h{k}_dbm']:.1f}" for corner in CORNERS),
+                     f"{worst:.1f}", f"{max(0.0, worst - ETSI_SPURIOUS_DBM):.1f}", fcc))
+    header = ("Harmonic", "GHz", *(f"{corner} (dBm)" for corner in CORNERS), "Worst (dBm)",
+              "Filter for -30 dBm (dB)", "Filter for -41.2 dBm (dB)")
+    return rst_table(header, body)
+
+
+# Load-pull, from make loadpull
+
+LOADPULL_COLUMNS = ("corner", "vswr", "phase_deg", "r_ohm", "x_ohm", "pout_dbm", "drain_eff_pct", "vpeak_v")
+LOADPULL_LIMIT_V = 1.5
+
+
+def read_loadpull(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no load-pull table; run `make loadpull` first")
+    with open(path, newline="") as stream:
+        records = list(csv.DictReader(stream))
+    if not records:
+        raise DatasheetError(f"{path}: empty")
+    try:
+        return [{name: record[name] if name == "corner" else float(record[name]) for name in LOADPULL_COLUMNS}
+                for record in records]
+    except (KeyError, ValueError) as error:
+        raise DatasheetError(f"{path}: column or value {error} unreadable") from None
+
+
+def loadpull_table(records, vswr=2.0):
+    body = [(record["corner"], f"{record['phase_deg']:.0f}", f"{record['r_ohm']:.1f}", f"{record['x_ohm']:.1f}",
+             f"{record['pout_dbm']:.2f}", f"{record['drain_eff_pct']:.1f}", f"{record['vpeak_v']:.3f}")
+            for record in records if record["vswr"] == vswr]
+    if not body:
+        raise DatasheetError(f"the load-pull table has no point at VSWR {vswr:g}")
+    header = ("Corner", "Phase (deg)", "R (ohm)", "X (ohm)", "Pout into R (dBm)", "Drain eff. (%)",
+              "Peak device voltage (V)")
+    return rst_table(header, body)
+
+
+def loadpull_limit(records):
+    """Per corner, the VSWR at the worst phase up to which the peak stays within the limit."""
+    body = []
+    for corner in dict.fromkeys(record["corner"] for record in records):
+        mine = [record for record in records if record["corner"] == corner]
+        highest = max(record["vswr"] for record in mine)
+        worst = max((record for record in mine if record["vswr"] == highest), key=lambda record: record["vpeak_v"])
+        points = sorted((record["vswr"], record["vpeak_v"]) for record in mine
+                        if record["phase_deg"] == worst["phase_deg"])
+        if points[0][1] > LOADPULL_LIMIT_V:
+            holds = f"below {points[0][0]:g}"
+        elif points[-1][1] <= LOADPULL_LIMIT_V:
+            holds = f"{points[-1][0]:g} or more"
+        else:
+            (v1, p1), (v2, p2) = next((a, b) for a, b in zip(points, points[1:]) if b[1] > LOADPULL_LIMIT_V)
+            holds = f"{v1 + (LOADPULL_LIMIT_V - p1) * (v2 - v1) / (p2 - p1):.2f}"
+        body.append((corner, f"{worst['phase_deg']:.0f}",
+                     ", ".join(f"{peak:.3f} at {v:g}" for v, peak in points), holds))
+    header = ("Corner", "Worst phase (deg)", "Peak device voltage (V) at VSWR", "1.5 V holds up to VSWR")
+    return rst_table(header, body)
+
+
 SWEEP_POINTS = (0.05, 0.10, 0.15, 0.20, 0.25, 0.31, 0.33, 0.35, 0.40)
 
 
@@ -285,6 +382,8 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, default=Path("build/signoff/silepa"),
                         help="folder of a finished signoff run of signoff/silepa.toml")
     parser.add_argument("--sweeps", type=Path, default=Path("build/sweeps"), help="output of make sweeps")
+    parser.add_argument("--loadpull", type=Path, default=Path("build/loadpull/loadpull.csv"),
+                        help="table of make loadpull")
     parser.add_argument("--doc", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
 
@@ -293,6 +392,10 @@ def main(argv=None):
         rst = args.doc / "datasheet.rst"
         write_block(rst, "characteristics", characteristics(rows))
         write_block(rst, "model agreement", model_corners(args.run))
+        write_block(rst, "harmonics", harmonics_table(args.run))
+        records = read_loadpull(args.loadpull)
+        write_block(rst, "load-pull", loadpull_table(records))
+        write_block(rst, "load-pull limit", loadpull_limit(records))
         columns = ("vdrain_v", "pout_dbm", "drain_eff_pct", "phase_deg", *(f"h{k}_dbc" for k in HARMONICS))
         model = read_columns(args.sweeps / "model_tt.csv", columns)
         transistor = read_columns(args.sweeps / "transistor_tt.csv", columns)

@@ -60,3 +60,73 @@ def test_block_replaced_between_markers(tmp_path):
     rst.write_text("no markers\n")
     with pytest.raises(datasheet.DatasheetError, match="markers"):
         datasheet.write_block(rst, "table", ["new"])
+
+
+def pa_logs(tmp_path, levels):
+    for corner, (h2, h3, h4, h5) in levels.items():
+        folder = tmp_path / "spec" / "pa" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(
+            f"info: output power 10 mW\npout_dbm = 10\nh2_dbm = {h2}\nh3_dbm = {h3}\nh4_dbm = {h4}\nh5_dbm = {h5}\n")
+    return tmp_path
+
+
+def test_harmonics_filter_from_the_worst_corner(tmp_path):
+    levels = {corner: (-20.0, -30.0, -50.0, -45.0) for corner in datasheet.CORNERS}
+    levels["ff_cold"] = (-15.0, -35.0, -38.0, -60.0)
+    levels["ss_hot"] = (-25.0, -28.0, -50.0, -40.0)
+    lines = datasheet.harmonics_table(pa_logs(tmp_path, levels))
+    # worst, then the filter for -30 dBm and for -41.2 dBm
+    assert line_of(lines, "h2")[-3:] == ["-15.0", "15.0", "26.2"]
+    assert line_of(lines, "h3")[-3:] == ["-28.0", "2.0", "13.2"]
+    assert line_of(lines, "h4")[-4:] == ["-38.0", "0.0", "not", "restricted"]
+    assert line_of(lines, "h5")[-3:] == ["-40.0", "0.0", "1.2"]
+    assert line_of(lines, "h2")[1] == "4.88"
+
+
+def test_harmonics_missing_corner_fails(tmp_path):
+    levels = {corner: (-20.0, -30.0, -50.0, -45.0) for corner in datasheet.CORNERS if corner != "ss_cold"}
+    with pytest.raises(datasheet.DatasheetError, match="ss_cold"):
+        datasheet.harmonics_table(pa_logs(tmp_path, levels))
+
+
+def test_harmonics_garbled_level_fails(tmp_path):
+    folder = pa_logs(tmp_path, {corner: (-20.0, -30.0, -50.0, -45.0) for corner in datasheet.CORNERS})
+    log = folder / "spec" / "pa" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("h3_dbm = -30.0", "h3_dbm = -3O"))
+    with pytest.raises(datasheet.DatasheetError, match="bad line"):
+        datasheet.harmonics_table(folder)
+
+
+LOADPULL = """corner,vswr,phase_deg,r_ohm,x_ohm,pout_dbm,drain_eff_pct,vpeak_v
+tt,2,0,100.00,0.00,8.1,40.0,1.30
+tt,2,180,25.00,0.00,11.0,45.0,1.45
+tt,1.3,180,38.46,0.00,10.5,46.0,1.35
+tt,1.5,180,33.33,0.00,10.7,46.0,1.40
+tt,1.7,180,29.63,0.00,10.9,46.0,1.44
+ff_cold,2,90,40.00,30.00,9.0,50.0,1.62
+ff_cold,2,270,40.00,-30.00,9.5,52.0,1.55
+ff_cold,1.3,90,47.49,13.16,10.0,50.0,1.42
+ff_cold,1.5,90,46.15,19.23,10.0,50.0,1.48
+ff_cold,1.7,90,44.30,24.09,10.0,50.0,1.54
+"""
+
+
+def test_loadpull_tables(tmp_path):
+    (tmp_path / "loadpull.csv").write_text(LOADPULL)
+    records = datasheet.read_loadpull(tmp_path / "loadpull.csv")
+    table = datasheet.loadpull_table(records)
+    assert sum(line.startswith(("tt", "ff_cold")) for line in table) == 4
+    limit = datasheet.loadpull_limit(records)
+    # tt holds up to 2:1; ff_cold reaches 1.5 V between 1.5 and 1.7 at its worst phase, 90 degrees
+    assert line_of(limit, "tt")[-2:] == ["or", "more"]
+    assert line_of(limit, "ff_cold")[1] == "90"
+    assert line_of(limit, "ff_cold")[-1] == "1.57"
+
+
+def test_loadpull_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="make loadpull"):
+        datasheet.read_loadpull(tmp_path / "loadpull.csv")
+    (tmp_path / "loadpull.csv").write_text(LOADPULL.replace("1.62", "1.6x"))
+    with pytest.raises(datasheet.DatasheetError, match="unreadable"):
+        datasheet.read_loadpull(tmp_path / "loadpull.csv")
