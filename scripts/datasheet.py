@@ -238,8 +238,9 @@ def loadpull_limit(records):
     body = []
     for corner in dict.fromkeys(record["corner"] for record in records):
         mine = [record for record in records if record["corner"] == corner]
-        highest = max(record["vswr"] for record in mine)
-        worst = max((record for record in mine if record["vswr"] == highest), key=lambda record: record["vpeak_v"])
+        # the worst phase of the full phase sweep
+        swept = max({record["vswr"] for record in mine}, key=lambda vswr: sum(r["vswr"] == vswr for r in mine))
+        worst = max((record for record in mine if record["vswr"] == swept), key=lambda record: record["vpeak_v"])
         points = sorted((record["vswr"], record["vpeak_v"]) for record in mine
                         if record["phase_deg"] == worst["phase_deg"])
         if points[0][1] > LOADPULL_LIMIT_V:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Load-pull at VSWR 2:1 over eight phases at three corners, and the VSWR at which 1.5 V is reached."""
+"""Load-pull at VSWR 2:1 over eight phases at three corners, then other VSWRs at each corner's worst phase."""
 
 import argparse
 import csv
@@ -8,12 +8,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import datasheet
+
 CONFIG = "signoff/silepa.toml"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 PHASES = (0, 45, 90, 135, 180, 225, 270, 315)
 VSWR = 2.0
-LOWER_VSWR = (1.3, 1.5, 1.7)
-LIMIT_V = 1.5
+OTHER_VSWR = (1.5, 2.5, 3.0, 4.0)
 FIGURES = ("pout_dbm", "drain_eff_pct", "vpeak_v")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -43,12 +44,7 @@ def simulate(corner, vswrs, phases, out, cores):
 
 def figures_of(out, corner, vswr, phase):
     """The figures that the bench's post printed for one run."""
-    folders = [folder for folder in (out / "spec" / "loadpull").iterdir()
-               if folder.name.startswith(corner) and f"vswr={vswr:g}" in folder.name
-               and re.search(rf"phase={phase:g}(\D|$)", folder.name)]
-    if len(folders) != 1:
-        raise LoadPullError(f"{out}: {len(folders)} run folders for {corner}, VSWR {vswr:g}, phase {phase:g}")
-    log = folders[0] / "post.log"
+    log = out / "spec" / "loadpull" / f"{corner}_phase_{phase:.1f}_vswr_{vswr:.1f}" / "post.log"
     if not log.is_file():
         raise LoadPullError(f"{log} is missing")
     found = {}
@@ -60,17 +56,6 @@ def figures_of(out, corner, vswr, phase):
     if missing:
         raise LoadPullError(f"{log}: no {', '.join(missing)}")
     return found
-
-
-def crossing(points):
-    """VSWR at which the peak voltage reaches the limit, by linear interpolation; None if never."""
-    points = sorted(points)
-    if points[0][1] >= LIMIT_V:
-        return points[0][0], "below"
-    for (v1, p1), (v2, p2) in zip(points, points[1:]):
-        if p2 >= LIMIT_V:
-            return v1 + (LIMIT_V - p1) * (v2 - v1) / (p2 - p1), "at"
-    return points[-1][0], "above"
 
 
 def main(argv=None):
@@ -88,11 +73,11 @@ def main(argv=None):
             table = [(phase, figures_of(run, corner, VSWR, phase)) for phase in PHASES]
             rows += [(corner, VSWR, phase, found) for phase, found in table]
 
-            # the VSWR at which the worst phase reaches the limit
+            # the worst phase at other VSWRs, for the VSWR at which the peak reaches 1.5 V
             worst = max(table, key=lambda item: item[1]["vpeak_v"])[0]
-            lower = args.out / f"{corner}_lower"
-            simulate(corner, LOWER_VSWR, (worst,), lower, args.cores)
-            rows += [(corner, vswr, worst, figures_of(lower, corner, vswr, worst)) for vswr in LOWER_VSWR]
+            other = args.out / f"{corner}_worst_phase"
+            simulate(corner, OTHER_VSWR, (worst,), other, args.cores)
+            rows += [(corner, vswr, worst, figures_of(other, corner, vswr, worst)) for vswr in OTHER_VSWR]
     except (LoadPullError, OSError) as error:
         print(f"loadpull: {error}", file=sys.stderr)
         return 1
@@ -105,13 +90,13 @@ def main(argv=None):
             writer.writerow([corner, f"{vswr:g}", f"{phase:g}", f"{r:.2f}", f"{x:.2f}",
                              *(f"{found[name]:.6g}" for name in FIGURES)])
 
-    for corner in CORNERS:
-        mine = [(vswr, phase, found) for c, vswr, phase, found in rows if c == corner]
-        worst_phase = max((item for item in mine if item[0] == VSWR), key=lambda item: item[2]["vpeak_v"])[1]
-        points = [(vswr, found["vpeak_v"]) for vswr, phase, found in mine if phase == worst_phase]
-        value, where = crossing(points)
-        text = {"below": f"below {value:g}", "at": f"{value:.2f}", "above": f"above {value:g}"}[where]
-        print(f"{corner}: worst phase {worst_phase:g} degrees, 1.5 V reached at VSWR {text}")
+    # the VSWR up to which the peak holds, as the datasheet gives it
+    try:
+        records = datasheet.read_loadpull(args.out / "loadpull.csv")
+        print("\n".join(datasheet.loadpull_limit(records)))
+    except datasheet.DatasheetError as error:
+        print(f"loadpull: {error}", file=sys.stderr)
+        return 1
     print(f"table: {args.out / 'loadpull.csv'}")
     return 0
 
