@@ -1,5 +1,6 @@
 * silepa core bench: switch gate swing of pa_core alone under 2.44 GHz drive
 .include $ROOT/spice/pa_core.spice
+.include $ROOT/build/layout/pa_core_wires.spice
 
 .param tper={1/2.44e9}
 

@@ -32,16 +32,19 @@ proc place {generator name x y args} {
     return $placed
 }
 
-# kit figures, typical: SG13G2 Process Specification, sections 2.7, 2.13 and 2.14
-set rs_m1 0.110
-set rs_mx 0.088
-set rs_tm1 0.018
-set rs_tm2 0.011
+# Sheet (ohm/sq) and cut (ohm) values of the kit's Magic extraction tech, variants (), (hrhc)
+# and (lrhc). The corner parameter metal picks one: 0 typical, 1 high, -1 low.
+set metal_corners {
+    0 {m1 0.110 mx 0.088 tm1 0.018 tm2 0.011 via 9.0 topvia1 2.2 topvia2 1.1}
+    1 {m1 0.135 mx 0.103 tm1 0.021 tm2 0.015 via 20.0 topvia1 4.0 topvia2 2.2}
+    -1 {m1 0.085 mx 0.073 tm1 0.015 tm2 0.007 via 5.0 topvia1 1.0 topvia2 0.5}
+}
+
+# Sheet temperature coefficients (1/K) of the SG13G2 Process Specification, section 2.13.
+# It gives none for vias, so each via level takes the coefficient of the metal above it.
+set metal_tc {m1 3400e-6 mx 3500e-6 tm1 3700e-6 tm2 3800e-6 via 3500e-6 topvia1 3700e-6 topvia2 3800e-6}
 set rs_poly 7.0
 set r_cont 17.0
-set r_via 9.0
-set r_topvia1 2.2
-set r_topvia2 1.1
 
 # cut arrays as Magic writes them for this kit (its squares-grid output rules)
 proc cuts {length size space border} {
@@ -58,14 +61,21 @@ proc topvia2_cuts {width height} { return [expr {[cuts $width 0.9 1.06 0.5] * [c
 set pitch 0.51
 set stripe_top 4.865
 set via1_length 9.64
-set bar_inner 0.4
-set bar_outer 4.6
+set bar_inner 0.15
+set bar_outer 4.96
+set top_bar_inner 0.82
+set stage_drain_inner 2.55
+set stage_source_outer 2.25
+set stage_top_drain_inner 3.3
+set stage_top_source_outer 1.6
 
-# One row of 10 um fingers. Drains get the north half of the Metal3 to Metal5 bars and
-# sources the south half; Via2 lands only where a stripe meets its own bar. The guard
-# ring is tied to the source bar at the west end.
-proc strap_row {cx cy nf drain_east source_west} {
-    global pitch stripe_top bar_inner bar_outer
+# One row of 10 um fingers. Drains get the north half of the Metal3 to TopMetal1 bars and
+# sources the south half; Via2 lands only where a stripe meets its own bar, so the bars
+# reach as near the row's centre and the stripe's end as the Metal2 stripe allows. The
+# TopMetal1 bars keep TopMetal1's wider spacing, to each other and to the buses at
+# top_west and top_east. The guard ring is tied to the source bar at the west end.
+proc strap_row {cx cy nf drain_east source_west top_west top_east} {
+    global pitch stripe_top bar_inner bar_outer top_bar_inner
     set half [expr {$nf * $pitch / 2.0}]
     set east [expr {$cx + $half + 0.125}]
     set west [expr {$cx - $half - 0.125}]
@@ -73,6 +83,12 @@ proc strap_row {cx cy nf drain_east source_west} {
     rect {metal3 metal4 metal5} $source_west [expr {$cy - $bar_outer}] $east [expr {$cy - $bar_inner}]
     rect {via3 via4} [expr {$west + 0.1}] [expr {$cy + $bar_inner + 0.1}] [expr {$east - 0.1}] [expr {$cy + $bar_outer - 0.1}]
     rect {via3 via4} [expr {$west + 0.1}] [expr {$cy - $bar_outer + 0.1}] [expr {$east - 0.1}] [expr {$cy - $bar_inner - 0.1}]
+    set top_drain_west [expr {max($west, $top_west)}]
+    set top_source_east [expr {min($east, $top_east)}]
+    rect metal6 $top_drain_west [expr {$cy + $top_bar_inner}] $drain_east [expr {$cy + $bar_outer}]
+    rect metal6 $source_west [expr {$cy - $bar_outer}] $top_source_east [expr {$cy - $top_bar_inner}]
+    rect via5 [expr {$top_drain_west + 0.4}] [expr {$cy + $top_bar_inner + 0.4}] [expr {$drain_east - 0.4}] [expr {$cy + $bar_outer - 0.4}]
+    rect via5 [expr {$source_west + 0.4}] [expr {$cy - $bar_outer + 0.4}] [expr {$top_source_east - 0.4}] [expr {$cy - $top_bar_inner - 0.4}]
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$cx - $half + $i * $pitch}]
         if {$i % 2 == 0} {
@@ -83,6 +99,46 @@ proc strap_row {cx cy nf drain_east source_west} {
     }
 
     # guard ring tie
+    rect {metal1 metal2} [expr {$cx - $half - 1.7}] [expr {$cy - 4.4}] [expr {$cx - $half - 0.45}] [expr {$cy - 0.6}]
+    rect via1 [expr {$cx - $half - 1.6}] [expr {$cy - 4.3}] [expr {$cx - $half - 0.65}] [expr {$cy - 2.6}]
+    rect via2 [expr {$cx - $half - 1.6}] [expr {$cy - 2.4}] [expr {$cx - $half - 0.65}] [expr {$cy - 0.7}]
+}
+
+# One row of the last stage, whose fingers carry several times the switch's current
+# each. The drain's bars sit over both ends of the row and the source's over its middle,
+# so a stripe carries at most a quarter of its current past a bar's edge.
+proc strap_stage_row {cx cy nf drain_east source_west} {
+    global pitch stage_drain_inner stage_source_outer stage_top_drain_inner stage_top_source_outer bar_outer
+    set half [expr {$nf * $pitch / 2.0}]
+    set east [expr {$cx + $half + 0.125}]
+    set west [expr {$cx - $half - 0.125}]
+    set bars [list \
+        $west $drain_east [expr {$cy + $stage_drain_inner}] [expr {$cy + $bar_outer}] \
+            [expr {$cy + $stage_top_drain_inner}] [expr {$cy + $bar_outer}] \
+        $west $drain_east [expr {$cy - $bar_outer}] [expr {$cy - $stage_drain_inner}] \
+            [expr {$cy - $bar_outer}] [expr {$cy - $stage_top_drain_inner}] \
+        $source_west $east [expr {$cy - $stage_source_outer}] [expr {$cy + $stage_source_outer}] \
+            [expr {$cy - $stage_top_source_outer}] [expr {$cy + $stage_top_source_outer}]]
+    # via fields stay within the row, clear of the bus's and rail's own fields
+    foreach {x1 x2 y1 y2 top1 top2} $bars {
+        rect {metal3 metal4 metal5} $x1 $y1 $x2 $y2
+        rect {via3 via4} [expr {$west + 0.1}] [expr {$y1 + 0.1}] [expr {$east - 0.1}] [expr {$y2 - 0.1}]
+        rect metal6 $x1 $top1 $x2 $top2
+        rect via5 [expr {$x1 + 0.4}] [expr {$top1 + 0.4}] [expr {$x2 - 0.4}] [expr {$top2 - 0.4}]
+    }
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$cx - $half + $i * $pitch}]
+        if {$i % 2 == 0} {
+            foreach {y1 y2} [list [expr {$cy + $stage_drain_inner}] [expr {$cy + $bar_outer}] \
+                                  [expr {$cy - $bar_outer}] [expr {$cy - $stage_drain_inner}]] {
+                rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.1}] [expr {$x + 0.1}] [expr {$y2 - 0.1}]
+            }
+        } else {
+            rect via2 [expr {$x - 0.1}] [expr {$cy - $stage_source_outer + 0.1}] [expr {$x + 0.1}] [expr {$cy + $stage_source_outer - 0.1}]
+        }
+    }
+
+    # guard ring tie, inside the source's rail
     rect {metal1 metal2} [expr {$cx - $half - 1.7}] [expr {$cy - 4.4}] [expr {$cx - $half - 0.45}] [expr {$cy - 0.6}]
     rect via1 [expr {$cx - $half - 1.6}] [expr {$cy - 4.3}] [expr {$cx - $half - 0.65}] [expr {$cy - 2.6}]
     rect via2 [expr {$cx - $half - 1.6}] [expr {$cy - 2.4}] [expr {$cx - $half - 0.65}] [expr {$cy - 0.7}]
@@ -120,10 +176,13 @@ set vss_bus {-36.75 -6.75}
 set spine {-16.5 -8.5}
 set vss_bottom -103.0
 
+set drawn_rows {}
 for {set k 0} {$k < $switch_rows} {incr k} {
     set cy [expr {($k - ($switch_rows - 1) / 2.0) * $row_pitch}]
     place sg13g2::sg13_lv_nmos xsw$k 0 $cy w 10 l 0.13 nf $switch_nf topc 1 botc 1 conn_gates 1 guard 1
-    strap_row 0 $cy $switch_nf [expr {[lindex $drain_bus 0] + 0.5}] [expr {[lindex $vss_bus 1] - 0.5}]
+    lappend drawn_rows [list xsw$k sg13_lv_nmos gate VSS drain VSS]
+    strap_row 0 $cy $switch_nf [expr {[lindex $drain_bus 0] + 0.5}] [expr {[lindex $vss_bus 1] - 0.5}] \
+        [expr {[lindex $vss_bus 1] + 1.64}] [expr {[lindex $drain_bus 0] - 1.64}]
     gate_row 0 $cy $switch_nf [lindex $spine 1]
 }
 bus [lindex $drain_bus 0] -$switch_top [lindex $drain_bus 1] $switch_top
@@ -177,8 +236,10 @@ set n 0
 foreach row $stage_rows {
     lassign $row device cy
     set placed [place sg13g2::$device xstage$n $stage_x $cy w 10 l 0.13 nf $stage_nf topc 1 botc 1 conn_gates 1 guard 1]
+    set body [expr {$device eq "sg13_lv_pmos" ? "VDDG" : "VSS"}]
+    lappend drawn_rows [list xstage$n $device drive $body out $body]
     if {$device eq "sg13_lv_pmos"} { lappend wells $placed }
-    strap_row $stage_x $cy $stage_nf [expr {[lindex $out_bus 0] + 0.5}] [expr {[lindex $rail 1] - 0.5}]
+    strap_stage_row $stage_x $cy $stage_nf [expr {[lindex $out_bus 0] + 0.5}] [expr {[lindex $rail 1] - 0.5}]
     gate_row $stage_x $cy $stage_nf [lindex $drive_spine 1]
     incr n
 }
@@ -237,93 +298,145 @@ proc parallel {args} {
 }
 
 set stripe_length [expr {2 * $stripe_top}]
-set stripe_ohm_um [expr {1.0 / (0.26 / $rs_m1 + 0.2 / $rs_mx)}]
 set open_length [expr {$stripe_top + $bar_inner + 0.1}]
 set via2_length [expr {$bar_outer - $bar_inner - 0.2}]
 set via1_cuts [via_cuts 0.2 $via1_length]
 set via2_cuts [via_cuts 0.2 $via2_length]
-set stripe_ohm [expr {$r_via / $via1_cuts + $r_via / $via2_cuts
-    + pow($open_length / $stripe_length, 2) * $stripe_ohm_um * $open_length / 3.0
-    + pow($via2_length / $stripe_length, 2) * $stripe_ohm_um * $via2_length / 3.0}]
-
-set bar_ohm_um [expr {$rs_mx / (3 * ($bar_outer - $bar_inner))}]
 set row_length [expr {$switch_nf * $pitch}]
 set drain_stripes [expr {$switch_nf / 2 + 1}]
 set source_stripes [expr {$switch_nf + 1 - $drain_stripes}]
 set drain_reach [expr {[lindex $drain_bus 0] - $switch_half}]
 set source_reach [expr {-$switch_half - [lindex $vss_bus 1]}]
-set drain_row [expr {$stripe_ohm / $drain_stripes + $bar_ohm_um * ($row_length / 3.0 + $drain_reach)}]
-set source_row [expr {$stripe_ohm / $source_stripes + $bar_ohm_um * ($row_length / 3.0 + $source_reach)}]
-
-# Each bus is fed by the rows over its height and left at its centre label on TopMetal2,
-# through every via level in series.
 set bus_width [expr {[lindex $drain_bus 1] - [lindex $drain_bus 0]}]
 set bus_height [expr {2 * $switch_top}]
-set bus_sheet [parallel [expr {$rs_mx / 3.0}] $rs_tm1 $rs_tm2]
 set row_span [expr {($switch_rows - 1) / 2.0 * $row_pitch}]
-set bus_ohm [expr {$bus_sheet * $row_span / $bus_width / 6.0
-    + 2 * $r_via / [via_cuts [expr {$bus_width - 0.2}] [expr {$bus_height - 0.2}]]
-    + $r_topvia1 / [topvia1_cuts [expr {$bus_width - 0.8}] [expr {$bus_height - 0.8}]]
-    + $r_topvia2 / [topvia2_cuts $bus_width $bus_height]}]
-
-set r_drain [expr {$drain_row / $switch_rows + $bus_ohm}]
-set r_source [expr {$source_row / $switch_rows + $bus_ohm}]
+set bus_via_cuts [via_cuts [expr {$bus_width - 0.2}] [expr {$bus_height - 0.2}]]
+set bus_topvia1_cuts [topvia1_cuts [expr {$bus_width - 0.8}] [expr {$bus_height - 0.8}]]
+set bus_topvia2_cuts [topvia2_cuts $bus_width $bus_height]
 set cont_cuts [cuts 9.86 0.16 0.18 0.0]
-set r_contacts [expr {$r_cont / $cont_cuts / ($drain_stripes * $switch_rows)}]
+set feed_width [expr {2 * $feed_half}]
+set drop_side [expr {[lindex $drop 1] - [lindex $drop 0]}]
+set drop_via_cuts [via_cuts [expr {$drop_side - 0.2}] [expr {$feed_width - 0.2}]]
+set drop_topvia1_cuts [topvia1_cuts [expr {$drop_side - 0.8}] [expr {$feed_width - 0.8}]]
 
 # Gate: Elmore delay from Cc's top plate to the farthest finger's poly contact, every
 # row loaded by 2.5 fF per um of width (the gate with its Miller share, as planned)
 set row_farads [expr {2.5e-15 * 10 * $switch_nf}]
 set gate_farads [expr {$row_farads * $switch_rows}]
-set m12_sheet [parallel $rs_m1 $rs_mx]
-set feed_width [expr {2 * $feed_half}]
-set drop_side [expr {[lindex $drop 1] - [lindex $drop 0]}]
-set feed_ohm [expr {$rs_tm1 * (6.8 / $feed_width)
-    + 4 * $r_via / [via_cuts [expr {$drop_side - 0.2}] [expr {$feed_width - 0.2}]]
-    + $r_topvia1 / [topvia1_cuts [expr {$drop_side - 0.8}] [expr {$feed_width - 0.8}]]
-    + $m12_sheet * (([lindex $spine 0] + [lindex $spine 1]) / 2.0 - [lindex $drop 1]) / $feed_width}]
-set spine_ohm_um [expr {$m12_sheet / ([lindex $spine 1] - [lindex $spine 0])}]
-set spine_delay 0.0
-for {set k [expr {$switch_rows / 2}]} {$k < $switch_rows} {incr k} {
-    set y [expr {($k - ($switch_rows - 1) / 2.0) * $row_pitch}]
-    set spine_delay [expr {$spine_delay + $spine_ohm_um * $y * $row_farads}]
+
+# Resistances for one set of sheet and cut values, as a dict
+proc wiring {values} {
+    global stripe_length open_length via2_length via1_cuts via2_cuts row_length drain_stripes \
+        source_stripes drain_reach source_reach bus_width row_span bus_via_cuts bus_topvia1_cuts \
+        bus_topvia2_cuts switch_rows bar_outer bar_inner top_bar_inner feed_width drop_side drop_via_cuts \
+        drop_topvia1_cuts spine switch_half drop row_farads gate_farads row_pitch
+    dict with values {}
+
+    set stripe_ohm_um [expr {1.0 / (0.26 / $m1 + 0.2 / $mx)}]
+    set stripe_ohm [expr {$via / $via1_cuts + $via / $via2_cuts
+        + pow($open_length / $stripe_length, 2) * $stripe_ohm_um * $open_length / 3.0
+        + pow($via2_length / $stripe_length, 2) * $stripe_ohm_um * $via2_length / 3.0}]
+    set bar_ohm_um [expr {1.0 / (3 * ($bar_outer - $bar_inner) / $mx + ($bar_outer - $top_bar_inner) / $tm1)}]
+
+    # Each bus is fed by the rows over its height and left at its centre label on
+    # TopMetal2, through every via level in series.
+    set bus_sheet [parallel [expr {$mx / 3.0}] $tm1 $tm2]
+    set bus [expr {$bus_sheet * $row_span / $bus_width / 6.0 + 2 * $via / $bus_via_cuts
+        + $topvia1 / $bus_topvia1_cuts + $topvia2 / $bus_topvia2_cuts}]
+
+    set result [dict create bus $bus stripe_ohm $stripe_ohm]
+    foreach {side stripes reach} [list drain $drain_stripes $drain_reach source $source_stripes $source_reach] {
+        set stripe_part [expr {$stripe_ohm / $stripes / $switch_rows}]
+        set bar_part [expr {$bar_ohm_um * ($row_length / 3.0 + $reach) / $switch_rows}]
+        dict set result ${side}_stripes $stripe_part
+        dict set result ${side}_bars $bar_part
+        dict set result $side [expr {$stripe_part + $bar_part + $bus}]
+    }
+
+    # gate: feed from the array through the TopVia1 drop to the spine's centre, then the
+    # spine and a row's bars as an Elmore delay, handed on as delay over load
+    set m12_sheet [parallel $m1 $mx]
+    set feed [expr {$tm1 * (6.8 / $feed_width) + 4 * $via / $drop_via_cuts + $topvia1 / $drop_topvia1_cuts
+        + $m12_sheet * (([lindex $spine 0] + [lindex $spine 1]) / 2.0 - [lindex $drop 1]) / $feed_width}]
+    set spine_ohm_um [expr {$m12_sheet / ([lindex $spine 1] - [lindex $spine 0])}]
+    set spine_delay 0.0
+    for {set k [expr {$switch_rows / 2}]} {$k < $switch_rows} {incr k} {
+        set y [expr {($k - ($switch_rows - 1) / 2.0) * $row_pitch}]
+        set spine_delay [expr {$spine_delay + $spine_ohm_um * $y * $row_farads}]
+    }
+    set reach_ohm [expr {$mx * ($switch_half + 0.35 - [lindex $spine 1]) / (2 * 0.88)}]
+    set gate_bar_ohm_um [expr {1.0 / (2 * (0.21 / $m1 + 0.2 / $mx))}]
+    set row_delay [expr {($reach_ohm + $gate_bar_ohm_um * $row_length / 2.0) * $row_farads}]
+    set gate_delay [expr {$feed * $gate_farads + $spine_delay + $row_delay}]
+    dict set result feed $feed
+    dict set result spine_delay $spine_delay
+    dict set result row_delay $row_delay
+    dict set result gate_delay $gate_delay
+    dict set result gate [expr {$gate_delay / $gate_farads}]
+    return $result
 }
-set reach_ohm [expr {$rs_mx * ($switch_half + 0.35 - [lindex $spine 1]) / (2 * 0.88)}]
-set gate_bar_ohm_um [expr {1.0 / (2 * (0.21 / $rs_m1 + 0.2 / $rs_mx))}]
-set row_delay [expr {($reach_ohm + $gate_bar_ohm_um * $row_length / 2.0) * $row_farads}]
-set gate_delay [expr {$feed_ohm * $gate_farads + $spine_delay + $row_delay}]
-set r_gate [expr {$gate_delay / $gate_farads}]
+
+# every value at 27 C and at 85 C, for a linear temperature term about ngspice's tnom
+proc heated {values kelvin} {
+    global metal_tc
+    set result {}
+    foreach {key value} $values {
+        dict set result $key [expr {$value * (1 + [dict get $metal_tc $key] * $kelvin)}]
+    }
+    return $result
+}
+
+set corner_wiring {}
+foreach {metal values} $metal_corners {
+    dict set corner_wiring $metal 27 [wiring $values]
+    dict set corner_wiring $metal 85 [wiring [heated $values 58.0]]
+}
+proc ohm {metal temp key} {
+    global corner_wiring
+    return [dict get $corner_wiring $metal $temp $key]
+}
+proc slope {metal key} {
+    return [expr {([ohm $metal 85 $key] - [ohm $metal 27 $key]) / 58.0}]
+}
+
 set poly_ohm [expr {$rs_poly * 10 / 0.13}]
 set finger_delay [expr {$poly_ohm / 8.0 * 2.5e-15 * 10}]
+set r_contacts [expr {$r_cont / $cont_cuts / ($drain_stripes * $switch_rows)}]
 
-# Electromigration: SG13G2 Process Specification section 2.15 (11 years at 105 C), held
-# against the drain's RMS current at ff. The ideal Class-E switch current has an RMS of
-# 1.54 and a peak of 2.86 times its mean, so the planned 0.25 A peak gives 0.134 A.
-set i_rms 0.134
-set stripe_amps [expr {$i_rms / ($drain_stripes * $switch_rows) * $open_length / $stripe_length}]
-set em [list \
-    stripe [expr {$stripe_amps / (0.36e-3 + 0.6e-3)}] \
-    via2 [expr {$i_rms / ($drain_stripes * $switch_rows * $via2_cuts) / 0.4e-3}] \
-    bar [expr {$i_rms / $switch_rows / (3 * 2e-3 * ($bar_outer - $bar_inner))}] \
-    bus [expr {$i_rms / 2.0 / ($bus_width * (15e-3 + 16e-3))}]]
-
+# Each path is its typical value at 27 C with a scale and tc1 for the corner, since a
+# resistor inside a subcircuit takes no temper term, and the reduced netlist's gate feed
+# must be a number. The plain names hold the whole value, for resistors at a deck's top level.
 set wires [open $out/pa_core_wires.spice w]
-puts $wires "* pa_core interconnect, from layout/pa_core.tcl"
-puts $wires ".param r_core_drain=[format %.4g $r_drain]"
-puts $wires ".param r_core_source=[format %.4g $r_source]"
-puts $wires ".param r_core_gate=[format %.4g $r_gate]"
+puts $wires "* pa_core interconnect, from layout/pa_core.tcl, at the corner's metal and temperature"
+foreach {name key} {r_core_drain drain r_core_source source r_core_gate gate} {
+    set typical [ohm 0 27 $key]
+    set scales {}
+    set slopes {}
+    foreach metal {1 -1 0} {
+        lappend scales [format %.5g [expr {[ohm $metal 27 $key] / $typical}]]
+        lappend slopes [format %.5g [expr {[slope $metal $key] / [ohm $metal 27 $key]}]]
+    }
+    puts $wires ".param ${name}_typical=[format %.5g $typical]"
+    puts $wires ".param ${name}_scale={metal > 0.5 ? [lindex $scales 0] : metal < -0.5 ? [lindex $scales 1] : [lindex $scales 2]}"
+    puts $wires ".param ${name}_tc1={metal > 0.5 ? [lindex $slopes 0] : metal < -0.5 ? [lindex $slopes 1] : [lindex $slopes 2]}"
+    puts $wires ".param $name={${name}_typical * ${name}_scale * (1 + ${name}_tc1 * (temper - 27))}"
+}
 close $wires
 
 set report [open $out/pa_core_wires.txt w]
-puts $report "drain [format %.4f $r_drain] ohm: stripes [format %.4f [expr {$stripe_ohm / $drain_stripes / $switch_rows}]], bars [format %.4f [expr {($drain_row - $stripe_ohm / $drain_stripes) / $switch_rows}]], bus [format %.4f $bus_ohm]"
-puts $report "source [format %.4f $r_source] ohm: stripes [format %.4f [expr {$stripe_ohm / $source_stripes / $switch_rows}]], bars [format %.4f [expr {($source_row - $stripe_ohm / $source_stripes) / $switch_rows}]], bus [format %.4f $bus_ohm]"
-puts $report "drain and source [format %.4f [expr {$r_drain + $r_source}]] ohm (budget 0.05); drain contacts [format %.4f $r_contacts] ohm, in the model"
-puts $report "stripe: via1 $via1_cuts cuts, via2 $via2_cuts cuts, [format %.3f $stripe_ohm] ohm"
-puts $report "gate [format %.3f $r_gate] ohm, delay [format %.2f [expr {$gate_delay * 1e12}]] ps (budget 5): feed [format %.3f $feed_ohm] ohm, spine [format %.2f [expr {$spine_delay * 1e12}]] ps, row [format %.2f [expr {$row_delay * 1e12}]] ps, load [format %.2f [expr {$gate_farads * 1e12}]] pF"
+foreach {metal name} {0 typical 1 high -1 low} {
+    foreach temp {27 85} {
+        set drain [ohm $metal $temp drain]
+        set source [ohm $metal $temp source]
+        puts $report "$name metal, $temp C: drain [format %.4f $drain], source [format %.4f $source], together [format %.4f [expr {$drain + $source}]] ohm (budget 0.05); gate [format %.3f [ohm $metal $temp gate]] ohm"
+    }
+}
+foreach {metal name} {0 typical 1 high} {
+    puts $report "$name metal, 27 C, drain: stripes [format %.4f [ohm $metal 27 drain_stripes]], bars [format %.4f [ohm $metal 27 drain_bars]], bus [format %.4f [ohm $metal 27 bus]]; stripe [format %.3f [ohm $metal 27 stripe_ohm]] ohm"
+}
+puts $report "stripe: via1 $via1_cuts cuts, via2 $via2_cuts cuts; drain contacts [format %.4f $r_contacts] ohm, in the model"
+puts $report "gate delay, typical metal: [format %.2f [expr {[ohm 0 27 gate_delay] * 1e12}]] ps (budget 5): feed [format %.3f [ohm 0 27 feed]] ohm, spine [format %.2f [expr {[ohm 0 27 spine_delay] * 1e12}]] ps, row [format %.2f [expr {[ohm 0 27 row_delay] * 1e12}]] ps, load [format %.2f [expr {$gate_farads * 1e12}]] pF"
 puts $report "finger poly [format %.0f $poly_ohm] ohm end to end, [format %.2f [expr {$finger_delay * 1e12}]] ps to its middle"
-set shares {}
-foreach {part share} $em { lappend shares "$part [format %.2f $share]" }
-puts $report "EM at [format %.3f $i_rms] A RMS, share of the limit: [join $shares {, }]"
 close $report
 puts [exec cat $out/pa_core_wires.txt]
 
@@ -340,4 +453,80 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice -o pa_core.extracted.spice
+
+# Drawn finger geometry for scripts/reduce_extracted.py. Magic's extraction of each
+# generated device cell on its own gives every finger its exact share of the source and
+# drain stripes, where the hierarchical extraction of pa_core lumps all but one row.
+proc cell_fingers {cell} {
+    set stream [open $cell.ext]
+    set lines [split [read $stream] \n]
+    close $stream
+    set unit 0.0
+    set fingers {}
+    foreach line $lines {
+        switch -- [lindex $line 0] {
+            scale { set unit [expr {[lindex $line 3] / 100.0}] }
+            device {
+                set terms {}
+                foreach {name length shape} [lrange $line 13 end] {
+                    lassign [split $shape ,] area perimeter
+                    lappend terms [list $name [expr {$area * $unit * $unit}] [expr {$perimeter * $unit}]]
+                }
+                if {[llength $terms] != 2} { error "$cell.ext: a finger without two diffusion terminals" }
+                set l [expr {[string range [lindex $line 7] 2 end] * $unit}]
+                set w [expr {[string range [lindex $line 8] 2 end] * $unit}]
+                lappend fingers [list [lindex $line 3] $w $l {*}$terms]
+            }
+        }
+    }
+    return [lsort -integer -index 0 $fingers]
+}
+
+# stripes west to east as {area perimeter}; a stripe between two fingers is shared by both
+proc cell_stripes {fingers} {
+    set count [llength $fingers]
+    set stripes [lrepeat [expr {$count + 1}] {0.0 0.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $fingers $k] - - - first second
+        set neighbour [lindex $fingers [expr {$k > 0 ? $k - 1 : 1}]]
+        set shared [list [lindex $neighbour 3 0] [lindex $neighbour 4 0]]
+        set first_shared [expr {[lindex $first 0] in $shared}]
+        if {($k > 0) == $first_shared} {
+            set west $first
+            set east $second
+        } else {
+            set west $second
+            set east $first
+        }
+        foreach {index term} [list $k $west [expr {$k + 1}] $east] {
+            lassign [lindex $stripes $index] area perimeter
+            lset stripes $index [list [expr {$area + [lindex $term 1]}] [expr {$perimeter + [lindex $term 2]}]]
+        }
+    }
+    return $stripes
+}
+
+set stream [open pa_core.ext]
+set cells {}
+foreach line [split [read $stream] \n] {
+    if {[lindex $line 0] eq "use"} { dict set cells [lindex $line 2] [lindex $line 1] }
+}
+close $stream
+
+set geometry [open pa_core.geometry w]
+puts $geometry "* pa_core finger geometry from layout/pa_core.tcl: each row, then its source and drain stripes"
+puts $geometry "* west to east with their net, area (um2) and perimeter (um)"
+foreach row $drawn_rows {
+    lassign $row instance model gate bulk even odd
+    set fingers [cell_fingers [dict get $cells $instance]]
+    lassign [lindex $fingers 0] - w l
+    puts $geometry "row $instance $model w=[format %.4g $w] l=[format %.4g $l] fingers=[llength $fingers] gate=$gate bulk=$bulk"
+    set index 0
+    foreach stripe [cell_stripes $fingers] {
+        lassign $stripe area perimeter
+        puts $geometry "stripe $instance $index [expr {$index % 2 ? $odd : $even}] [format %.6g $area] [format %.6g $perimeter]"
+        incr index
+    }
+}
+close $geometry
 quit -noprompt

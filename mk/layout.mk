@@ -13,23 +13,23 @@ all: layout
 
 layout: $(LAYOUT_BUILD)/pa_core.reduced.spice $(LAYOUT_BUILD)/pa_core.per_finger.spice $(LAYOUT_BUILD)/pa_core.margin.spice
 
-# The script writes the GDS, pa_core_wires.spice and Magic's extraction in one run.
-$(LAYOUT_BUILD)/pa_core.gds $(LAYOUT_BUILD)/pa_core_wires.spice $(LAYOUT_BUILD)/pa_core.extracted.spice &: layout/pa_core.tcl mk/layout.mk
+# The script writes the GDS, pa_core_wires.spice, Magic's extraction and the finger geometry in one run.
+$(LAYOUT_BUILD)/pa_core.gds $(LAYOUT_BUILD)/pa_core_wires.spice $(LAYOUT_BUILD)/pa_core.extracted.spice $(LAYOUT_BUILD)/pa_core.geometry &: layout/pa_core.tcl mk/layout.mk
 	@mkdir -p $(LAYOUT_BUILD)
 	LAYOUT_OUT=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/pa_core.tcl \
 	    < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1 || { tail -20 $(LAYOUT_BUILD)/magic.log; exit 1; }
-	@grep -A7 '^pa_core:' $(LAYOUT_BUILD)/magic.log
+	@grep -A11 '^pa_core:' $(LAYOUT_BUILD)/magic.log
 
 $(LAYOUT_BUILD)/pa_core.reduced.spice: $(LAYOUT_BUILD)/pa_core.extracted.spice scripts/reduce_extracted.py
-	python3 scripts/reduce_extracted.py $< --subckt pa_core --ports "$(CORE_PORTS)" -o $@
+	python3 scripts/reduce_extracted.py $< --geometry $(LAYOUT_BUILD)/pa_core.geometry --gate-feed gate gate_fingers $(LAYOUT_BUILD)/pa_core_wires.spice --subckt pa_core --ports "$(CORE_PORTS)" -o $@
 
 # the margin view: the same merge at pre_layout=1, the kit's full overlap kept (signoff/margin.toml)
 $(LAYOUT_BUILD)/pa_core.margin.spice: $(LAYOUT_BUILD)/pa_core.extracted.spice scripts/reduce_extracted.py
-	python3 scripts/reduce_extracted.py $< --subckt pa_core --ports "$(CORE_PORTS)" --pre-layout 1 -o $@
+	python3 scripts/reduce_extracted.py $< --geometry $(LAYOUT_BUILD)/pa_core.geometry --gate-feed gate gate_fingers $(LAYOUT_BUILD)/pa_core_wires.spice --subckt pa_core --ports "$(CORE_PORTS)" --pre-layout 1 -o $@
 
 # every finger its own device, for the comparison with the merged netlist
 $(LAYOUT_BUILD)/pa_core.per_finger.spice: $(LAYOUT_BUILD)/pa_core.extracted.spice scripts/reduce_extracted.py
-	python3 scripts/reduce_extracted.py $< --subckt pa_core --ports "$(CORE_PORTS)" --per-finger -o $@
+	python3 scripts/reduce_extracted.py $< --geometry $(LAYOUT_BUILD)/pa_core.geometry --gate-feed gate gate_fingers $(LAYOUT_BUILD)/pa_core_wires.spice --subckt pa_core --ports "$(CORE_PORTS)" --per-finger -o $@
 
 layout-png: doc/pa_core_layout.png
 

@@ -7,8 +7,11 @@ Xcore drive core_gate core_drain drv_out VDDG core_vss pa_core
 Xbias bias_n fast_n fast_p fast_top_n gate drv_out VDD VSS pa_bias
 Xload drain rf_out VDRAIN VSS pa_load
 
-* core wiring, computed from the drawn metal and vias by layout/pa_core.tcl
-Rcore_gate gate core_gate {r_core_gate}
-Rcore_drain core_drain drain {r_core_drain}
-Rcore_source core_vss VSS {r_core_source}
+* core wiring, computed from the drawn metal and vias by layout/pa_core.tcl; the gate's
+* feed sits inside the extracted core, between Cc and the switch's fingers
+Rcore_drain core_drain drain {r_core_drain_typical} tc1={r_core_drain_tc1} scale={r_core_drain_scale}
+Rcore_source core_vss VSS {r_core_source_typical} tc1={r_core_source_tc1} scale={r_core_source_scale}
+
+* gate current probe, which also keeps core_gate for the model bench
+Vcore_gate gate core_gate 0
 .ends silepa
