@@ -373,6 +373,76 @@ pa_bias      0                   0
 Total        380,049 um2         212,174 um2
 ===========  ==================  ==================  ============================
 
+Driver margin
+-------------
+
+Extracted devices run at pre_layout=0, which takes about 1 pF of gate and 0.28 pF of gate
+to drain off the switch, while Magic's capacitance extraction gives back only 55 fF of
+gate to drain for the whole core. The true core therefore lies somewhere between the
+extracted view and the same fingers at pre_layout=1, which keeps the kit's full overlap
+on top of Magic's wiring (about 30 % over the schematic device). We call the second one
+the margin view. It is the merged netlist written with ``--pre-layout 1``
+(``build/layout/pa_core.margin.spice``), and ``signoff/margin.toml`` runs the pa bench on
+it at ss_hot and ss_cold, with the specification's binding limits on the pa bench's
+figures as its rows. CI runs it after the drawn core and before the whole amplifier.
+
+With release 3's chain the margin view collapsed at ss_hot: 6.14 dBm, 9.4 % drain
+efficiency, 6.9 % PAE and 58.9 mW (``signoff sim signoff/margin.toml pa --corner ss_hot``,
+fingers merged with m, Magic's junction sums, typical wiring). The switch never turned
+off. The gate stayed between 0.64 V and 1.06 V, because the last stage's output only fell
+to 0.58 V. The reason was the chain's duty cycle, not the second stage's swing alone. At
+ss, 85 C every stage's edges take 120 ps to 160 ps of the 205 ps half period, and each
+stage shifted the duty (fraction of the period above VDDG/2 over the final window, from
+the same run and, for the chosen chain, from the margin run at ss_hot below):
+
+=====================  =================  ==============
+Node                   Release 3 chain    Chosen chain
+=====================  =================  ==============
+rf_in                  51 %               51 %
+NAND output            44 %               44 %
+First stage            60 %               61 %
+Second stage (drive)   36 %               41 %
+Last stage (out)       100 %              59 %
+Switch gate above 0.5  100 %              65 %
+=====================  =================  ==============
+
+The last stage then had only 35 % of the period to pull its output down, which it could
+not do against Cc in series with the heavier gate. Even the extracted view at ss_hot had
+the switch gate high for three quarters of the period.
+
+A larger second stage alone made it worse. At 1.5 times its size the extra load slowed the
+first stage, drive's duty fell to 33 %, and the output fell to 3.0 dBm. Balancing every
+stage to 50 % (a wider NAND pull-up, P/N 3 in the first stage) gave 6.2 dBm with the gate
+between 0.03 V and 0.90 V, because the bias divider takes the gate's level from the mean of
+the last stage's output, and the last stage itself could not swing to the rail. What
+worked was a wider last stage, 720/360 um instead of 480/240 um (36 fingers a row in
+place of 24), with the chain before it scaled by 1.5 and a second stage with a weak
+pull-down (P/N 5), so that drive rises early and falls late. The second stage's ratio
+holds the last stage's output high for 59 % of the period at ss, 85 C, near where the
+network was centred, and the gate now swings from 0.28 V to 1.04 V there.
+
+The chosen chain is a NAND of 24/24 um, a first stage of 75/30 um and a second stage of
+450/90 um. The second stage's size was then swept in the margin view at ss_hot, with its
+ratio held (``signoff sim signoff/margin.toml pa --corner ss_hot`` on copies of the tree,
+extracted core with drawn junctions and wiring at the high-end metal values):
+
+============================  ==========  ==========  ======  ==========
+Second stage P/N (um)         Pout (dBm)  Drain eff.  PAE     Total (mW)
+============================  ==========  ==========  ======  ==========
+225/45 (0.5)                  -3.73       11.3 %      1.8 %   20.0
+337.5/67.5 (0.75)             6.51        29.7 %      11.4 %  38.9
+450/90 (1.0, chosen)          8.35        34.2 %      15.6 %  43.5
+562.5/112.5 (1.25)            7.69        19.4 %      11.4 %  51.1
+675/135 (1.5)                 3.64        4.1 %       3.1 %   73.4
+============================  ==========  ==========  ======  ==========
+
+At 0.75 of the chosen size the output and PAE already miss their limits, and at 0.5 the
+switch hardly turns on. At 1.25 the first stage slows, drive's duty falls and the gate
+stays high for longer, so the drain efficiency drops to 19 %. The chosen size sits on a
+ridge narrower than a quarter of its size either way. That is the main reason the margin
+configuration runs in CI, where a change to any stage of the chain shows at once. The
+chain and the wider last stage cost about 6 mW at tt (50.7 mW in all, against 55 mW).
+
 Load network and turn-on
 ------------------------
 
