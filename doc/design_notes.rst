@@ -45,7 +45,7 @@ Device                 Size                              Reason
 =====================  ================================  ============================================
 Switch                 2.5 mm / 0.13 um, 250 fingers     0.44 ohm at ss, 85 C; 2.0 uA off at ff, 85 C
 Header                 hv PMOS 12 mm / 0.4 um            1.9 ohm at ss, 85 C; 0.24 uA off at ff, 85 C
-Last driver stage      240 / 480 um                      about 40 ps edges into Cc and the gate
+Last driver stage      360 / 720 um                      swings near both rails at ss, 85 C (margin view)
 Coupling capacitor Cc  30 x 30 um x 30 um cap_cmim        40.5 pF, about 7 times the gate
 Gate clamp             20 um nmos                        small next to the gate's 3.3 pF
 Main bias divider      rsil 2150 + 218 ohm, 40 um cut    ratio 0.09 to the last stage's output, 9 ns
@@ -112,7 +112,7 @@ Gate            poly contacted at both ends of every finger,   every finger sees
 Cc              5 by 6 array of 30 um cap_cmim, columns        the bottom plate's substrate capacitance loads
                 joined on both plates, top plate to the gate   the last stage, not the gate
                 through one TopVia1 drop beside the array
-Last stage      two PMOS rows and one NMOS row of 24 fingers   short connection to Cc's bottom plate, rails on
+Last stage      two PMOS rows and one NMOS row of 36 fingers   short connection to Cc's bottom plate, rails on
                 west of Cc, drains east to the out bus on      the stage's own side
                 Metal3 to Metal5, sources west to the VDDG
                 and VSS rails
