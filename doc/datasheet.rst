@@ -178,6 +178,39 @@ gate is driven from VDD, so the drain supply reaches it only through the switch'
 gate-drain charge, and the transistor points in the table show how well that holds.
 Below 0.15 V no transistor run checks the model.
 
+Harmonics
+---------
+
+The pa bench prints each harmonic's power at rf_out over the same final window as the
+output power, into the 50 ohm load (sign-off run above, ``build/signoff/silepa/spec/pa/CORNER/post.log``).
+The last two columns give the attenuation that a filter between rf_out and the antenna
+needs at the worst corner. ETSI EN 300 328 limits transmitter spurious emissions between
+1 GHz and 12.75 GHz to -30 dBm. FCC part 15 (47 CFR 15.205 and 15.209) allows 500 uV/m at
+3 m in its restricted bands, -41.2 dBm EIRP, and h4 at 9.76 GHz falls outside them. Both
+columns take a 0 dBi antenna.
+
+.. begin harmonics, written by scripts/datasheet.py
+.. end harmonics
+
+Load mismatch
+-------------
+
+An antenna that is detuned presents a load away from 50 ohms. ``make loadpull`` runs the
+amplifier awake at steady state (controls at their awake levels, 60 ns, figures over the
+last 20 carrier periods and device peaks over the last 20 ns) into a resistor behind one
+series reactance at VSWR 2:1 and eight phases of the reflection coefficient, at tt,
+ss_hot and ff_cold. Output power is the fundamental delivered to the load's resistance.
+
+.. begin load-pull, written by scripts/datasheet.py
+.. end load-pull
+
+At each corner's worst phase the same bench then runs at VSWR 1.5, 2.5, 3 and 4. The
+table gives the VSWR up to which the peak device voltage stays within 1.5 V, by linear
+interpolation, taking the worst phase at 2:1 as the worst at every VSWR.
+
+.. begin load-pull limit, written by scripts/datasheet.py
+.. end load-pull limit
+
 Wake and sleep sequence
 -----------------------
 
