@@ -1257,6 +1257,50 @@ Drive bench stopped at ss_cold in a clean build
    fifth digit between two runs. The run is still sensitive to the order of the matrix
    at that corner, which we have not cured.
 
+Load mismatch
+-------------
+
+A detuned antenna moves the drain's load, and with it the drain's peak. The load-pull
+bench (``benches/loadpull.sp``) runs the amplifier awake at steady state, with the
+sequencer replaced by its awake levels as in the model bench, into a resistor behind one
+series inductor or capacitor that together make the load at the chosen VSWR and phase of
+the reflection coefficient. It runs 60 ns, takes power and efficiency over the last 20
+periods, and fails if the output moves by more than 0.02 dB between the two halves of
+that window. The device peak is taken over the last 20 ns, so the start-up from forced
+awake levels does not count. ``make loadpull`` runs it at VSWR 2:1 and eight phases at
+tt, ss_hot and ff_cold, then at VSWR 1.5, 2.5, 3 and 4 at each corner's worst phase. A
+stretch row of our own holds the peak at 2:1 and all eight phases at ff_cold in CI.
+
+First table, ``make loadpull`` on the extracted core with the release 4 driver
+(``build/loadpull/loadpull.csv``), worst phase at each corner:
+
+=======  ===========  ==================  ==============  ==========================
+Corner   Worst phase  Load (ohm)          Peak at 2:1     1.5 V holds up to VSWR
+=======  ===========  ==================  ==============  ==========================
+tt       180 deg      25.0                1.368 V         3.18
+ss_hot   270 deg      40.0 - j30.0        1.181 V         4 or more
+ff_cold  180 deg      25.0                1.563 V         1.77
+=======  ===========  ==================  ==============  ==========================
+
+At ff_cold the worst pair is the switch's drain to source at phase 180 degrees (25 ohm),
+where the drain rings highest. The output power spreads from 8.7 dBm to 11.2 dBm over
+the eight phases at ff_cold and the drain efficiency from 40 % to 53 %, and at ss_hot
+the output stays between 7.6 dBm and 8.3 dBm.
+
+We made one attempt at holding 1.5 V at 2:1, a thin-oxide PMOS of 500 um from the drain
+to VDRAIN with its gate on VDDG, so that it conducts only while awake and only when the
+drain rises a threshold above VDDG (a copy of the tree, load-pull bench at ff_cold,
+phase 180 degrees). At VDDG of 1.32 V the clamp cannot start before about 1.7 V, so the
+drain still peaked at 1.56 V, and the clamp's own source to bulk reached 1.61 V. It was
+not kept. Two diode-connected thick-oxide NMOS of 100 um in series, drain to VSS, carry
+only 0.23 mA at 1.5 V at ff, -40 C (DC sweep of the pair), several hundred times less
+than the drain's peak current, and any passive knee low enough to act by 1.5 V already
+conducts at the 1.38 V of a matched load. The Class-E peak is about 3.6 times the rail
+whatever the switch's size, so a full solution needs a lower drain peak at the fast
+corner (a drain rail that is trimmed down at ff) or a detector on the drain that stops
+the drive or lowers the rail when the peak nears the limit. Both change the
+architecture, and neither is built.
+
 Corner crossings
 ----------------
 
