@@ -29,11 +29,12 @@ Xlvpon lvp_on 0 hon hon sg13_lv_pmos w={wtest} l=0.13u ng=10 ad=1.9e-12 as=2.08e
 Vhvp_on hvp_on 0 {vdd_on-0.05}
 Xhvpon hvp_on 0 hon hon sg13_hv_pmos w={wtest} l=0.4u ng=10 ad=1.9e-12 as=2.08e-12 pd=13.8e-6 ps=16.04e-6
 
-* gate and drain charge against a 0 to 1.2 V ramp
+* Gate and drain charge against a 0 to 1.2 V ramp, on one 10 um finger with the switch's
+* drawn junctions. With ng the kit's card keeps only 1/ng of a finger's outer fringe.
 Vgq gq 0 pwl(0 0 1n 1.2)
-Xcg 0 gq 0 0 sg13_lv_nmos w={wtest} l=0.13u ng=10 ad=1.9e-12 as=2.08e-12 pd=13.8e-6 ps=16.04e-6
+Xcg 0 gq 0 0 sg13_lv_nmos w={wtest} l=0.13u ng=1 ad=1.96e-12 as=1.96e-12 pd=10.79e-6 ps=10.79e-6
 Vdq dq 0 pwl(0 0 1n 1.2)
-Xcd dq 0 0 0 sg13_lv_nmos w={wtest} l=0.13u ng=10 ad=1.9e-12 as=2.08e-12 pd=13.8e-6 ps=16.04e-6
+Xcd dq 0 0 0 sg13_lv_nmos w={wtest} l=0.13u ng=1 ad=1.96e-12 as=1.96e-12 pd=10.79e-6 ps=10.79e-6
 
 .control
 set num_threads=1

@@ -64,6 +64,7 @@ set via1_length 9.64
 set bar_inner 0.15
 set bar_outer 4.96
 set top_bar_inner 0.82
+set gate_reach 6.35
 set stage_drain_inner 2.55
 set stage_source_outer 2.25
 set stage_top_drain_inner 3.3
@@ -146,12 +147,12 @@ proc strap_stage_row {cx cy nf drain_east source_west} {
 
 # Gate bars of a row, top and bottom, carried west on Metal2 to a spine
 proc gate_row {cx cy nf spine_east} {
-    global pitch
+    global pitch gate_reach
     set half [expr {$nf * $pitch / 2.0}]
     foreach sign {1 -1} {
         set y1 [expr {$cy + $sign * 5.12}]
         set y2 [expr {$cy + $sign * 5.32}]
-        set y3 [expr {$cy + $sign * 6.0}]
+        set y3 [expr {$cy + $sign * $gate_reach}]
         rect metal2 $spine_east [expr {min($y1, $y2)}] [expr {$cx - $half + 0.05}] [expr {max($y1, $y2)}]
         rect metal2 $spine_east [expr {min($y1, $y3)}] [expr {$cx - $half - 0.35}] [expr {max($y1, $y3)}]
     }
@@ -213,7 +214,7 @@ for {set i 0} {$i < $cc_columns} {incr i} {
 
 # gate feed: TopMetal1 off the east column's top plates, down to Metal1 beside the array,
 # then under the VSS bus to the spine's centre
-set feed_half 4.0
+set feed_half 8.0
 set drop [list [expr {$cc_east + 2.0}] [expr {$cc_east + 10.0}]]
 rect metal6 [expr {$cc_east - 15.6 + 14.3 - 2.0}] -$feed_half [lindex $drop 1] $feed_half
 rect {metal1 metal2 metal3 metal4 metal5} [lindex $drop 0] -$feed_half [lindex $drop 1] $feed_half
@@ -328,7 +329,7 @@ set gate_farads [expr {$row_farads * $switch_rows}]
 proc wiring {values} {
     global stripe_length open_length via2_length via1_cuts via2_cuts row_length drain_stripes \
         source_stripes drain_reach source_reach bus_width row_span bus_via_cuts bus_topvia1_cuts \
-        bus_topvia2_cuts switch_rows bar_outer bar_inner top_bar_inner feed_width drop_side drop_via_cuts \
+        bus_topvia2_cuts switch_rows bar_outer bar_inner top_bar_inner gate_reach feed_width drop_side drop_via_cuts \
         drop_topvia1_cuts spine switch_half drop row_farads gate_farads row_pitch
     dict with values {}
 
@@ -364,7 +365,7 @@ proc wiring {values} {
         set y [expr {($k - ($switch_rows - 1) / 2.0) * $row_pitch}]
         set spine_delay [expr {$spine_delay + $spine_ohm_um * $y * $row_farads}]
     }
-    set reach_ohm [expr {$mx * ($switch_half + 0.35 - [lindex $spine 1]) / (2 * 0.88)}]
+    set reach_ohm [expr {$mx * ($switch_half + 0.35 - [lindex $spine 1]) / (2 * ($gate_reach - 5.12))}]
     set gate_bar_ohm_um [expr {1.0 / (2 * (0.21 / $m1 + 0.2 / $mx))}]
     set row_delay [expr {($reach_ohm + $gate_bar_ohm_um * $row_length / 2.0) * $row_farads}]
     set gate_delay [expr {$feed * $gate_farads + $spine_delay + $row_delay}]
@@ -437,6 +438,69 @@ foreach {metal name} {0 typical 1 high} {
 puts $report "stripe: via1 $via1_cuts cuts, via2 $via2_cuts cuts; drain contacts [format %.4f $r_contacts] ohm, in the model"
 puts $report "gate delay, typical metal: [format %.2f [expr {[ohm 0 27 gate_delay] * 1e12}]] ps (budget 5): feed [format %.3f [ohm 0 27 feed]] ohm, spine [format %.2f [expr {[ohm 0 27 spine_delay] * 1e12}]] ps, row [format %.2f [expr {[ohm 0 27 row_delay] * 1e12}]] ps, load [format %.2f [expr {$gate_farads * 1e12}]] pF"
 puts $report "finger poly [format %.0f $poly_ohm] ohm end to end, [format %.2f [expr {$finger_delay * 1e12}]] ps to its middle"
+
+# Electromigration: the maximum current densities of the SG13G2 Process Specification,
+# section 2.15 (11 years at 105 C, mA and mA/um), against the currents (mA) of a pa run
+# at ff, -40 C (scripts/core_em.py on signoff sim signoff/silepa.toml pa --corner ff_cold,
+# extracted core, release 4 layout). The limits are for DC, and the RMS current
+# is held to them. A stripe's Metal1 and Metal2 share its current by their conductance,
+# and a stripe is worst where it meets its own bar.
+set em_current {
+    rms {switch_drain 88.97 switch_source 89.02 drain_port 91.90 source_port 106.63
+        stage_n_drain 41.85 stage_n_source 44.39 stage_p_drain 34.88 stage_p_source 38.34 out 51.65 gate 43.19}
+    mean {switch_drain 64.06 switch_source 64.06 drain_port 64.07 source_port 80.87
+        stage_n_drain 16.81 stage_n_source 16.81 stage_p_drain 16.41 stage_p_source 16.41 out 0.40 gate 0.01}
+}
+set em_limit {m1_line 0.36 m2_line 0.6 mx 2.0 tm1 15.0 tm2 16.0 cont 0.3 via 0.4}
+proc limit {key} { global em_limit; return [dict get $em_limit $key] }
+set m1_share [expr {(0.26 / 0.110) / (0.26 / 0.110 + 0.2 / 0.088)}]
+set m2_share [expr {1.0 - $m1_share}]
+set switch_edge [expr {$open_length / $stripe_length}]
+set stage_via2_drain [expr {2 * [via_cuts 0.2 [expr {$bar_outer - $stage_drain_inner - 0.2}]]}]
+set stage_via2_source [via_cuts 0.2 [expr {2 * $stage_source_outer - 0.2}]]
+set stage_edge [expr {max(($stripe_top - $stage_source_outer + 0.1) / $stripe_length,
+                          ($stage_drain_inner + 0.1) / $stripe_length)}]
+set switch_bar_ma [expr {3 * [limit mx] * ($bar_outer - $bar_inner) + [limit tm1] * ($bar_outer - $top_bar_inner)}]
+set stage_drain_bar_ma [expr {3 * [limit mx] * ($bar_outer - $stage_drain_inner) + [limit tm1] * ($bar_outer - $stage_top_drain_inner)}]
+set stage_source_bar_ma [expr {3 * [limit mx] * 2 * $stage_source_outer + [limit tm1] * 2 * $stage_top_source_outer}]
+set bus_ma [expr {$bus_width * (3 * [limit mx] + [limit tm1] + [limit tm2])}]
+
+# part, then its current as a share of each path's current, and its limit (mA)
+set em_parts {}
+foreach {side key fingers rows edge via2 bar_share bar_ma} [list \
+        "switch drain" switch_drain $switch_nf $switch_rows $switch_edge $via2_cuts 1.0 $switch_bar_ma \
+        "switch source" switch_source $switch_nf $switch_rows $switch_edge $via2_cuts 1.0 $switch_bar_ma \
+        "stage NMOS drain" stage_n_drain $stage_nf 1 $stage_edge $stage_via2_drain 0.5 $stage_drain_bar_ma \
+        "stage NMOS source" stage_n_source $stage_nf 1 $stage_edge $stage_via2_source 1.0 $stage_source_bar_ma \
+        "stage PMOS drain" stage_p_drain $stage_nf 2 $stage_edge $stage_via2_drain 0.5 $stage_drain_bar_ma \
+        "stage PMOS source" stage_p_source $stage_nf 2 $stage_edge $stage_via2_source 1.0 $stage_source_bar_ma] {
+    # an inner stripe takes the current of two fingers
+    set stripe [expr {2.0 / ($fingers * $rows)}]
+    lappend em_parts "$side, stripe Metal1" $key [expr {$stripe * $edge * $m1_share}] [limit m1_line]
+    lappend em_parts "$side, stripe Metal2" $key [expr {$stripe * $edge * $m2_share}] [limit m2_line]
+    lappend em_parts "$side, contact" $key [expr {$stripe / $cont_cuts}] [limit cont]
+    lappend em_parts "$side, Via1" $key [expr {$stripe / $via1_cuts}] [limit via]
+    lappend em_parts "$side, Via2" $key [expr {$stripe / $via2}] [limit via]
+    lappend em_parts "$side, bar" $key [expr {$bar_share / $rows}] $bar_ma
+}
+lappend em_parts "drain bus" drain_port 1.0 $bus_ma "VSS bus" source_port 1.0 $bus_ma
+lappend em_parts "out bus" out 1.0 [expr {([lindex $out_bus 1] - [lindex $out_bus 0]) * 3 * [limit mx]}]
+lappend em_parts "gate feed, Metal1 and Metal2" gate 1.0 [expr {$feed_width * (1.0 + [limit mx])}]
+lappend em_parts "gate spine, each half" gate 0.5 [expr {([lindex $spine 1] - [lindex $spine 0]) * (1.0 + [limit mx])}]
+lappend em_parts "gate row feed, Metal2, each" gate [expr {0.5 / $switch_rows}] [expr {($gate_reach - 5.12) * [limit mx]}]
+
+set em_failures {rms 0 mean 0}
+foreach {part key share allowed} $em_parts {
+    set line "EM $part, limit [format %.3g $allowed] mA:"
+    foreach kind {rms mean} {
+        set current [expr {abs([dict get $em_current $kind $key]) * $share}]
+        set ratio [expr {$current / $allowed}]
+        if {$ratio > 1.0} { dict incr em_failures $kind }
+        append line " $kind [format %.3g $current] mA, [format %.2f $ratio][expr {$ratio > 1.0 ? { over} : {}}];"
+    }
+    puts $report [string trimright $line ";"]
+}
+puts $report "EM parts over their limit: [dict get $em_failures rms] by RMS, [dict get $em_failures mean] by mean"
 close $report
 puts [exec cat $out/pa_core_wires.txt]
 

@@ -58,6 +58,13 @@ def probe_core(cells):
     missing = set(DEVICE_PROBES) - found
     if missing:
         raise EmError(f"pa_core: no {', '.join(sorted(missing))} device")
+
+    # the gate's RF current, from Cc's top plate into the fingers
+    feeds = [index for index in range(start, end) if lines[index].startswith("Rgate_feed ")]
+    if len(feeds) != 1:
+        raise EmError("pa_core: expected one Rgate_feed")
+    words = lines[feeds[0]].split()
+    lines[feeds[0]] = " ".join(words[:2] + ["em_gate_feed"] + words[3:]) + f"\nVem_gate_feed em_gate_feed {words[2]} 0"
     return "\n".join(lines) + "\n"
 
 
@@ -71,6 +78,7 @@ def probe_top(run_deck):
     saves = [f"v.xdut.xcore.vem_{probe}#branch" for _, probes in DEVICE_PROBES.values() for probe in probes.values()]
     saves += [f"v.xdut.vem_{probe}#branch" for probe in PORT_PROBES.values()]
     saves.append("v.xdut.vcore_gate#branch")
+    saves.append("v.xdut.xcore.vem_gate_feed#branch")
     text = text.replace("\n.control", "\n.save " + " ".join(saves) + "\n.control", 1)
     return text.replace("write pa.raw", "write em.raw")
 
@@ -116,7 +124,8 @@ def main(argv=None):
             rms, mean, peak = statistics(t, raw[f"i(v.xdut.xcore.vem_{name})"])
             print(f"{name:>8} {rms * 1e3:9.2f} {mean * 1e3:9.2f} {peak * 1e3:9.2f}")
         others = {name: raw[f"i(v.xdut.vem_{name})"] for name in PORT_PROBES.values()}
-        others["gate"] = raw["i(v.xdut.vcore_gate)"]
+        others["divider"] = raw["i(v.xdut.vcore_gate)"]
+        others["gate"] = raw["i(v.xdut.xcore.vem_gate_feed)"]
         others["out"] = raw["i(v.xdut.xcore.vem_n_d)"] + raw["i(v.xdut.xcore.vem_p_d)"]
         for name, current in others.items():
             rms, mean, peak = statistics(t, current)
