@@ -15,7 +15,10 @@ On-resistance is taken at 50 mV across the device with the gate at the corner's
 expected high level (1.18 V at tt, 1.06 V at ss, 1.30 V at ff). Off current is taken
 with the gate at 0 V, 0.33 V, 0.31 V or 0.35 V on the drain for the switch, and the
 corner's VDD across the header candidates. Gate and drain charge are integrated over a
-0 to 1.2 V ramp with the other terminals grounded.
+0 to 1.2 V ramp with the other terminals grounded, on one 10 um finger with the switch's
+drawn junctions, at the kit's default ``pre_layout=1``. Release 3 took them on a device
+of ten 1 um fingers with ng = 10, whose card keeps a tenth of each finger's outer fringe
+(cfrw = 2e-16/ng), and gave 1.33 and 0.58 fF/um at tt, too low by a fifth and a quarter.
 
 ================================  =========  ==========  ==========  ==========  ==========
 Figure                            tt, 27 C   ss, 85 C    ff, 85 C    ss, -40 C   ff, -40 C
@@ -28,8 +31,8 @@ lv pmos Ioff (nA/um)              0.046      0.056       4.26        1e-4       
 hv pmos Ioff, L 0.4 (nA/um)       8e-5       0.0012      0.020       1e-7        1e-6
 lv pmos Ron (ohm um)              1978       2855        1499        2537        1307
 hv pmos Ron, L 0.4 (ohm um)       13830      22320       10510       22660       8640
-lv nmos gate charge (fF/um)       1.33       1.26        1.40        1.27        1.42
-lv nmos drain charge (fF/um)      0.58       0.59        0.58        0.58        0.58
+lv nmos gate charge (fF/um)       1.69       1.62        1.76        1.63        1.78
+lv nmos drain charge (fF/um)      0.76       0.76        0.75        0.76        0.75
 ================================  =========  ==========  ==========  ==========  ==========
 
 Two things in this table drove the choices. The longer channel leaks more, not less,
@@ -52,8 +55,10 @@ Main bias divider      rsil 2150 + 218 ohm, 40 um cut    ratio 0.09 to the last 
 Fast-charge divider    rsil 713 + 59 ohm, cut both legs  one third of the main's resistance
 =====================  ================================  ============================================
 
-The gate's charge of 1.3 fF/um at zero drain bias is half the 2.5 fF/um assumed in the
-plan. In the circuit the drain swings against the overlap capacitance, so the effective
+The gate's charge of 1.7 fF/um at zero drain bias is two thirds of the 2.5 fF/um assumed
+in the plan. Extracted devices run at ``pre_layout=0``, which takes about 0.4 fF/um of
+overlap off that (the charge bench's 4.38 pC for the extracted switch, less its 0.56 pC of
+wiring, is 1.27 fF/um). In the circuit the drain swings against the overlap capacitance, so the effective
 load is higher, and the 40 pF coupling capacitor gives a gate swing of 0.88 of VDD at tt
 (0.009 V to 1.18 V in a pa run at tt with the first bias network).
 
@@ -83,9 +88,10 @@ The drawn cell is pa_core: the last driver stage, the coupling capacitor Cc and 
 switch, with the schematic's ports. ``make layout`` runs ``layout/pa_core.tcl`` in Magic,
 which places the kit's generated devices (``sg13g2::sg13_lv_nmos``, ``sg13_lv_pmos`` and
 ``cap_cmim``) and draws the straps, buses and vias. The same run writes the GDS, the
-interconnect resistances (``build/layout/pa_core_wires.spice``) and Magic's
-capacitance-only extraction, and ``scripts/reduce_extracted.py`` then merges the fingers
-into ``build/layout/pa_core.reduced.spice``, the cell's extracted netlist. ``make
+interconnect resistances (``build/layout/pa_core_wires.spice``), Magic's
+capacitance-only extraction and the drawn finger geometry
+(``build/layout/pa_core.geometry``), and ``scripts/reduce_extracted.py`` then merges the
+fingers into ``build/layout/pa_core.reduced.spice``, the cell's extracted netlist. ``make
 layout-png`` draws ``doc/pa_core_layout.png``. Figures below are from the extracted
 layout unless a line says schematic.
 
@@ -101,8 +107,8 @@ Part            Placement                                      Reason
 Switch          10 rows of 25 fingers of 10 um, each row in    short rows keep the lateral resistance of the
                 its own guard ring; drain and source on         bars low, and every row sees the same path
                 alternate Metal1 and Metal2 stripes
-Drain path      Metal3 to Metal5 bars over the north half of   Via2 lands only where a stripe meets its own
-                each row, into a 30 um bus from Metal3 to      bar; the bus is on the load side
+Drain path      Metal3 to TopMetal1 bars over the north half   Via2 lands only where a stripe meets its own
+                of each row, into a 30 um bus from Metal3 to   bar; the bus is on the load side
                 TopMetal2 on the east
 Source path     the same bars over the south half, into a      mirror of the drain, so both see the same
                 30 um VSS bus on the west                      resistance
@@ -113,8 +119,9 @@ Cc              5 by 6 array of 30 um cap_cmim, columns        the bottom plate'
                 joined on both plates, top plate to the gate   the last stage, not the gate
                 through one TopVia1 drop beside the array
 Last stage      two PMOS rows and one NMOS row of 24 fingers   short connection to Cc's bottom plate, rails on
-                west of Cc, drains east to the out bus on      the stage's own side
-                Metal3 to Metal5, sources west to the VDDG
+                west of Cc; drain bars of Metal3 to TopMetal1  the stage's own side; a stripe carries at most
+                over both ends of each row into the out bus,   a quarter of its current past a bar's edge
+                source bars over the middle into the VDDG
                 and VSS rails
 ==============  =============================================  ==============================================
 
@@ -122,139 +129,298 @@ The last stage's VSS rail joins the switch's VSS bus by a TopMetal2 strap below 
 array. The cell is 292.76 um by 198.40 um, 58,085 um², as ``signoff run
 signoff/pa_core.toml`` reports it (pa_core.area_um2). Cc alone takes 27,000 um² of MIM.
 
+The switch's bars reach from 0.15 um off the row's centre line to 4.96 um, as close as
+Metal3's spacing and the Metal2 stripe's end allow, so each stripe takes 11 Via2 cuts
+(10 in release 3). TopMetal1 lies on each bar, 4.14 um wide and 1.64 um clear of the
+other net's bar and bus, with TopVia1 along it.
+
 Interconnect resistance
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The layout script computes the resistances from the geometry that it draws, with the
-typical sheet and via resistances of the SG13G2 Process Specification (Rev. 1.2,
-sections 2.7, 2.13 and 2.14). Cut counts follow the array rules that Magic uses when it
-writes the GDS.
+The layout script computes the resistances from the geometry that it draws, once for
+each set of sheet and via values of the kit's Magic extraction tech
+(``ihp-sg13g2-extract.tech``, variants typical, ``hrhc`` and ``lrhc``), at 27 C and at
+85 C. Cut counts follow the array rules that Magic uses when it writes the GDS. Each
+corner picks its set through the locked parameter metal: the high-end values at ss_hot
+and ss_cold (metal = 1), the low-end values at ff_hot and ff_cold (-1), typical at tt (0).
 
-===========================  ==================  =====================
-Layer                        Sheet (mohm/sq)     Via (ohm a cut)
-===========================  ==================  =====================
-Metal1                       110                 Cont 17 (not counted)
-Metal2 to Metal5             88                  Via1 to Via4, 9
-TopMetal1                    18                  TopVia1, 2.2
-TopMetal2                    11                  TopVia2, 1.1
-Gate poly (Rsil, salicided)  7000
-===========================  ==================  =====================
+===========================  =======================  ==========================  ===========
+Layer                        Sheet, typ / high / low  Cut, typ / high / low       TC1
+                             (mohm/sq)                (ohm)                       (ppm/K)
+===========================  =======================  ==========================  ===========
+Metal1                       110 / 135 / 85           Cont 17 (not counted)       3400
+Metal2 to Metal5             88 / 103 / 73            Via1 to Via4, 9 / 20 / 5    3500
+TopMetal1                    18 / 21 / 15             TopVia1, 2.2 / 4 / 1        3700
+TopMetal2                    11 / 15 / 7              TopVia2, 1.1 / 2.2 / 0.5    3800
+===========================  =======================  ==========================  ===========
 
-We count from Metal1 up. The contacts to silicide add 0.0045 ohm on each side, but the
-kit's model already holds them in its series resistance (RSW1 of 130 ohm um, 0.052 ohm
-at 2.5 mm), which was fitted on contacted devices.
+The sheet coefficients are those of the SG13G2 Process Specification (Rev. 1.2, section
+2.13). The specification gives none for contacts and vias (section 2.14), and neither do
+the kit's extraction tech or its ITF file, so each via level takes the coefficient of the
+metal above it. Each path's resistance is linear in every sheet and cut value, so we
+write it as its value at 27 C with a coefficient from the 27 C and 85 C results, which
+is exact at both temperatures and extrapolates to -40 C.
 
-For the drain, each stripe carries its current through 24 Via1 cuts, along the stripe to
-its bar and through 10 Via2 cuts, 1.44 ohm a stripe. Current enters a stripe evenly along
-its length, so a stretch of length L that is left at one end counts L/3, and the same
-holds for each row's bars on their way to the bus. The bus is fed by the ten rows over
-its height and left at its centre, through every via level in series, which is the
-pessimistic reading.
+``build/layout/pa_core_wires.spice`` gives each path as its typical value at 27 C
+(``r_core_drain_typical`` and the others), a scale for the corner's metal and a tc1 about
+ngspice's tnom of 27 C, and under the plain names ``r_core_drain``, ``r_core_source`` and
+``r_core_gate`` the whole value with its temperature term, for resistors at a deck's top
+level (the model bench uses the first two). The top level writes its drain and source
+resistors with the scale and tc1, because ngspice does not accept a ``temper`` term in a
+resistor inside a subcircuit ("Undefined parameter").
 
-=================  ==============  ==============  ==============
-Path               Stripes (ohm)   Bars (ohm)      Bus (ohm)
-=================  ==============  ==============  ==============
-Drain, 0.0187      0.0111          0.0032          0.0044
-Source, 0.0187     0.0111          0.0032          0.0044
-=================  ==============  ==============  ==============
+==========  ==========  ===============  ================  ===============  ===========
+Corner      Metal       Drain (ohm)      Source (ohm)      Drain + source   Gate (ohm)
+==========  ==========  ===============  ================  ===============  ===========
+tt, 27 C    typical     0.0161           0.0161            0.0323           0.402
+ss, 85 C    high        0.0374           0.0374            0.0749           0.672
+ss, -40 C   high        0.0237           0.0237            0.0474           0.428
+ff, 85 C    low         0.0118           0.0118            0.0235           0.363
+ff, -40 C   low         0.0074           0.0074            0.0149           0.232
+==========  ==========  ===============  ================  ===============  ===========
 
-Drain and source together add 0.0375 ohm against the budget of 0.05 ohm. Our first strap
-plan failed this budget on paper, see below.
+The budget for drain and source together is 0.05 ohm, and it is missed at ss, 85 C by
+half (0.0749 ohm). At the high-end values and 27 C the drain splits into 0.0220 ohm of
+stripes, 0.0014 ohm of bars and 0.0077 ohm of bus. A stripe is 2.86 ohm there, of which
+20/24 ohm is Via1 and 20/11 ohm Via2, so the stripes alone are 0.0265 ohm at 85 C. Via2
+can only land where a stripe meets its own net's bar, about half the stripe's length,
+and a 0.2 um stripe at 0.51 um pitch holds one column of cuts, so more Via2 cuts were
+worth 10 % of that term (10 to 11 cuts). With no Via2 resistance at all the drain would
+still be 0.027 ohm at 85 C. Holding 0.05 ohm needs a second column of Via1 and Via2 in
+every stripe, which needs wider source and drain regions (the generator's ``ccols 2``,
+about 0.85 um pitch and 0.3 pF more drain junction), and then a lower bus resistance
+as well. That is a redraw of the switch that this release does not make. The TopMetal1
+on the bars took the bars from 0.0038 to 0.0014 ohm at the high-end values. Run at
+ss_hot with the high-end values, the pa bench gives 8.74 dBm and 32.6 % drain
+efficiency (see Extraction and the reduced netlist), so every row still holds.
 
 The gate path is judged by its delay. We take an Elmore delay from Cc's top plate to the
 poly contact of the farthest finger, with every row loaded by 2.5 fF per um of width
-(the plan's figure, which counts the Miller share; the device bench gives 1.33 fF/um at
-zero drain bias), 6.25 pF in all. The feed from the array through the TopVia1 drop to the
-spine's centre is 0.35 ohm and costs 2.2 ps, the spine 0.62 ps and a row's bars 0.95 ps,
-so the farthest finger is reached after 3.77 ps against the budget of 5 ps. The gate
-resistance handed to the top level is that delay over the load, 0.604 ohm. Each finger's
-own poly (538 ohm end to end, contacted at both ends) adds 1.7 ps to the middle of the
+(the plan's figure, which counts the Miller share), 6.25 pF in all. At typical values
+the feed from the array through the TopVia1 drop to the spine's centre, now 16 um wide
+for its current (Electromigration), is 0.17 ohm and costs 1.1 ps, the spine 0.62 ps and
+a row's bars 0.82 ps, so the farthest finger is reached after 2.51 ps against the budget
+of 5 ps, and after 4.2 ps at the high-end values and 85 C. The gate resistance is that
+delay over the load, 0.402 ohm at typical values (0.604 ohm in release 3, with an 8 um
+feed). Each finger's own
+poly (538 ohm end to end, contacted at both ends) adds 1.7 ps to the middle of the
 finger, which belongs to the device and is the same for every finger.
 
-The three values go to the top level as ``r_core_drain``, ``r_core_source`` and
-``r_core_gate`` (build/layout/pa_core_wires.spice, from ``make layout``).
+The gate's resistance carries the gate's RF current, which flows from Cc's top plate
+into the fingers. It therefore sits inside the reduced netlist, as ``Rgate_feed`` from
+the gate port, which is Cc's top plate and where the bias divider connects, to an inner
+net ``gate_fingers`` that holds the gates of the switch's fingers and their coupling
+capacitance to drain and VSS. The top level keeps only the drain and source resistors,
+and a zero-volt source from the divider's net to the core's gate port, which keeps the
+net ``core_gate`` that the model bench reads. signoff's pex check reads the value of
+every resistor in the extracted netlist. It refused ``{r_core_gate}`` ("cannot read the
+value") and a model name in the value's place, and accepted a number with instance
+parameters after it, so the reduced netlist gives 0.40207 ohm with
+``tc1={r_core_gate_tc1} scale={r_core_gate_scale}``, and pex reports it as one resistor of
+wiring. LVS matches Magic's own extraction and is not affected.
 
 Electromigration
 ~~~~~~~~~~~~~~~~
 
-We size the metal by the maximum current densities of the SG13G2 Process Specification,
+We hold the metal to the maximum current densities of the SG13G2 Process Specification,
 section 2.15 (11 years at 105 C): 0.36 mA for a Metal1 line of 0.16 to 0.36 um, 0.6 mA
 for a Metal2 line of 0.2 to 0.3 um, 2 mA/um for wider Metal2 to Metal5, 15 and 16 mA/um
-for TopMetal1 and TopMetal2, and 0.4, 1.4 and 10 mA a cut for Via1 to Via4, TopVia1 and
-TopVia2. The drain's RMS current at ff was not simulated. We take it from the plan's
-0.25 A peak and the ideal Class-E switch current, whose RMS is 1.54 times and peak
-2.86 times its mean, which gives 0.134 A RMS. The plan's drain power at ff and 0.35 V
-(22 mW, so 63 mA mean and 97 mA RMS) stays below that.
+for TopMetal1 and TopMetal2, 0.3 mA a contact, and 0.4, 1.4 and 10 mA a cut for Via1 to
+Via4, TopVia1 and TopVia2. The currents come from a pa run at ff, -40 C (the highest
+currents of the five corners), in which ``scripts/core_em.py`` puts a zero-volt source
+in series with the drain and source of each merged device of the reduced core and with
+the core's drain and VSS ports, and takes RMS, mean and peak over the 40 periods before
+en falls. The specification's limits are for DC, and we hold the RMS current to them,
+as the earlier estimate did. A stripe's Metal1 and Metal2 share its current by their
+conductance (0.51 in Metal1), and a stripe is worst where it meets its own bar, past
+which 0.53 of its current flows in the switch and 0.28 in the last stage.
 
-=========================================  =================
-Part at 0.134 A RMS                        Share of limit
-=========================================  =================
-Stripe, Metal1 and Metal2 at the bar edge  0.59
-Via2 crossing                              0.26
-Row bars, Metal3 to Metal5                 0.53
-Bus, TopMetal1 and TopMetal2               0.07
-=========================================  =================
+==================  =========  =========  =========  ==========  ==========  ===========
+Path                RMS (mA)   Mean (mA)  Peak (mA)  Stripes     Rows        Bar's edge
+==================  =========  =========  =========  ==========  ==========  ===========
+Switch drain        89.0       64.1       137        13 a row    10          0.53
+Switch source       89.0       64.1       164        13 a row    10          0.53
+Stage NMOS drain    42.1       16.9       131        13          1           0.28
+Stage NMOS source   44.6       16.9       137        12          1           0.28
+Stage PMOS drain    35.0       16.5       110        13 a row    2           0.28
+Stage PMOS source   38.5       16.5       119        12 a row    2           0.28
+Drain port          91.9       64.1       137
+VSS port            106.7      80.9       152
+Cc and out bus      51.9       0.4        124
+Gate feed           43.4       0.0        103
+==================  =========  =========  =========  ==========  ==========  ===========
+
+An inner stripe takes the current of two fingers. The table gives each part's current
+and its share of the limit, by RMS and by mean (``make layout`` writes every part to
+``build/layout/pa_core_wires.txt``; contacts and Via1 are at most 0.43 of their limits
+and are left out here).
+
+====================================  ==========  ==========  =========  ==========
+Part                                  Limit (mA)  RMS (mA)    RMS share  Mean share
+====================================  ==========  ==========  =========  ==========
+Switch stripe, Metal1                 0.36        0.191       0.53       0.38
+Switch stripe, Metal2                 0.6         0.183       0.31       0.22
+Switch stripe, Via2                   0.4         0.065       0.16       0.12
+Switch bar, Metal3 to TopMetal1       91          8.9         0.10       0.07
+Stage NMOS stripe, Metal1             0.36        0.528       1.47       0.55
+Stage NMOS stripe, Metal2             0.6         0.508       0.85       0.32
+Stage NMOS stripe, Via2               0.4         0.350       0.88       0.35
+Stage NMOS source bar                 75          44.6        0.59       0.22
+Stage NMOS drain bar, each end        39.4        21.0        0.53       0.21
+Stage PMOS stripe, Metal1             0.36        0.228       0.63       0.27
+Stage PMOS stripe, Metal2             0.6         0.219       0.37       0.16
+Stage PMOS source bar                 75          19.2        0.26       0.11
+Drain and VSS buses                   1110        106.7       0.10       0.07
+Out bus, Metal3 to Metal5             60          51.9        0.86       0.01
+Gate feed, Metal1 and Metal2          48          43.4        0.90       0.00
+Gate spine, each half                 24          21.7        0.90       0.00
+Gate row feed, Metal2, each           2.46        2.17        0.88       0.00
+====================================  ==========  ==========  =========  ==========
+
+The switch holds with room, and so does every bar and bus. The last stage's NMOS stripes
+do not: their Metal1 carries 1.47 times its limit by RMS (1.38 on the drain side),
+though 0.55 by mean. Release 3's reading of the same kind of run, about 36 mA RMS in the
+NMOS row against a 25 mA bar, was right about the bars, which TopMetal1 and the
+quartered layout now hold, but the stripes were the larger problem: with the bars over
+halves of the row their Metal1 was at 2.7 times its limit. Quartering the bars brought
+that to 1.47. A stripe is 0.26 um of Metal1 and 0.2 um of Metal2 at 0.51 um pitch, so it
+cannot be widened. Our first try at a third stripe metal under quartered bars failed DRC
+(Layout failures), and we did not find another arrangement in this release. Holding the
+NMOS stripes by RMS needs fingers under about 7 um with quartered bars, and bars that
+still carry the row's current over the shorter row, which this release does not draw. The gate's and Cc's currents are purely capacitive, with a mean
+of zero, and are held by RMS too. The specification gives no RMS limit for heating.
 
 Extraction and the reduced netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Magic extracts 322 MOS fingers and the 30 MIM units. The reduced netlist merges the
-fingers that share all four nets into three devices with ng (250, 48 and 24), sums w
-and the junction areas and perimeters, and keeps every capacitor. Magic's drain and
-source names vary from finger to finger, so the side on the bulk's net is taken as the
-source and the areas are swapped with it. Every merged device gets ``pre_layout=0``, as
-signoff gives Magic's own devices, because the wiring's capacitance is now in the
-netlist. The wiring capacitance is 2188 fF (pa_core.wiring_fF of ``signoff run
-signoff/pa_core.toml``).
+fingers that share all four nets into one 10 um finger with m (m = 250, 48 and 24), and
+keeps every capacitor. A device with ng would not do: the kit's sg13_lv cards set the
+outer fringe to cfrw = 2e-16/ng, so one device with ng keeps 1/ng of the fringe that its
+fingers have apart, while m multiplies the whole finger, fringe and mismatch alike.
+Magic's drain and source names vary from finger to finger, so the side on the bulk's
+net is taken as the source. Every merged device gets ``pre_layout=0``, as signoff gives
+Magic's own devices, because the wiring's capacitance is now in the netlist. The margin
+view (``--pre-layout 1``) is the same merge at ``pre_layout=1``.
+
+Junction areas and perimeters come from the drawing, not from Magic's extraction of
+pa_core. Magic's hierarchical extraction gives the first row of each device cell its
+exact areas and lumps the other rows onto one finger, 382 um² of switch drain against
+490 um² drawn, and 148.6 um² against 97.2 um² on the PMOS output side, with zero areas
+and perimeters on the other fingers. After extraction the layout script reads Magic's
+extraction of each generated device cell on its own, where every finger has its exact
+share of its two stripes, adds the shares into whole stripes and writes
+``build/layout/pa_core.geometry``: each row with its model, w, l, gate and bulk, and its
+stripes west to east with their net, area and perimeter. The reducer gives each finger
+half of a stripe between two fingers and the whole of an end stripe, checks that every
+set of nets has exactly as many fingers drawn as extracted, and sets each merged
+device's areas to the drawn sums over m. It then reads the netlist it wrote back and
+fails if any device kind's junction area or perimeter on any net differs from the sum
+of its drawn stripes by more than 1 %. The per-finger view takes each finger's own
+shares from the same geometry, so no finger has a zero perimeter.
+
+=====================  ===============  ==================  ==================  ==================
+Side                   Drawn (um², um)  Merged device       Release 3 merge     Schematic
+=====================  ===============  ==================  ==================  ==================
+Switch drain           490, 2698        1.96p, 10.79u x250  382 um²             475 um², 2595 um
+Switch source          490, 2698        1.96p, 10.79u x250                      478 um², 2616 um
+Stage output, PMOS     97.2, 539.4      2.025p, 11.24u x48  148.6 um²           91.2 um², 498 um
+Stage output, NMOS     48.6, 269.7      2.025p, 11.24u x24                      45.6 um², 249 um
+=====================  ===============  ==================  ==================  ==================
+
+The wiring capacitance is 2329 fF (pa_core.wiring_fF of ``signoff run
+signoff/pa_core.toml``), 141 fF more than in release 3, mostly the TopMetal1 on the
+switch's bars and the wider gate feed.
 
 =================  ==============
 Nets               Wiring (fF)
 =================  ==============
-drain, VSS         990
-gate, VSS          384
-out, VSS           333
-out, VDDG          175
+drain, VSS         1061
+gate, VSS          407
+out, VSS           350
+out, VDDG          201
 gate, out          134
-gate, drain        55
-drive, VDDG        50
-drive, VSS         43
-drive, out         16
+gate, drain        57
+drive, VDDG        49
+drive, VSS         42
+drive, out         17
 VDDG, VSS          9
 =================  ==============
 
 Most of the drain's wiring capacitance is the interleaved drain and source stripes of
-the switch.
+the switch. The gate's capacitance to drain and VSS sits on ``gate_fingers``, inside the
+gate feed, and its capacitance to out on Cc's side.
 
-The netlisting convention alone moves the figures, so we compared three views of the
-same core once at tt, each with the core's port resistances in the top level and the
-release 1 load network (``signoff sim signoff/silepa.toml pa --corner tt --samples 0``,
-with ``--schematic`` for the first and ``-D core_view=per_finger`` for the second, which
-keeps Magic's 322 fingers apart). CPU time is ngspice's user time for one run.
+Release 3 compared three views of the same core once at tt, each with the core's port
+resistances in the top level and the release 1 load network (``signoff sim
+signoff/silepa.toml pa --corner tt --samples 0``, with ``--schematic`` for the first and
+``-D core_view=per_finger`` for the second). CPU time is ngspice's user time for one run.
 
 =====================  ========  ==========  ======  ========  ========  =========
 Core netlist           Pout      Drain eff.  PAE     Total     h2        CPU
 =====================  ========  ==========  ======  ========  ========  =========
 Schematic              10.36     46.4 %      23.6 %  45.8 mW   -23.8     2 min 24 s
 Extracted, per finger  9.94      46.5 %      20.6 %  47.6 mW   -26.3     19 min 33 s
-Extracted, reduced     10.28     47.5 %      24.6 %  43.1 mW   -24.5     2 min 28 s
+Extracted, ng merge    10.28     47.5 %      24.6 %  43.1 mW   -24.5     2 min 28 s
 =====================  ========  ==========  ======  ========  ========  =========
 
-The per-finger netlist loses 0.35 dB and 4 points of PAE against the reduced one,
-although both hold the same capacitors. That is the kit model's treatment of separate
-fingers against one device with ng, the effect finding 17 of the design review
-describes, and it is not a layout effect. The reduced netlist keeps a pa run at about
-the schematic's CPU time. Against the schematic, the extracted core gives 0.08 dB less
-output and 2.7 mW less total power. The merged devices differ from the schematic's in
-their junction areas, taken from the layout, and in ``pre_layout=0``; we have not run the
-two apart.
+We read the per-finger view's 0.35 dB and 4 points of PAE as the kit model's treatment
+of separate fingers, and took the merged view as the reference. That was the wrong way
+round. The merged view was the outlier: one device with ng = 250 keeps 1/250 of the
+outer fringe (cfrw = 2e-16/ng in the kit's card), so the switch lacked about 0.5 pF on
+its gate and 0.5 pF on its drain, and each last-stage device about 47 fF. 250 um at tt
+holds 0.268 pC of gate charge over 0 to 1.2 V as one device with ng = 25, 0.383 pC as 25
+fingers (apart, or one finger with m = 25) and 0.392 pC as the schematic's ng = 25 at
+``pre_layout=1``. The per-finger view was also hurt by Magic's junction areas, with nine
+of ten switch rows on fingers of zero area and perimeter.
+
+The merge with m and the drawn junctions must give the per-finger view's figures within
+0.01 dB of output power, 0.1 point of PAE, 0.1 mW of total power and 1 % of the charge
+bench's gate and drain charge. Both views below are the committed core, netlist and
+network (``signoff sim signoff/silepa.toml pa --corner CORNER --samples 0``, with ``-D
+core_view=per_finger`` for the per-finger rows; charges from ``signoff sim
+signoff/pa_core.toml charge --corner tt`` with and without the same option). CPU time is
+the user time of the whole ``signoff sim`` command under ``/usr/bin/time``, with other
+runs sharing the machine.
+
+=============  ========  ============  ==========  =========  ==========  ========  ===========
+View           Corner    Pout (dBm)    Drain eff.  PAE        Total (mW)  Vpeak     CPU
+=============  ========  ============  ==========  =========  ==========  ========  ===========
+Merged, m      tt        10.0778       44.988 %    20.889 %   48.471      1.3069    63 s
+Per finger     tt        10.0777       44.989 %    20.889 %   48.471      1.3070    9 min 5 s
+Merged, m      ss_hot    8.7439        32.591 %    18.882 %   39.436      1.2010    55 s
+Per finger     ss_hot    8.7409        32.590 %    18.873 %   39.427      1.2011    7 min 10 s
+=============  ========  ============  ==========  =========  ==========  ========  ===========
+
+=============  ========  ===============  ===============
+View           Corner    Drain (pC)       Gate (pC)
+=============  ========  ===============  ===============
+Merged, m      tt        3.27240          4.37912
+Per finger     tt        3.27243          4.37926
+Merged, m      ss_hot    3.30496          4.23142
+Per finger     ss_hot    3.30496          4.23142
+=============  ========  ===============  ===============
+
+Every target holds. At tt the two views agree to 0.0001 dB, 0.001 point of drain
+efficiency and 0.0001 mW, and at ss_hot to 0.003 dB, 0.009 point of PAE and 0.010 mW.
+The charges agree within 0.004 %. We have not traced the 0.003 dB at ss_hot, which is
+well inside the target. The merged view keeps a pa run at about an eighth of the
+per-finger view's CPU time. At ss_hot release 3 gave 9.20 dBm, 39.0 % and 22.4 % with the
+ng merge and 8.82 dBm, 33.7 % and 19.4 % per finger. Both views now give figures near
+that per-finger view, but the core now also carries the high-end wiring at ss_hot, the
+re-centred Csh and the new straps, so the figures do not compare one for one.
+
 
 Sign-off of the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/pa_core.toml`` passes DRC (the kit's KLayout deck, no violation),
-LVS (33 devices and 6 ports), pex, the core row at tt, ss_hot and ff_cold, and the planted
-layout fault (a missing TopVia1 array in the gate feed, which LVS refuses). The whole run
-takes about 50 s on the shared machine, and ``make layout`` about 7 s from a clean build.
+LVS (33 devices and 6 ports), pex (2329 fF and the gate feed's resistor), the core row at
+tt, ss_hot and ff_cold, and the planted layout fault (a missing TopVia1 array in the gate
+feed, which LVS refuses). The whole run takes about two minutes on the shared machine,
+and ``make layout`` about 10 s from a clean build. The configuration's corners carry the
+metal parameter of the locked corners (0 at tt, 1 at ss_hot, -1 at ff_cold), and
+``-D core_view=per_finger`` runs its benches on Magic's fingers kept apart.
 
 The core bench (``benches/core.sp``) drives pa_core from a 10 ohm source, the estimate of
 the second driver stage (9.4 ohm for its 80 um NMOS and 9.9 ohm for its 200 um PMOS at tt
@@ -262,38 +428,51 @@ from the device figures). The main divider is written in as pa_bias's rsil legs 
 the cut switch, and the drain sits on 6.5 ohm from the drain rail. The drive rests high,
 which leaves the last stage's output low, starts at 1 ns and runs to 60 ns, more than
 five divider time constants of about 9 ns. The row holds the gate's swing over the last
-five periods to at least 1.02 V.
+five periods to at least 1.02 V. The bench reads the gate port, which is Cc's top plate,
+so the fingers see the swing less the gate feed's drop.
 
 ==========  ==============  ==============  ==============
 Corner      Gate low (V)    Gate high (V)   Swing (V)
 ==========  ==============  ==============  ==============
-tt          0.077           1.236           1.159
-ss_hot      0.055           1.121           1.066
-ff_cold     0.099           1.347           1.248
+tt          0.087           1.224           1.137
+ss_hot      0.063           1.098           1.035
+ff_cold     0.113           1.333           1.219
 ==========  ==============  ==============  ==============
 
-On the schematic at tt the swing is 1.164 V (``signoff sim signoff/pa_core.toml core
---corner tt --schematic``). With only 10 of the 30 Cc units, a schematic copy gave 1.003 V
-at tt, below the limit, so the row catches a broken array.
+Release 3 gave 1.066 V at ss_hot. The fingers' full fringe and the drawn junctions load
+the gate more, so the margin at ss_hot is now 15 mV. On the schematic at tt the swing is
+1.164 V (``signoff sim signoff/pa_core.toml core --corner tt --schematic``). With only 10
+of the 30 Cc units, a schematic copy gave 1.003 V at tt, below the limit, so the row
+catches a broken array.
 
 Drain charge for Csh
 ~~~~~~~~~~~~~~~~~~~~
 
 The drain charge over a 0 to 1.2 V ramp, with every other port at 0 V, comes from
 ``benches/core_charge.sp`` (``signoff sim signoff/pa_core.toml charge --corner tt``, with
-and without ``--schematic``).
+and without ``--schematic``). The same bench gives the switch's gate charge over a 0 to
+1.2 V ramp of the gate port, with Cc's bottom plate ramped alongside so that Cc holds no
+charge. We re-centre Csh by charge rather than by adding capacitances, because the
+schematic already counts the junction through ad and pd. The MIM part of Csh is cut or
+grown by the difference between the extracted and the schematic core, so that the drain
+node keeps the schematic design's charge.
 
-==================  ==============  ==========================
-Netlist             Charge (pC)     Equivalent capacitance (pF)
-==================  ==============  ==========================
-Schematic           1.652           1.377
-Extracted, reduced  2.487           2.073
-Difference          0.835           0.696
-==================  ==============  ==========================
+=============================  ==========  ==========  ==========  ============  ==========
+Netlist, tt                    Drain (pC)  Drain (pF)  Csh square  Csh MIM (pF)  Gate (pC)
+=============================  ==========  ==========  ==========  ============  ==========
+Schematic                      1.652       1.377       45 um       3.04          3.875
+Extracted, release 3           2.487       2.073       39.5 um     2.35
+Extracted, m and drawn areas   3.272       2.727       33.56 um    1.69          4.379
+=============================  ==========  ==========  ==========  ============  ==========
 
-The MIM part of Csh in pa_load was cut by this 0.70 pF, from a 45 um to a 39.5 um square
-of cap_cmim (3.05 pF to 2.35 pF at typical), and the drain's 0.2 pF wire load in pa_load
-was removed, since the extraction now carries the bus.
+Against release 3 the extracted drain holds 0.785 pC more: the fingers' full outer
+fringe, the drawn junctions (490 um² against 382 um²) and the TopMetal1 on the bars. The
+difference from the schematic is now 1.620 pC, 1.350 pF, so the MIM part of Csh went
+from a 39.5 um to a 33.56 um square of cap_cmim (2.35 pF to 1.69 pF at typical, by the
+kit's 1.5 fF/um² and 0.04 fF/um). The switch's gate charge is 4.379 pC with its wiring,
+13 % over the schematic's 3.875 pC, of which the gate's 0.46 pF of wiring to drain and
+VSS holds about 0.56 pC. The drain's 0.2 pF wire load in pa_load stays removed, since
+the extraction carries the bus.
 
 Layout failures
 ~~~~~~~~~~~~~~~
@@ -318,6 +497,35 @@ Merged switch written the wrong way round
    of the majority, 130 fingers against 120, which put the switch's drain on VSS. It was
    the same device electrically, but the drain junction then sat on the source. Fix: the
    side on the bulk's net is the source.
+
+Last stage's bars over their current limit
+   The last stage's rows had the switch's bars, Metal3 to Metal5 over half a row, 25 mA
+   for the NMOS row against about 44 mA RMS at ff, -40 C. Their stripes carried 0.53 of a
+   stripe's current past the bar's edge, 2.7 times Metal1's limit. Fix: TopMetal1 on the
+   bars, and the drain's bars over both ends of each row with the source's over its
+   middle. The bars now hold, and the NMOS stripes' Metal1 is still over, see
+   Electromigration.
+
+Partly overlapping via fields broke the cut grid
+   The first quartered stage rows had Metal3 over each stripe with Via3 only where it met
+   its own bar, under a Via4 field over the whole bar, and then Via3 and Via4 fields that
+   reached into the out bus's own fields. Magic cuts each piece of a partly overlapping
+   via field on its own grid, and KLayout found 4400 Via3 and Via4 spacing errors (V3.b,
+   V4.b) at the row's centre. Fix: the stage's bars are built as the switch's are, with
+   the via fields inside the row, and the bars' metal alone reaching into the bus and
+   rails.
+
+Gate feed over its current limit
+   The gate's RF current, 43 mA RMS at ff, -40 C from Cc into the fingers, ran through
+   an 8 um feed of Metal1 and Metal2 (24 mA) and 0.88 um Metal2 feeds into each row
+   (1.76 mA against 2.2 mA). Fix: a 16 um feed and 1.23 um row feeds, which also took the
+   gate's resistance from 0.60 to 0.40 ohm at typical values.
+
+Gate resistance outside the gate's RF path
+   Release 3 put the gate's 0.6 ohm in the top level between the bias divider and the
+   core's gate port, where only the divider's current flows. Fix: the resistor is in the
+   reduced netlist between Cc's top plate and the switch's fingers (Interconnect
+   resistance).
 
 Stress margin
 -------------
@@ -398,8 +606,8 @@ Driver, P/N        50/20 um and 200/80 um             50/20 um and 200/80 um
 
 On the schematic core the drain node holds about 4.7 pF at tt (the MIM, the 0.2 pF wire
 load and about 1.5 pF of switch), which resonates with Lfeed near 1.5 f0. With the drawn
-core the Csh square was cut to 39.5 um by the extra drain charge of the extraction, and
-the wire load was removed (Drain charge for Csh).
+core the Csh square was cut by the extra drain charge of the extraction, to 39.5 um in
+release 3 and to 33.56 um now, and the wire load was removed (Drain charge for Csh).
 
 The loss split comes from ``make switch-loss``, which runs ``scripts/switch_loss.py``.
 The script writes a copy of the pa bench with zero-volt sources in the switch's drain
@@ -462,8 +670,8 @@ at ff, -40 C. With the trap as well, the switch loses 0.24 to 0.66 mW less than 
 release 1, and the drain efficiency is higher at every corner except ss, -40 C, where it
 is 0.4 points lower.
 
-The same bench on the extracted core, with Csh cut to 39.5 um and the drain's wire load
-removed, gives the table below (``make switch-loss`` on the committed design). The pa
+The same bench on release 3's extracted core, with Csh cut to 39.5 um and the drain's wire
+load removed, gave the table below (``make switch-loss`` on the committed design). The pa
 figures agree with the sign-off run to the digits shown. The drain now comes down
 further before turn-on at every corner, and the turn-on loss is under 0.1 mW. Most of
 the switch's loss is conduction, which includes the slow turn-off at ss.
@@ -501,7 +709,7 @@ Drain-rail MIM and decoupling
 
 Every cap_cmim in pa_load is now at most 75 um square, inside the kit's 5625 um² per
 device (MIM.g), and repeated as instances rather than multiplied. Csh in the table is
-the 39.5 um square cut for the drawn core (``make mim`` gives the areas). The rail bypass and
+the 33.56 um square cut for the drawn core (``make mim`` gives the areas). The rail bypass and
 the damping bank each went from 14 squares of 100 um to 25 squares of 75 um (211 pF,
 against 210 pF before), and C0 from one 97 um square to two of 68.6 um. The damping
 resistor is unchanged.
@@ -511,11 +719,11 @@ MIM in pa_load     Release 1 (um²)   Now (um²)
 =================  ================  ================
 Rail bypass        140,000           140,625
 Damping bank       140,000           140,625
-Csh                3,481             1,560
+Csh                3,481             1,126
 C0                 9,409             9,412
 Cm                 2,663             1,877
 2 f0 trap          none              589
-Total              295,553           294,688
+Total              295,553           294,254
 =================  ================  ================
 
 We tried a smaller rail decoupling once: 12 units in each bank (101 pF each, 149,100 um²

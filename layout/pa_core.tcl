@@ -446,10 +446,10 @@ puts $report "finger poly [format %.0f $poly_ohm] ohm end to end, [format %.2f [
 # is held to them. A stripe's Metal1 and Metal2 share its current by their conductance,
 # and a stripe is worst where it meets its own bar.
 set em_current {
-    rms {switch_drain 88.97 switch_source 89.02 drain_port 91.90 source_port 106.63
-        stage_n_drain 41.85 stage_n_source 44.39 stage_p_drain 34.88 stage_p_source 38.34 out 51.65 gate 43.19}
-    mean {switch_drain 64.06 switch_source 64.06 drain_port 64.07 source_port 80.87
-        stage_n_drain 16.81 stage_n_source 16.81 stage_p_drain 16.41 stage_p_source 16.41 out 0.40 gate 0.01}
+    rms {switch_drain 88.97 switch_source 89.01 drain_port 91.91 source_port 106.68
+        stage_n_drain 42.05 stage_n_source 44.58 stage_p_drain 35.03 stage_p_source 38.49 out 51.90 gate 43.44}
+    mean {switch_drain 64.05 switch_source 64.05 drain_port 64.05 source_port 80.90
+        stage_n_drain 16.85 stage_n_source 16.85 stage_p_drain 16.45 stage_p_source 16.45 out 0.40 gate 0.01}
 }
 set em_limit {m1_line 0.36 m2_line 0.6 mx 2.0 tm1 15.0 tm2 16.0 cont 0.3 via 0.4}
 proc limit {key} { global em_limit; return [dict get $em_limit $key] }
