@@ -157,9 +157,9 @@ TopMetal2                    11 / 15 / 7              TopVia2, 1.1 / 2.2 / 0.5  
 The sheet coefficients are those of the SG13G2 Process Specification (Rev. 1.2, section
 2.13). The specification gives none for contacts and vias (section 2.14), and neither do
 the kit's extraction tech or its ITF file, so each via level takes the coefficient of the
-metal above it. Each path's resistance is linear in every sheet and cut value, so we
-write it as its value at 27 C with a coefficient from the 27 C and 85 C results, which
-is exact at both temperatures and extrapolates to -40 C.
+metal above it. We write each path as its value at 27 C with a coefficient from the
+27 C and 85 C results, which is exact at both temperatures and extrapolates to -40 C.
+The paths are sums and parallel combinations of the layers, so that is close to linear.
 
 ``build/layout/pa_core_wires.spice`` gives each path as its typical value at 27 C
 (``r_core_drain_typical`` and the others), a scale for the corner's metal and a tc1 about
@@ -185,11 +185,11 @@ stripes, 0.0014 ohm of bars and 0.0077 ohm of bus. A stripe is 2.86 ohm there, o
 20/24 ohm is Via1 and 20/11 ohm Via2, so the stripes alone are 0.0265 ohm at 85 C. Via2
 can only land where a stripe meets its own net's bar, about half the stripe's length,
 and a 0.2 um stripe at 0.51 um pitch holds one column of cuts, so more Via2 cuts were
-worth 10 % of that term (10 to 11 cuts). With no Via2 resistance at all the drain would
-still be 0.027 ohm at 85 C. Holding 0.05 ohm needs a second column of Via1 and Via2 in
-every stripe, which needs wider source and drain regions (the generator's ``ccols 2``,
-about 0.85 um pitch and 0.3 pF more drain junction), and then a lower bus resistance
-as well. That is a redraw of the switch that this release does not make. The TopMetal1
+worth 10 % of that term (10 to 11 cuts). Without Via2 the drain would be 0.021 ohm at
+85 C, so the budget leaves Via2 about 0.004 ohm, some 40 cuts a stripe, four times what
+half a stripe holds in one column. A second column of Via1 and Via2 in every stripe
+needs wider source and drain regions (the generator's ``ccols 2``), and by our estimate
+still leaves the pair near 0.051 ohm unless the bus's resistance comes down as well. That is a redraw of the switch that this release does not make. The TopMetal1
 on the bars took the bars from 0.0038 to 0.0014 ohm at the high-end values. Run at
 ss_hot with the high-end values, the pa bench gives 8.74 dBm and 32.6 % drain
 efficiency (see Extraction and the reduced netlist), so every row still holds.
@@ -202,9 +202,8 @@ for its current (Electromigration), is 0.17 ohm and costs 1.1 ps, the spine 0.62
 a row's bars 0.82 ps, so the farthest finger is reached after 2.51 ps against the budget
 of 5 ps, and after 4.2 ps at the high-end values and 85 C. The gate resistance is that
 delay over the load, 0.402 ohm at typical values (0.604 ohm in release 3, with an 8 um
-feed). Each finger's own
-poly (538 ohm end to end, contacted at both ends) adds 1.7 ps to the middle of the
-finger, which belongs to the device and is the same for every finger.
+feed). Each finger's own poly (538 ohm end to end, contacted at both ends) adds 1.7 ps to
+the middle of the finger, which belongs to the device and is the same for every finger.
 
 The gate's resistance carries the gate's RF current, which flows from Cc's top plate
 into the fingers. It therefore sits inside the reduced netlist, as ``Rgate_feed`` from
@@ -282,13 +281,15 @@ do not: their Metal1 carries 1.47 times its limit by RMS (1.38 on the drain side
 though 0.55 by mean. Release 3's reading of the same kind of run, about 36 mA RMS in the
 NMOS row against a 25 mA bar, was right about the bars, which TopMetal1 and the
 quartered layout now hold, but the stripes were the larger problem: with the bars over
-halves of the row their Metal1 was at 2.7 times its limit. Quartering the bars brought
-that to 1.47. A stripe is 0.26 um of Metal1 and 0.2 um of Metal2 at 0.51 um pitch, so it
-cannot be widened. Our first try at a third stripe metal under quartered bars failed DRC
-(Layout failures), and we did not find another arrangement in this release. Holding the
-NMOS stripes by RMS needs fingers under about 7 um with quartered bars, and bars that
-still carry the row's current over the shorter row, which this release does not draw. The gate's and Cc's currents are purely capacitive, with a mean
-of zero, and are held by RMS too. The specification gives no RMS limit for heating.
+halves of the row, the same reckoning puts their Metal1 at 2.7 times its limit.
+Quartering the bars brought that to 1.47. A stripe is 0.26 um of Metal1 and 0.2 um of
+Metal2 at 0.51 um pitch, so it cannot be widened. Our first try at a third stripe metal
+under quartered bars failed DRC (Layout failures), and we did not find another
+arrangement in this release. Holding the NMOS stripes by RMS needs fingers under about
+7 um with quartered bars, and bars that still carry the row's current over the shorter
+row, which this release does not draw. The gate's and Cc's currents are purely
+capacitive, with a mean of zero, and are held by RMS too. The specification gives no RMS
+limit for heating.
 
 Extraction and the reduced netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -368,10 +369,10 @@ We read the per-finger view's 0.35 dB and 4 points of PAE as the kit model's tre
 of separate fingers, and took the merged view as the reference. That was the wrong way
 round. The merged view was the outlier: one device with ng = 250 keeps 1/250 of the
 outer fringe (cfrw = 2e-16/ng in the kit's card), so the switch lacked about 0.5 pF on
-its gate and 0.5 pF on its drain, and each last-stage device about 47 fF. 250 um at tt
-holds 0.268 pC of gate charge over 0 to 1.2 V as one device with ng = 25, 0.383 pC as 25
-fingers (apart, or one finger with m = 25) and 0.392 pC as the schematic's ng = 25 at
-``pre_layout=1``. The per-finger view was also hurt by Magic's junction areas, with nine
+its gate and 0.5 pF on its drain, and each last-stage device about 47 fF. The review of
+release 3's core measured, on small device decks at tt, 0.268 pC of gate charge over 0
+to 1.2 V for 250 um as one device with ng = 25, 0.383 pC as 25 fingers (apart, or one
+finger with m = 25) and 0.392 pC as the schematic's ng = 25 at ``pre_layout=1``. The per-finger view was also hurt by Magic's junction areas, with nine
 of ten switch rows on fingers of zero area and perimeter.
 
 The merge with m and the drawn junctions must give the per-finger view's figures within
