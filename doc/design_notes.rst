@@ -440,8 +440,9 @@ ss_hot      0.063           1.098           1.035
 ff_cold     0.113           1.333           1.219
 ==========  ==============  ==============  ==============
 
-Release 3 gave 1.066 V at ss_hot. The fingers' full fringe and the drawn junctions load
-the gate more, so the margin at ss_hot is now 15 mV. On the schematic at tt the swing is
+Release 3 gave 1.066 V at ss_hot, and the margin there is now 15 mV. The switch's gate
+now holds its fingers' whole outer fringe, about 0.5 pF more against Cc than the ng
+merge had. On the schematic at tt the swing is
 1.164 V (``signoff sim signoff/pa_core.toml core --corner tt --schematic``). With only 10
 of the 30 Cc units, a schematic copy gave 1.003 V at tt, below the limit, so the row
 catches a broken array.
