@@ -80,6 +80,8 @@ def read_geometry(text):
             continue
         try:
             if words[0] == "row" and len(words) == 8:
+                if words[1] in rows:
+                    raise ValueError
                 values = dict(word.split("=", 1) for word in words[3:])
                 rows[words[1]] = {"model": words[2], "w": float(values["w"]) * 1e-6,
                                   "l": float(values["l"]) * 1e-6, "fingers": int(values["fingers"]),

@@ -105,6 +105,7 @@ def test_a_finger_count_that_differs_from_the_drawing_fails(tmp_path):
     ("fingers=3", "fingers=three"),
     ("row r2 sg13_lv_nmos", "row r2 nokit_nmos"),
     ("stripe r2 0 d 3.4 20.68", "stripe r9 0 d 3.4 20.68"),
+    ("row r2 sg13_lv_nmos", "row r1 sg13_lv_nmos"),
 ])
 def test_a_garbled_geometry_fails(tmp_path, change):
     text = GEOMETRY.read_text()
