@@ -411,6 +411,28 @@ ng merge and 8.82 dBm, 33.7 % and 19.4 % per finger. Both views now give figures
 that per-finger view, but the core now also carries the high-end wiring at ss_hot, the
 re-centred Csh and the new straps, so the figures do not compare one for one.
 
+The pa bench on the committed core at the five corners (``signoff sim
+signoff/silepa.toml pa --corner CORNER --samples 0``, merged view, other blocks
+schematic):
+
+=======  ========  ======  ======  ========  ======  =======  =======  =======
+Corner   Pout      DE      PAE     Total     h2      Vpeak    Wake     Bias
+         (dBm)     (%)     (%)     (mW)      (dBc)   (V)      (ns)     (ns)
+=======  ========  ======  ======  ========  ======  =======  =======  =======
+tt       10.08     44.99   20.89   48.47     -39.4   1.307    19.3     45.3
+ss_hot   8.74      32.59   18.88   39.44     -28.9   1.201    20.9     53.5
+ss_cold  9.24      38.22   21.46   38.95     -29.1   1.186    21.0     53.3
+ff_hot   10.42     49.14   20.16   54.31     -31.8   1.408    18.6     44.2
+ff_cold  10.62     51.49   21.26   53.97     -31.6   1.398    18.6     44.2
+=======  ========  ======  ======  ========  ======  =======  =======  =======
+
+Every row of the pa bench holds. Against release 3's sign-off on the ng merge, the
+output is 0.27 dB lower at tt and 0.46 dB lower at ss_hot, PAE is 4.0 and 3.5 points
+lower, and the total power at tt is 5.1 mW higher. The drain efficiency's stretch row at
+tt (45 %) is now missed at 44.99 %. The peak at ff_hot, 1.408 V across the fast divider's
+transmission gate from source to bulk, is 8 mV over our own 0.1 V margin, though well
+under 1.5 V.
+
 
 Sign-off of the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
