@@ -72,10 +72,14 @@ device:
 switch-loss: all
 	$(PYTHON) scripts/switch_loss.py -j 2
 
-# AM-AM, AM-PM and harmonics from the model at tt over 0.05 to 0.4 V, with transistor points
-# at 0.15, 0.25, 0.33 and 0.35 V, as CSV in build/sweeps (model_tt.csv, transistor_tt.csv)
+# AM-AM, AM-PM and harmonics from the model over 0.05 to 0.4 V at every corner, with transistor
+# points at 0.15, 0.2, 0.25 and 0.35 V and the corner's own supply, as CSV in build/sweeps
+# (model_CORNER.csv, transistor_CORNER.csv), two corners at a time
+SWEEP_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+SWEEP_RUN ?= build/signoff/sweeps
+
 sweeps: all
-	SILEPA_SWEEPS=$(CURDIR)/build/sweeps signoff sim $(CONFIG) model --corner tt -j 1 --out build/signoff/sweeps
+	SILEPA_SWEEPS=$(CURDIR)/build/sweeps signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) -j 2 --out $(SWEEP_RUN)
 
 # datasheet table and curves, from a finished `make signoff` and `make sweeps`
 datasheet: venv

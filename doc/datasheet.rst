@@ -111,37 +111,59 @@ drawn core occupies 58,085 um² (292.76 um by 198.40 um); area is reported only.
 Model
 -----
 
-The Python model (``silepa/model.py``) solves one carrier period of the switch and the
-load network by shooting. The switch is its current table against gate and drain
-voltage, with the drain's own charge and the charge that the moving gate pushes into the
-drain. The network is pa_load's admittance and transfer to rf_out at DC and the first
-five harmonics, with its high-frequency shunt capacitance kept in the drain node. Every
-parameter comes from short runs that the model bench makes at the corner, on the same
-netlist (extracted core, other blocks schematic), and the bench compares the model with
-one transistor run of the whole amplifier at the corner's drain supply. The figures
-below come from that bench in the sign-off run above (``model``, printed in
-``build/signoff/silepa/spec/model/CORNER/command.log``):
+The Python model (``silepa/model.py``) solves one carrier period of the switch's gate
+and drain together by shooting. The gate is driven by the last stage and Cc, seen as a
+source with its impedance at DC and the first five harmonics, and loaded by the switch's
+gate charge against gate and drain voltage, so the gate follows the drain supply through
+the switch's gate-drain charge. The switch is its current table and its drain charge
+against gate and drain voltage. The network is pa_load's admittance and transfer to
+rf_out at DC and the first five harmonics, with its high-frequency shunt capacitance kept
+in the drain node. Every parameter comes from short block runs that the model bench makes
+at the corner, on the same netlist (extracted core, other blocks schematic), and the bench
+compares the model with whole-amplifier transistor runs at the corner's own drain supply
+and at 0.2 V, a supply the model was not fitted on. The figures below are its printed
+figures (``spec/model/CORNER/command.log``). In this copy the two model tables and the
+supply sweep come from ``signoff sim signoff/silepa.toml model`` at all five corners and
+``make sweeps`` on the release 4 model, while the characteristics table above is still
+from the release 3 sign-off run.
 
 .. begin model agreement, written by scripts/datasheet.py
 
 =======  =================  ===========  ==========  ===========================  =====================
 Corner   Transistors (dBm)  Model (dBm)  Error (dB)  Drain eff., transistors (%)  Drain eff., model (%)
 =======  =================  ===========  ==========  ===========================  =====================
-tt       10.35              10.37        0.015       46.9                         47.0
-ss_hot   9.19               9.23         0.033       39.0                         39.2
-ss_cold  9.42               9.45         0.031       40.2                         40.4
-ff_hot   10.56              10.58        0.014       50.7                         50.8
-ff_cold  10.71              10.72        0.013       52.2                         52.3
+tt       10.00              9.99         0.007       46.3                         46.3
+ss_hot   8.91               8.90         0.015       34.0                         34.1
+ss_cold  9.28               9.24         0.034       39.8                         39.5
+ff_hot   10.30              10.29        0.009       50.1                         49.9
+ff_cold  10.44              10.42        0.015       52.1                         52.2
 =======  =================  ===========  ==========  ===========================  =====================
 
 .. end model agreement
 
-The worst error is the model_agreement row above. The model reads a little high at
-every corner, and the drain efficiency agrees within 0.2 points.
+The drain efficiency agrees within 0.3 points at every corner. At 0.2 V of drain the
+model gives the transistors' output power within 0.03 dB, and the table gives its AM-PM
+(the phase at 0.2 V less the phase at the corner's own supply) and second harmonic
+against theirs:
 
-``make sweeps`` runs the model over the drain supply at tt, with whole-amplifier runs at
-0.15 V, 0.25 V, 0.33 V and 0.35 V beside it (``build/sweeps/model_tt.csv`` and
-``transistor_tt.csv``, extracted core). The phase is that of the output fundamental
+.. begin model at 0.2 V, written by scripts/datasheet.py
+
+=======  =======================  =================  ========================  ==================  ===========  =====================  ===============  ==========
+Corner   Pout, transistors (dBm)  Pout, model (dBm)  AM-PM, transistors (deg)  AM-PM, model (deg)  Error (deg)  h2, transistors (dBc)  h2, model (dBc)  Error (dB)
+=======  =======================  =================  ========================  ==================  ===========  =====================  ===============  ==========
+tt       5.67                     5.67               -4.25                     -3.87               0.38         -40.6                  -40.6            0.00
+ss_hot   5.31                     5.29               -2.38                     -2.37               0.02         -29.3                  -29.5            0.14
+ss_cold  5.56                     5.53               -2.60                     -2.54               0.06         -30.0                  -30.1            0.14
+ff_hot   5.47                     5.47               -4.38                     -4.26               0.13         -32.5                  -32.4            0.02
+ff_cold  5.58                     5.57               -5.15                     -4.95               0.19         -32.6                  -32.6            0.03
+=======  =======================  =================  ========================  ==================  ===========  =====================  ===============  ==========
+
+.. end model at 0.2 V
+
+``make sweeps`` runs the model over the drain supply at every corner, with
+whole-amplifier runs at 0.15 V, 0.2 V, 0.25 V, 0.35 V and the corner's own supply beside
+it (``build/sweeps/model_CORNER.csv`` and ``transistor_CORNER.csv``, extracted core). The
+table and the curves below are the tt corner. The phase is that of the output fundamental
 against the 0.33 V run. The table gives VDRAIN in volts, output power (Pout) in dBm,
 drain efficiency (DE) in percent, phase in degrees and the harmonics at rf_out in dBc
 relative to the fundamental.
@@ -151,15 +173,15 @@ relative to the fundamental.
 ======  ==========  ================  ========  ==============  ===========  =================  ========  ========  ========  ========
 VDRAIN  Pout model  Pout transistors  DE model  DE transistors  Phase model  Phase transistors  h2 model  h3 model  h4 model  h5 model
 ======  ==========  ================  ========  ==============  ===========  =================  ========  ========  ========  ========
-0.05    -6.05                         51.7                      -25.0                           -40.1     -33.2     -43.7     -58.1
-0.10    -0.15                         47.4                      -11.9                           -39.6     -32.3     -47.2     -67.7
-0.15    3.42        3.45              47.0      47.6            -6.9         -6.2               -39.2     -31.9     -48.7     -64.3
-0.20    5.96                          47.0                      -4.1                            -39.0     -31.7     -49.4     -62.2
-0.25    7.93        7.92              47.0      47.1            -2.2         -1.9               -38.9     -31.5     -49.8     -61.0
-0.31    9.82                          47.0                      -0.5                            -38.8     -31.3     -50.0     -60.1
-0.33    10.37       10.35             47.0      46.9            0.0          0.0                -38.7     -31.3     -50.0     -59.9
-0.35    10.88       10.86             47.0      46.9            0.4          0.4                -38.7     -31.2     -50.1     -59.7
-0.40    12.05                         47.0                      1.4                             -38.6     -31.1     -50.1     -59.3
+0.05    -5.54                         65.6                      -30.4                           -40.0     -43.1     -43.1     -49.7
+0.10    -0.25                         50.3                      -13.6                           -41.0     -37.9     -46.1     -57.5
+0.15    3.19        3.19              47.9      47.9            -7.2         -7.7               -40.8     -36.1     -47.6     -65.0
+0.20    5.67        5.67              47.1      47.1            -3.9         -4.3               -40.6     -35.2     -48.5     -73.8
+0.25    7.60        7.60              46.7      46.7            -1.9         -2.1               -40.4     -34.7     -49.1     -74.2
+0.31    9.46                          46.4                      -0.4                            -40.3     -34.3     -49.8     -68.9
+0.33    9.99        10.00             46.3      46.3            0.0          0.0                -40.3     -34.2     -50.0     -67.8
+0.35    10.50       10.51             46.2      46.2            0.3          0.4                -40.2     -34.1     -50.1     -66.9
+0.40    11.64                         46.0                      0.9                             -40.2     -33.9     -50.6     -65.3
 ======  ==========  ================  ========  ==============  ===========  =================  ========  ========  ========  ========
 
 .. end supply sweep
@@ -173,10 +195,8 @@ AM-AM (output amplitude into 50 ohms) and AM-PM against the drain supply (same s
 
 .. image:: datasheet_am.png
 
-The model keeps the gate waveform of the 0.33 V run at every point of the sweep. The
-gate is driven from VDD, so the drain supply reaches it only through the switch's
-gate-drain charge, and the transistor points in the table show how well that holds.
-Below 0.15 V no transistor run checks the model.
+Over the 23 transistor points of the five corners the model agrees within 0.034 dB in
+output power and 0.51 degrees in AM-PM. Below 0.15 V no transistor run checks the model.
 
 Wake and sleep sequence
 -----------------------

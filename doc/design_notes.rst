@@ -572,51 +572,83 @@ drive bench, all at ff, -40 C, and the sleep-entry current is 4.67 uA at ff, 85 
 Model
 -----
 
-The model in ``silepa/model.py`` solves the periodic steady state of the switch and
-pa_load over one carrier period. The switch is a current that follows the gate waveform,
-in parallel with the drain's own nonlinear charge, and the gate's edges push charge into
-the drain through the device. The load network enters through its two-port parameters
-from drain to rf_out, held as a scikit-rf Network.
+The model in ``silepa/model.py`` solves the periodic steady state of the switch's gate and
+drain together over one carrier period. The gate is driven by the last stage and Cc, seen
+from the switch's gate as a Thevenin source with its impedance at the first five
+harmonics. The switch is its drain current and its two terminal charges, each against gate and drain
+voltage. The load network enters through its two-port parameters from drain to rf_out,
+held as a scikit-rf Network. Every part comes from block runs at the corner, so the model
+takes nothing from the whole-amplifier runs it is compared with.
 
 Formulation
 ~~~~~~~~~~~
 
-The drain node obeys
+The two nodes obey
 
 .. math::
 
-   \frac{d}{dt}\left[Q_{core}(v) + C_{sh} v\right] = i_{load}(t) - i_{sw}(v_{gate}, v)
-   - \frac{\partial Q_d}{\partial v_{gate}}(v_{gate}, v) \frac{dv_{gate}}{dt},
-   \qquad i_{load}(t) = I_0 + \mathrm{Re} \sum_{k=1}^{5} I_k e^{j k \omega_0 t}
+   \frac{d}{dt} Q_g(v_g, v_d) = j(t), \qquad
+   \frac{d}{dt}\left[Q_d(v_g, v_d) + C_{sh} v_d\right] = i_{load}(t) - i_{sw}(v_g, v_d)
 
-where Q_core is the core's drain charge with the gate at 0 V, the last term is the charge
-that a moving gate pushes into the drain's terminal, and C_sh is the high-frequency shunt
-capacitance of pa_load at the drain port. C_sh is fitted to Im Y = ωC - 1/(ωL) over the
-network's points from 6 f0 to 10 f0, and taken out of the network's admittance, Y'(k f0)
-= Y(k f0) - jkω0 C_sh. At harmonics 1 to 5 the network is therefore exact, and above
-them only the shunt capacitance is kept, which dominates the network there. The
-shooting unknowns are v(0), I_0 and the five complex I_k, twelve numbers in all, and the
-residuals are:
+where Q_g and Q_d are the switch's gate and drain charges and i_sw its drain current. The
+gate's current j(t) comes from the source, and the drain's i_load(t) from pa_load. Both
+are balanced at DC and at harmonics 1 to 5:
 
-=============================  ===========================================
+.. math::
+
+   V_{g,k} = E_k - Z_k J_k, \qquad V_{g,0} = E_0 - \mathrm{Re}(Z_m J_1), \qquad
+   I_k = -Y'_k V_{d,k}, \qquad R_{dc} I_0 = V_{DRAIN} - V_{d,0}
+
+where V, J and I are the mean and harmonic phasors of v_g, j and i_load over the period,
+E_k and Z_k are the source's open-circuit voltage and impedance at k f0, and Y'_k is the
+network's admittance with its shunt capacitance C_sh taken out. C_sh is fitted to Im Y =
+ωC - 1/(ωL) over the network's points from 6 f0 to 10 f0, so Y'(k f0) = Y(k f0) - jkω0
+C_sh. At harmonics 1 to 5 the network is exact, and above them only the shunt
+capacitance is kept, which dominates the network there.
+
+No DC flows into a gate over a period, so the source's DC impedance drops out and the
+gate's mean is the source's own mean E_0, moved by the term in Z_m. That term is there because the last stage is not linear. Its
+mean output, and with it the divider's level at the gate, follows the current it carries
+through Cc at f0. At ss, 85 C the gate's mean is 0.733 V with the drain held at 0 V and
+0.769 V with the drain swinging as in Class E at 0.31 V (driver runs below).
+
+The gate's source is split as the drain's network is. In the time domain it is e(t)
+behind R_high, its resistance above 5 f0, and the harmonics 0 to 5 of its current carry
+a correction J'(t) that turns R_high into Z_k there:
+
+.. math::
+
+   j(t) = \frac{e(t) - v_g(t)}{R_{high}} + J'_0 + \mathrm{Re} \sum_{k=1}^{5} J'_k e^{j k \omega_0 t}
+
+The shooting unknowns are v_g(0), v_d(0), J'_0, I_0 and the five complex J'_k and I_k,
+24 numbers in all, and the residuals are:
+
+=============================  ================================================
 Residual                       Equation
-=============================  ===========================================
-Periodicity                    v(T) - v(0) = 0
-DC path through the feed       R_dc I_0 - (VDRAIN - V_0) = 0
-Network at k f0, k = 1 to 5    I_k + Y'(k f0) V_k = 0 (real and imaginary)
-=============================  ===========================================
+=============================  ================================================
+Periodicity of both nodes      v_g(T) - v_g(0) = 0, v_d(T) - v_d(0) = 0
+Gate's mean                    V_g0 - E_0 + Re(Z_m J_1) = 0
+DC path through the feed       R_dc I_0 - (VDRAIN - V_d0) = 0
+Source at k f0, k = 1 to 5     Z_k J_k - (E_k - V_gk) = 0 (real and imaginary)
+Network at k f0, k = 1 to 5    I_k + Y'_k V_dk = 0 (real and imaginary)
+=============================  ================================================
 
-V_0 and V_k are the mean and harmonic phasors of v(t) over the period. One period is
-integrated by BDF2 on 1024 steps (backward Euler for the first), with a scalar Newton
-solve at each step, and scipy's ``root`` (hybr) drives the residuals to zero. Its
-Jacobian comes from finite differences, all thirteen trial trajectories integrated in
-one pass. A solve takes about 5 s.
+One period is integrated by BDF2 on 1024 steps (backward Euler for the first), with a
+2 by 2 Newton solve of both nodes at each step. Newton's method on the unknowns, with the
+Jacobian from finite differences and all 25 trial trajectories integrated in one pass,
+brings the residuals below 0.1 nV plus 10 nV per volt of supply in 4 to 6 Jacobians, and
+halves any step that does not shrink the largest residual. A solve takes about 2 s.
+scipy's hybr took 18 Jacobians and 13 s for the same solve at ss_hot, most of them past
+the tolerance. Doubling the steps to 2048 moved the output at tt by 0.00001 dB and its
+phase by 0.002 degrees.
 
-Output power is ``|H_1 V_1|² / (2 · 50 ohm)``, where H_k is v(rf_out)/v(drain) at k f0
+Output power is ``|H_1 V_d1|² / (2 · 50 ohm)``, where H_k is v(rf_out)/v(drain) at k f0
 from the same two-port. Drain efficiency is that power over VDRAIN I_0, the harmonics are
-``|H_k V_k| / |H_1 V_1|`` in dBc, and the phase is that of H_1 V_1 against the start of
-the gate waveform's period. AM-PM is the phase relative to the one at the corner's own
-supply.
+``|H_k V_dk| / |H_1 V_d1|`` in dBc, and the phase is that of H_1 V_d1 against the start
+of the source's period. That start is the start of the 20-period window of the driver
+runs, which is also the window of the whole-amplifier runs, so the model's phase is the
+transistors' phase and not only AM-PM can be compared. AM-PM is the phase less the one at
+the corner's own supply, wrapped to ±180 degrees.
 
 Parameters
 ~~~~~~~~~~
@@ -625,9 +657,12 @@ Every parameter comes from the model bench's own runs at the corner (``python3 -
 silepa.model_bench``, the bench ``model`` of signoff/silepa.common.toml). The bench
 writes its decks into the run folder, each including the corner's header and the
 netlist that signoff gives, so pa_core is the extracted reduced netlist and the other
-blocks are their schematics. It writes the parameters to ``model_parameters.json`` in
-the run folder and the model reads them back from there. A missing or garbled file, a
-missing key or a value that is not finite stops the model with an error.
+blocks are their schematics. The top level comes from ``spice/silepa.spice``, and the
+bench finds the nets on pa_core's gate and drain ports and the pa_load instance there, so
+it follows the netlist wherever the gate's wiring resistance sits. It writes the
+parameters to ``model_parameters.json`` in the run folder and the model reads them back
+from there. A missing or garbled file, a missing key or a value that is not finite stops
+the model with an error.
 
 ==========================  ================================================================
 Parameter                   Run
@@ -640,89 +675,152 @@ R_dc                        operating point with the drain at 0 V and VDRAIN at 
 Switch current              DC sweep of pa_core's switch through the core's drain and source
                             wiring, drain -0.2 V to 1.5 V, gate 0 V to 1.6 V, 20 mV steps,
                             last stage held off
-Drain charge Q_core         drain ramped from -0.2 V to 1.5 V in 0.5 ns with the gate at
-                            0 V, the switch's DC current at the same drain voltage removed
-Gate coupling               imaginary part of the drain's current at 100 MHz under a gate
-                            AC source, over ω, at 11 drain voltages from -0.2 V to 1.5 V and
-                            gate voltages from 0 V to 1.6 V in 50 mV steps
-Gate waveform               v(xdut.core_gate) of the whole amplifier, averaged over its last
-                            20 periods and sampled at 256 points a period
+Switch capacitances         C_gg, C_gd, C_dg and C_dd from the imaginary part of the port
+                            currents at 100 MHz, on gate voltages from -0.2 V to 1.6 V in
+                            50 mV steps and drain voltages from -0.2 V to 1.5 V (50 mV steps
+                            to 0.35 V, 100 mV above). Two copies of pa_core take the AC on
+                            the gate and on the drain. The last stage is held off with its
+                            output at 0 V, and that output's current is added to the gate's,
+                            so Cc's own current is left out
+Gate source                 two driver runs, the whole top level with pa_load replaced by a
+                            held drain: first the drain at 0 V, then the ideal Class-E drain
+                            waveform at the corner's supply (below)
 ==========================  ================================================================
 
-The switch is used as the whole table, current against gate and drain voltage, linear
-between points. Its slope at 0 V drain, the on-conductance g(v_gate), is in the file too.
-The drain capacitance of the extracted core falls from 2.30 pF near -0.2 V to 1.91 pF
-near 1.5 V (ff_hot), about 1 pF of which is the extracted wiring. C_sh comes out at
-2.13 pF at tt, 2.36 pF at the slow cap corner and 1.90 pF at the fast one. The gate
-coupling dQ_d/dv_gate is -0.6 pF to -0.8 pF with the gate at 0 V and -1.3 pF to -1.8 pF
-with the gate at 1.2 V, where the channel's share counts too.
+The model integrates the capacitances into Q_g and Q_d, first along the drain at the
+lowest gate voltage and then along the gate, and reads both as bilinear tables. The
+switch's current is the whole table, linear between points. In the final runs below, with
+the gate at 0 V the gate holds 2.9 pF to 3.1 pF (C_gg) and couples -1.23 pF to -1.29 pF
+to the drain (C_gd) at 0 V of drain. With the gate at 1.2 V and the drain at 1 V, C_gg is
+3.7 pF to 3.8 pF and the push C_dg is -2.0 pF to -2.3 pF, where the channel's share counts
+too. The drain holds 2.7 pF at 0 V and 2.5 pF at 1 V with the gate off, about 1 pF of
+which is the extracted wiring. C_sh comes out at 2.13 pF at tt, 2.36 pF to 2.37 pF at the
+slow cap corner and 1.90 pF at the fast one.
 
-The whole-amplifier run includes the top level silepa with the sequencer replaced by its
-awake levels, each through 50 ohms (drv_on, rf_on and bias_on at VDD, clamp at 0 V). fast
-is held high for the first 15 ns so the gate's mean reaches the divider's level sooner.
-rf_in, the supplies through 0.2 nH and the 50 ohm load are those of the pa bench, and the
-run is 40 ns long. Output power and drain efficiency come from the last 20 whole periods.
-The bench checks that the run has settled by splitting those periods into two sets of 10.
-The gate's mean must agree within 2 mV and the output power within 0.02 dB, or the bench
-fails. At every corner the gate's mean moved by 1.1 mV or less and the output by 0.004 dB
-or less. One bench run takes about 1 min of CPU.
+The driver runs and the whole-amplifier runs share one deck. It includes the top level
+silepa with the sequencer replaced by its awake levels, each through 50 ohms (drv_on,
+rf_on and bias_on at VDD, clamp at 0 V). fast is held high for the first 15 ns so the
+gate's mean reaches the divider's level sooner. rf_in, the supplies through 0.2 nH and
+the 50 ohm load are those of the pa bench, and each run is 40 ns long. Every figure comes
+from the last 20 whole periods, and a waveform is the average of those periods, sampled
+at 256 points. The bench checks that each run has settled by splitting those periods
+into two sets of 10. The gate's mean must agree within 2 mV, and in the whole-amplifier
+runs the output power within 0.02 dB, or the bench fails. In the final runs the gate's
+mean moved by 1.5 mV or less and the output by 0.006 dB or less. The whole-amplifier
+runs cap ngspice's step at 1 ps and the driver runs leave it at 4 ps (Model failures).
+
+In the second driver run the drain follows the ideal Class-E waveform at 50 % duty, from
+the closed form of the same textbook, v(θ) ∝ θ + p(cos(θ + φ) - cos φ) over the off half
+with p = (1 + π²/4)^1/2 and tan φ = -2/π, scaled to a mean of the corner's supply and
+given to ngspice as its first 15 harmonics. Its gate's fundamental is put in phase with
+the first run's gate. With V_k = E_k - Z_k J_k in both runs, where J_k = jkω0 Q_k is taken
+from the gate charge along each run's own gate and drain, the difference of the two runs
+gives Z_k and the second run gives E_k. R_high is the real part of Z_5 (its magnitude,
+should that part be negative). Above 5 f0 the
+second run's gate is kept in e(t) through R_high, so the model gives back that run's gate
+under that run's drain. Z_m follows from the change in the gate's mean and in J_1 between
+the two runs. Only its part along that change is known, and it is the part that acts,
+because J_1 moves in nearly the same direction when the supply changes.
+
+=======  =================  =================  ================  ==============  ==============
+Corner   Z at f0 (ohm)      Z at 5 f0 (ohm)    Z_m (ohm)         Gate mean,      Gate mean,
+                                                                 drain at 0 V    Class-E drain
+=======  =================  =================  ================  ==============  ==============
+tt       10.18 - j0.36      8.94 + j1.23       1.50 - j0.37      0.684 V         0.671 V
+ss_hot   18.12 - j15.08     7.73 - j10.25      -3.94 - j6.13     0.733 V         0.769 V
+ss_cold  17.96 - j13.69     7.50 - j6.63       -3.65 - j5.79     0.729 V         0.764 V
+ff_hot   5.95 - j2.04       2.70 - j0.66       0.26 - j0.60      0.735 V         0.729 V
+ff_cold  4.82 - j2.06       1.71 + j0.04       0.11 - j0.54      0.734 V         0.728 V
+=======  =================  =================  ================  ==============  ==============
+
+The source is soft at ss, where the last stage's output never reaches the rails and its
+devices spend most of the period in saturation. There the drain's swing lifts the gate's
+low level from 0.21 V with the drain held at 0 V to 0.39 V at 0.31 V of supply, through
+C_gd of about 1.2 pF. At ff the source is four times stiffer.
 
 Agreement
 ~~~~~~~~~
 
 From ``signoff sim signoff/silepa.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold
--j 2`` (extracted core). The transistor figures are the whole-amplifier run of the same
-bench, and agree with the pa bench at tt (10.35 dBm).
+-j 2`` on the committed model (extracted core). The transistor figures are the
+whole-amplifier runs of the same bench, at the corner's own drain supply and at 0.2 V.
+The model's figures come from the block runs alone, and the gate source was identified at
+the corner's own supply and at 0 V of drain. 0.2 V is a supply the model was not fitted
+on.
 
-=======  ============  ============  ==========  ============  ============
-Corner   Transistors   Model (dBm)   Error (dB)  Drain eff.,   Drain eff.,
-         (dBm)                                   transistors   model
-=======  ============  ============  ==========  ============  ============
-tt       10.352        10.366        0.015       46.9 %        47.0 %
-ss_hot   9.195         9.228         0.033       39.0 %        39.2 %
-ss_cold  9.422         9.453         0.031       40.2 %        40.4 %
-ff_hot   10.562        10.576        0.014       50.7 %        50.8 %
-ff_cold  10.710        10.724        0.014       52.2 %        52.3 %
-=======  ============  ============  ==========  ============  ============
+=======  ============  ============  ==========  ============  ============  =============
+Corner   Transistors   Model (dBm)   Error (dB)  Drain eff.,   Drain eff.,   Phase,
+         (dBm)                                   transistors   model         transistors /
+                                                                             model (deg)
+=======  ============  ============  ==========  ============  ============  =============
+tt       10.001        9.994         0.007       46.3 %        46.3 %        51.24 / 51.14
+ss_hot   8.912         8.897         0.015       34.0 %        34.1 %        -39.65 / -39.75
+ss_cold  9.278         9.243         0.034       39.8 %        39.5 %        -36.98 / -36.82
+ff_hot   10.299        10.290        0.009       50.1 %        49.9 %        105.54 / 104.97
+ff_cold  10.437        10.422        0.015       52.1 %        52.2 %        117.39 / 116.80
+=======  ============  ============  ==========  ============  ============  =============
 
-The harmonics agree within 0.7 dB for h2 and within 0.5 dB for h3 at every corner.
+At 0.2 V of drain, against the same runs:
 
-We reached this formulation in four steps, each compared at all five corners. The first
-three were run by the model alone on the parameter files of one run of the bench above,
-before the gate coupling was measured. The fourth column is the committed bench.
+=======  =============  =============  ===========  ============  ============  ==========
+Corner   AM-PM,         AM-PM,         Error (deg)  h2,           h2,           Error (dB)
+         transistors    model (deg)                 transistors   model (dBc)
+         (deg)                                      (dBc)
+=======  =============  =============  ===========  ============  ============  ==========
+tt       -4.25          -3.87          0.38         -40.55        -40.55        0.003
+ss_hot   -2.38          -2.37          0.016        -29.34        -29.48        0.14
+ss_cold  -2.60          -2.54          0.063        -29.96        -30.10        0.14
+ff_hot   -4.38          -4.26          0.13         -32.46        -32.44        0.018
+ff_cold  -5.15          -4.95          0.19         -32.59        -32.61        0.026
+=======  =============  =============  ===========  ============  ============  ==========
 
-=======  ==============  ==============  ==============  ==============
-Corner   Conductance,    Conductance,    Switch table,   Switch table,
-         no shunt split  shunt split     shunt split     shunt split,
-         (dB)            (dB)            (dB)            gate coupling
-                                                         (dB)
-=======  ==============  ==============  ==============  ==============
-tt       +0.211          +0.199          +0.170          +0.015
-ss_hot   +0.248          +0.232          +0.181          +0.033
-ss_cold  +0.324          +0.302          +0.246          +0.031
-ff_hot   +0.056          +0.055          +0.107          +0.014
-ff_cold  +0.148          +0.149          +0.121          +0.014
-=======  ==============  ==============  ==============  ==============
+The rows model_am_pm and model_second_harmonic of signoff/silepa.toml hold these errors to
+1 degree and 1 dB at every corner. The output power at 0.2 V agrees within 0.026 dB. The
+bench took 90 s to 98 s of CPU a corner in this run, two corners at a time, and 67 s to
+81 s in an earlier run on a quieter machine, whose code differed only in the bench's
+printed text, against 27 s to 42 s for the release 3 bench. The two whole-amplifier runs at 1 ps take about two
+thirds of it and the two driver runs a quarter.
 
-The first is the plain formulation, a conductance g(v_gate) taken at small drain
-voltage and the network truncated at the fifth harmonic. The conductance alone misses the
-switch's saturation while the gate falls and the drain rises, which matters most at ss,
-where the gate is slowest. At ff_hot it lands closer, but with a drain efficiency 1.4
-points below the table's. With the table the model still read 0.1 to 0.25 dB high and
-about 1 point high in drain efficiency at every corner. The missing piece was the gate's
-push into the drain. The rising gate lifts the drain just as the switch turns on, and
-the falling gate holds it down at turn-off, each by 1 to 1.5 pC against the drain node's
-5 pC of swing. Measuring dQ_d/dv_gate at the corner and adding its current brought every
-corner within 0.035 dB. Doubling the integration steps to 2048 moved the output by
-0.0001 dB at tt.
+The formulation was settled on ss_hot alone, on its whole-amplifier runs at 0.31 V and
+0.2 V, so ss_hot at 0.2 V is not a blind figure. The other four corners at 0.2 V, and every
+transistor point of the supply sweep below, were first run with the model as committed.
+
+We reached this formulation in steps, each run by the model alone on the parameter files
+and the saved driver and whole-amplifier runs of the run above. The first two columns give
+the model a fixed gate waveform from a stiff source. The first keeps the gate of the
+corner's own supply at 0.2 V, as the release 3 model did, and the second gives it the
+gate of the 0.2 V run, the best any gate model can do. The next two are the source
+without Z_m, its mean taken from either driver run.
+
+=======  ============  ============  ============  ============  ============
+Corner   Gate of the   Gate of each  Source, mean  Source, mean  Committed
+         own supply    run           of the 0 V    of the        (deg)
+         (deg)         (deg)         run (deg)     Class-E run
+                                                   (deg)
+=======  ============  ============  ============  ============  ============
+tt       -1.23         -0.02         +0.59         +0.46         +0.38
+ss_hot   -2.10         -0.03         -0.58         -0.34         +0.02
+ss_cold  -2.33         -0.02         -0.79         -0.40         +0.06
+ff_hot   -0.68         -0.03         +0.24         +0.16         +0.13
+ff_cold  -0.17         -0.03         +0.26         +0.21         +0.19
+=======  ============  ============  ============  ============  ============
+
+The table gives the model's AM-PM at 0.2 V less the transistors'. With its own supply's
+gate the model misses the row by up to 2.3 degrees at ss, because the gate of the 0.2 V run
+sits lower and switches later than the rail run's. The source without Z_m meets the row,
+but keeps the gate's mean fixed while the transistors' moves by 1.1 mV to 10.3 mV between
+the two supplies. With the mean of the 0 V run it also reads 0.14 dB low at ss_cold. With
+Z_m the model's gate mean moves with the supply as the transistors' does, and lies within
+0.1 mV to 4.3 mV of it at both supplies.
 
 Supply sweep
 ~~~~~~~~~~~~
 
-``make sweeps`` runs the model bench at tt with SILEPA_SWEEPS set, which adds the model
-over 0.05 V to 0.4 V in 10 mV steps and whole-amplifier runs at 0.15, 0.25 and 0.35 V. It
-writes build/sweeps/model_tt.csv and build/sweeps/transistor_tt.csv, and the transistor
-file also holds the 0.33 V run. Both have the same columns:
+``make sweeps`` runs the model bench at all five corners, two at a time, with
+SILEPA_SWEEPS set, which adds the model over 0.05 V to 0.4 V in 10 mV steps and
+whole-amplifier runs at 0.15, 0.25 and 0.35 V. It writes ``build/sweeps/model_CORNER.csv``
+and ``build/sweeps/transistor_CORNER.csv``, and the transistor file also holds the runs
+at 0.2 V and at the corner's own supply. Both have the same columns:
 
 =============  ==============================================================
 Column         Meaning
@@ -730,37 +828,40 @@ Column         Meaning
 vdrain_v       drain supply (V)
 pout_dbm       output power into 50 ohms at f0 (dBm)
 drain_eff_pct  output power over the drain supply's DC power (%)
-phase_deg      output phase at f0 less the phase at 0.33 V (degrees)
+phase_deg      output phase at f0 less the phase at the corner's own supply (degrees)
 h2_dbc         second harmonic at rf_out relative to the fundamental (dBc)
 h3_dbc         third harmonic (dBc)
 h4_dbc         fourth harmonic (dBc)
 h5_dbc         fifth harmonic (dBc)
 =============  ==============================================================
 
-The run at tt took about 4 min (extracted core). A selection of its rows:
+The sweep of the committed model took 8 min 9 s in all (``make sweeps``, extracted core),
+146 s to 181 s of CPU a corner. Over its 23 transistor points the output power agrees
+within 0.034 dB, the drain efficiency within 0.27 points, AM-PM within 0.51 degrees (tt,
+0.15 V), h2 within 0.18 dB and h3 within 0.42 dB. A selection of its rows at tt and at
+ss_hot:
 
-========  ==============  ==============  ===========  ===========  =========  =========
-VDRAIN    Model (dBm)     Transistors     Model        Transistors  Model h2   Model
-(V)                       (dBm)           phase (°)    phase (°)    (dBc)      eff. (%)
-========  ==============  ==============  ===========  ===========  =========  =========
-0.05      -6.05                           -24.95                    -40.1      51.7
-0.10      -0.15                           -11.89                    -39.6      47.4
-0.15      3.42            3.45            -6.92        -6.22        -39.2      47.0
-0.25      7.93            7.92            -2.20        -1.86        -38.9      47.0
-0.33      10.37           10.35           0            0            -38.7      47.0
-0.35      10.88           10.86           0.45         0.35         -38.7      47.0
-0.40      12.05                           1.45                      -38.6      47.0
-========  ==============  ==============  ===========  ===========  =========  =========
+=======  ========  ==========  ===========  ==========  ===========  ========  ==========
+Corner   VDRAIN    Model       Transistors  Model       Transistors  Model h2  Model
+         (V)       (dBm)       (dBm)        phase (°)   phase (°)    (dBc)     eff. (%)
+=======  ========  ==========  ===========  ==========  ===========  ========  ==========
+tt       0.05      -5.54                    -30.43                   -40.0     65.6
+tt       0.15      3.19        3.19         -7.19       -7.70        -40.8     47.9
+tt       0.20      5.67        5.67         -3.87       -4.25        -40.6     47.1
+tt       0.33      9.99        10.00        0           0            -40.3     46.3
+tt       0.40      11.64                    0.88                     -40.2     46.0
+ss_hot   0.05      -6.31                    -18.83                   -28.7     41.9
+ss_hot   0.15      2.86        2.87         -4.53       -4.53        -29.4     37.3
+ss_hot   0.20      5.29        5.31         -2.37       -2.38        -29.5     36.5
+ss_hot   0.31      8.90        8.91         0           0            -29.8     34.1
+ss_hot   0.40      10.90                    0.89                     -30.1     31.9
+=======  ========  ==========  ===========  ==========  ===========  ========  ==========
 
-The output power agrees within 0.03 dB at the three transistor points, and AM-PM within
-0.7 degrees. Between 0.1 V and 0.4 V the drain efficiency stays near 47 %, so AM-AM
-follows the square law of the supply. The phase lags more and more towards low supply,
-because the gate's push into the drain stays the same while the load's current shrinks
-with the supply. Below 0.1 V that push is a large part of the drain's swing, so the model
-gives 51.7 % at 0.05 V and 25 degrees of lag. No transistor point checks that end. The
-model keeps the gate waveform of the 0.33 V run at every supply, and has no gate node of
-its own. Before the gate coupling was in, the model gave 2.4 degrees of lag at 0.15 V
-against the transistors' 6.2.
+The phase lags more and more towards low supply, because the gate's push into the drain
+stays much the same while the load's current shrinks with the supply. Below 0.1 V that
+push is a large part of the drain's swing, so at tt the model gives 65.6 % of drain
+efficiency and 30 degrees of lag at 0.05 V. Below 0.15 V no transistor run checks the
+model.
 
 Planted fault
 ~~~~~~~~~~~~~
@@ -768,12 +869,16 @@ Planted fault
 tests/faults/lmatch_cm_drain_side.patch connects the L-match's shunt capacitor Cm at
 mid1, the drain side of Lm, instead of at rf_out. It is the [[fault]]
 lmatch_cm_drain_side in signoff/silepa.toml and must fail the row function_typ. On a
-patched copy of the project, ``signoff sim signoff/silepa.toml pa --corner tt --samples
-0`` (extracted core) gave 4.98 dBm in the pa bench against the row's 8 dBm. ``signoff sim
-signoff/silepa.toml model --corner tt`` on the same copy gave 5.02 dBm from the model,
-against 10.37 dBm without the fault, and 4.97 dBm from the bench's transistor run (error
-0.05 dB). The drain then sees 3.44 + j7.51 ohm at f0 with the shunt split off, against
-2.92 + j2.90 ohm.
+patched copy of the project in release 3, ``signoff sim signoff/silepa.toml pa --corner tt
+--samples 0`` (extracted core) gave 4.98 dBm in the pa bench against the row's 8 dBm. The
+model bench of this release on a patched copy (``signoff sim signoff/silepa.toml model
+--corner tt``) gives 4.73 dBm from the model against 4.99 dBm from its whole-amplifier run,
+an error of 0.26 dB, where the release 3 model, given the gate of that very run, read
+0.05 dB off. The drain then sees 3.44 + j7.51 ohm at f0 with the shunt split off, against
+2.92 + j2.90 ohm, so its swing is far from the Class-E drain that the source was
+identified under, and the model's gate swings 0.16 V to 1.23 V against the transistors'
+0.13 V to 1.19 V. The h2 error at 0.2 V is 1.15 dB there, over our own row's 1 dB. The
+planted fault runs the pa bench alone, so these rows are not judged under it.
 
 Tests
 ~~~~~
@@ -781,37 +886,119 @@ Tests
 tests/test_model.py runs the model on the ideal Class-E amplifier with an RF choke at
 50 % duty and infinite loaded Q, from the design equations of Class-E RF Power
 Amplifiers (N. O. Sokal, QEX, January/February 2001): C = 1/(5.4466 ωR), an excess
-reactance of 1.1525 R, and P = 0.576801 V²/R. With 10 ohm at the drain, 1 V and a 1e4 S
-switch the model gives the textbook power within 6e-5 and a turn-on voltage of 0.1 mV.
-Doubling C, conjugating the network (a swapped phase) and moving the network's values by
-one harmonic each move the power by more than ten times the test's 0.2 % tolerance. The
-drain's slope at turn-on converges only in proportion to the step, since the switch
-changes state within one step (0.09 V per period at 1024 steps, 0.02 at 4096), so that
-tolerance is looser. The gate coupling is tested with the switch held off and a
-sinusoidal gate, where the drain's fundamental follows from the network and the node
-capacitance in size and phase.
+reactance of 1.1525 R, P = 0.576801 V²/R and a DC input resistance of 1.7337 R, and the
+load current's phase φ = -32.482 degrees from Idealized Operation of the Class E Tuned
+Power Amplifier (F. H. Raab, IEEE Transactions on Circuits and Systems, December 1977).
+A stiff source (1 µohm) gives the switch its square gate. With 10 ohm at the drain, 1 V
+and a 1e4 S switch the model gives the textbook power within 6e-5, a turn-on voltage of
+0.1 mV, and the output phase φ + 90 degrees within 0.05 degrees once the half step by
+which the gate crosses the switch's midpoint early is counted. With 0.5 R of feed
+resistance the DC current is VDRAIN/(1.7337 R + 0.5 R) within 0.2 %. With 10 kohm to
+40 kohm in series to the port at 2 f0 to 5 f0, each output harmonic is the textbook drain
+harmonic times the network's own transfer within 0.05 dB (0.02 dB is the loading of those
+resistances, which falls in proportion to them).
+
+The gate node is tested with the switch open, where the circuit is linear and each
+harmonic has a 2 by 2 solution. The source has its own impedance at each harmonic, the
+gate charge its Miller term, the drain charge its push and the network its own series
+impedance. The model matches the harmonics within 0.02 dB and the gate's phasors within
+1 mV, and the gate's mean shows Z_m's shift within 10 µV. A push that is there above
+0.5 V of drain alone, with the drain resting at 1 V, gives the linear output in size and
+phase. AM-PM is tested on the ideal switch with a gate bump below its threshold in the
+off half, which pushes the same charge into the drain at every supply. The circuit is
+then linear in the supply and that charge, so the output is V A + B, and the sweep's
+phase must match the angle of that sum, 1 degree or more from zero. The source's
+identification gives back a known linear source from two synthetic runs, and runs with
+the same gate current are refused. The bench's own parts are tested too: the ideal
+Class-E drain it holds (mean 1, peak 3.562, zero at turn-on), the figures it compares,
+and the top level it reads (tests/cases/model), which must hold one pa_core and one
+pa_load with the right number of nodes.
+
+Five slips are planted as patches in tests/cases/model_slips, each beginning with lines
+that call it a deliberate test bug. tests/test_model_slips.py applies each to a copy of
+the model and runs the tests named for it, which must all fail, after running those same
+tests on an unpatched copy, where they must all pass. The table gives every test that
+failed when the whole of tests/test_model.py was run by hand on each patched copy.
+
+=======================================  =============================  ==========================================================
+Slip                                     Patch                          Failed tests
+=======================================  =============================  ==========================================================
+Network read one harmonic up, at         harmonic_network_order.patch   textbook power (named), harmonics in their own order
+(k + 1) f0                                                              (named), turn-on, output phase, no harmonics at the
+                                                                        output, DC current through the feed, square-law sweep,
+                                                                        shunt fit
+Output harmonics reported one order up   harmonic_report_order.patch    harmonics in their own order (named), linear gate and
+                                                                        drain (named)
+AM-PM with its sign reversed             am_pm_sign.patch               AM-PM sign (named), the bench's compared figures
+                                                                        (named), phase wrap
+DC feed's resistance dropped             feed_resistance_dropped.patch  DC current through the feed (named), harmonics in their
+                                                                        own order
+Gate push taken at 0 V of drain          push_at_zero_drain.patch       push taken at the drain voltage (named)
+=======================================  =============================  ==========================================================
+
+The same slips, written by hand into the release 3 model, were run against the release 3
+tests. The network read one harmonic up failed five of its 34 tests, and the other four
+slips passed all 34. Their networks were open at the harmonics, their feed resistance
+was 1 µohm, and no test had a phase that changes with the supply or a push that changes
+with the drain.
 
 Model failures
 ~~~~~~~~~~~~~~
 
 Drain charge that fell with voltage at ff_hot
-   The first bench ramped the drain from -0.3 V over 2 ns and integrated the source's
-   current as charge. At ff and 85 C the switch, with its gate at 0 V, conducts 7 mA at
-   -0.3 V drain through its channel and junction, so the integral fell at the start of
-   the ramp and the parameter check refused the file (``signoff sim
-   signoff/silepa.toml model --corner ff_hot``). Fix: the ramp starts at -0.2 V, lasts
-   0.5 ns so the displacement current is larger, and the DC current from the gate-off
-   row of the switch table is subtracted at each drain voltage before the integral. The
-   lowest drain voltage in any corner's model solution is -0.07 V (ss_cold).
+   In release 3 the bench ramped the drain from -0.3 V over 2 ns and integrated the
+   source's current as charge. At ff and 85 C the switch, with its gate at 0 V, conducts
+   7 mA at -0.3 V drain through its channel and junction, so the integral fell at the
+   start of the ramp and the parameter check refused the file (``signoff sim
+   signoff/silepa.toml model --corner ff_hot``). Fix: the ramp started at -0.2 V, lasted
+   0.5 ns and had the DC current of the gate-off row removed. The bench now takes every
+   charge from small-signal capacitances, which the junction's current does not touch.
 
 Model 0.1 to 0.25 dB high at every corner
-   With the switch table and the shunt split the model met the 0.5 dB row, but read
-   high at all five corners by 0.11 to 0.25 dB, with the drain efficiency about 1 point
-   high as well. Cause: the drain charge was taken with the gate held still, so the
-   current that the gate's edges push into the drain was missing. Fix: the bench
-   measures dQ_d/dv_gate over gate and drain voltage at the corner and the model adds
-   that current. The error is now 0.035 dB or less, and the model's AM-PM at 0.15 V went
-   from 2.4 to 6.9 degrees of lag against the transistors' 6.2.
+   In release 3, with the switch table and the shunt split, the model met the 0.5 dB
+   row but read high at all five corners by 0.11 to 0.25 dB, with the drain efficiency
+   about 1 point high as well. Cause: the drain charge was taken with the gate held
+   still, so the current that the gate's edges push into the drain was missing. Fix: the
+   bench measured dQ_d/dv_gate over gate and drain voltage at the corner and the model
+   added that current. The error fell to 0.035 dB or less. Those figures were in sample,
+   since the gate came from the run the model was compared with.
+
+AM-PM at 0.2 V up to 2.3 degrees off with the rail's gate
+   The release 3 model kept the gate waveform of the run at the corner's own supply at
+   every supply. At 0.2 V it gave -4.48 degrees of AM-PM at ss_hot against the
+   transistors' -2.38 (first column of the table in Agreement). Cause: the drain's swing
+   lifts the gate through C_gd, and at ss the last stage is too weak to hold it, so the
+   gate of the 0.2 V run sits 50 mV lower at its low level and 10 mV lower in its mean.
+   Fix: the gate node and its source above.
+
+Gate source from two drains held at DC
+   The first identification held the drain at 0 V and at 0.6 V in the two driver runs
+   (ss_hot, by hand with the bench's deck, 4 ps steps). The two runs load the gate with
+   nearly the same charge at 2 f0 and 4 f0, so Z came out at 56 ohm and 117 ohm there
+   against 20 ohm and 13 ohm with the Class-E drain. Driven offline by the drain of the
+   whole-amplifier runs at 0.31 V and 0.2 V, that source missed the change in the gate
+   between the two supplies by 12.8 mV RMS of its 61 mV peak, and its mean by 30 mV. Fix:
+   the second run holds the ideal Class-E drain, which moves the gate's charge at every
+   harmonic as the amplifier does. The same offline check then missed the change by
+   10.0 mV RMS, almost all of it the mean, which Z_m then took up.
+
+Reference 0.7 dB off in h2 at 4 ps steps
+   With the whole-amplifier runs at ngspice's 4 ps step, as in release 3, the model's h2
+   at ss_hot read 0.84 dB below the transistors' at 0.2 V and 0.9 dB below at 0.31 V.
+   Cause: the transistor run, not the model. Gear's steps shorten a capacitor's reactance
+   and lengthen an inductor's by about (ωh)²/3, which at 2 f0 and 4 ps is 0.5 % and moves
+   the 2 f0 trap at rf_out off its tune. The amplifier deck of the bench at ss_hot, rerun
+   with its step capped, gave h2 of -28.91, -29.44, -29.61 and -29.65 dBc at 4, 2, 1 and
+   0.5 ps, the output power 8.888, 8.907, 8.912 and 8.913 dBm and its phase -39.99,
+   -39.74, -39.65 and -39.63 degrees. Fix: the whole-amplifier runs of the model bench cap
+   their step at 1 ps. The pa bench still runs at 4 ps, so its h2 at ss_hot reads about
+   0.7 dB high and its output power about 0.024 dB low for the same reason.
+
+Capacitance deck 20 times slower than its points
+   The first capacitance deck, 925 points of two ac runs each, took 51 s of CPU at
+   ss_hot, while any two of its drain voltages alone took about 1.5 s. Cause: ngspice
+   keeps the plot of every ac run, and each new one gets slower with the plots kept.
+   Fix: the loop drops all plots after each point, and the deck takes 2.7 s.
 
 Sequencer
 ---------

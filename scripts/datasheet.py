@@ -38,6 +38,8 @@ TABLE = (
     ("power_down_current", "Power-down current", "ff, 1.32 V, 0.35 V, 85 C", "sleep"),
     ("sleep_entry_current", "Current after sleep entry", "100 ns after the last sleep entry", "modes"),
     ("model_agreement", "Model output power error", "model against transistors", "model"),
+    ("model_am_pm", "Model AM-PM error", "0.2 V drain against the corner's own", "model"),
+    ("model_second_harmonic", "Model second harmonic error", "0.2 V drain", "model"),
 )
 
 LOGIC = (
@@ -69,7 +71,7 @@ def read_values(path):
     return rows
 
 
-DECIMALS = {"dBm": 2, "%": 1, "mW": 1, "dBc": 1, "V": 3, "ns": 1, "uA": 2, "dB": 3, "": 0}
+DECIMALS = {"dBm": 2, "%": 1, "mW": 1, "dBc": 1, "V": 3, "ns": 1, "uA": 2, "dB": 3, "deg": 2, "": 0}
 
 
 def figure(value, unit, decimals=None):
@@ -130,12 +132,16 @@ def write_block(rst, name, lines):
 
 # Model against the transistors, from the model bench's own output at each corner
 
-# printed figure and its decimals
+# printed figure and its decimals, at the corner's own drain supply and at 0.2 V
 MODEL_FIGURES = {"pout_transistor_dbm": 2, "pout_model_dbm": 2, "pout_error_db": 3,
                  "drain_eff_transistor_pct": 1, "drain_eff_model_pct": 1}
+MODEL_LOW_FIGURES = {"pout_transistor_low_dbm": 2, "pout_model_low_dbm": 2,
+                     "ampm_transistor_deg": 2, "ampm_model_deg": 2, "ampm_error_deg": 2,
+                     "h2_transistor_dbc": 1, "h2_model_dbc": 1, "h2_error_db": 2}
 
 
-def model_corners(run):
+def model_printed(run, figures):
+    """Rows of the given printed figures, one a corner, from the model bench's logs."""
     body = []
     for corner in CORNERS:
         log = run / "spec" / "model" / corner / "command.log"
@@ -144,18 +150,29 @@ def model_corners(run):
         printed = {}
         for line in log.read_text().splitlines():
             name, equals, value = line.partition(" = ")
-            if equals and name in MODEL_FIGURES:
+            if equals and name in figures:
                 try:
                     printed[name] = float(value)
                 except ValueError:
                     raise DatasheetError(f"{log}: bad line {line!r}") from None
-        missing = [name for name in MODEL_FIGURES if name not in printed]
+        missing = [name for name in figures if name not in printed]
         if missing:
             raise DatasheetError(f"{log}: no {', '.join(missing)}")
-        body.append((corner, *(f"{printed[name]:.{digits}f}" for name, digits in MODEL_FIGURES.items())))
+        body.append((corner, *(f"{printed[name]:.{digits}f}" for name, digits in figures.items())))
+    return body
+
+
+def model_corners(run):
     header = ("Corner", "Transistors (dBm)", "Model (dBm)", "Error (dB)",
               "Drain eff., transistors (%)", "Drain eff., model (%)")
-    return rst_table(header, body)
+    return rst_table(header, model_printed(run, MODEL_FIGURES))
+
+
+def model_low_supply(run):
+    header = ("Corner", "Pout, transistors (dBm)", "Pout, model (dBm)", "AM-PM, transistors (deg)",
+              "AM-PM, model (deg)", "Error (deg)", "h2, transistors (dBc)", "h2, model (dBc)",
+              "Error (dB)")
+    return rst_table(header, model_printed(run, MODEL_LOW_FIGURES))
 
 
 SWEEP_POINTS = (0.05, 0.10, 0.15, 0.20, 0.25, 0.31, 0.33, 0.35, 0.40)
@@ -293,6 +310,7 @@ def main(argv=None):
         rst = args.doc / "datasheet.rst"
         write_block(rst, "characteristics", characteristics(rows))
         write_block(rst, "model agreement", model_corners(args.run))
+        write_block(rst, "model at 0.2 V", model_low_supply(args.run))
         columns = ("vdrain_v", "pout_dbm", "drain_eff_pct", "phase_deg", *(f"h{k}_dbc" for k in HARMONICS))
         model = read_columns(args.sweeps / "model_tt.csv", columns)
         transistor = read_columns(args.sweeps / "transistor_tt.csv", columns)

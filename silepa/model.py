@@ -1,4 +1,4 @@
-"""Periodic steady state of the Class-E switch and its load network, solved by shooting."""
+"""Periodic steady state of the Class-E switch, its gate drive and its load network, by shooting."""
 
 import json
 import math
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import skrf
-from scipy import linalg, optimize
+from scipy import linalg
 
 F0 = 2.44e9
 R_LOAD = 50.0
@@ -18,83 +18,124 @@ SWEEP_SUPPLIES = np.round(np.arange(0.05, 0.4001, 0.01), 3)
 # The shunt capacitance at the drain port is fitted on the network from this harmonic up.
 SHUNT_FIT_FROM = 6
 
-NEWTON_TOLERANCE = 1e-11
+NEWTON_ITERATIONS = 40
+NEWTON_HALVINGS = 8
 STEP_ITERATIONS = 30
-STEP_TOLERANCE = 1e-13
+STEP_TOLERANCE = 1e-11
 
 
 class ModelError(ValueError):
     pass
 
 
+# Tables
+
+@dataclass(frozen=True)
+class Table:
+    """Values on a grid of x by y, bilinear inside and extended linearly beyond the edge cells.
+
+    values is x by y, or x by y by m for m tables on the same grid.
+    """
+
+    x: np.ndarray
+    y: np.ndarray
+    values: np.ndarray
+
+    def at(self, x, y):
+        """Value, d/dx and d/dy at each pair (x, y), with a last axis of m for stacked tables."""
+        i = np.minimum(np.maximum(np.searchsorted(self.x, x) - 1, 0), self.x.size - 2)
+        j = np.minimum(np.maximum(np.searchsorted(self.y, y) - 1, 0), self.y.size - 2)
+        width = self.x[i + 1] - self.x[i]
+        height = self.y[j + 1] - self.y[j]
+        u = (x - self.x[i]) / width
+        w = (y - self.y[j]) / height
+        if self.values.ndim == 3:
+            u, w, width, height = (part[..., None] for part in (u, w, width, height))
+        v00, v10 = self.values[i, j], self.values[i + 1, j]
+        v01, v11 = self.values[i, j + 1], self.values[i + 1, j + 1]
+        across = v10 - v00
+        up = v01 - v00
+        twist = v11 - v10 - up
+        return (v00 + u * across + w * (up + u * twist),
+                (across + w * twist) / width, (up + u * twist) / height)
+
+
+def cumulative(values, grid, axis):
+    """Trapezoidal integral from the first grid point, along one axis of a 2-D array."""
+    values = np.moveaxis(values, axis, 0)
+    steps = np.diff(grid).reshape((-1,) + (1,) * (values.ndim - 1))
+    parts = 0.5 * (values[1:] + values[:-1]) * steps
+    total = np.concatenate((np.zeros_like(values[:1]), np.cumsum(parts, axis=0)))
+    return np.moveaxis(total, 0, axis)
+
+
 # Parts
-
-def gate_rows(table, table_gate, gate):
-    """Rows of a gate-by-drain table at each gate voltage, linear between table rows."""
-    position = np.clip(np.interp(gate, table_gate, np.arange(table_gate.size)),
-                       0, table_gate.size - 1 - 1e-12)
-    index = position.astype(int)
-    fraction = (position - index)[:, None]
-    return (1 - fraction) * table[index] + fraction * table[index + 1]
-
-
-def row_value(grid, row, v):
-    """Value and slope of one table row at v, linear between points and beyond the ends."""
-    index = np.clip(np.searchsorted(grid, v) - 1, 0, grid.size - 2)
-    slope = (row[index + 1] - row[index]) / (grid[index + 1] - grid[index])
-    return row[index] + slope * (v - grid[index]), slope
-
 
 @dataclass(frozen=True)
 class Switch:
-    """Switch current against gate and drain voltage, linear between table points."""
+    """Drain current of the switch against gate and drain voltage."""
 
     gate_v: np.ndarray
-    conductance_s: np.ndarray
-    drain_v: np.ndarray | None = None
-    current_a: np.ndarray | None = None
+    drain_v: np.ndarray
+    current_a: np.ndarray
 
     @property
-    def tabulated(self):
-        return self.current_a is not None
-
-    def rows(self, gate):
-        """Current against drain voltage at each gate voltage, one row per time step."""
-        if not self.tabulated:
-            return np.interp(gate, self.gate_v, self.conductance_s)
-        return gate_rows(self.current_a, self.gate_v, gate)
+    def table(self):
+        return Table(self.gate_v, self.drain_v, self.current_a)
 
 
 @dataclass(frozen=True)
-class GateCoupling:
-    """dQ_drain/dv_gate of the switch against gate and drain voltage, in farads.
+class Charges:
+    """Small-signal capacitances of the switch's gate and drain on a gate-by-drain grid.
 
-    A moving gate pushes (dQ/dv_gate) dv_gate/dt into the drain's terminal, which the
-    gate-off drain charge does not hold.
+    c_xy is dQ_x/dv_y in farads, with x, y the gate (g) or drain (d). The model integrates
+    them into the terminal charges Q_g(v_g, v_d) and Q_d(v_g, v_d), first along the drain
+    at the lowest gate voltage, then along the gate.
     """
 
     gate_v: np.ndarray
     drain_v: np.ndarray
-    dq_dvg_f: np.ndarray
+    c_gg: np.ndarray
+    c_gd: np.ndarray
+    c_dg: np.ndarray
+    c_dd: np.ndarray
+
+    def charge(self, along_gate, along_drain):
+        base = cumulative(along_drain[0], self.drain_v, 0)
+        return Table(self.gate_v, self.drain_v,
+                     base[None, :] + cumulative(along_gate, self.gate_v, 0))
+
+    @property
+    def gate(self):
+        return self.charge(self.c_gg, self.c_gd)
+
+    @property
+    def drain(self):
+        return self.charge(self.c_dg, self.c_dd)
+
+    @property
+    def both(self):
+        """Q_g and Q_d stacked on the last axis."""
+        return Table(self.gate_v, self.drain_v,
+                     np.stack((self.gate.values, self.drain.values), axis=-1))
 
 
 @dataclass(frozen=True)
-class DrainCharge:
-    """Charge of the switch's drain against drain voltage, extended by its end slopes."""
+class Source:
+    """The last stage and Cc seen from the switch's gate, a Thevenin source over one period.
 
-    drain_v: np.ndarray
-    charge_c: np.ndarray
+    volts is the open-circuit voltage e(t) sampled at time_s. The source impedance is
+    impedance_ohm[k - 1] at k f0 up to HARMONICS and r_high_ohm above. No DC flows into
+    the gate over a period, so the gate's mean is e's mean, moved by Re(mean_shift_ohm
+    J_1) where J_1 is the gate current's fundamental: the last stage's mean output
+    follows the current it carries at f0.
+    """
 
-    def __post_init__(self):
-        slopes = np.diff(self.charge_c) / np.diff(self.drain_v)
-        object.__setattr__(self, "_slopes", np.concatenate(([slopes[0]], slopes, [slopes[-1]])))
-
-    def charge(self, v):
-        """Charge and capacitance at v."""
-        index = np.searchsorted(self.drain_v, v)
-        anchor = np.clip(index - 1, 0, self.drain_v.size - 1)
-        return self.charge_c[anchor] + self._slopes[index] * (v - self.drain_v[anchor]), \
-            self._slopes[index]
+    time_s: np.ndarray
+    volts: np.ndarray
+    impedance_ohm: np.ndarray
+    r_high_ohm: float
+    mean_shift_ohm: complex = 0j
 
 
 @dataclass(frozen=True)
@@ -147,6 +188,46 @@ def load_from_network(network, r_dc_ohm, f0=F0, harmonics=HARMONICS, shunt=True)
     return Load(y, h, float(r_dc_ohm), c_shunt)
 
 
+def harmonics_of(samples, count=HARMONICS):
+    """Mean and peak phasors 1 to count of samples spread evenly over one period (last axis)."""
+    spectrum = np.fft.rfft(samples, axis=-1) / samples.shape[-1]
+    return spectrum[..., 0].real, 2 * spectrum[..., 1:count + 1]
+
+
+def source_from_runs(f0, time_s, gate_runs, drain_runs, charges, harmonics=HARMONICS):
+    """The gate's source from two block runs that differ only in the drain's waveform.
+
+    Each run gives one period of the gate and drain voltage, sampled at time_s, and the
+    gate current follows from the gate charge, J_k = j k w Q_k. With V_k = E_k - Z_k J_k
+    in both runs, the difference gives Z_k and the second run gives E_k. Above the last
+    harmonic the source is taken as its resistance at that harmonic, and the second run's
+    gate is kept there, so the model gives back that run's gate under that run's drain.
+    """
+    omega = 2 * np.pi * f0
+    orders = np.arange(1, (time_s.size + 1) // 2)
+    phasors, currents = [], []
+    for gate, drain in zip(gate_runs, drain_runs):
+        charge = charges.gate.at(gate, drain)[0]
+        mean, volts = harmonics_of(gate, orders.size)
+        _, charge_phasors = harmonics_of(charge, orders.size)
+        phasors.append((mean, volts))
+        currents.append(1j * orders * omega * charge_phasors)
+
+    (mean_a, volts_a), (mean_b, volts_b) = phasors
+    change = currents[1][:harmonics] - currents[0][:harmonics]
+    if np.any(np.abs(change) < 1e-9 * np.abs(currents[1][:harmonics]).max()):
+        raise ModelError("the two runs give the same gate current at a harmonic")
+    impedance = -(volts_b[:harmonics] - volts_a[:harmonics]) / change
+    r_high = float(impedance[-1].real if impedance[-1].real > 0 else abs(impedance[-1]))
+
+    open_circuit = volts_b + currents[1] * np.concatenate(
+        (impedance, np.full(orders.size - harmonics, r_high)))
+    mean_shift = -(mean_b - mean_a) * np.conj(change[0]) / abs(change[0]) ** 2
+    mean = mean_b + float(np.real(mean_shift * currents[1][0]))
+    volts = mean + np.real(np.exp(1j * omega * np.outer(time_s, orders)) @ open_circuit)
+    return Source(np.asarray(time_s, dtype=float), volts, impedance, r_high, complex(mean_shift))
+
+
 # Parameter file
 
 def _number(data, key, where):
@@ -188,17 +269,29 @@ def _increasing(values, key, where):
         raise ModelError(f"{where}: {key!r} must be strictly increasing")
 
 
+def _grid(section, where, names):
+    gate = _array(section, "gate_v", where)
+    drain = _array(section, "drain_v", where)
+    _increasing(gate, "gate_v", where)
+    _increasing(drain, "drain_v", where)
+    tables = []
+    for name in names:
+        table = _array(section, name, where, ndim=2)
+        if table.shape != (gate.size, drain.size):
+            raise ModelError(f"{where}: {name} must be gate_v by drain_v")
+        tables.append(table)
+    return gate, drain, tables
+
+
 @dataclass(frozen=True)
 class Parameters:
     f0: float
     vdrain: float
-    gate_time: np.ndarray
-    gate_v: np.ndarray
     switch: Switch
-    drain_charge: DrainCharge
+    charges: Charges
+    source: Source
     network: skrf.Network
     r_dc_ohm: float
-    gate_coupling: GateCoupling | None = None
     extra: dict = field(default_factory=dict)
 
     def load(self, shunt=True):
@@ -213,38 +306,36 @@ def parse_parameters(data, where="parameters"):
     if f0 <= 0 or vdrain <= 0:
         raise ModelError(f"{where}: f0_hz and vdrain_v must be positive")
 
-    gate = _section(data, "gate", where)
-    gate_time = _array(gate, "time_s", f"{where}: gate")
-    gate_v = _array(gate, "volts", f"{where}: gate")
-    _increasing(gate_time, "time_s", f"{where}: gate")
-    if gate_time.shape != gate_v.shape:
-        raise ModelError(f"{where}: gate time_s and volts differ in length")
-    if gate_time[0] < 0 or gate_time[-1] >= 1 / f0:
-        raise ModelError(f"{where}: gate time_s must lie in one period [0, 1/f0)")
+    gate, drain, (current,) = _grid(_section(data, "switch", where), f"{where}: switch",
+                                    ["current_a"])
+    switch = Switch(gate, drain, current)
 
-    section = _section(data, "switch", where)
-    switch_gate = _array(section, "gate_v", f"{where}: switch")
-    _increasing(switch_gate, "gate_v", f"{where}: switch")
-    conductance = _array(section, "conductance_s", f"{where}: switch")
-    if conductance.shape != switch_gate.shape or np.any(conductance < 0):
-        raise ModelError(f"{where}: switch conductance_s must be one value >= 0 a gate voltage")
-    drain_v = current = None
-    if "current_a" in section:
-        drain_v = _array(section, "drain_v", f"{where}: switch")
-        _increasing(drain_v, "drain_v", f"{where}: switch")
-        current = _array(section, "current_a", f"{where}: switch", ndim=2)
-        if current.shape != (switch_gate.size, drain_v.size):
-            raise ModelError(f"{where}: switch current_a must be gate_v by drain_v")
-    switch = Switch(switch_gate, conductance, drain_v, current)
+    name = f"{where}: charges"
+    gate, drain, tables = _grid(_section(data, "charges", where), name,
+                                ["c_gg_f", "c_gd_f", "c_dg_f", "c_dd_f"])
+    if np.any(tables[0] <= 0):
+        raise ModelError(f"{name}: c_gg_f must be positive")
+    charges = Charges(gate, drain, *tables)
 
-    section = _section(data, "drain_charge", where)
-    charge_v = _array(section, "drain_v", f"{where}: drain_charge")
-    _increasing(charge_v, "drain_v", f"{where}: drain_charge")
-    charge = _array(section, "charge_c", f"{where}: drain_charge")
-    if charge.shape != charge_v.shape:
-        raise ModelError(f"{where}: drain_charge drain_v and charge_c differ in length")
-    if np.any(np.diff(charge) <= 0):
-        raise ModelError(f"{where}: drain_charge must rise with drain voltage")
+    name = f"{where}: source"
+    section = _section(data, "source", where)
+    time_s = _array(section, "time_s", name)
+    volts = _array(section, "volts", name)
+    _increasing(time_s, "time_s", name)
+    if time_s.shape != volts.shape:
+        raise ModelError(f"{name}: time_s and volts differ in length")
+    if time_s[0] < 0 or time_s[-1] >= 1 / f0:
+        raise ModelError(f"{name}: time_s must lie in one period [0, 1/f0)")
+    impedance = (_array(section, "impedance_real_ohm", name, min_points=HARMONICS)
+                 + 1j * _array(section, "impedance_imag_ohm", name, min_points=HARMONICS))
+    if impedance.size != HARMONICS:
+        raise ModelError(f"{name}: the impedance needs exactly {HARMONICS} harmonics")
+    r_high = _number(section, "r_high_ohm", name)
+    if r_high <= 0:
+        raise ModelError(f"{name}: r_high_ohm must be positive")
+    shift = complex(_number(section, "mean_shift_real_ohm", name),
+                    _number(section, "mean_shift_imag_ohm", name))
+    source = Source(time_s, volts, impedance, r_high, shift)
 
     section = _section(data, "network", where)
     frequency = _array(section, "frequency_hz", f"{where}: network")
@@ -260,23 +351,9 @@ def parse_parameters(data, where="parameters"):
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
                            s=s_real + 1j * s_imag, z0=z0, name="pa_load")
 
-    # gate coupling is optional, and the drain sees no gate edge without it
-    coupling = None
-    if "gate_coupling" in data:
-        section = _section(data, "gate_coupling", where)
-        name = f"{where}: gate_coupling"
-        coupling_gate = _array(section, "gate_v", name)
-        coupling_drain = _array(section, "drain_v", name)
-        _increasing(coupling_gate, "gate_v", name)
-        _increasing(coupling_drain, "drain_v", name)
-        table = _array(section, "dq_dvg_f", name, ndim=2)
-        if table.shape != (coupling_gate.size, coupling_drain.size):
-            raise ModelError(f"{name}: dq_dvg_f must be gate_v by drain_v")
-        coupling = GateCoupling(coupling_gate, coupling_drain, table)
-
     extra = data.get("extra", {})
-    return Parameters(f0, vdrain, gate_time, gate_v, switch, DrainCharge(charge_v, charge),
-                      network, r_dc, coupling, extra if isinstance(extra, dict) else {})
+    return Parameters(f0, vdrain, switch, charges, source, network, r_dc,
+                      extra if isinstance(extra, dict) else {})
 
 
 def read_parameters(path):
@@ -290,32 +367,32 @@ def read_parameters(path):
     return parse_parameters(data, str(path))
 
 
-def parameters_to_json(f0, vdrain, gate_time, gate_v, switch, drain_charge, network, r_dc_ohm,
-                       gate_coupling=None, extra=None):
+def _floats(values):
+    return np.asarray(values, dtype=float).tolist()
+
+
+def parameters_to_json(f0, vdrain, switch, charges, source, network, r_dc_ohm, extra=None):
     """The parameter file's content, as parse_parameters reads it."""
-    section = {"gate_v": list(map(float, switch.gate_v)),
-               "conductance_s": list(map(float, switch.conductance_s))}
-    if switch.tabulated:
-        section["drain_v"] = list(map(float, switch.drain_v))
-        section["current_a"] = np.asarray(switch.current_a, dtype=float).tolist()
-    content = {
+    return {
         "f0_hz": float(f0),
         "vdrain_v": float(vdrain),
-        "gate": {"time_s": list(map(float, gate_time)), "volts": list(map(float, gate_v))},
-        "switch": section,
-        "drain_charge": {"drain_v": list(map(float, drain_charge.drain_v)),
-                         "charge_c": list(map(float, drain_charge.charge_c))},
-        "network": {"frequency_hz": list(map(float, network.f)),
+        "switch": {"gate_v": _floats(switch.gate_v), "drain_v": _floats(switch.drain_v),
+                   "current_a": _floats(switch.current_a)},
+        "charges": {"gate_v": _floats(charges.gate_v), "drain_v": _floats(charges.drain_v),
+                    "c_gg_f": _floats(charges.c_gg), "c_gd_f": _floats(charges.c_gd),
+                    "c_dg_f": _floats(charges.c_dg), "c_dd_f": _floats(charges.c_dd)},
+        "source": {"time_s": _floats(source.time_s), "volts": _floats(source.volts),
+                   "impedance_real_ohm": _floats(np.real(source.impedance_ohm)),
+                   "impedance_imag_ohm": _floats(np.imag(source.impedance_ohm)),
+                   "r_high_ohm": float(source.r_high_ohm),
+                   "mean_shift_real_ohm": float(np.real(source.mean_shift_ohm)),
+                   "mean_shift_imag_ohm": float(np.imag(source.mean_shift_ohm))},
+        "network": {"frequency_hz": _floats(network.f),
                     "z0_ohm": float(np.real(network.z0[0, 0])),
                     "s_real": network.s.real.tolist(), "s_imag": network.s.imag.tolist(),
                     "r_dc_ohm": float(r_dc_ohm)},
         "extra": extra or {},
     }
-    if gate_coupling is not None:
-        content["gate_coupling"] = {"gate_v": list(map(float, gate_coupling.gate_v)),
-                                    "drain_v": list(map(float, gate_coupling.drain_v)),
-                                    "dq_dvg_f": np.asarray(gate_coupling.dq_dvg_f).tolist()}
-    return content
 
 
 # Steady state
@@ -329,6 +406,7 @@ class Result:
     harmonics_dbc: np.ndarray
     i_dc: float
     time: np.ndarray
+    gate_v: np.ndarray
     drain_v: np.ndarray
     unknowns: np.ndarray
 
@@ -337,111 +415,157 @@ class Result:
         return 10 * np.log10(self.pout_w / 1e-3)
 
 
-class Circuit:
-    """The drain node over one period of N steps, for any number of trial unknowns at once."""
+def phase_change(phase_deg, reference_deg):
+    """AM-PM: a phase less the reference supply's, wrapped to [-180, 180) degrees."""
+    return (phase_deg - reference_deg + 180) % 360 - 180
 
-    def __init__(self, f0, gate_time, gate_v, switch, drain_charge, load, steps=STEPS,
-                 gate_coupling=None):
+
+class Circuit:
+    """The gate and drain nodes over one period of N steps, for many trial unknowns at once.
+
+      dQ_g(v_g, v_d)/dt             = (e(t) - v_g)/R_high + J'(t)
+      d[Q_d(v_g, v_d) + C_sh v_d]/dt = i_load(t) - i_sw(v_g, v_d)
+
+    J'(t) = J'_0 + Re sum J'_k e^(j k w t) corrects the gate's source from R_high to Z_k at
+    harmonics 1 to K, and i_load(t) = I_0 + Re sum I_k e^(j k w t) is the network's current.
+    The unknowns are v_g(0), v_d(0), R_high J'_0, I_0, then R_high J'_k and I_k, each as
+    real and imaginary parts, one column a trial.
+    """
+
+    def __init__(self, f0, switch, charges, source, load, steps=STEPS):
         self.f0 = f0
         self.period = 1 / f0
         self.steps = steps
         self.h = self.period / steps
         self.time = np.arange(steps + 1) * self.h
-        self.switch = switch
-        self.drain_charge = drain_charge
+        self.switch = switch.table
+        self.gate_charge = charges.gate
+        self.terminal_charges = charges.both
+        self.source = source
         self.load = load
         self.orders = np.arange(1, load.admittance_s.size + 1)
+        if source.impedance_ohm.size != self.orders.size:
+            raise ModelError("the gate's source and the network differ in harmonics")
 
-        # gate and switch at every step, the gate read periodically
-        wrapped = np.concatenate((gate_time, [gate_time[0] + self.period]))
-        values = np.concatenate((gate_v, [gate_v[0]]))
-        self.gate = np.interp(self.time % self.period, wrapped, values)
-        self.switch_rows = switch.rows(self.gate)
-
-        # current that the gate's slope pushes into the drain, per drain voltage
-        self.gate_coupling = gate_coupling
-        if gate_coupling is not None:
-            before = np.interp((self.time - self.h) % self.period, wrapped, values)
-            after = np.interp((self.time + self.h) % self.period, wrapped, values)
-            slope = (after - before) / (2 * self.h)
-            self.coupling_rows = gate_rows(gate_coupling.dq_dvg_f, gate_coupling.gate_v,
-                                           self.gate) * slope[:, None]
-
+        wrapped = np.concatenate((source.time_s, [source.time_s[0] + self.period]))
+        values = np.concatenate((source.volts, [source.volts[0]]))
+        self.open_circuit = np.interp(self.time % self.period, wrapped, values)
+        _, self.open_harmonics = harmonics_of(self.open_circuit[None, :-1], self.orders.size)
+        self.open_mean = float(np.mean(self.open_circuit[:-1]))
         self.phasors = np.exp(1j * np.outer(self.orders, 2 * np.pi * f0 * self.time))
 
-    def switch_current(self, step, v):
-        """Current into the switch's drain and its slope against drain voltage at one step."""
-        if self.switch.tabulated:
-            current, slope = row_value(self.switch.drain_v, self.switch_rows[step], v)
-        else:
-            g = self.switch_rows[step]
-            current, slope = g * v, np.full_like(v, g)
-        if self.gate_coupling is not None:
-            pushed, change = row_value(self.gate_coupling.drain_v, self.coupling_rows[step], v)
-            current, slope = current + pushed, slope + change
-        return current, slope
+    def split(self, unknowns):
+        count = self.orders.size
+        gate_start, drain_start, gate_dc, drain_dc = unknowns[:4]
+        pairs = unknowns[4:].reshape(count, 4, -1)
+        gate = (pairs[:, 0] + 1j * pairs[:, 1]) / self.source.r_high_ohm
+        drain = pairs[:, 2] + 1j * pairs[:, 3]
+        return gate_start, drain_start, gate_dc / self.source.r_high_ohm, drain_dc, gate, drain
 
-    def charge(self, v):
-        q, c = self.drain_charge.charge(v)
-        return q + self.load.c_shunt_f * v, c + self.load.c_shunt_f
+    def waveform(self, mean, harmonics):
+        """mean + Re sum X_k e^(j k w t) on the step grid, one column a trial."""
+        return mean[None, :] + np.real(self.phasors.T @ harmonics)
 
-    def load_current(self, i_dc, i_harmonics):
-        """i_load(t) = I0 + Re sum I_k e^(j k w t) on the step grid, one column a trial."""
-        return i_dc[None, :] + np.real(self.phasors.T @ i_harmonics)
-
-    def integrate(self, v_start, i_load):
-        """BDF2 (backward Euler for the first step) on dq/dt = i_load - i_switch."""
-        v = np.empty_like(i_load)
-        v[0] = v_start
-        q_now, _ = self.charge(v_start)
-        q_before = None
+    def integrate(self, gate_start, drain_start, correction, i_load):
+        """BDF2 (backward Euler for the first step) on both nodes, Newton at each step."""
+        gate = np.empty_like(i_load)
+        drain = np.empty_like(i_load)
+        gate[0], drain[0] = gate_start, drain_start
+        charge_now = self.charges(gate[0], drain[0])[:2]
+        charge_before = None
+        conductance = 1 / self.source.r_high_ohm
         for n in range(1, self.steps + 1):
-            if q_before is None:
-                history, weight = q_now, 1.0
+            if charge_before is None:
+                history, weight = charge_now, 1.0
             else:
-                history, weight = (4 * q_now - q_before) / 3, 2 / 3
-            guess = v[n - 1].copy()
+                history = tuple((4 * now - before) / 3 for now, before in zip(charge_now, charge_before))
+                weight = 2 / 3
+            step = weight * self.h
+            if n > 1:
+                vg, vd = 2 * gate[n - 1] - gate[n - 2], 2 * drain[n - 1] - drain[n - 2]
+            else:
+                vg, vd = gate[0].copy(), drain[0].copy()
             for _ in range(STEP_ITERATIONS):
-                q, c = self.charge(guess)
-                current, slope = self.switch_current(n, guess)
-                error = q - history - weight * self.h * (i_load[n] - current)
-                change = error / (c + weight * self.h * slope)
-                guess -= change
-                if np.max(np.abs(change)) < STEP_TOLERANCE:
+                qg, qd, qg_g, qg_d, qd_g, qd_d = self.charges(vg, vd)
+                current, current_g, current_d = self.switch.at(vg, vd)
+                fg = qg - history[0] - step * ((self.open_circuit[n] - vg) * conductance + correction[n])
+                fd = qd - history[1] - step * (i_load[n] - current)
+                a, b = qg_g + step * conductance, qg_d
+                c, d = qd_g + step * current_g, qd_d + step * current_d
+                determinant = a * d - b * c
+                change_g = (d * fg - b * fd) / determinant
+                change_d = (a * fd - c * fg) / determinant
+                vg -= change_g
+                vd -= change_d
+                if max(np.max(np.abs(change_g)), np.max(np.abs(change_d))) < STEP_TOLERANCE:
                     break
-            v[n] = guess
-            q_before, q_now = q_now, self.charge(guess)[0]
-        return v
+            gate[n], drain[n] = vg, vd
+            charge_before, charge_now = charge_now, self.charges(vg, vd)[:2]
+        return gate, drain
+
+    def charges(self, vg, vd):
+        """Q_g, Q_d + C_sh v_d and their slopes against v_g and v_d."""
+        charge, by_gate, by_drain = self.terminal_charges.at(vg, vd)
+        shunt = self.load.c_shunt_f
+        return (charge[..., 0], charge[..., 1] + shunt * vd, by_gate[..., 0], by_drain[..., 0],
+                by_gate[..., 1], by_drain[..., 1] + shunt)
 
     def spectrum(self, v):
-        """V0 and V_k (peak phasors) of the samples over one period, one column a trial."""
-        samples = v[:-1]
-        mean = samples.mean(axis=0)
-        harmonics = 2 * (np.conj(self.phasors[:, :-1]) @ samples) / self.steps
-        return mean, harmonics
+        """Mean and peak phasors of the samples over one period, one column a trial."""
+        mean, harmonics = harmonics_of(v[:-1].T, self.orders.size)
+        return mean, harmonics.T
+
+    def solve_period(self, unknowns):
+        gate_start, drain_start, gate_dc, drain_dc, gate_k, drain_k = self.split(unknowns)
+        correction = self.waveform(gate_dc, gate_k)
+        i_load = self.waveform(drain_dc, drain_k)
+        return self.integrate(gate_start, drain_start, correction, i_load)
 
     def residuals(self, unknowns, vdrain):
-        """Periodicity, the DC equation and the network's equation at each harmonic.
+        """Periodicity, DC and harmonic balance at both nodes, in volts.
 
-        unknowns: rows v(0), I0 and Re, Im of I_k, one column per trial.
-          r0 = v(T) - v(0)                         periodicity of the drain
-          r1 = R_dc I0 - (vdrain - V0)             DC path from VDRAIN through the feed
-          r_k = (I_k + Y_k V_k) / max |Y_k|        network at k f0, re and im, in volts
+          v_g(T) - v_g(0)                   v_d(T) - v_d(0)
+          V_g0 - E_0 + Re(Z_m J_1)          R_dc I_0 - (vdrain - V_d0)
+          Z_k J_k - (E_k - V_gk)            (I_k + Y_k V_dk) / max |Y_k|
         """
-        count = self.orders.size
-        i_harmonics = unknowns[2::2][:count] + 1j * unknowns[3::2][:count]
-        v = self.integrate(unknowns[0], self.load_current(unknowns[1], i_harmonics))
-        mean, harmonics = self.spectrum(v)
-        network = (i_harmonics + self.load.admittance_s[:, None] * harmonics) * self.scale
-        rows = [v[-1] - v[0], self.load.r_dc_ohm * unknowns[1] - (vdrain - mean)]
-        for k in range(count):
-            rows.extend((network[k].real, network[k].imag))
-        return np.array(rows), v
+        _, _, _, _, gate_k, drain_k = self.split(unknowns)
+        gate, drain = self.solve_period(unknowns)
+        gate_mean, gate_harmonics = self.spectrum(gate)
+        drain_mean, drain_harmonics = self.spectrum(drain)
+
+        source = self.source
+        drive = self.open_harmonics.T - gate_harmonics
+        current = drive / source.r_high_ohm + gate_k
+        source_rows = source.impedance_ohm[:, None] * current - drive
+        network_rows = (drain_k + self.load.admittance_s[:, None] * drain_harmonics) * self.scale
+
+        rows = [gate[-1] - gate[0], drain[-1] - drain[0],
+                gate_mean - self.open_mean + np.real(source.mean_shift_ohm * current[0]),
+                self.load.r_dc_ohm * unknowns[3] - (vdrain - drain_mean)]
+        for k in range(self.orders.size):
+            rows.extend((source_rows[k].real, source_rows[k].imag,
+                         network_rows[k].real, network_rows[k].imag))
+        return np.array(rows), gate, drain
 
     @property
     def scale(self):
         largest = np.max(np.abs(self.load.admittance_s))
         return 1 / largest if largest > 0 else 1.0
+
+    def guess(self, vdrain):
+        """Gate from a linear source into the gate's capacitance at e's mean; drain at rest."""
+        count = self.orders.size
+        omega = 2 * np.pi * self.f0 * self.orders
+        capacitance = self.gate_charge.at(np.array([self.open_mean]), np.array([0.0]))[1][0]
+        gate = self.open_harmonics[0] / (1 + 1j * omega * capacitance * self.source.impedance_ohm)
+        current = 1j * omega * capacitance * gate
+        x = np.zeros(4 + 4 * count)
+        x[0] = self.open_mean + np.real(np.sum(gate))
+        x[1] = vdrain
+        x[3] = 0.1 * vdrain / max(self.load.r_dc_ohm, 1.0)
+        scaled = self.source.r_high_ohm * current - (self.open_harmonics[0] - gate)
+        x[4::4], x[5::4] = scaled.real, scaled.imag
+        return x
 
 
 def _jacobian(circuit, x, vdrain):
@@ -450,60 +574,80 @@ def _jacobian(circuit, x, vdrain):
     steps = np.maximum(1e-7 * np.abs(x), 1e-9)
     trials = np.repeat(x[:, None], size + 1, axis=1)
     trials[np.arange(size), np.arange(1, size + 1)] += steps
-    values, waveforms = circuit.residuals(trials, vdrain)
+    values, gate, drain = circuit.residuals(trials, vdrain)
     jacobian = (values[:, 1:] - values[:, :1]) / steps[None, :]
-    return values[:, 0], jacobian, waveforms[:, 0]
+    return values[:, 0], jacobian, gate[:, 0], drain[:, 0]
 
 
-def solve_circuit(circuit, vdrain, guess=None, iterations=40):
-    """Newton on the unknowns until the residuals vanish; returns unknowns and drain waveform."""
-    count = circuit.orders.size
-    if guess is None:
-        guess = np.zeros(2 + 2 * count)
-        guess[1] = 0.1 * vdrain / max(circuit.load.r_dc_ohm, 1.0)
+def solve_circuit(circuit, vdrain, guess=None, iterations=NEWTON_ITERATIONS):
+    """Newton on the unknowns, halving a step that does not shrink the largest residual.
 
-    def function(x):
-        values, jacobian, _ = _jacobian(circuit, x, vdrain)
-        return values, jacobian
+    Returns the unknowns and both waveforms.
+    """
+    x = circuit.guess(vdrain) if guess is None else np.asarray(guess, dtype=float)
+    tolerance = 1e-10 + 1e-8 * vdrain
+    values, jacobian, gate, drain = _jacobian(circuit, x, vdrain)
+    for _ in range(iterations):
+        largest = np.max(np.abs(values))
+        if largest < tolerance:
+            return x, gate, drain
+        try:
+            change = linalg.solve(jacobian, values)
+        except linalg.LinAlgError:
+            break
+        for _ in range(NEWTON_HALVINGS):
+            trial = x - change
+            trial_values, trial_jacobian, trial_gate, trial_drain = _jacobian(circuit, trial, vdrain)
+            if np.all(np.isfinite(trial_values)) and np.max(np.abs(trial_values)) < largest:
+                break
+            change = change / 2
+        else:
+            break
+        x, values, jacobian, gate, drain = trial, trial_values, trial_jacobian, trial_gate, trial_drain
+    raise ModelError(f"shooting did not converge at vdrain {vdrain:.4g} V: "
+                     f"largest residual {np.max(np.abs(values)):.3g}")
 
-    solution = optimize.root(function, guess, jac=True, method="hybr",
-                             options={"xtol": NEWTON_TOLERANCE, "maxfev": 20 * iterations})
-    values, _, waveform = _jacobian(circuit, solution.x, vdrain)
-    if not np.all(np.isfinite(values)) or np.max(np.abs(values)) > 1e-9 + 1e-7 * vdrain:
-        raise ModelError(f"shooting did not converge at vdrain {vdrain:.4g} V: "
-                         f"{solution.message}, largest residual {np.max(np.abs(values)):.3g}")
-    return solution.x, waveform
+
+def circuit_of(parameters, load=None, steps=STEPS):
+    load = parameters.load() if load is None else load
+    return Circuit(parameters.f0, parameters.switch, parameters.charges, parameters.source,
+                   load, steps)
 
 
 def steady_state(parameters, vdrain=None, load=None, steps=STEPS, guess=None):
     """Output power, drain efficiency, output phase and harmonics at one drain supply."""
     vdrain = parameters.vdrain if vdrain is None else float(vdrain)
-    load = parameters.load() if load is None else load
-    circuit = Circuit(parameters.f0, parameters.gate_time, parameters.gate_v, parameters.switch,
-                      parameters.drain_charge, load, steps, parameters.gate_coupling)
+    circuit = circuit_of(parameters, load, steps)
     return _result(circuit, vdrain, *solve_circuit(circuit, vdrain, guess))
 
 
-def _result(circuit, vdrain, unknowns, waveform):
+def _result(circuit, vdrain, unknowns, gate, drain):
     load = circuit.load
-    _, harmonics = circuit.spectrum(waveform[:, None])
+    _, harmonics = circuit.spectrum(drain[:, None])
     output = load.transfer * harmonics[:, 0]
     pout = abs(output[0]) ** 2 / (2 * R_LOAD)
-    i_dc = unknowns[1]
+    i_dc = unknowns[3]
     p_dc = vdrain * i_dc
     with np.errstate(divide="ignore"):
         levels = 20 * np.log10(np.abs(output[1:]) / abs(output[0]))
     return Result(vdrain, pout, 100 * pout / p_dc if p_dc > 0 else float("nan"),
                   float(np.degrees(np.angle(output[0]))), levels, i_dc,
-                  circuit.time, waveform, unknowns)
+                  circuit.time, gate, drain, unknowns)
+
+
+def _scaled(unknowns, ratio):
+    """Unknowns moved to another drain supply: the drain's parts scale, the gate's stay."""
+    moved = unknowns.copy()
+    moved[[1, 3]] *= ratio
+    moved[6::4] *= ratio
+    moved[7::4] *= ratio
+    return moved
 
 
 def sweep(parameters, supplies=SWEEP_SUPPLIES, reference=None, steps=STEPS):
     """AM-AM and AM-PM over the drain supply; phase relative to the reference supply's."""
     reference = parameters.vdrain if reference is None else reference
-    load = parameters.load()
-    circuit = Circuit(parameters.f0, parameters.gate_time, parameters.gate_v, parameters.switch,
-                      parameters.drain_charge, load, steps, parameters.gate_coupling)
+    circuit = circuit_of(parameters, steps=steps)
     start = _result(circuit, reference, *solve_circuit(circuit, reference))
     results = {}
     supplies = np.asarray(supplies, dtype=float)
@@ -512,13 +656,12 @@ def sweep(parameters, supplies=SWEEP_SUPPLIES, reference=None, steps=STEPS):
     for direction in (supplies[supplies >= reference], supplies[supplies < reference][::-1]):
         previous = start
         for vdrain in direction:
-            guess = previous.unknowns * (vdrain / previous.vdrain)
+            guess = _scaled(previous.unknowns, vdrain / previous.vdrain)
             previous = _result(circuit, vdrain, *solve_circuit(circuit, vdrain, guess))
             results[float(vdrain)] = previous
 
     rows = []
     for vdrain in supplies:
         result = results[float(vdrain)]
-        phase = (result.phase_deg - start.phase_deg + 180) % 360 - 180
-        rows.append((result, phase))
+        rows.append((result, phase_change(result.phase_deg, start.phase_deg)))
     return start, rows

@@ -1,9 +1,10 @@
-"""Model bench: block runs at the corner, the model, and a whole-amplifier run to compare."""
+"""Model bench: block runs at the corner, the model, and whole-amplifier runs to compare."""
 
 import argparse
 import csv
 import json
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from silepa import measure, model
+from silepa import measure, model, netlist
 from silepa.rawfile import read_raw
 
 F0 = model.F0
@@ -20,22 +21,22 @@ R_LOAD = 50.0
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 WIRES = "build/layout/pa_core_wires.spice"
+TOP = "spice/silepa.spice"
 
 # load network sweep, f0/4 to 10 f0 in steps of f0/4, so every harmonic is a point
 AC_POINTS = 40
 AC_HARMONIC_LIMIT = 10
 
-# switch and drain tables
+# switch current table
 DRAIN_FROM, DRAIN_TO, DRAIN_STEP = -0.2, 1.5, 0.02
 GATE_FROM, GATE_TO, GATE_STEP = 0.0, 1.6, 0.02
-RAMP_TIME = 0.5e-9
 
-# gate coupling, from the imaginary part of the drain's current at 100 MHz under gate AC
-COUPLING_DRAIN = (-0.2, 0.0, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2, 1.5)
-COUPLING_GATE_STEP = 0.05
-COUPLING_FREQUENCY = 1e8
+# switch capacitances from the imaginary part of the port currents at 100 MHz
+CHARGE_GATE = np.round(np.linspace(-0.2, 1.6, 37), 6)
+CHARGE_DRAIN = np.round(np.concatenate((np.linspace(-0.2, 0.35, 12), np.linspace(0.4, 1.5, 12))), 6)
+CHARGE_FREQUENCY = 1e8
 
-# whole-amplifier run: fast charge for the first 15 ns, then 20 periods measured at the end
+# steady-state runs: fast charge for the first 15 ns, then 20 periods measured at the end
 AMP_STOP = 40e-9
 AMP_STEP = 4e-12
 FAST_END = 15e-9
@@ -43,6 +44,17 @@ AMP_PERIODS = 20
 GATE_POINTS = 256
 SETTLE_GATE_V = 2e-3
 SETTLE_POUT_DB = 0.02
+
+# At 4 ps ngspice's gear steps detune the 2 f0 trap, which moved h2 at rf_out by 0.7 dB at
+# ss_hot against 1 ps, and 1 ps is within 0.04 dB of 0.5 ps. The whole-amplifier runs that
+# the model is compared with cap their step at 1 ps.
+AMP_MAX_STEP = 1e-12
+
+# the drain supply of the second comparison, one the model is not fitted on
+LOW_SUPPLY = 0.2
+
+# held drain of the second driver run: the ideal Class-E waveform to this harmonic
+HELD_HARMONICS = 15
 
 NGSPICE_TIMEOUT = 1800
 
@@ -100,28 +112,33 @@ def read_wrdata(path, names):
     return {name: table[:, column] for column, name in enumerate(header)}
 
 
-def echoed_table(output, name, rows, columns):
-    """A table echoed as lines 'name row column value', in the given rows and columns."""
+def echoed_table(output, name, rows, columns, count=1):
+    """Tables echoed as lines 'name row column value...', count values a line.
+
+    Returns one table for count 1, else a list of count tables, in the given rows and columns.
+    """
     found = {}
     for line in output.splitlines():
         fields = line.split()
         if fields[:1] != [name]:
             continue
         try:
-            row, column, value = (float(field) for field in fields[1:])
+            numbers = [float(field) for field in fields[1:]]
         except ValueError:
             raise BenchError(f"bad line {line.strip()!r}") from None
-        found[(round(row, 6), round(column, 6))] = value
-    table = np.empty((len(rows), len(columns)))
+        if len(numbers) != 2 + count:
+            raise BenchError(f"bad line {line.strip()!r}")
+        found[(round(numbers[0], 6), round(numbers[1], 6))] = numbers[2:]
+    tables = np.empty((count, len(rows), len(columns)))
     for i, row in enumerate(rows):
         for j, column in enumerate(columns):
             key = (round(row, 6), round(column, 6))
             if key not in found:
                 raise BenchError(f"ngspice output lacks {name} at {row} and {column}")
-            table[i, j] = found[key]
-    if len(found) != table.size or not np.all(np.isfinite(table)):
-        raise BenchError(f"{name}: {len(found)} points for a table of {table.size}, or not finite")
-    return table
+            tables[:, i, j] = found[key]
+    if len(found) != tables[0].size or not np.all(np.isfinite(tables)):
+        raise BenchError(f"{name}: {len(found)} points for a table of {tables[0].size}, or not finite")
+    return tables[0] if count == 1 else list(tables)
 
 
 def echoed(output, name):
@@ -149,12 +166,72 @@ class Corner:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vdrain = float(os.environ["SIGNOFF_VDRAIN"]) if vdrain is None else vdrain
 
-    def includes(self, top=False):
+    def at(self, vdrain):
+        return Corner(self.root, self.folder, vdrain)
+
+    def includes(self, top=None):
         lines = [f".include {self.header}", f".include {self.netlist}",
                  f".include {self.root / WIRES}"]
-        if top:
-            lines.append(f".include {self.root / 'spice/silepa.spice'}")
+        if top is not None:
+            lines.append(f".include {top}")
         return "\n".join(lines)
+
+
+# Top level
+
+def ports_of(text, cell, where):
+    """Lower-case port names of the first .subckt cell in a netlist's text."""
+    for line in text.splitlines():
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", cell]:
+            return [field for field in fields[2:] if "=" not in field]
+    raise BenchError(f"{where}: no subcircuit {cell}")
+
+
+class TopLevel:
+    """The amplifier's top level and the nets on pa_core's gate and drain, read from the netlists."""
+
+    def __init__(self, corner):
+        path = corner.root / TOP
+        try:
+            text = path.read_text()
+            cells = corner.netlist.read_text()
+            top = netlist.parse([(str(path), text, False)]).subckts["silepa"]
+        except (OSError, KeyError, netlist.NetlistError) as error:
+            raise BenchError(f"cannot read the top level: {error}") from None
+        self.path = path
+        self.text = text
+        self.load_ports = ports_of(cells, "pa_load", corner.netlist)
+        self.core = self._nets(top, "pa_core", ports_of(cells, "pa_core", corner.netlist))
+        self.load = self._nets(top, "pa_load", self.load_ports)
+
+    @staticmethod
+    def _nets(top, cell, ports):
+        found = [instance for instance in top.instances if instance.subckt == cell]
+        if len(found) != 1:
+            raise BenchError(f"the top level holds {len(found)} instances of {cell}, expected one")
+        if len(ports) != len(found[0].nodes):
+            raise BenchError(f"{found[0].name} has {len(found[0].nodes)} nodes, "
+                             f"{cell} {len(ports)} ports")
+        return dict(zip(ports, found[0].nodes))
+
+    def probe(self, port):
+        return f"v(xdut.{self.core[port]})"
+
+    def held(self, folder):
+        """The top level with pa_load replaced by a held drain, written into folder."""
+        lines, count = [], 0
+        for line in self.text.splitlines():
+            fields = line.split()
+            if fields and fields[0][0] in "xX" and fields[-1].lower() == "pa_load":
+                line = line.rstrip()[: -len("pa_load")] + "drain_hold"
+                count += 1
+            lines.append(line)
+        if count != 1:
+            raise BenchError(f"{self.path}: {count} pa_load lines without parameters, expected one")
+        path = folder / "silepa_held.spice"
+        path.write_text("\n".join(lines) + "\n")
+        return path
 
 
 # Load network
@@ -227,48 +304,61 @@ def load_network(corner):
     return network, r_dc
 
 
-# Switch and drain charge
+# Switch current and capacitances
 
 def core_deck(corner):
-    drains = " ".join(f"{value:g}" for value in COUPLING_DRAIN)
-    gates = " ".join(f"{value:g}" for value in coupling_gate())
-    return f"""* silepa model bench: switch current and drain charge of pa_core
+    drains = " ".join(f"{value:g}" for value in CHARGE_DRAIN)
+    gates = " ".join(f"{value:g}" for value in CHARGE_GATE)
+    omega = f"(2*pi*{CHARGE_FREQUENCY:g})"
+    return f"""* silepa model bench: switch current and capacitances of pa_core
 {corner.includes()}
 
 * switch through the core's drain and source wiring, the last stage held off
 Vd d_src 0 0
 Rd d_src sw_drain {{r_core_drain}}
-Vg sw_gate 0 dc 0 ac 1
+Vg sw_gate 0 0
 Vdrive sw_drive 0 0
 Vout sw_out 0 0
 Vvddg sw_vddg 0 0
 Xsw sw_drive sw_gate sw_drain sw_out sw_vddg sw_vss pa_core
 Rs sw_vss 0 {{r_core_source}}
 
-* drain ramp with the gate at 0 V, every other port at 0 V
-Vq q_src 0 pwl(0 {DRAIN_FROM} {RAMP_TIME} {DRAIN_TO})
-Rq q_src q_drain {{r_core_drain}}
-Vq_gate q_gate 0 0
-Xq q_drive q_gate q_drain q_out q_vddg q_vss pa_core
-Rq_vss q_vss 0 {{r_core_source}}
-Vq_drive q_drive 0 0
-Vq_out q_out 0 0
-Vq_vddg q_vddg 0 0
+* AC on the gate, then on the drain. Cc's current returns through the held output, so
+* the gate port's current less that one is the switch's own.
+Vga ga 0 dc 0 ac 1
+Vda da 0 dc 0
+Voa oa 0 0
+Vxa xa 0 0
+Vya ya 0 0
+Xa xa ga da oa ya sa pa_core
+Rsa sa 0 {{r_core_source}}
+Vgb gb 0 dc 0
+Vdb db 0 dc 0 ac 1
+Vob ob 0 0
+Vxb xb 0 0
+Vyb yb 0 0
+Xb xb gb db ob yb sb pa_core
+Rsb sb 0 {{r_core_source}}
 
+* Every ac run keeps its plot, and ngspice slows with each one kept, so the loop drops them.
 .control
 set wr_singlescale
 set wr_vecnames
 dc Vd {DRAIN_FROM} {DRAIN_TO} {DRAIN_STEP} Vg {GATE_FROM} {GATE_TO} {GATE_STEP}
 wrdata switch_dc.txt i(vd)
-tran 1p {RAMP_TIME}
-wrdata drain_charge.txt v(q_src) i(vq)
 foreach drain_volts {drains}
   foreach gate_volts {gates}
-    alter vd dc = $drain_volts
-    alter vg dc = $gate_volts
-    ac lin 1 {COUPLING_FREQUENCY:g} {COUPLING_FREQUENCY:g}
-    let dq_dvg = -imag(i(vd))/(2*pi*{COUPLING_FREQUENCY:g})
-    echo "dq_dvg $gate_volts $drain_volts $&dq_dvg"
+    alter vga dc = $gate_volts
+    alter vgb dc = $gate_volts
+    alter vda dc = $drain_volts
+    alter vdb dc = $drain_volts
+    ac lin 1 {CHARGE_FREQUENCY:g} {CHARGE_FREQUENCY:g}
+    let c_gg = -imag(i(vga)+i(voa))/{omega}
+    let c_gd = -imag(i(vgb)+i(vob))/{omega}
+    let c_dg = -imag(i(vda))/{omega}
+    let c_dd = -imag(i(vdb))/{omega}
+    echo "capacitance $gate_volts $drain_volts $&c_gg $&c_gd $&c_dg $&c_dd"
+    destroy all
   end
 end
 .endc
@@ -278,10 +368,6 @@ end
 
 def grid(start, stop, step):
     return np.round(np.linspace(start, stop, int(round((stop - start) / step)) + 1), 6)
-
-
-def coupling_gate():
-    return grid(GATE_FROM, GATE_TO, COUPLING_GATE_STEP)
 
 
 def core_tables(corner):
@@ -297,36 +383,20 @@ def core_tables(corner):
     sweep = data["v-sweep"].reshape(gate.size, drain.size)
     if not np.allclose(sweep, drain[None, :], atol=1e-6):
         raise BenchError("switch_dc.txt: the drain sweep is not the expected grid")
-    current = -data["i(vd)"].reshape(gate.size, drain.size)
+    switch = model.Switch(gate, drain, -data["i(vd)"].reshape(gate.size, drain.size))
 
-    zero = int(np.argmin(np.abs(drain)))
-    if abs(drain[zero]) > 1e-9:
-        raise BenchError("the drain grid has no 0 V point")
-    conductance = (current[:, zero + 1] - current[:, zero - 1]) / (drain[zero + 1] - drain[zero - 1])
-    switch = model.Switch(gate, np.maximum(conductance, 0.0), drain, current)
-
-    # Charge from the ramp, less the DC current that the gate-off row of the table gives at
-    # the same drain voltage: at ff and 85 C the drain leaks mA below 0 V.
-    data = read_wrdata(corner.folder / "drain_charge.txt", ["v(q_src)", "i(vq)"])
-    time, volts = data["time"], data["v(q_src)"]
-    amps = data["i(vq)"] + np.interp(volts, drain, current[0])
-    charge = -np.concatenate(([0.0], np.cumsum(0.5 * (amps[1:] + amps[:-1]) * np.diff(time))))
-    if np.any(np.diff(volts) <= 0):
-        raise BenchError("drain_charge.txt: the drain ramp is not rising")
-    charge_grid = np.interp(drain, volts, charge)
-    drain_charge = model.DrainCharge(drain, charge_grid - np.interp(0.0, drain, charge_grid))
-
-    # The deck negates i(vd), which ngspice counts into the source, to get the drain's current.
-    coupling_drain = np.array(COUPLING_DRAIN)
-    table = echoed_table(output, "dq_dvg", coupling_gate(), coupling_drain)
-    return switch, drain_charge, model.GateCoupling(coupling_gate(), coupling_drain, table)
+    tables = echoed_table(output, "capacitance", CHARGE_GATE, CHARGE_DRAIN, count=4)
+    charges = model.Charges(CHARGE_GATE, CHARGE_DRAIN, *tables)
+    if np.any(charges.c_gg <= 0) or np.any(charges.c_dd[0] <= 0):
+        raise BenchError("the switch's gate or drain capacitance is not positive")
+    return switch, charges
 
 
-# Whole amplifier
+# Steady-state runs
 
-def amplifier_deck(corner, raw_name="amplifier.raw"):
-    return f"""* silepa model bench: whole amplifier awake, at steady state
-{corner.includes(top=True)}
+def steady_deck(corner, top, title, drain_hold, saves, raw_name, max_step=None):
+    return f"""* silepa model bench: {title}
+{corner.includes(top)}
 
 .param tper={{1/2.44e9}}
 
@@ -342,7 +412,7 @@ Rready high ready 50
 Rclamp low clamp 50
 Rfast fast_src fast 50
 .ends pa_seq
-
+{drain_hold}
 * carrier from 50 ohms as in the pa bench; clock, reset and enable held
 Vrf rf_src 0 pulse(0 {{vdd}} 0 50p 50p {{tper/2-50p}} {{tper}})
 Rrf rf_src rf_in 50
@@ -362,57 +432,159 @@ Cready ready 0 10f
 
 Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en ready silepa
 
-.save v(rf_out) v(xdut.core_gate) v(vdrain_src) i(vvdrain)
+.save {" ".join(saves)}
 
 .control
 set filetype=binary
-tran {AMP_STEP:.4g} {AMP_STOP:.4g}
+tran {AMP_STEP:.4g} {AMP_STOP:.4g}{f" 0 {max_step:.4g}" if max_step else ""}
 write {raw_name}
 .endc
 .end
 """
 
 
-def amplifier(corner, name="amplifier"):
-    """Output power, drain efficiency and one period of the switch gate, after settling."""
-    run_ngspice(corner.folder, name, amplifier_deck(corner, f"{name}.raw"))
+def window():
+    return AMP_STOP - AMP_PERIODS * PERIOD, AMP_STOP
+
+
+def one_period(t, v):
+    """One period of v, the average of the window's periods, from the window's start."""
+    start, _ = window()
+    phase = np.arange(GATE_POINTS) * PERIOD / GATE_POINTS
+    return np.interp(start + np.arange(AMP_PERIODS)[:, None] * PERIOD + phase[None, :], t, v).mean(axis=0)
+
+
+def settled(name, t, v_gate, v_out=None):
+    """Report of the gate's mean (and the output) over the window's two halves; fails if they differ."""
+    start, stop = window()
+    middle = stop - AMP_PERIODS / 2 * PERIOD
+    halves = ((start, middle), (middle, stop))
+    means = [measure.harmonic(t, v_gate, F0, *half, n=0).real for half in halves]
+    report = f"{name}: gate mean {means[0]:.5f} V then {means[1]:.5f} V"
+    steady = abs(means[1] - means[0]) <= SETTLE_GATE_V
+    if v_out is not None:
+        powers = [measure.pout_dbm(t, v_out, half) for half in halves]
+        report += f", output {powers[0]:.4f} dBm then {powers[1]:.4f} dBm"
+        steady = steady and abs(powers[1] - powers[0]) <= SETTLE_POUT_DB
+    report += f" over the last two sets of {AMP_PERIODS // 2} periods"
+    if not steady:
+        raise BenchError(report + ", not settled")
+    return report
+
+
+def amplifier(corner, top, name="amplifier"):
+    """Output power, drain efficiency, phase and harmonics of the whole amplifier, after settling."""
+    gate = top.probe("gate")
+    saves = ["v(rf_out)", gate, "v(vdrain_src)", "i(vvdrain)"]
+    deck = steady_deck(corner, top.path, "whole amplifier awake, at steady state", "", saves,
+                       f"{name}.raw", AMP_MAX_STEP)
+    run_ngspice(corner.folder, name, deck)
     raw = read_raw(corner.folder / f"{name}.raw")
     t = raw["time"]
     if t[-1] < AMP_STOP * (1 - 1e-9):
         raise BenchError(f"{name}: run ends at {t[-1] * 1e9:.4f} ns")
-    window = (AMP_STOP - AMP_PERIODS * PERIOD, AMP_STOP)
-    middle = AMP_STOP - AMP_PERIODS / 2 * PERIOD
-    v_out, v_gate = raw["v(rf_out)"], raw["v(xdut.core_gate)"]
+    v_out = raw["v(rf_out)"]
+    report = settled(name, t, raw[gate], v_out)
 
-    # Settling: the gate's mean and the output over the two halves of the window must agree.
-    halves = ((window[0], middle), (middle, window[1]))
-    means = [measure.harmonic(t, v_gate, F0, *half, n=0).real for half in halves]
-    powers = [measure.pout_dbm(t, v_out, half) for half in halves]
-    settled = abs(means[1] - means[0]) <= SETTLE_GATE_V and abs(powers[1] - powers[0]) <= SETTLE_POUT_DB
-    report = (f"{name}: gate mean {means[0]:.5f} V then {means[1]:.5f} V, output "
-              f"{powers[0]:.4f} dBm then {powers[1]:.4f} dBm over the last two sets of "
-              f"{AMP_PERIODS // 2} periods")
-    if not settled:
-        raise BenchError(report + ", not settled")
-
-    p_out = measure.pout_w(t, v_out, window)
-    fundamental = measure.harmonic(t, v_out, F0, *window, n=1)
-    p_drain = measure.supply_power(t, raw["v(vdrain_src)"], raw["i(vvdrain)"], window)
-
-    # one period of the gate, the average of the window's periods, from the window's start
-    phase = np.arange(GATE_POINTS) * PERIOD / GATE_POINTS
-    samples = np.interp(window[0] + np.arange(AMP_PERIODS)[:, None] * PERIOD + phase[None, :],
-                        t, v_gate)
+    span = window()
+    p_out = measure.pout_w(t, v_out, span)
+    fundamental = measure.harmonic(t, v_out, F0, *span, n=1)
+    p_drain = measure.supply_power(t, raw["v(vdrain_src)"], raw["i(vvdrain)"], span)
     return {
+        "vdrain": corner.vdrain,
         "pout_w": p_out,
-        "pout_dbm": measure.pout_dbm(t, v_out, window),
+        "pout_dbm": measure.pout_dbm(t, v_out, span),
         "drain_eff_pct": 100 * p_out / p_drain,
-        "h_dbc": [20 * np.log10(abs(measure.harmonic(t, v_out, F0, *window, n=k)) / abs(fundamental))
+        "h_dbc": [20 * np.log10(abs(measure.harmonic(t, v_out, F0, *span, n=k)) / abs(fundamental))
                   for k in range(2, model.HARMONICS + 1)],
         "phase_deg": float(np.degrees(np.angle(fundamental))),
-        "gate_time": phase,
-        "gate_v": samples.mean(axis=0),
+        "gate_v": one_period(t, raw[gate]),
         "report": report,
+    }
+
+
+def driver(corner, top, held_top, name, drain_volts):
+    """One period of the switch's gate and drain with pa_load replaced by a held drain."""
+    ports = top.load_ports
+    if "drain" not in ports or "vss" not in ports:
+        raise BenchError(f"pa_load's ports {ports} lack drain or VSS")
+    hold = [f".subckt drain_hold {' '.join(ports)}", f"Bhold drain vss V={{{drain_volts}}}"]
+    hold += [f"Rhold_{port} {port} vss 1meg" for port in ports if port not in ("drain", "vss")]
+    hold.append(".ends drain_hold")
+    gate, drain = top.probe("gate"), top.probe("drain")
+    deck = steady_deck(corner, held_top, "driver and core on a held drain", "\n".join(hold) + "\n",
+                       [gate, drain], f"{name}.raw")
+    run_ngspice(corner.folder, name, deck)
+    raw = read_raw(corner.folder / f"{name}.raw")
+    t = raw["time"]
+    if t[-1] < AMP_STOP * (1 - 1e-9):
+        raise BenchError(f"{name}: run ends at {t[-1] * 1e9:.4f} ns")
+    return {"gate_v": one_period(t, raw[gate]), "drain_v": one_period(t, raw[drain]),
+            "report": settled(name, t, raw[gate])}
+
+
+def class_e_drain(points=4096):
+    """The ideal Class-E drain at 50 % duty, mean 1, and its gate's fundamental; off over the first half.
+
+    With the switch off from 0 to pi, v(theta) = theta + p (cos(theta + phi) - cos(phi)) up to a
+    scale, p = sqrt(1 + pi^2 / 4) and tan(phi) = -2 / pi, so v and its slope are zero at pi.
+    """
+    theta = 2 * np.pi * np.arange(points) / points
+    p, phi = np.sqrt(1 + np.pi**2 / 4), -np.arctan(2 / np.pi)
+    drain = np.where(theta < np.pi, theta + p * (np.cos(theta + phi) - np.cos(phi)), 0.0)
+    gate = (theta >= np.pi).astype(float)
+    return drain / drain.mean(), model.harmonics_of(gate, 1)[1][0]
+
+
+def held_class_e(vdrain, gate_fundamental):
+    """ngspice expression of the ideal Class-E drain at vdrain, its gate in phase with gate_fundamental."""
+    drain, ideal_gate = class_e_drain()
+    mean, phasors = model.harmonics_of(drain, HELD_HARMONICS)
+    turn = np.angle(gate_fundamental) - np.angle(ideal_gate)
+    start, _ = window()
+    terms = [f"{vdrain * mean:.8g}"]
+    for k, phasor in enumerate(phasors, start=1):
+        terms.append(f"{vdrain * abs(phasor):.8g}*cos({2 * np.pi * k * F0:.10g}*(time-{start:.10g})"
+                     f"+{np.angle(phasor) + k * turn:.8g})")
+    return " + ".join(terms)
+
+
+def gate_source(corner, top, charges):
+    """The gate's source from two driver runs, the drain at 0 V and then in ideal Class-E."""
+    held_top = top.held(corner.folder)
+    still = driver(corner, top, held_top, "driver_still", "0")
+    print(still["report"])
+    fundamental = model.harmonics_of(still["gate_v"], 1)[1][0]
+    swinging = driver(corner, top, held_top, "driver_class_e", held_class_e(corner.vdrain, fundamental))
+    print(swinging["report"])
+    time = np.arange(GATE_POINTS) * PERIOD / GATE_POINTS
+    return model.source_from_runs(F0, time, [still["gate_v"], swinging["gate_v"]],
+                                  [still["drain_v"], swinging["drain_v"]], charges)
+
+
+# Model against transistors
+
+def agreement(model_rail, model_low, transistor_rail, transistor_low):
+    """Printed figures: output power at the rail, AM-PM and h2 at the low supply, both ways."""
+    ampm_model = model.phase_change(model_low.phase_deg, model_rail.phase_deg)
+    ampm_transistor = model.phase_change(transistor_low["phase_deg"], transistor_rail["phase_deg"])
+    h2_model, h2_transistor = model_low.harmonics_dbc[0], transistor_low["h_dbc"][0]
+    return {
+        "pout_model_dbm": model_rail.pout_dbm,
+        "pout_transistor_dbm": transistor_rail["pout_dbm"],
+        "drain_eff_model_pct": model_rail.drain_eff_pct,
+        "drain_eff_transistor_pct": transistor_rail["drain_eff_pct"],
+        "phase_model_deg": model_rail.phase_deg,
+        "phase_transistor_deg": transistor_rail["phase_deg"],
+        "pout_error_db": abs(model_rail.pout_dbm - transistor_rail["pout_dbm"]),
+        "pout_model_low_dbm": model_low.pout_dbm,
+        "pout_transistor_low_dbm": transistor_low["pout_dbm"],
+        "ampm_model_deg": ampm_model,
+        "ampm_transistor_deg": ampm_transistor,
+        "ampm_error_deg": abs(ampm_model - ampm_transistor),
+        "h2_model_dbc": h2_model,
+        "h2_transistor_dbc": h2_transistor,
+        "h2_error_db": abs(h2_model - h2_transistor),
     }
 
 
@@ -432,25 +604,26 @@ def write_csv(path, rows):
             writer.writerow([f"{round(value, 6) + 0.0:.6g}" for value in row])
 
 
-def sweeps(corner, parameters, transistor, destination):
-    """Model over the whole drain range and transistor points, as CSV; phase from the corner's supply."""
+def sweeps(corner, top, parameters, measured, destination):
+    """Model over the whole drain range and transistor points, as CSV; phase from the corner's supply.
+
+    measured holds the transistor runs already made, keyed by drain supply.
+    """
     reference, rows = model.sweep(parameters)
     model_rows = [[result.vdrain, result.pout_dbm, result.drain_eff_pct, phase,
                    *result.harmonics_dbc] for result, phase in rows]
-    write_csv(destination / "model_tt.csv", model_rows)
+    write_csv(destination / f"model_{corner.name}.csv", model_rows)
 
-    transistor_rows = []
-    for vdrain in sorted((corner.vdrain, *TRANSISTOR_SUPPLIES)):
-        if vdrain == corner.vdrain:
-            figures = transistor
-        else:
-            point = Corner(corner.root, corner.folder, vdrain)
-            figures = amplifier(point, f"amplifier_{int(round(vdrain * 1000))}mv")
-            print(figures["report"])
-        phase = (figures["phase_deg"] - transistor["phase_deg"] + 180) % 360 - 180
-        transistor_rows.append([vdrain, figures["pout_dbm"], figures["drain_eff_pct"], phase,
-                                *figures["h_dbc"]])
-    write_csv(destination / "transistor_tt.csv", transistor_rows)
+    for vdrain in TRANSISTOR_SUPPLIES:
+        if vdrain not in measured:
+            name = f"amplifier_{int(round(vdrain * 1000))}mv"
+            measured[vdrain] = amplifier(corner.at(vdrain), top, name)
+            print(measured[vdrain]["report"])
+    rail = measured[corner.vdrain]
+    transistor_rows = [[vdrain, figures["pout_dbm"], figures["drain_eff_pct"],
+                        model.phase_change(figures["phase_deg"], rail["phase_deg"]), *figures["h_dbc"]]
+                       for vdrain, figures in sorted(measured.items())]
+    write_csv(destination / f"transistor_{corner.name}.csv", transistor_rows)
     for name, table in (("model", model_rows), ("transistor", transistor_rows)):
         print(f"{name} sweep")
         print("  ".join(f"{column:>13}" for column in SWEEP_COLUMNS))
@@ -459,6 +632,11 @@ def sweeps(corner, parameters, transistor, destination):
 
 
 # Bench
+
+def cpu_seconds():
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -475,19 +653,23 @@ def main(argv=None):
     try:
         corner = Corner(Path.cwd(), Path(folder))
         spiceinit(corner.folder)
+        top = TopLevel(corner)
 
         network, r_dc = load_network(corner)
-        switch, drain_charge, gate_coupling = core_tables(corner)
-        transistor = amplifier(corner)
+        switch, charges = core_tables(corner)
+        source = gate_source(corner, top, charges)
+        transistor = amplifier(corner, top)
         print(transistor["report"])
+        low = amplifier(corner.at(LOW_SUPPLY), top, f"amplifier_{int(round(LOW_SUPPLY * 1000))}mv")
+        print(low["report"])
 
-        content = model.parameters_to_json(F0, corner.vdrain, transistor["gate_time"],
-                                           transistor["gate_v"], switch, drain_charge, network,
-                                           r_dc, gate_coupling, {"corner": corner.name})
+        content = model.parameters_to_json(F0, corner.vdrain, switch, charges, source, network, r_dc,
+                                           {"corner": corner.name})
         path = corner.folder / "model_parameters.json"
         path.write_text(json.dumps(content))
         parameters = model.read_parameters(path)
         result = model.steady_state(parameters)
+        result_low = model.steady_state(parameters, LOW_SUPPLY)
     except (BenchError, model.ModelError, measure.MeasureError, OSError, KeyError,
             subprocess.TimeoutExpired) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
@@ -496,20 +678,29 @@ def main(argv=None):
     load = parameters.load()
     print(f"pa_load at f0: {1 / load.admittance_s[0]:.4f} ohm without the shunt "
           f"{load.c_shunt_f * 1e12:.3f} pF, DC {r_dc:.4f} ohm")
-    print(f"model harmonics (dBc): " + " ".join(f"{level:.1f}" for level in result.harmonics_dbc))
-    print(f"transistor harmonics (dBc): " + " ".join(f"{level:.1f}" for level in transistor["h_dbc"]))
-    print(f"pout_model_dbm = {result.pout_dbm:.4f}")
-    print(f"pout_transistor_dbm = {transistor['pout_dbm']:.4f}")
-    print(f"drain_eff_model_pct = {result.drain_eff_pct:.3f}")
-    print(f"drain_eff_transistor_pct = {transistor['drain_eff_pct']:.3f}")
-    print(f"pout_error_db = {abs(result.pout_dbm - transistor['pout_dbm']):.4f}")
+    print("gate source: " + " ".join(f"{z.real:.2f}{z.imag:+.2f}j" for z in source.impedance_ohm)
+          + f" ohm at 1 to {model.HARMONICS} f0, {source.r_high_ohm:.2f} ohm above, mean shift "
+          f"{source.mean_shift_ohm.real:.3f}{source.mean_shift_ohm.imag:+.3f}j ohm")
+    low_label = f"{LOW_SUPPLY} V"
+    for label, model_result, figures in (("rail", result, transistor), (low_label, result_low, low)):
+        gate, measured = model_result.gate_v, figures["gate_v"]
+        print(f"gate at {label}: model {gate.min():.3f} to {gate.max():.3f} V, "
+              f"mean {gate[:-1].mean():.4f} V; transistors {measured.min():.3f} to "
+              f"{measured.max():.3f} V, mean {measured.mean():.4f} V")
+        print(f"harmonics at {label} (dBc), model: "
+              + " ".join(f"{level:.1f}" for level in model_result.harmonics_dbc)
+              + "; transistors: " + " ".join(f"{level:.1f}" for level in figures["h_dbc"]))
+    for name, value in agreement(result, result_low, transistor, low).items():
+        print(f"{name} = {value:.4f}")
 
     if arguments.sweeps:
         try:
-            sweeps(corner, parameters, transistor, Path(arguments.sweeps))
+            sweeps(corner, top, parameters, {corner.vdrain: transistor, LOW_SUPPLY: low},
+                   Path(arguments.sweeps))
         except (BenchError, model.ModelError, measure.MeasureError, OSError) as error:
             print(f"sweeps failed: {error}", file=sys.stderr)
             return 1
+    print(f"model bench: {cpu_seconds():.0f} s of CPU")
     return 0
 
 

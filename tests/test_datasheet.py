@@ -60,3 +60,29 @@ def test_block_replaced_between_markers(tmp_path):
     rst.write_text("no markers\n")
     with pytest.raises(datasheet.DatasheetError, match="markers"):
         datasheet.write_block(rst, "table", ["new"])
+
+
+RUN = CASES / "datasheet" / "run"
+
+
+def test_model_errors_over_corners():
+    lines = datasheet.characteristics(datasheet.read_values(VALUES))
+    assert line_of(lines, "Model AM-PM error")[-7:-3] == ["0.10", "0.10", "0.50", "deg"]
+    assert line_of(lines, "Model second harmonic error")[-7:-4] == ["0.050", "0.250", "0.250"]
+
+
+def test_model_at_low_supply_per_corner():
+    lines = datasheet.model_low_supply(RUN)
+    assert line_of(lines, "ss_cold") == ["ss_cold", "5.85", "5.80", "-3.45", "-3.20", "0.25",
+                                         "-38.4", "-38.0", "0.40"]
+    assert len([line for line in lines if line.split()[:1] and line.split()[0] in datasheet.CORNERS]) == 5
+
+
+def test_model_log_without_a_low_supply_figure_fails(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    log = tmp_path / "run" / "spec" / "model" / "ff_hot" / "command.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines()
+                             if not line.startswith("h2_error_db")) + "\n")
+    assert datasheet.model_corners(tmp_path / "run")
+    with pytest.raises(datasheet.DatasheetError, match="no h2_error_db"):
+        datasheet.model_low_supply(tmp_path / "run")

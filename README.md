@@ -9,9 +9,9 @@ carrier divided by eight brings the blocks up and down in a fixed order.
 
 Every bench simulates the drawn and extracted core (last driver stage, Cc and switch),
 with the other blocks as schematics and the sequencer as RTL in the loop, or as its
-routed netlist of kit cells in the sleep bench. A Python model of the switch and load
-network predicts output power, AM-AM, AM-PM and harmonics against the drain supply from
-block runs at each corner. The sequencer has its own self-checking testbench, a reset
+routed netlist of kit cells in the sleep bench. A Python model of the switch, its gate
+drive and the load network predicts output power, AM-AM, AM-PM and harmonics against the
+drain supply from block runs at each corner. The sequencer has its own self-checking testbench, a reset
 test and the stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ```
@@ -113,7 +113,7 @@ Run the tests, pytest and then the whole sign-off, first of the drawn core
     make test
 
 Design runs that CI does not make: `make sweeps` runs the model over the drain supply
-with transistor points beside it, `make datasheet` writes the datasheet's tables and
+at every corner with transistor points beside it, `make datasheet` writes the datasheet's tables and
 curves from a finished `make test` and `make sweeps`, `make crossings` runs the benches
 at the crossings of the ranges (`signoff/crossings.toml`), `make switch-loss` gives the
 drain voltage at turn-on and the switch's loss split per corner, `make mim` the MIM
@@ -151,7 +151,7 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 | silepa | modes | `benches/modes.sp` | vpeak_v, i_vdd_sleep_ua, i_vdrain_sleep_ua, i_sleep_ua | all five | 175 s to 236 s |
 | silepa | drive | `benches/drive.sp` | vpeak_v | all five | 87 s to 135 s |
 | silepa | sleep | `benches/sleep.sp` | i_pd_ua | ff, 85 C | 93 s |
-| silepa | model | `silepa/model_bench.py` | pout_error_db, and the model's and transistors' power and drain efficiency | all five | 27 s to 42 s |
+| silepa | model | `silepa/model_bench.py` | pout_error_db, ampm_error_deg, h2_error_db, and the model's and transistors' power, drain efficiency, phase and h2 | all five | 67 s to 98 s of CPU |
 | silepa | rtl | `scripts/rtl_bench.sh` | failures, reset_unknowns | none (RTL) | 2 s |
 | silepa | flow | `flow/pa_seq/retime.tcl` | setup_slack_ns, hold_slack_ns, route_violations | none (slow and fast Liberty inside) | 1 s |
 | pa_core | core | `benches/core.sp` | gate_swing_v | tt, ss_hot, ff_cold | 5 s to 6 s |
@@ -168,7 +168,9 @@ took 3 minutes 3 seconds of CPU (`signoff sim signoff/silepa.toml pa --corner tt
 netlists on the release 1 load network, a pa run at tt took 2 minutes 28 seconds with
 the merged extracted core, 2 minutes 24 seconds with the schematic core and 19 minutes
 33 seconds with Magic's fingers kept apart (design notes, Extraction and the reduced
-netlist).
+netlist). The model bench's time is not from that run. It comes from `signoff sim
+signoff/silepa.toml model` at all five corners, two at a time, on the present model
+(design notes, Model), and was 27 s to 42 s for the release 3 bench.
 
 Every bench drives its inputs through 50 ohms with real edges, feeds each supply through
 0.2 nH, and loads the output with 50 ohms. In pa, modes and drive the sequencer runs as
@@ -182,9 +184,13 @@ The benches' save lists are written at build time from the netlists that the
 configuration simulates, so a net that extraction adds is saved too.
 
 The model bench makes its own short runs at each corner through the netlist that signoff
-gives it: an AC sweep of pa_load, the extracted core's switch current and drain charge
-tables, and one whole-amplifier run with the controls at their awake levels through
-50 ohms, which also gives the switch's gate waveform. The sequencer's testbench checks
+gives it: an AC sweep of pa_load, the extracted core's switch current and capacitance
+tables, and two runs of the driver and core with pa_load replaced by a held drain, at
+0 V and in the ideal Class-E waveform, which give the switch's gate its source. It then
+compares the model with two whole-amplifier runs, with the controls at their awake
+levels through 50 ohms, at the corner's own drain supply and at 0.2 V. Its rows of our
+own hold AM-PM to 0.2 V within 1 degree and the second harmonic at 0.2 V within 1 dB of
+the transistors at every corner. The sequencer's testbench checks
 every output at every clock against a reference model over 2000 seeded random requests,
 and the flow bench re-times the routed result of `make flow` at the slow and fast
 corners and runs the router's rule and antenna checks on it.
@@ -195,7 +201,7 @@ Four faults are planted, each as a patch applied to a copy of the project:
 |---|---|---|
 | A missing TopVia1 array in the core's gate feed | `tests/faults/gate_feed_no_topvia.patch` | LVS of pa_core |
 | The bias divider's cut switch wired to the wrong polarity | `tests/faults/bias_switch_polarity.patch` | power_down_current |
-| The L-match's shunt capacitor on the drain side of its inductor, which moves the model's output power from 10.37 dBm to 5.02 dBm | `tests/faults/lmatch_cm_drain_side.patch` | function_typ |
+| The L-match's shunt capacitor on the drain side of its inductor, which moves the model's output power at tt from 9.99 dBm to 4.73 dBm, and its whole-amplifier run's to 4.99 dBm | `tests/faults/lmatch_cm_drain_side.patch` | function_typ |
 | The clamp released one clock after rf_on rises | `tests/faults/clamp_release_late.patch` | logic_bench |
 
 The pytest suite covers the measurement code (synthetic sines of known power and
@@ -203,8 +209,11 @@ harmonics, swapped supplies, a wake-up envelope that rises, settles and falls, w
 picks in both orders, and missing or garbled inputs), the switch loss split, the save
 list writer, the finger merge of the extracted core, the MIM area report (every
 schematic MIM within MIM.g), the model (the ideal Class-E switch against its textbook
-power and zero-voltage turn-on, a doubled capacitance, a swapped phase and a wrong
-harmonic index, and missing or garbled parameter files), the datasheet's table writer,
+power, zero-voltage turn-on, output phase, DC input resistance through a feed resistance
+and harmonics through a network that passes them, the gate and drain nodes against their
+linear harmonic solution, a push that depends on the drain voltage, the sign of AM-PM, the
+gate source's identification, and missing or garbled parameter files, with five planted
+slips in the model that the tests must catch), the datasheet's table writer,
 the sequencer (its self-checking bench on the RTL and at gate level on the synthesised
 and routed netlists, the d_cosim wrapper in ngspice, and the mapped cells at transistor
 level) and the netlist converter.
