@@ -442,14 +442,14 @@ puts $report "finger poly [format %.0f $poly_ohm] ohm end to end, [format %.2f [
 # Electromigration: the maximum current densities of the SG13G2 Process Specification,
 # section 2.15 (11 years at 105 C, mA and mA/um), against the currents (mA) of a pa run
 # at ff, -40 C (scripts/core_em.py on signoff sim signoff/silepa.toml pa --corner ff_cold,
-# extracted core, release 4 layout). The limits are for DC, and the RMS current
+# extracted core, release 4 layout and driver). The limits are for DC, and the RMS current
 # is held to them. A stripe's Metal1 and Metal2 share its current by their conductance,
 # and a stripe is worst where it meets its own bar.
 set em_current {
-    rms {switch_drain 88.97 switch_source 89.01 drain_port 91.91 source_port 106.68
-        stage_n_drain 42.05 stage_n_source 44.58 stage_p_drain 35.03 stage_p_source 38.49 out 51.90 gate 43.44}
-    mean {switch_drain 64.05 switch_source 64.05 drain_port 64.05 source_port 80.90
-        stage_n_drain 16.85 stage_n_source 16.85 stage_p_drain 16.45 stage_p_source 16.45 out 0.40 gate 0.01}
+    rms {switch_drain 85.43 switch_source 90.62 drain_port 87.85 source_port 108.58
+        stage_n_drain 50.20 stage_n_source 54.40 stage_p_drain 38.41 stage_p_source 43.87 out 58.35 gate 47.45}
+    mean {switch_drain 60.28 switch_source 60.27 drain_port 60.28 source_port 77.85
+        stage_n_drain 17.58 stage_n_source 17.57 stage_p_drain 17.14 stage_p_source 17.14 out 0.43 gate 0.00}
 }
 set em_limit {m1_line 0.36 m2_line 0.6 mx 2.0 tm1 15.0 tm2 16.0 cont 0.3 via 0.4}
 proc limit {key} { global em_limit; return [dict get $em_limit $key] }
