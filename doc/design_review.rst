@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and
 the plan, and a second reading of the plan added two more cases. The plan for the drawn
 core, the model and the logic flow was read again after release 1, which added findings
-10 to 17. Each line below is a fault that was shown by a worked case, with what we did
+10 to 17. A reading of release 3's drawn core, reduction, sequencer and model, with runs
+on a clean clone, added findings 18 to 26, and the plan for releases 4 and 5 added 27
+to 31. Findings 27 to 29 concern the low-power mode, which is not built yet. Each line below is a fault that was shown by a worked case, with what we did
 about it and what covers it now.
 
 .. list-table::
@@ -165,7 +167,108 @@ about it and what covers it now.
        figures through the model's treatment of ng alone.
      - serious
      - The simulated core is Magic's extraction with the fingers that share all four nets
-       merged into one device with ng (``scripts/reduce_extracted.py``), every extracted
-       capacitor kept.
-     - LVS of the drawn core; the three-way comparison and CPU times in the design notes
+       merged (``scripts/reduce_extracted.py``), every extracted capacitor kept. The merge
+       into one device with ng was itself wrong, see 18.
+     - LVS of the drawn core; the comparison and CPU times in the design notes
        (Extraction and the reduced netlist).
+   * - 18
+     - Merging fingers into one device with ng kept 1/ng of the switch's outer fringe,
+       because the kit's card sets cfrw = 2e-16/ng. The switch missed about 0.5 pF on each
+       side, and ss_hot read 9.20 dBm where the per-finger view gave 8.82 dBm.
+     - serious
+     - Identical fingers merge as one finger with m (its own w, ng = 1), which also keeps
+       the kit's mismatch right. The design notes' account of the per-finger difference and
+       the device table's gate charge were corrected.
+     - The merged view against Magic's per-finger view at tt and ss_hot in the design notes
+       (Extraction and the reduced netlist): output power within 0.003 dB, PAE within
+       0.01 point, total power within 0.01 mW, gate and drain charge within 0.01 %.
+   * - 19
+     - With the core's full overlap (pre_layout=1) the driver collapsed at ss_hot: the last
+       stage's output never fell below 0.58 V, the switch never turned off, and the output
+       was 6.14 dBm at 9.4 % drain efficiency.
+     - serious
+     - The chain's duty cycle, not the second stage's swing alone, was the cause. The last
+       stage is now 720/360 um, the chain before it 1.5 times larger, and the second stage
+       has a weak pull-down (P/N 5) so that drive rises early and falls late.
+     - ``signoff/margin.toml`` in CI (see 30); the second stage's sweep in the design notes
+       (Driver margin).
+   * - 20
+     - Junction areas summed from Magic's hierarchical extraction lumped nine switch rows
+       onto one finger: 382 um² of drain against 490 um² drawn.
+     - moderate
+     - The layout script writes every finger's drawn areas and perimeters, and the
+       reduction takes them from there and fails if its sums differ from the drawing by
+       more than 1 %.
+     - ``tests/test_reduce.py``; every build of the core. Csh was re-centred on the
+       corrected netlist (design notes, Drain charge for Csh).
+   * - 21
+     - The core's wiring used typical sheet and via values at every corner, the gate's
+       resistance sat outside its RF path, and electromigration rested on an estimated
+       current.
+     - moderate
+     - The wiring follows the corner's metal parameter (the kit's high-end values at the
+       slow corners, low-end at the fast ones) with the Process Specification's
+       temperature coefficients. The gate's resistance sits inside the core between Cc and
+       the fingers. Electromigration is checked from a pa run's currents at ff_cold. The
+       drain and source budget of 0.05 ohm is not held at ss_hot (0.075 ohm) after two
+       attempts, and stays open.
+     - The pa bench at every corner on the per-corner wiring; the layout script's report;
+       ``signoff/pending`` for the budget.
+   * - 22
+     - A corrupted state of the sequencer left the header, divider and drive on with en
+       low, in the RTL and the routed netlist, until rst_n.
+     - serious
+     - Every state outside the five, and ASLEEP with a control up, walks down to sleep
+       within three clock edges.
+     - The RTL bench's upset cases on the RTL and on the routed netlist (``rtl.failures``).
+   * - 23
+     - The reset rule asked for a clk edge that only Icarus needed, and power-up was in no
+       bench.
+     - serious
+     - rst_n low from power-up needs no clock; the d_cosim wrapper resets at time zero. A
+       power-up bench ramps VDD and VDRAIN from 0 with rst_n low and clk still, then runs
+       one burst.
+     - The power-up bench's rows at every corner (peak device voltage, supply current at
+       the end of the ramps).
+   * - 24
+     - The model kept the nominal supply's gate waveform at every drain supply, so AM-PM at
+       0.2 V was about 60 % too large at ss, and its tests passed with harmonic, AM-PM,
+       DC-feed and gate-push slips.
+     - serious
+     - A gate node in the model, driven by the last stage and Cc as a source with its own
+       impedance, with the switch's gate charge against gate and drain voltage, all from
+       block runs at the corner. Each slip is a patch that a test applies to a copy of the
+       model.
+     - The model rows at every corner: output power, and AM-PM and h2 at 0.2 V against a
+       whole-amplifier run there; ``tests/test_model_slips.py``.
+   * - 25
+     - Load mismatch was in no bench. At VSWR 2:1 and 25 ohm at ff, -40 C the worst pair
+       reached 1.66 V.
+     - serious for use
+     - A load-pull bench at VSWR 2:1, eight phases, tt, ss_hot and ff_cold (``make
+       loadpull``), with the table and the VSWR up to which 1.5 V holds in the datasheet.
+     - The stretch row peak_voltage_vswr2 at ff_cold in CI; the datasheet's load-pull
+       tables.
+   * - 26
+     - The SDC loaded every sequencer output with 10 fF and the d_cosim bridges took their
+       edges from a flip-flop into 10 fF, and reset while transmitting was in no analog
+       bench.
+     - moderate
+     - Output loads from pa_pwrdn's pin loads, bridge edges from the routed output cells
+       into those loads, and reset while transmitting as a modes case.
+     - The flow rows; the modes bench's peak voltage at every corner.
+   * - 30
+     - A margin view run only by hand would let a later change walk the driver back over
+       the cliff with CI green.
+     - serious
+     - The margin view runs in CI in its own configuration at ss_hot and ss_cold, with the
+       specification's binding limits on the pa bench's figures as its rows.
+     - ``signoff/margin.toml``.
+   * - 31
+     - Load-pull only documents the overstress; the Class-E peak is about 3.6 times the
+       rail whatever the switch's size.
+     - serious for use
+     - One attempt at holding 1.5 V at 2:1 (a PMOS clamp from the drain to VDRAIN, gate on
+       VDDG) did not clamp and was not kept. Holding 2:1 needs a lower drain peak at the
+       fast corner or a detector that stops the drive, which is not built.
+     - The stretch row and ``signoff/pending``; design notes (Load mismatch).
