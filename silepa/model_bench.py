@@ -188,6 +188,20 @@ def ports_of(text, cell, where):
     raise BenchError(f"{where}: no subcircuit {cell}")
 
 
+def subckt_text(text, cell, where):
+    """The body of the first .subckt cell in a netlist's text, lower case."""
+    lines, inside = [], False
+    for line in text.lower().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            return "\n".join(lines)
+        elif inside:
+            lines.append(line)
+    raise BenchError(f"{where}: no complete subcircuit {cell}")
+
+
 class TopLevel:
     """The amplifier's top level and the nets on pa_core's gate and drain, read from the netlists."""
 
@@ -204,6 +218,16 @@ class TopLevel:
         self.load_ports = ports_of(cells, "pa_load", corner.netlist)
         self.core = self._nets(top, "pa_core", ports_of(cells, "pa_core", corner.netlist))
         self.load = self._nets(top, "pa_load", self.load_ports)
+
+        # The extracted core feeds the switch's fingers through the gate's wiring from Cc's
+        # side (net gate_fingers). The switch's own gate is then the model's gate node, so
+        # the source's impedance includes that wiring.
+        instance = next(instance for instance in top.instances if instance.subckt == "pa_core")
+        body = subckt_text(cells, "pa_core", corner.netlist)
+        if "gate_fingers" in body.split():
+            self.switch_gate = f"v(xdut.{instance.name.lower()}.gate_fingers)"
+        else:
+            self.switch_gate = self.probe("gate")
 
     @staticmethod
     def _nets(top, cell, ports):
@@ -474,7 +498,7 @@ def settled(name, t, v_gate, v_out=None):
 
 def amplifier(corner, top, name="amplifier"):
     """Output power, drain efficiency, phase and harmonics of the whole amplifier, after settling."""
-    gate = top.probe("gate")
+    gate = top.switch_gate
     saves = ["v(rf_out)", gate, "v(vdrain_src)", "i(vvdrain)"]
     deck = steady_deck(corner, top.path, "whole amplifier awake, at steady state", "", saves,
                        f"{name}.raw", AMP_MAX_STEP)
@@ -511,7 +535,7 @@ def driver(corner, top, held_top, name, drain_volts):
     hold = [f".subckt drain_hold {' '.join(ports)}", f"Bhold drain vss V={{{drain_volts}}}"]
     hold += [f"Rhold_{port} {port} vss 1meg" for port in ports if port not in ("drain", "vss")]
     hold.append(".ends drain_hold")
-    gate, drain = top.probe("gate"), top.probe("drain")
+    gate, drain = top.switch_gate, top.probe("drain")
     deck = steady_deck(corner, held_top, "driver and core on a held drain", "\n".join(hold) + "\n",
                        [gate, drain], f"{name}.raw")
     run_ngspice(corner.folder, name, deck)
