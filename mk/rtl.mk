@@ -21,15 +21,19 @@ RTL_DFF_DONT_USE := $(RTL_DONT_USE) sg13g2_dfrbpq*
 
 .PHONY: rtl rtl-clean
 
-rtl: $(RTL_BUILD)/pa_seq.vvp $(RTL_BUILD)/pa_seq_cells.spice
+rtl: $(RTL_BUILD)/pa_seq_cosim.vvp $(RTL_BUILD)/pa_seq_cells.spice
 
-$(RTL_BUILD)/pa_seq.vvp: $(RTL_SOURCES)
+# the image that the benches' d_cosim runs
+$(RTL_BUILD)/pa_seq_cosim.vvp: $(RTL_SOURCES) benches/pa_seq_cosim.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s pa_seq -o $@ $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -Wall -s pa_seq_cosim -o $@ $(RTL_SOURCES) benches/pa_seq_cosim.sv
 
 RTL_SYNTH := read_liberty -lib $(STDCELL_LIB);
 RTL_SYNTH += read_slang $(RTL_SOURCES) --top pa_seq;
 RTL_SYNTH += synth -top pa_seq -flatten;
+# Flip-flops take their register's name (state[0]$_DFFE_PN0P_), as in the flow, so the
+# testbench can find the state register to upset it.
+RTL_SYNTH += rename -wire;
 RTL_SYNTH += dfflibmap -liberty $(STDCELL_LIB) $(addprefix -dont_use ,$(RTL_DFF_DONT_USE));
 RTL_SYNTH += abc -liberty $(STDCELL_LIB) $(addprefix -dont_use ,$(RTL_DONT_USE));
 RTL_SYNTH += opt_clean -purge;

@@ -4,9 +4,10 @@
 // powered from the always-on VDD. The transmit request en is synchronised by two
 // flip-flops, and a cycle counter then brings up the driver header, the drive
 // enable with the clamp release, the gate bias with its fast-charge divider and
-// finally ready. When the request ends, the sequencer walks back down one clock
-// cycle per step from wherever the wake had reached, and a new request is held
-// off until the driver header is off again.
+// finally ready. Whenever the request is low, or the state and the controls disagree
+// (an illegal state, or a control up while asleep), the sequencer walks back down one
+// clock cycle per step from the controls that are up, and a new request is held off
+// until the driver header is off again.
 
 module pa_seq #(
     parameter int RF_CYCLE = 2,
@@ -25,19 +26,38 @@ module pa_seq #(
     output logic ready
 );
 
-    localparam int COUNT_WIDTH = $clog2(READY_CYCLE + 1);
+    localparam int COUNT_WIDTH = $clog2(READY_CYCLE + 2);
 
-    typedef enum logic [2:0] {
-        ASLEEP,
-        WAKING,
-        AWAKE,
-        SLEEP_BIAS,
-        SLEEP_DRIVER
-    } state_t;
+    // State codes. Synthesis keeps them, because the recovery below is written for
+    // the three illegal codes of this encoding and a one-hot recoding would add others.
+    localparam logic [2:0] ASLEEP = 3'd0;
+    localparam logic [2:0] WAKING = 3'd1;
+    localparam logic [2:0] AWAKE = 3'd2;
+    localparam logic [2:0] SLEEP_BIAS = 3'd3;
+    localparam logic [2:0] SLEEP_DRIVER = 3'd4;
 
-    state_t state;
+    (* fsm_encoding = "none" *)
+    logic [2:0] state;
     logic [COUNT_WIDTH-1:0] count;
     logic en_meta, en_sync;
+
+    // Controls in the order drv_on, rf_on, clamp, bias_on, fast, ready
+    localparam logic [5:0] SLEEP_LEVELS = 6'b001000;
+    wire [5:0] controls = {drv_on, rf_on, clamp, bias_on, fast, ready};
+
+    // Levels once count edges have passed since drv_on rose
+    function automatic logic [5:0] wake_levels(input logic [COUNT_WIDTH-1:0] step);
+        return {1'b1, step > RF_CYCLE, step <= RF_CYCLE, step > BIAS_CYCLE,
+                step > BIAS_CYCLE && step <= FAST_END_CYCLE, step > READY_CYCLE};
+    endfunction
+
+    // A state holds only with the controls it implies. Any other combination, such as
+    // an illegal code, a control up while asleep or a count out of range, takes the
+    // sleep steps below.
+    wire waking = state == WAKING && count != '0 && count <= COUNT_WIDTH'(READY_CYCLE)
+                  && controls == wake_levels(count);
+    wire awake = state == AWAKE && controls == wake_levels(COUNT_WIDTH'(READY_CYCLE + 1));
+    wire asleep = state == ASLEEP && controls == SLEEP_LEVELS;
 
     // Request synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -55,69 +75,34 @@ module pa_seq #(
         if (!rst_n) begin
             state <= ASLEEP;
             count <= '0;
-            drv_on <= 1'b0;
+            {drv_on, rf_on, clamp, bias_on, fast, ready} <= SLEEP_LEVELS;
+        end else if (en_sync && waking) begin
+            count <= count + 1'b1;
+            {drv_on, rf_on, clamp, bias_on, fast, ready} <= wake_levels(count + 1'b1);
+            if (count == COUNT_WIDTH'(READY_CYCLE))
+                state <= AWAKE;
+        end else if (en_sync && awake) begin
+            state <= AWAKE;
+        end else if (asleep) begin
+            if (en_sync) begin
+                count <= COUNT_WIDTH'(1);
+                {drv_on, rf_on, clamp, bias_on, fast, ready} <= wake_levels(COUNT_WIDTH'(1));
+                state <= WAKING;
+            end
+        end else if (rf_on || ready) begin
+            // Sleep steps, one an edge, skipping those whose controls are already down,
+            // so any state reaches the sleep levels within three edges
             rf_on <= 1'b0;
+            ready <= 1'b0;
+            state <= SLEEP_BIAS;
+        end else if (!clamp || bias_on || fast) begin
             clamp <= 1'b1;
             bias_on <= 1'b0;
             fast <= 1'b0;
-            ready <= 1'b0;
+            state <= SLEEP_DRIVER;
         end else begin
-            case (state)
-                ASLEEP: begin
-                    if (en_sync) begin
-                        drv_on <= 1'b1;
-                        count <= COUNT_WIDTH'(1);
-                        state <= WAKING;
-                    end
-                end
-
-                WAKING, AWAKE: begin
-                    // Skip the sleep steps whose controls never came up.
-                    if (!en_sync && (rf_on || ready)) begin
-                        rf_on <= 1'b0;
-                        ready <= 1'b0;
-                        state <= SLEEP_BIAS;
-                    end else if (!en_sync && (bias_on || fast || !clamp)) begin
-                        clamp <= 1'b1;
-                        bias_on <= 1'b0;
-                        fast <= 1'b0;
-                        state <= SLEEP_DRIVER;
-                    end else if (!en_sync) begin
-                        drv_on <= 1'b0;
-                        state <= ASLEEP;
-                    end else if (state == WAKING) begin
-                        count <= count + 1'b1;
-                        if (count == COUNT_WIDTH'(RF_CYCLE)) begin
-                            rf_on <= 1'b1;
-                            clamp <= 1'b0;
-                        end
-                        if (count == COUNT_WIDTH'(BIAS_CYCLE)) begin
-                            bias_on <= 1'b1;
-                            fast <= 1'b1;
-                        end
-                        if (count == COUNT_WIDTH'(FAST_END_CYCLE))
-                            fast <= 1'b0;
-                        if (count == COUNT_WIDTH'(READY_CYCLE)) begin
-                            ready <= 1'b1;
-                            state <= AWAKE;
-                        end
-                    end
-                end
-
-                SLEEP_BIAS: begin
-                    clamp <= 1'b1;
-                    bias_on <= 1'b0;
-                    fast <= 1'b0;
-                    state <= SLEEP_DRIVER;
-                end
-
-                SLEEP_DRIVER: begin
-                    drv_on <= 1'b0;
-                    state <= ASLEEP;
-                end
-
-                default: state <= ASLEEP;
-            endcase
+            drv_on <= 1'b0;
+            state <= ASLEEP;
         end
     end
 

@@ -72,33 +72,60 @@ def runs(mapped, tmp_path_factory):
     return work
 
 
-def run_gate_level(netlist, work):
+def simulate_gates(netlist, top, sources, work):
     iverilog = require("iverilog")
     vvp = require("vvp")
     models = kit() / "libs.ref/sg13g2_stdcell/verilog"
-    image = work / "pa_seq_gates.vvp"
+    image = work / f"{top}.vvp"
     build = subprocess.run(
-        [iverilog, "-g2012", "-DGATE_LEVEL", "-s", "pa_seq_tb", "-o", str(image),
-         str(models / "sg13g2_udp.v"), str(models / "sg13g2_stdcell.v"), str(netlist),
-         str(ROOT / "tests/rtl/pa_seq_ref.sv"), str(ROOT / "tests/rtl/pa_seq_tb.sv")],
+        [iverilog, "-g2012", "-DGATE_LEVEL", "-s", top, "-o", str(image),
+         str(models / "sg13g2_udp.v"), str(models / "sg13g2_stdcell.v"), str(netlist)]
+        + [str(source) for source in sources],
         capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
-    run = subprocess.run([vvp, "-n", str(image)], cwd=work, capture_output=True, text=True, timeout=120)
+    run = subprocess.run([vvp, "-n", str(image)], cwd=work, capture_output=True, text=True, timeout=300)
     print(run.stdout)
     assert run.returncode == 0, run.stdout + run.stderr
-    assert re.search(r"^failures = 0$", run.stdout, re.MULTILINE), run.stdout
+    return run.stdout
+
+
+# The testbench upsets the flip-flops that the netlist really holds, found by seq_flops.py.
+def run_gate_level(netlist, work):
+    flops = work / "pa_seq_flops.sv"
+    found = subprocess.run([sys.executable, str(ROOT / "scripts/seq_flops.py"),
+                            str(netlist.with_suffix(".json")), "-o", str(flops)],
+                           capture_output=True, text=True)
+    assert found.returncode == 0, found.stderr
+    output = simulate_gates(netlist, "pa_seq_tb",
+                            [ROOT / "tests/rtl/pa_seq_ref.sv", flops, ROOT / "tests/rtl/pa_seq_tb.sv"], work)
+    upsets = re.search(r"^(\d+) upsets, sleep levels after 1 to 3 edges: (\d+) (\d+) (\d+)$",
+                       output, re.MULTILINE)
+    assert upsets, output
+    assert int(upsets.group(1)) == 240 == sum(int(upsets.group(index)) for index in (2, 3, 4)), output
+    assert re.search(r"^failures = 0$", output, re.MULTILINE), output
 
 
 def test_mapped_netlist_passes_the_testbench(mapped, tmp_path):
     run_gate_level(mapped / "pa_seq_cells.v", tmp_path)
 
 
+def routed_netlist():
+    routed = ROOT / "build/flow/pa_seq_routed.v"
+    for path in [routed, routed.with_suffix(".json")]:
+        if not path.is_file():
+            pytest.fail(f"{path.relative_to(ROOT)} is missing; run make flow")
+    return routed
+
+
 # fill and antenna cells included, as the sleep bench simulates them
 def test_routed_netlist_passes_the_testbench(tmp_path):
-    routed = ROOT / "build/flow/pa_seq_routed.v"
-    if not routed.is_file():
-        pytest.fail(f"{routed.relative_to(ROOT)} is missing; run make flow")
-    run_gate_level(routed, tmp_path)
+    run_gate_level(routed_netlist(), tmp_path)
+
+
+def test_routed_netlist_resets_without_a_clock(tmp_path):
+    output = simulate_gates(routed_netlist(), "pa_seq_reset_tb", [ROOT / "tests/rtl/pa_seq_reset_tb.sv"], tmp_path)
+    assert re.search(r"^reset at power-up, clock still: 0 unknown outputs$", output, re.MULTILINE), output
+    assert re.search(r"^reset_unknowns = 0$", output, re.MULTILINE), output
 
 
 def test_wake_and_sleep_at_tt(runs):

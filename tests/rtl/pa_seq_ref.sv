@@ -4,7 +4,8 @@
 // (datasheet, Wake and sleep sequence) rather than from the RTL. While waking, every output is a function
 // of the number of edges since drv_on rose. Once the synchronised request is low,
 // each edge takes the next sleep step whose controls are still up, and a new request
-// is taken only once drv_on has fallen.
+// is taken only once drv_on has fallen. An upset of the sequencer's state or of one of
+// its controls starts the same walk down from the controls as they are.
 
 module pa_seq_ref #(
     parameter int RF_CYCLE = 2,
@@ -27,6 +28,7 @@ module pa_seq_ref #(
 
     phase_t phase;
     int step;
+    int sleep_step;
     int sleep_from;
     logic first_stage, second_stage;
     logic request;
@@ -45,6 +47,11 @@ module pa_seq_ref #(
     endtask
 
     initial sleep_from = -1;
+
+    task automatic upset(input logic [5:0] flip);
+        {drv_on, rf_on, clamp, bias_on, fast, ready} ^= flip;
+        phase = DOWN;
+    endtask
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -79,17 +86,21 @@ module pa_seq_ref #(
                     wake_levels();
                 end
 
+                // sleep steps 1 to 3: drive off, gate clamped and bias cut, header off
                 DOWN: begin
                     if (rf_on || ready) begin
                         rf_on = 1'b0;
                         ready = 1'b0;
+                        sleep_step = 1;
                     end else if (!clamp || bias_on || fast) begin
                         clamp = 1'b1;
                         bias_on = 1'b0;
                         fast = 1'b0;
+                        sleep_step = 2;
                     end else begin
                         drv_on = 1'b0;
                         phase = OFF;
+                        sleep_step = 3;
                     end
                 end
             endcase

@@ -8,14 +8,15 @@ module pa_seq_reset_tb;
     localparam int READY_CYCLE = 16;
 
     logic clk = 1'b0;
-    logic rst_n = 1'b1;
+    logic clk_enable = 1'b0;
+    logic rst_n;
     logic en = 1'b0;
     logic drv_on, rf_on, clamp, bias_on, fast, ready;
     wire [5:0] outs = {drv_on, rf_on, clamp, bias_on, fast, ready};
 
     pa_seq dut (.*);
 
-    always #(PERIOD / 2) clk = ~clk;
+    always #(PERIOD / 2) clk = clk_enable ? ~clk : 1'b0;
 
     int unknowns = 0;
     int samples = 0;
@@ -58,11 +59,21 @@ module pa_seq_reset_tb;
     endtask
 
     initial begin
-        // Power-up: registers unknown, clock running, reset not yet asserted
-        repeat (3) @(negedge clk);
-        if (!$isunknown(outs))
-            $display("note: outputs known before the first reset (%b)", outs);
-        reset_once(4, "at power-up");
+        // Power-up: rst_n unknown for the first picosecond and low from then on, and the
+        // clock still until reset is released
+        #0.001 rst_n = 1'b0;
+        for (int sample = 0; sample < 4; sample++) begin
+            #(PERIOD / 2);
+            count_unknowns();
+        end
+        $display("reset at power-up, clock still: %0d unknown outputs", unknowns);
+        clk_enable = 1'b1;
+        repeat (2) @(negedge clk);
+        #(0.3 * PERIOD);
+        rst_n = 1'b1;
+        counting = 1'b1;
+        repeat (READY_CYCLE) @(negedge clk);
+        counting = 1'b0;
 
         // During the wake sequence, once awake, and in the sleep steps
         request(6);

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Seeded random requests against the reference model
+// Power-up reset, seeded random requests and upsets, against the reference model
 
 module pa_seq_tb;
 
@@ -13,10 +13,19 @@ module pa_seq_tb;
     localparam int SEED = 20261;
     localparam int CYCLES_AFTER_EN = 8;
     localparam int MAX_REPORTS = 20;
+    localparam int RECOVERY_EDGES = 3;
+
+    // State codes, which synthesis keeps
+    localparam logic [2:0] ASLEEP = 3'd0;
+    localparam logic [2:0] WAKING = 3'd1;
+    localparam logic [2:0] AWAKE = 3'd2;
+    localparam logic [2:0] SLEEP_BIAS = 3'd3;
+    localparam logic [2:0] SLEEP_DRIVER = 3'd4;
+    localparam logic [5:0] SLEEP_LEVELS = 6'b001000;
 
     logic clk = 1'b0;
-    logic clk_enable = 1'b1;
-    logic rst_n = 1'b1;
+    logic clk_enable = 1'b0;
+    logic rst_n;
     logic en = 1'b0;
 
     logic drv_on, rf_on, clamp, bias_on, fast, ready;
@@ -48,6 +57,9 @@ module pa_seq_tb;
         .bias_on(ref_bias_on), .fast(ref_fast), .ready(ref_ready)
     );
 
+    // RTL variables, or the netlist's flip-flops from scripts/seq_flops.py
+    pa_seq_flops flops();
+
     // Clock, held low while stopped
     initial begin
         forever begin
@@ -70,22 +82,39 @@ module pa_seq_tb;
         reports++;
     endtask
 
-    // Comparison on every clock
+    // The state the sequencer must hold where the model is
+    function automatic logic [2:0] expected_state();
+        if (model.phase == model.OFF)
+            return ASLEEP;
+        if (model.phase == model.UP)
+            return model.step < READY_CYCLE ? WAKING : AWAKE;
+        return model.sleep_step == 1 ? SLEEP_BIAS : SLEEP_DRIVER;
+    endfunction
+
+    // Comparison on every clock. The state is not compared between an upset and the
+    // next clock edge.
+    bit check_state = 1'b0;
+    bit upset_pending = 1'b0;
     always @(negedge clk) begin
         clocks++;
         for (int i = 0; i < 6; i++)
             if (outs[i] !== expected[i])
                 fail($sformatf("%s is %b, model %b", names[i], outs[i], expected[i]));
+        if (check_state && !upset_pending && flops.state_code() !== expected_state())
+            fail($sformatf("state is %b, expected %b", flops.state_code(), expected_state()));
     end
 
-    // Outputs move only on a rising clock edge or at reset.
+    // Outputs move only on a rising clock edge or at reset, or when an upset forces a
+    // control flip-flop and then lets it go.
     realtime last_edge = -1;
     realtime last_reset = -1;
+    realtime last_force = -1;
     always @(posedge clk) last_edge = $realtime;
     always @(negedge rst_n) last_reset = $realtime;
     always @(outs) begin
         #0;
-        if ($realtime != last_edge && $realtime != last_reset && $realtime > 0)
+        if ($realtime != last_edge && $realtime != last_reset && $realtime != last_force
+                && $realtime > 0)
             fail($sformatf("outputs changed to %b between clock edges", outs));
     end
 
@@ -123,12 +152,130 @@ module pa_seq_tb;
         stops++;
     endtask
 
+    // Upsets. A point of the sequence is ASLEEP (0), WAKING with count 1 to
+    // READY_CYCLE, AWAKE, SLEEP_BIAS or SLEEP_DRIVER.
+    localparam int POINTS = READY_CYCLE + 4;
+    localparam int AWAKE_POINT = READY_CYCLE + 1;
+    localparam int SLEEP_BIAS_POINT = READY_CYCLE + 2;
+    typedef enum {STATE_BIT, ILLEGAL_STATE, CONTROL} upset_t;
+
+    int upsets = 0;
+    int recovered_after[RECOVERY_EDGES + 1];
+
+    function automatic logic [2:0] point_state(input int point);
+        if (point == 0)
+            return ASLEEP;
+        if (point <= READY_CYCLE)
+            return WAKING;
+        if (point == AWAKE_POINT)
+            return AWAKE;
+        return point == SLEEP_BIAS_POINT ? SLEEP_BIAS : SLEEP_DRIVER;
+    endfunction
+
+    function automatic bit at_point(input int point);
+        if (point == 0)
+            return model.phase == model.OFF && en == 1'b0 && model.second_stage == 1'b0;
+        if (point <= AWAKE_POINT)
+            return model.phase == model.UP && model.step == point - 1;
+        return model.phase == model.DOWN && model.sleep_step == point - AWAKE_POINT;
+    endfunction
+
+    // Returns just after the falling clock edge at which the sequence is at the point.
+    task automatic reach(input int point);
+        int edges = 0;
+        en = 1'b0;
+        repeat (CYCLES_AFTER_EN) @(negedge clk);
+        if (point > 0)
+            #(fraction() * PERIOD / 2) en = 1'b1;
+        if (point > AWAKE_POINT) begin
+            while (!at_point(AWAKE_POINT) && edges++ < 4 * READY_CYCLE)
+                @(negedge clk);
+            #(fraction() * PERIOD / 2) en = 1'b0;
+        end
+        while (!at_point(point) && edges++ < 4 * READY_CYCLE)
+            @(negedge clk);
+        if (!at_point(point))
+            fail($sformatf("the sequence never reached point %0d", point));
+    endtask
+
+    // One upset between clock edges, then the sleep levels within RECOVERY_EDGES edges
+    // and a whole wake at the next request
+    task automatic upset_once(input int point, input upset_t kind, input int which);
+        logic [2:0] from_state;
+        logic [5:0] flip = '0;
+        string what;
+        int recovered = -1;
+        bit woke = 1'b0;
+
+        reach(point);
+        #(0.25 * PERIOD);
+        from_state = flops.state_code();
+        if (from_state !== point_state(point))
+            fail($sformatf("state is %b at point %0d, expected %b", from_state, point, point_state(point)));
+        upset_pending = 1'b1;
+        last_force = $realtime;
+        case (kind)
+            STATE_BIT: begin
+                flops.force_state(from_state ^ (3'd1 << which));
+                what = $sformatf("state bit %0d", which);
+            end
+            ILLEGAL_STATE: begin
+                flops.force_state(3'(which));
+                what = $sformatf("state %b", 3'(which));
+            end
+            CONTROL: begin
+                flops.flip_control(which);
+                flip = 6'd1 << which;
+                what = names[which];
+            end
+        endcase
+        model.upset(flip);
+        en = 1'b0;
+        upsets++;
+
+        @(posedge clk);
+        #0.01;
+        last_force = $realtime;
+        flops.release_all();
+        for (int edge_count = 1; edge_count <= RECOVERY_EDGES; edge_count++) begin
+            @(negedge clk);
+            upset_pending = 1'b0;
+            if (recovered < 0 && outs === SLEEP_LEVELS)
+                recovered = edge_count;
+            if (edge_count < RECOVERY_EDGES)
+                @(posedge clk);
+        end
+        if (recovered < 0)
+            fail($sformatf("%s upset at point %0d: outputs %b after %0d edges", what, point, outs,
+                           RECOVERY_EDGES));
+        else
+            recovered_after[recovered]++;
+
+        // The next request
+        repeat (CYCLES_AFTER_EN) @(negedge clk);
+        #(fraction() * PERIOD / 2) en = 1'b1;
+        repeat (READY_CYCLE + 8) begin
+            @(negedge clk);
+            woke |= ready === 1'b1;
+        end
+        en = 1'b0;
+        repeat (CYCLES_AFTER_EN) @(negedge clk);
+        if (!woke || outs !== SLEEP_LEVELS)
+            fail($sformatf("%s upset at point %0d: no whole wake and sleep after it", what, point));
+    endtask
+
     initial begin
         int kind;
         real start, stop;
 
-        // Power-up reset with the clock running
-        #(0.3 * PERIOD) rst_n = 1'b0;
+        // Power-up: rst_n unknown for the first picosecond and low from then on, with the
+        // clock still. Every output must reach its sleep level without a clock edge.
+        #0.001 rst_n = 1'b0;
+        #(2 * PERIOD);
+        if (outs !== SLEEP_LEVELS)
+            fail($sformatf("outputs %b with rst_n low from power-up and no clock edge", outs));
+        check_state = 1'b1;
+        clk_enable = 1'b1;
         cycles(4);
         rst_n = 1'b1;
         cycles(4);
@@ -185,10 +332,27 @@ module pa_seq_tb;
         if (stops == 0 || resets == 0)
             fail("no clock stop or no reset was exercised");
 
+        // Every single-bit flip of the state register, every illegal state and every
+        // control flipped, from every point of the sequence
+        if (flops.STATE_WIDTH != 3)
+            fail($sformatf("state register of %0d flip-flops, expected 3", flops.STATE_WIDTH));
+        for (int point = 0; point < POINTS; point++) begin
+            for (int bit_index = 0; bit_index < 3; bit_index++)
+                upset_once(point, STATE_BIT, bit_index);
+            for (int code = SLEEP_DRIVER + 1; code < 8; code++)
+                upset_once(point, ILLEGAL_STATE, code);
+            for (int control = 0; control < 6; control++)
+                upset_once(point, CONTROL, control);
+        end
+
         $display("%0d requests, %0d clocks, %0d clock stops, %0d resets", REQUESTS, clocks, stops, resets);
         $write("requests ended at wake steps 0 to %0d:", READY_CYCLE);
         for (int step = 0; step <= READY_CYCLE; step++)
             $write(" %0d", ended_at[step]);
+        $display("");
+        $write("%0d upsets, sleep levels after 1 to %0d edges:", upsets, RECOVERY_EDGES);
+        for (int edge_count = 1; edge_count <= RECOVERY_EDGES; edge_count++)
+            $write(" %0d", recovered_after[edge_count]);
         $display("");
         $display("failures = %0d", failures);
         $finish;
