@@ -9,7 +9,7 @@ CONFIG := signoff/silepa.toml
 # signoff runs the benches' posts as python3, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv benches pa test pytest signoff device mim switch-loss sweeps datasheet clean
+.PHONY: all venv benches pa test pytest signoff device pin-load mim switch-loss sweeps datasheet clean
 
 all: venv rtl benches
 
@@ -66,6 +66,23 @@ device:
 	    ".temp $$temp" ".param vg_high=$$vg vds_off=$$vds vdd_off=$$vdd vdd_on=$$vdd" > $$dir/corner.inc; \
 	  echo "== $$process $$temp C, gate high $$vg V, drain $$vds V, VDD $$vdd V"; \
 	  (cd $$dir && PDK=ihp-sg13g2 ngspice -b device.sp 2>&1 | grep '_um = ') || exit 1; \
+	done
+
+# load of each sequencer output in pa_pwrdn, for the flow's constraints and the bridges' edges
+PIN_LOAD_CORNERS := tt:27:1.2:typ ss:85:1.08:wcs ff:-40:1.32:bcs
+
+pin-load:
+	@for corner in $(PIN_LOAD_CORNERS); do \
+	  IFS=: read process temp vdd passives <<< "$$corner"; \
+	  dir=build/pin_load/$$process$$temp; mkdir -p $$dir; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/pin_load.sp $$dir/; \
+	  models=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models; \
+	  printf '%s\n' \
+	    ".lib $$models/cornerMOSlv.lib mos_$$process" ".lib $$models/cornerMOShv.lib mos_$$process" \
+	    ".lib $$models/cornerCAP.lib cap_$$passives" ".lib $$models/cornerRES.lib res_$$passives" \
+	    ".temp $$temp" ".param vdd=$$vdd" ".include $(CURDIR)/spice/pa_pwrdn.spice" > $$dir/corner.inc; \
+	  echo "== $$process $$temp C, VDD $$vdd V"; \
+	  (cd $$dir && PDK=ihp-sg13g2 ngspice -b pin_load.sp 2>&1 | grep '^load_') || exit 1; \
 	done
 
 # drain voltage at turn-on and the switch's loss split at five corners, two runs at a time

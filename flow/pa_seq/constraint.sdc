@@ -13,7 +13,16 @@ set_timing_derate -late 1.05
 
 # Ports
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-set_load 0.010 [all_outputs]
+
+# Output loads in pF: the gate charge that each control moves in pa_pwrdn over a full
+# swing, the largest of tt, ss at 85 C and ff at -40 C (make pin-load), rounded up. ready
+# leaves the amplifier and gets the benches' 10 fF.
+set_load 0.035 [get_ports drv_on]
+set_load 0.007 [get_ports rf_on]
+set_load 0.007 [get_ports clamp]
+set_load 0.025 [get_ports bias_on]
+set_load 0.130 [get_ports fast]
+set_load 0.010 [get_ports ready]
 
 set_input_delay -clock clk -max [expr {0.2 * $period}] [get_ports rst_n]
 set_input_delay -clock clk -min 0 [get_ports rst_n]

@@ -2,8 +2,8 @@ pa_seq RTL through d_cosim with ideal sources
 .param vdd=1.2
 .include pa_seq_rtl.inc
 
-* Sources
-Vclk clk 0 pulse(0 {vdd} 1.64n 50p 50p 1.59n 3.28n)
+* Sources. rst_n is low from time zero and released before the clock starts.
+Vclk clk 0 pulse(0 {vdd} 11.64n 50p 50p 1.59n 3.28n)
 Vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 * A long request, then one clock period of request
 Ven en 0 pwl(0 0 20.5n 0 20.55n {vdd} 100.5n {vdd} 100.55n 0
