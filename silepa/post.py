@@ -1,4 +1,4 @@
-"""Bench post-processor, run as python3 -m silepa.post pa|modes|drive with SIGNOFF_DIR set."""
+"""Bench post-processor, run as python3 -m silepa.post pa|modes|drive|powerup with SIGNOFF_DIR set."""
 
 import argparse
 import os
@@ -22,6 +22,9 @@ I_DRAIN = "i(vvdrain)"
 V_RF_SOURCE = "v(rf_src)"
 V_RF_IN = "v(rf_in)"
 V_GATE = "v(xdut.gate)"
+V_CLK = "v(clk)"
+V_RST_N = "v(rst_n)"
+V_READY = "v(ready)"
 
 # Bench values
 F0 = 2.44e9
@@ -31,6 +34,7 @@ DECK = "run.sp"
 PA_RAW = "pa.raw"
 MODES_RAW = "modes.raw"
 DRIVE_RAW = "drive.raw"
+POWERUP_RAW = "powerup.raw"
 
 # pa timing
 PA_EN_RISE = 10e-9
@@ -48,6 +52,24 @@ BIAS_BAND_V = 10e-3
 # modes sleep window, after en's last falling crossing
 SLEEP_FROM = 100e-9
 SLEEP_TO = 105e-9
+
+# powerup timing: the supply current is read with rst_n low after the ramps, and the
+# request's edges are checked against the deck's
+POWERUP_CURRENT_FROM = 200e-9
+POWERUP_CURRENT_TO = 250e-9
+POWERUP_EN_RISE = 275e-9
+POWERUP_EN_FALL = 348.5e-9
+POWERUP_RF_STOP = 340e-9 + 20 / F0
+POWERUP_PERIODS = 16
+QUIET_FRACTION = 0.1
+SUPPLY_SETTLED = 1e-3
+SETTLE_TOLERANCE_UA = 0.05
+SETTLE_TOLERANCE_RELATIVE = 0.05
+
+# The sequencer is kit cells at transistor level in powerup only. Its devices sit between
+# VDD and VSS, and saving every internal node of its cells would multiply the raw file,
+# so the peak covers the amplifier's devices as in the other benches.
+SEQUENCER_PATH = "xdut.xseq."
 
 
 class PostError(Exception):
@@ -70,8 +92,15 @@ def vector(raw, name):
     return raw[name]
 
 
-def peak(raw, folder, info):
+def peak(raw, folder, info, leave_out=None):
     devices = read_deck(folder / DECK).devices()
+    if leave_out:
+        kept = [device for device in devices if not device.name.startswith(leave_out)]
+        left = sum(device.lv for device in devices) - sum(device.lv for device in kept)
+        if left == 0:
+            raise PostError(f"no device under {leave_out} to leave out of the peak")
+        info.append(f"peak voltage leaves out the {left} sg13_lv devices under {leave_out}")
+        devices = kept
     worst = measure.peak_voltage(raw, devices, lv_only=True)
     info.append(f"peak voltage {worst.volts:.4f} V at {worst.device} {worst.pair} "
                 f"t {worst.time * 1e9:.4f} ns")
@@ -151,7 +180,63 @@ def post_drive(folder):
     return {"vpeak_v": peak(raw, folder, info)}, info
 
 
-BENCHES = {"pa": post_pa, "modes": post_modes, "drive": post_drive}
+def post_powerup(folder):
+    raw = read_raw(folder / POWERUP_RAW)
+    t = vector(raw, TIME)
+    info = []
+    level = en_level(raw)
+
+    # Supplies up, rst_n low and the clock still from the start until the window closes
+    before = t <= POWERUP_CURRENT_TO
+    if t[-1] <= POWERUP_EN_FALL or not np.any(before):
+        raise PostError(f"run ends at {t[-1] * 1e9:.4f} ns, before en falls")
+    v_vdd = vector(raw, V_VDD)
+    in_window = (t >= POWERUP_CURRENT_FROM) & before
+    if np.min(v_vdd[in_window]) < (1 - SUPPLY_SETTLED) * np.max(v_vdd):
+        raise PostError("VDD is still ramping in the current window")
+    for name in (V_RST_N, V_CLK, V_EN):
+        if np.max(vector(raw, name)[before]) > QUIET_FRACTION * np.max(v_vdd):
+            raise PostError(f"{name} rises before the current window closes at "
+                            f"{POWERUP_CURRENT_TO * 1e9:.4f} ns")
+
+    # Supply current with rst_n low, which must have settled across the window
+    halves = [(POWERUP_CURRENT_FROM, 0.5 * (POWERUP_CURRENT_FROM + POWERUP_CURRENT_TO)),
+              (0.5 * (POWERUP_CURRENT_FROM + POWERUP_CURRENT_TO), POWERUP_CURRENT_TO)]
+    totals = []
+    for t_from, t_to in [(POWERUP_CURRENT_FROM, POWERUP_CURRENT_TO)] + halves:
+        i_vdd = -1e6 * measure.mean_current(t, vector(raw, I_VDD), t_from, t_to)
+        i_drain = -1e6 * measure.mean_current(t, vector(raw, I_DRAIN), t_from, t_to)
+        totals.append((i_vdd, i_drain))
+    (i_vdd, i_drain), first, second = totals
+    drift = abs(sum(second) - sum(first))
+    info.append(f"reset current {sum(first):.6g} uA in the first half of the window, "
+                f"{sum(second):.6g} uA in the second")
+    if drift > SETTLE_TOLERANCE_UA + SETTLE_TOLERANCE_RELATIVE * abs(i_vdd + i_drain):
+        raise PostError(f"supply current still moves by {drift:.4g} uA across the window")
+    figures = {"i_vdd_reset_ua": i_vdd, "i_vdrain_reset_ua": i_drain, "i_reset_ua": i_vdd + i_drain}
+
+    # One whole burst: en's edges where the deck puts them, ready up in between
+    v_en = vector(raw, V_EN)
+    t_rise = measure.crossing(t, v_en, level, "rising", "first")
+    t_fall = measure.crossing(t, v_en, level, "falling", "last")
+    for edge, expected in ((t_rise, POWERUP_EN_RISE), (t_fall, POWERUP_EN_FALL)):
+        if abs(edge - expected) > EDGE_TOLERANCE:
+            raise PostError(f"en edge at {edge * 1e9:.4f} ns, expected {expected * 1e9:.4f} ns")
+    v_ready = vector(raw, V_READY)
+    t_ready = measure.crossing(t, v_ready, level, "rising", "first")
+    if not t_rise < t_ready < t_fall:
+        raise PostError(f"ready rises at {t_ready * 1e9:.4f} ns, outside the request")
+    if v_ready[-1] > level:
+        raise PostError("ready is still high at the end of the run")
+    window = (POWERUP_RF_STOP - POWERUP_PERIODS / F0, POWERUP_RF_STOP)
+    figures["t_ready_ns"] = (t_ready - t_rise) * 1e9
+    figures["pout_dbm"] = measure.pout_dbm(t, vector(raw, V_OUT), window, F0, R_LOAD)
+
+    figures["vpeak_v"] = peak(raw, folder, info, leave_out=SEQUENCER_PATH)
+    return figures, info
+
+
+BENCHES = {"pa": post_pa, "modes": post_modes, "drive": post_drive, "powerup": post_powerup}
 
 
 def main(argv=None):

@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -243,3 +244,70 @@ def test_converter_on_the_mapped_sequencer(mapped):
         assert module["ports"][name]["bits"][0] in flop_pins, f"{name} is not a flip-flop output"
     text = (mapped / "pa_seq_cells.spice").read_text()
     assert ".subckt pa_seq_cells clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS" in text
+
+
+# Output loads and the bridges' edges
+
+SDC = ROOT / "flow/pa_seq/constraint.sdc"
+BRIDGES = ROOT / "benches/pa_seq_rtl.inc"
+
+
+def sdc_loads():
+    return {port: float(load) * 1e3 for load, port in
+            re.findall(r"^set_load ([\d.]+) \[get_ports (\w+)\]$", SDC.read_text(), re.MULTILINE)}
+
+
+def test_sdc_loads_cover_pa_pwrdn_at_tt(tmp_path):
+    ngspice = require("ngspice")
+    pdk = kit()
+    models = pdk / "libs.tech/ngspice/models"
+    (tmp_path / ".spiceinit").write_text((pdk / "libs.tech/ngspice/.spiceinit").read_text()
+                                         + "\nset num_threads=1\n")
+    (tmp_path / "corner.inc").write_text("\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt",
+        f".lib {models}/cornerCAP.lib cap_typ", f".lib {models}/cornerRES.lib res_typ",
+        ".temp 27", ".param vdd=1.2", f".include {ROOT}/spice/pa_pwrdn.spice", ""]))
+    (tmp_path / "pin_load.sp").write_text((ROOT / "benches/pin_load.sp").read_text())
+    run = subprocess.run([ngspice, "-b", "pin_load.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=300, env=dict(os.environ, PDK="ihp-sg13g2"))
+    loads = {name: float(value) for name, value in
+             re.findall(r"^load_(\w+)_ff = (\S+)$", run.stdout, re.MULTILINE)}
+    print(loads)
+    assert sorted(loads) == sorted(OUTPUTS[:-1]), run.stdout + run.stderr
+    constrained = sdc_loads()
+    assert sorted(constrained) == sorted(OUTPUTS)
+    for name, load in loads.items():
+        assert load < constrained[name] < 1.3 * load + 1, (name, load, constrained[name])
+    # fast drives about 0.12 pF of gates
+    assert 100 < loads["fast"] < 140
+
+
+def test_bridges_follow_the_routed_outputs(tmp_path):
+    openroad = require("openroad")
+    if not (ROOT / "build/flow/results/ihp-sg13g2/pa_seq/base/6_final.odb").is_file():
+        pytest.fail("the routed sequencer is missing; run make flow")
+    run = subprocess.run([openroad, "-no_init", "-no_splash", "-threads", "1", "-exit",
+                          "flow/pa_seq/output_edges.tcl"], cwd=ROOT, capture_output=True, text=True,
+                         timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    timed = re.findall(r"^(\w+)\s+(\w+)\s+delay rise ([\d.]+) fall ([\d.]+)\s+transition rise ([\d.]+) "
+                       r"fall ([\d.]+)$", run.stdout, re.MULTILINE)
+    assert [row[0] for row in timed] == OUTPUTS, run.stdout
+    text = BRIDGES.read_text()
+    for port, cell, *values in timed:
+        assert cell == "sg13g2_buf_1" and "sg13g2_buf_1" in text, port
+        delays = re.search(rf"^\*\s+{port}\s+(\d+)/(\d+) ps\s+(\d+)/(\d+) ps$", text, re.MULTILINE)
+        assert delays, f"no line for {port} in the bridges' table"
+        for written, timed_ns in zip(delays.groups(), values):
+            assert abs(int(written) - 1e3 * float(timed_ns)) <= 1, (port, written, timed_ns)
+
+
+def test_output_edges_needs_the_routed_result(tmp_path):
+    openroad = require("openroad")
+    (tmp_path / "flow/pa_seq").mkdir(parents=True)
+    shutil.copy(ROOT / "flow/pa_seq/output_edges.tcl", tmp_path / "flow/pa_seq")
+    run = subprocess.run([openroad, "-no_init", "-no_splash", "-threads", "1", "-exit",
+                          "flow/pa_seq/output_edges.tcl"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode != 0
+    assert "6_final.odb is missing" in run.stdout + run.stderr

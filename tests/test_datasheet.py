@@ -25,6 +25,8 @@ def test_min_typ_max_over_corners():
     assert line_of(lines, "Drain efficiency")[-7:-4] == ["10.0", "10.0", "14.0"]
     assert line_of(lines, "Total supply power")[-4:-2] == ["43.4", "mW"]
     assert "5.51" in line_of(lines, "Power-down current")
+    assert line_of(lines, "Peak sg13_lv device voltage", "supply ramp")[-7:-3] == ["1.200", "1.300", "1.390", "V"]
+    assert line_of(lines, "Current in reset")[-7:-3] == ["0.01", "0.10", "5.80", "uA"]
     assert line_of(lines, "Worst setup slack")[-3:] == ["1.234", "ns", "flow"]
 
 

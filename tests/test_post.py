@@ -279,3 +279,101 @@ def test_signoff_dir_missing(tmp_path, monkeypatch, capsys):
     code, out, err = run_main(monkeypatch, capsys, tmp_path / "nowhere", "pa")
     assert (code, out) == (1, "")
     assert "is not a folder" in err
+
+
+# Power-up: VDD and VDRAIN ramp over 100 ns, rst_n is released at 260 ns and the clock
+# starts at 270 ns; en is high from 275 ns to 348.5 ns and ready from 337 ns to 352 ns.
+POWERUP_RF_START = 340e-9
+POWERUP_RF_STOP = POWERUP_RF_START + 20 * T
+
+
+def powerup_vectors(t_stop=400e-9, ramp_end=100e-9, rst_rise=260e-9, clk_start=270e-9,
+                    ready=(337e-9, 352e-9), drift_ua=0.0):
+    """3 uA with rst_n low after the ramps (2 uA VDD, 1 uA VDRAIN), then a 10 dBm burst."""
+    t = jittered_grid(t_stop, points_per_period=60)
+    ramp = np.clip(t / ramp_end, 0, 1)
+    carrier = (t >= POWERUP_RF_START) & (t < POWERUP_RF_STOP)
+    rf_out = np.sin(W * (t - POWERUP_RF_START)) * carrier
+    spike = 1.45 * np.clip(1 - np.abs(t - 365e-9) / 1e-9, 0, None)
+    clock = (t >= clk_start) & (np.sin(2 * np.pi * (t - clk_start) / (8 * T)) > 0)
+    charging = (t < ramp_end) * -1e-3
+    reset_vdd = -2e-6 - drift_ua * 1e-6 * (t - 200e-9) / 50e-9
+    awake = (t >= 280e-9) & (t < 360e-9)
+    vectors = {
+        "time": t,
+        "v(vdd_src)": 1.2 * ramp,
+        "i(vvdd)": np.where(awake, -20e-3, charging + reset_vdd),
+        "v(vdrain_src)": 0.33 * ramp,
+        "i(vvdrain)": np.where(awake, -30e-3, -1e-6 + 0 * t),
+        "v(rst_n)": 1.2 * edge(t, rst_rise),
+        "v(clk)": 1.2 * clock,
+        "v(en)": 1.2 * (edge(t, 275e-9) - edge(t, 348.5e-9)),
+        "v(ready)": 1.2 * (edge(t, ready[0]) - edge(t, ready[1])),
+        "v(rf_out)": rf_out,
+        "v(xdut.gate)": 0.6 * ramp + spike,
+    }
+    return vectors, 0.6 + spike.max()
+
+
+def powerup_folder(tmp_path, vectors, case="powerup"):
+    for deck in ("run.sp", "cells.spice"):
+        shutil.copy(CASES / case / deck, tmp_path / deck)
+    write_raw(tmp_path / "powerup.raw", vectors)
+    return tmp_path
+
+
+def test_powerup_end_to_end(tmp_path, monkeypatch, capsys):
+    vectors, vpeak = powerup_vectors()
+    code, out, err = run_main(monkeypatch, capsys, powerup_folder(tmp_path, vectors), "powerup")
+    assert code == 0, err
+    figures = figures_of(out)
+    assert list(figures) == ["i_vdd_reset_ua", "i_vdrain_reset_ua", "i_reset_ua", "t_ready_ns",
+                             "pout_dbm", "vpeak_v"]
+    assert figures["i_vdd_reset_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["i_vdrain_reset_ua"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["i_reset_ua"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["t_ready_ns"] == pytest.approx(62.0, abs=1e-3)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+    # the gate's spike after the burst; the sequencer's xm9 has an unsaved node and is left out
+    assert figures["vpeak_v"] == pytest.approx(vpeak, rel=1e-5)
+    assert "leaves out the 2 sg13_lv devices under xdut.xseq." in out
+    assert "at xdut.xm1 d-g t 365.0" in out
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop("i(vvdd)"), r"vector i\(vvdd\) is missing"),
+    (drop("v(rst_n)"), r"vector v\(rst_n\) is missing"),
+    (drop("v(xdut.gate)"), r"xdut.xm1: terminal voltage v\(xdut.gate\)"),
+    (truncate(345e-9), "before en falls"),
+    (poison("i(vvdrain)"), "NaN"),
+])
+def test_powerup_bad_record(tmp_path, monkeypatch, capsys, change, message):
+    vectors, _ = powerup_vectors()
+    change(vectors)
+    code, out, err = run_main(monkeypatch, capsys, powerup_folder(tmp_path, vectors), "powerup")
+    assert (code, out) == (1, "")
+    assert re.search(message, err), err
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"ramp_end": 220e-9}, "VDD is still ramping"),
+    ({"rst_rise": 240e-9}, r"v\(rst_n\) rises before the current window closes"),
+    ({"clk_start": 150e-9}, r"v\(clk\) rises before the current window closes"),
+    ({"drift_ua": 1.0}, "supply current still moves by 0.5"),
+    ({"ready": (350e-9, 370e-9)}, "ready rises at 350.0000 ns, outside the request"),
+    ({"ready": (337e-9, 500e-9)}, "ready is still high"),
+])
+def test_powerup_bench_out_of_step(tmp_path, monkeypatch, capsys, options, message):
+    vectors, _ = powerup_vectors(**options)
+    code, out, err = run_main(monkeypatch, capsys, powerup_folder(tmp_path, vectors), "powerup")
+    assert (code, out) == (1, "")
+    assert re.search(message, err), err
+
+
+def test_powerup_needs_the_sequencer_cells(tmp_path, monkeypatch, capsys):
+    vectors, _ = powerup_vectors()
+    for name in ("v(xdut.xdrv.net1)", "v(rf_in)"):
+        vectors[name] = np.full_like(vectors["time"], 1.2)
+    code, out, err = run_main(monkeypatch, capsys, powerup_folder(tmp_path, vectors, "two_level"), "powerup")
+    assert (code, out) == (1, "")
+    assert "no device under xdut.xseq." in err
