@@ -35,8 +35,7 @@ rf_out   output     To the 50 ohm antenna port
 clk      input      Sequencer clock, carrier/8 (305 MHz). It must run for eight
                     cycles after en falls
 rst_n    input      Asynchronous reset, low active. It sets every control to its
-                    sleep level, and must be held low across one clk edge or from
-                    power-up
+                    sleep level, and held low from power-up it needs no clock
 en       input      Transmit request, asynchronous
 ready    output     High once the wake sequence has finished
 =======  =========  ==============================================================
@@ -201,8 +200,11 @@ Sleep          0, 1, 2      counted from the edge on which en is seen low: rf_on
 =============  ===========  ============================================================
 
 A request that ends during the wake sequence goes down the sleep steps from the step
-reached. The output is within 1 dB of its final level 18.5 ns to 20.8 ns after en rises
-(the wake-up row above), well before ready, because the drive starts on cycle 2.
+reached. If the sequencer's state or one of its controls is upset, for example by a
+runt clk edge, it takes the same sleep steps from the controls that are up, reaches the
+sleep levels within three clk edges, and wakes normally at the next request. The output
+is within 1 dB of its final level 18.5 ns to 20.8 ns after en rises (the wake-up row
+above), well before ready, because the drive starts on cycle 2.
 
 Curves
 ------

@@ -816,10 +816,11 @@ Model 0.1 to 0.25 dB high at every corner
 Sequencer
 ---------
 
-The sequencer (``rtl/pa_seq.sv``) has three checks of its own: a self-checking bench
-against a reference model, a reset test, and the stock OpenROAD flow, whose routed
-netlist the sleep bench then simulates. The rtl and flow benches have no corners, and
-their figures are judged at tt.
+The sequencer (``rtl/pa_seq.sv``) has four checks of its own: a self-checking bench
+against a reference model, which also upsets the state and the controls, a reset test,
+the stock OpenROAD flow, whose routed netlist the sleep and power-up benches then
+simulate, and the power-up bench. The rtl and flow benches have no corners, and their
+figures are judged at tt.
 
 RTL bench and reference model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -844,12 +845,16 @@ are still up. First rf_on and ready fall, then clamp rises as bias_on and fast f
 and then drv_on falls. A request that ends during wake-up therefore starts down from the
 step reached, and one that ends before rf_on only drops drv_on. A new request is taken
 only after drv_on has fallen. The table does not say when ready and fast fall on the way down, so
-the model drops ready with rf_on and fast with bias_on.
+the model drops ready with rf_on and fast with bias_on. When the bench upsets the
+sequencer's state or one of its controls, it tells the model, which then takes the same
+walk down from the controls as they are.
 
-The bench (``tests/rtl/pa_seq_tb.sv``) drives 2000 requests from a fixed seed (20261)
-and compares all six outputs with the model at every falling clock edge. It also fails
-any output that moves other than on a rising clock edge or at reset. The requests are
-drawn as follows:
+The bench (``tests/rtl/pa_seq_tb.sv``) starts with rst_n low from power-up and the clock
+still, and fails unless every output is at its sleep level before the first clock edge.
+It then drives 2000 requests from a fixed seed (20261) and compares all six outputs with
+the model at every falling clock edge, together with the state register against the
+state that the model's phase implies. It also fails any output that moves other than on
+a rising clock edge, at reset or at an upset. The requests are drawn as follows:
 
 =======================  =====  ==================================================
 Request                  Share  Length
@@ -864,30 +869,98 @@ Back to back             10 %   next request 0 to 3 cycles later, in the sleep s
 After a quarter of the requests the clock stops eight cycles after en falls and stays
 stopped for 3 to 30 periods. The bench counts the wake step at which each request ended
 and fails if any step from 0 to 16 was never reached, or if no clock stop or reset came
-up. ``signoff sim signoff/silepa.toml rtl -j 1 --out build/signoff/logic_rtl`` (RTL)
-ran 60,986 clocks with 515 clock stops and 177 resets, with between 31 and 368
-requests ending at each wake step, and gave ``failures = 0``. The same bench passes on
-the synthesised netlist and on the routed netlist in Icarus at gate level
-(``tests/test_cells.py``).
+up. The upsets that follow are described under Recovery from an upset.
+``signoff sim signoff/silepa.toml rtl`` (RTL) ran 76,010 clocks with 515 clock stops,
+177 resets and 240 upsets, with between 31 and 383 requests ending at each wake step,
+and gave ``failures = 0``. The same bench passes on the synthesised netlist and on the
+routed netlist in Icarus at gate level (``tests/test_cells.py``).
 
 The planted logic fault (``tests/faults/clamp_release_late.patch``) releases the clamp
-one edge after rf_on rises. On a patched copy of the project the same command gave
-``failures = 1539``. Two slips tried by hand on patched copies in Icarus were caught as
-well. A walk down that always begins with the rf_on step, even before rf_on has risen,
-gave 723 failures, and a reset branch that leaves fast out gave 21 unknown outputs in
-the reset test below.
+one edge after rf_on rises. On a patched copy of the project ``scripts/rtl_bench.sh``
+gave ``failures = 2119``. Two slips tried by hand on patched copies of the release 3 RTL
+in Icarus were caught as well. A walk down that always begins with the rf_on step, even
+before rf_on has risen, gave 723 failures, and a reset branch that leaves fast out gave
+21 unknown outputs in the reset test below.
+
+Recovery from an upset
+~~~~~~~~~~~~~~~~~~~~~~
+
+A runt clk edge while the radio's frequency synthesizer starts or stops, or a droop on
+VDD, can leave the state register in a code that the sequence never uses, or flip one
+control. The sequencer therefore checks its state against its controls at every edge. WAKING holds
+only with a count from 1 to 16 and the wake levels of that count, AWAKE only with the
+awake levels, and ASLEEP only with the sleep levels. Any other combination (one of the
+three unused codes, a control up while asleep, a count out of range) takes the normal
+sleep steps from the controls that are up, one per edge, so the sleep levels are
+reached within three edges and the next request wakes the amplifier normally. In normal
+operation the check never fires, and the random requests give the same outputs as with
+the release 3 RTL.
+
+The walk down is written for the codes that the RTL names. Yosys's FSM pass recodes a
+state register that it recognises, and the flow had made this one one-hot in five
+flip-flops, with 27 unused codes whose next states follow from the synthesizer's
+don't-cares. The register now carries ``fsm_encoding = "none"``, so the flow and
+``mk/rtl.mk`` both keep its three binary flip-flops. ``mk/rtl.mk`` also names each
+flip-flop after its register (``rename -wire``), as the flow does.
+
+After the random requests, the bench takes the sequence to each of 20 points: ASLEEP,
+WAKING at each count from 1 to 16, AWAKE, SLEEP_BIAS and SLEEP_DRIVER. At each point, a
+quarter period after a falling clock edge, it upsets the sequencer in one of twelve
+ways: one of the three state bits flipped, one of the three unused codes written, or one
+of the six controls flipped. It drops en at the same moment. It then requires the sleep
+levels within three rising edges, the model's outputs at every edge, and at the next
+request a whole wake (ready high) and a sleep. In RTL the state or the control is forced
+and released at once, and keeps its value until its next assignment. At gate level,
+``scripts/seq_flops.py`` finds the state and control flip-flops in the netlist's JSON by
+name and writes a module that forces their Q and Q_N pins from the upset until just
+after the next rising edge, when the flip-flop has taken its next state from the forced
+values. It refuses a netlist whose state is not three flip-flops that reset to zero, so
+a re-encoded netlist fails the test instead of being upset in the wrong codes.
+
+=================================================  =======  ================================  ========
+Netlist                                            Upsets   Sleep levels after 1, 2, 3 edges  Failures
+=================================================  =======  ================================  ========
+RTL (``signoff sim signoff/silepa.toml rtl``)      240      34, 54, 152                       0
+Synthesised by ``mk/rtl.mk``, kit cell models      240      34, 54, 152                       0
+Routed by ``make flow``, kit cell models           240      34, 54, 152                       0
+=================================================  =======  ================================  ========
+
+The gate-level rows come from ``test_mapped_netlist_passes_the_testbench`` and
+``test_routed_netlist_passes_the_testbench`` in ``tests/test_cells.py``, which CI runs
+with pytest after ``make flow``. The routed check lives there rather than in the rtl
+bench because a planted fault is applied to a copy of the project whose routed netlist
+would still come from the unpatched RTL. The release 3 RTL, with its enum state changed
+to plain codes so that the bench can write them, reached the sleep levels in 26 of the
+240 upsets and gave 3320 failures on the same bench.
 
 Reset test
 ~~~~~~~~~~
 
 ``tests/rtl/pa_seq_reset_tb.sv`` starts with every register unknown, as Icarus leaves
-them, and the clock running. It asserts rst_n away from the clock edges four times: at
-power-up, during wake-up, while awake and in the sleep steps. Right after each assertion,
+them, and with the clock still. rst_n is unknown for the first picosecond and low from
+then on, and the test counts the unknown outputs at four half periods before the clock
+starts. It then releases reset and asserts it away from the clock edges three more
+times: during wake-up, while awake and in the sleep steps. Right after each assertion,
 at every clock while reset holds, and for 16 clocks after its release (until the next
-request), it counts the outputs that are X or Z. The run above took 77 samples of the
-six outputs and gave ``reset_unknowns = 0``. ``scripts/rtl_bench.sh`` compiles and runs
-both benches and fails if either does not compile, does not finish, or leaves out its
-figure.
+request), it counts the outputs that are X or Z. The run above took 76 samples of the
+six outputs and gave ``reset_unknowns = 0``, and the routed netlist at gate level gives
+the same (``test_routed_netlist_resets_without_a_clock``). ``scripts/rtl_bench.sh``
+compiles and runs both benches and fails if either does not compile, does not finish, or
+leaves out its figure.
+
+Reset at power-up
+~~~~~~~~~~~~~~~~~
+
+The kit's flip-flop (sg13g2_dfrbpq_1) resets on the level of RESET_B, clock or no clock,
+and the power-up bench below shows it at transistor level. Icarus, however, runs an
+``always_ff`` block's reset only on a falling edge of rst_n. ngspice's d_cosim (ivlng)
+sets every input of the Verilog top to 0 before any process starts, so with rst_n low
+from time zero that edge never came, and the outputs stayed unknown until a clock edge
+arrived under reset. The image that the benches run, ``build/rtl/pa_seq_cosim.vvp``,
+now has ``benches/pa_seq_cosim.sv`` as its top. It passes rst_n to pa_seq through a 1 ps
+delay, which turns rst_n low from time zero into a falling edge at 1 ps. In
+``tests/test_cosim.py`` rst_n is low from time zero and the clock starts at 11.6 ns, and
+at 5 ns clamp is at VDD and every other output at 0 V.
 
 Flow
 ~~~~
@@ -906,8 +979,9 @@ Clock                  3.28 ns                                             carri
 Derate                 ``set_timing_derate -early 0.95 -late 1.05`` in     every stage writes its SDC with write_sdc, which keeps
                        the SDC                                             it (seen in each results/\*.sdc)
 Ports                  delays of 20 % of the period on rst_n and the       en is asynchronous and has its own synchroniser
-                       outputs, 10 fF loads, sg13g2_buf_4 drive, en
-                       bounded by one period with no hold check
+                       outputs, output loads from pa_pwrdn (below),
+                       sg13g2_buf_4 drive, en bounded by one period
+                       with no hold check
 Floorplan              die 150 um, core 110 um, 20 um in                   the platform's power ring needs a core of 100 um
 Tracks                 0.48 by 0.42 um on Metal1 to Metal5, layer          the platform's tracks miss the cells' grid
                        adjustment 0.3
@@ -927,22 +1001,27 @@ The flow bench (``flow/pa_seq/retime.tcl``) does not rely on the flow's reports.
 ``6_final.odb``, runs the router's rule check and the antenna check on it, extracts the
 routed wires with OpenRCX and the platform's rules, and times the result with the SDC at
 each corner in one OpenROAD session. The platform has one set of extraction rules, so
-both corners use nominal parasitics. Figures from ``signoff sim signoff/silepa.toml flow
--j 1 --out build/signoff/logic_flow`` (routed layout, extracted):
+both corners use nominal parasitics. Figures from ``signoff sim signoff/silepa.toml
+flow`` on the routed result of the current RTL and SDC (routed layout, extracted), with
+those of release 3 beside them:
 
-=====================  =========  =========
-Figure                 slow       fast
-=====================  =========  =========
-Setup slack            1.481 ns   2.143 ns
-Hold slack             0.293 ns   0.124 ns
-=====================  =========  =========
+=====================  =========  =========  ====================
+Figure                 slow       fast       release 3, slow/fast
+=====================  =========  =========  ====================
+Setup slack            0.851 ns   1.974 ns   1.481 / 2.143 ns
+Hold slack             0.292 ns   0.124 ns   0.293 / 0.124 ns
+=====================  =========  =========  ====================
 
-The worst setup check is the recovery of rst_n at the clamp flip-flop, and the worst
-hold check is en_meta to en_sync at the fast corner. The router's check and the antenna
-check found no violations (``route_violations = 0``). The block holds 123 cells (18
-flip-flops, 74 combinational cells, 10 inverters, 14 buffers from port buffering and
-hold repair, 5 clock buffers and 2 dummy clock loads), 1858 um² in a core of
-11,583 um² (16 %), and 758 fill cells. No antenna diodes were needed.
+The worst setup check is now count[2] to count[1] at the slow corner, through the
+comparison of the controls with the wake levels of the count. In release 3 it was the
+recovery of rst_n at the clamp flip-flop. Of the outputs, fast with its 0.13 pF has the
+least setup slack, 1.054 ns at the slow corner, against 1.598 ns to 1.698 ns for the
+others (OpenSTA on the same routed result and extracted wires, one path to each port).
+The worst hold check is still en_meta to en_sync at the fast corner. The router's check
+and the antenna check found no violations (``route_violations = 0``). The block holds
+121 cells, 16 of them flip-flops (three for the state), in 1756 um² (15 % of the core),
+and 782 fill cells. No antenna diodes were needed. The last ``make flow`` took 60 s of
+wall time with NUM_CORES at 2.
 
 Routed netlist in the sleep bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -960,13 +1039,16 @@ Sequencer in the sleep bench               VDD uA    VDRAIN uA    Total uA
 =========================================  ========  ===========  ========
 Synthesised, 88 cells                      1.555     3.952        5.507
 Routed, 123 cells and 758 fill cells       1.762     3.952        5.714
+Routed, recovery RTL, 121 cells and 782    1.748     3.952        5.700
+fill cells
 =========================================  ========  ===========  ========
 
-Both rows come from ``signoff sim signoff/silepa.toml sleep --corner ff_hot -j 1`` (out
+All rows come from ``signoff sim signoff/silepa.toml sleep --corner ff_hot -j 1`` (out
 ``build/signoff/logic_sleep_synth`` with the earlier bench and ``logic_sleep`` with the
-routed netlist), with the extracted core and the sequencer's cells at transistor level
-without wiring. The routed sequencer adds 0.21 uA, and the row holds at 5.71 uA against
-10 uA.
+routed netlist, and the last row from the same command on the routed netlist of the
+current RTL and SDC), with the extracted core and the sequencer's cells at transistor
+level without wiring. The routed sequencer adds about 0.2 uA, and the row holds at
+5.70 uA against 10 uA.
 
 We also tried Yosys's ``write_spice`` (0.69) on the routed netlist. It writes each
 instance's pins in the order of the Liberty blackbox (CLK D Q RESET_B for
@@ -975,6 +1057,169 @@ out VDD and VSS, because ``read_liberty -lib`` drops the power pins. Mapping the
 back is what ``verilog_to_spice.py`` already does, with its checks for floating inputs
 and undriven outputs, so we kept the converter and taught it the routed netlist's fill
 cells and open outputs.
+
+Power-up bench
+~~~~~~~~~~~~~~
+
+``benches/powerup.sp`` starts with every node at 0 V. VDD and VDRAIN ramp together from
+0 to the corner's values over 100 ns, each through 0.2 nH, with rst_n held low through
+50 ohms and clk, en and rf_in low. The sequencer is the routed netlist of kit cells at
+transistor level, as in the sleep bench, so its flip-flops come up from the ramp on
+their own and only rst_n sets them. The RTL view would set the sleep levels at 1 ps by
+construction, with its outputs at the full VDD while the supply is still at 0 V, so it
+cannot show this.
+
+The current from both supplies is averaged from 200 ns to 250 ns with rst_n still low
+(row powerup_reset_current, at most 10 uA). rst_n is released at 260 ns and the clock
+starts at 270 ns. One request runs from 275 ns to 348.5 ns. rf_in stays low through
+wake-up, which the ports allow, and runs for 20 periods from 340 ns, after ready, so it
+stops as en falls. The clock stops nine edges after en falls and the run ends at
+380 ns. The peak device voltage over the whole run is row peak_voltage_powerup (at most
+1.5 V). Both rows are our own, at every corner.
+
+The post (``python3 -m silepa.post powerup``) fails rather than reading a zero. Every
+vector that it uses must be in the raw file, VDD must be within 0.1 % of its final value
+over the window, rst_n, clk and en must stay below 10 % of VDD until the window closes,
+en's edges must be where the deck puts them, and ready must rise inside the request and
+be low at the end. The means over the two halves of the window must agree within
+0.05 uA plus 5 %, so a current that is still settling fails. The post also prints the
+time from en to ready and the output power over the last 16 carrier periods, which have
+no rows.
+
+The peak covers the amplifier's thin-oxide devices, as in the other benches, and leaves
+out the 1080 devices of the sequencer's cells, which the post counts and prints. They are
+standard cells between VDD and VSS, and their internal nodes are not saved, since
+several hundred more vectors over some 10,000 time points would multiply the raw file. VDD itself is
+saved and is seen by the pa_pwrdn devices on it.
+
+Each clock edge costs about 150 time points with the cells at transistor level, so the
+step cannot be held to 4 ps throughout as in the other benches. A pulse source with a
+breakpoint every 4 ps holds it there while the carrier runs, and elsewhere ngspice's
+step control sets it, under 0.5 ns. Three versions of the bench at tt (``signoff sim
+signoff/silepa.toml powerup --corner tt``, extracted core, ngspice's default solver)
+gave the same figures:
+
+============================================================  ======  ============  ========  ============
+Step held by breakpoints                                      Points  CPU           vpeak_v   i_reset_ua
+============================================================  ======  ============  ========  ============
+4 ps from 340 ns to 372 ns, 20 ps from 275 ns to 340 ns,      14,194  8 min 36 s    1.3034    0.1021
+under 100 ps elsewhere, 36 carrier periods
+4 ps while the carrier runs, 20 ps over the header's turn-on  10,951  5 min 17 s    1.3038    0.1021
+and the sleep steps, under 0.5 ns elsewhere, 24 periods
+4 ps while the carrier runs, under 0.5 ns elsewhere,          9751    4 min 36 s    1.3037    0.1021
+20 periods (committed)
+============================================================  ======  ============  ========  ============
+
+In every span of the run that all three cover (the ramp, the header's turn-on, wake-up,
+the carrier, the sleep steps) the largest pair agreed to 0.5 mV.
+
+With the default solver the last version took 4 min 12 s to 4 min 53 s of CPU at tt,
+ss_hot, ff_hot and ff_cold, but 17 min 38 s at ss_cold. There the first 275 ns alone
+took 130 s, 87 s of it in factoring the matrix, where the first 260 ns at tt (an earlier
+version of the deck) spent 5.6 s factoring. The same 275 ns at ss_cold with KLU took
+46 s, 1.7 s of it in factoring, for the same 4766 iterations and a reset current within
+0.05 %. KLU is slower at the other corners (5 min 32 s against 4 min 36 s at tt), but it
+cuts the bench's longest run from 17 min 38 s to under 9 min, and the longest run sets
+the bench's share of a parallel sign-off run, so the bench uses KLU. With KLU the
+figures at tt, ss_hot, ff_hot and ff_cold are those of the default solver to the last
+printed digit. At ss_cold the reset current agrees within 0.05 %, and the largest pair
+moved from 1.1677 V (the clamp buffer's NMOS, gate to source, as the clamp lets go) to
+1.1649 V (the drive enable buffer's NMOS, gate to source, in the sleep steps), since the
+pair at the clamp's release came out at 1.1615 V with KLU.
+
+Figures at each corner with the committed bench (same command, extracted core,
+sequencer cells at transistor level, KLU):
+
+=======  ========  ==========  ===========  ========  =======  ======  ============
+Corner   VDD uA    VDRAIN uA   Reset total  Peak V    en to    Output  CPU
+                               uA                     ready    dBm
+=======  ========  ==========  ===========  ========  =======  ======  ============
+tt       0.0375    0.0647      0.1021       1.304     61.2 ns  10.00   5 min 32 s
+ss_hot   0.0471    0.0862      0.1333       1.158     61.4 ns  8.86    6 min 46 s
+ss_cold  0.0067    0.00003     0.0068       1.165     61.4 ns  9.25    5 min 36 s
+ff_hot   1.7734    3.9541      5.7275       1.402     61.0 ns  10.30   7 min 40 s
+ff_cold  0.0529    0.0122      0.0651       1.400     61.0 ns  10.44   8 min 47 s
+=======  ========  ==========  ===========  ========  =======  ======  ============
+
+Both rows hold at every corner. At ff_hot the reset current is within 0.03 uA of the
+sleep bench's 5.700 uA on the same routed netlist, so the flip-flops, coming up from
+the ramp under rst_n, settle as they do after a reset with VDD already up. At tt, ff_hot
+and ff_cold the largest pair is the one named under Remaining floor at 1.40 V, the fast
+divider's PMOS switch from its bulk to the last stage's output, at the first carrier
+pulses after the still wake-up (340.6 ns to 340.9 ns). At ff_hot it is 1.402 V, 2 mV
+over our own 0.1 V margin, which the list of open items keeps. At ss_hot the largest
+pair is the clamp buffer's NMOS, gate to source, at 290.5 ns, as the clamp lets go, and at
+ss_cold it is the NMOS of the drive enable buffer's first stage, gate to source, in the
+sleep steps. Over the ramp itself no pair is more than 2.4 mV above the final VDD. The
+CPU times were taken while other simulations shared the machine, and the tt run is over
+our aim of 4 minutes.
+
+Output loads and bridge edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The SDC gives each output the gate charge that it moves in pa_pwrdn. ``make pin-load``
+(``benches/pin_load.sp``) simulates pa_pwrdn alone on VDD (schematic), drives each
+control from an ideal source with 0.2 ns edges, one at a time from its sleep level and
+back, and takes the charge of its source over both edges divided by twice VDD:
+
+========  ===============  ================  =================  ========
+Control   tt, 1.2 V, 27 C  ss, 1.08 V, 85 C  ff, 1.32 V, -40 C  SDC load
+========  ===============  ================  =================  ========
+drv_on    30.1 fF          27.1 fF           33.0 fF            35 fF
+rf_on     6.0 fF           5.7 fF            6.3 fF             7 fF
+clamp     6.0 fF           5.7 fF            6.3 fF             7 fF
+bias_on   22.7 fF          21.5 fF           24.0 fF            25 fF
+fast      120.4 fF         113.5 fF          127.7 fF           130 fF
+ready                                                           10 fF
+========  ===============  ================  =================  ========
+
+The SDC takes the largest of the three, rounded up. ready leaves the amplifier and keeps
+the benches' 10 fF. The top level is not drawn, so no wiring is added. With these loads
+the flow still puts a sg13g2_buf_1 on every output, fast's included, which drives
+0.13 pF against its Liberty limit of 0.3 pF.
+
+``flow/pa_seq/output_edges.tcl`` times the routed result at the typical Liberty (1.2 V,
+25 C) with the extracted wires and without derate, and prints for each output its cell,
+its delay from the clk pin (50 % to 50 %) and its 20 % to 80 % transition:
+
+========  =============  ====================  ====================
+Output    Cell           Delay, rise/fall      Transition, rise/fall
+========  =============  ====================  ====================
+drv_on    sg13g2_buf_1   604 / 572 ps          164 / 126 ps
+rf_on     sg13g2_buf_1   572 / 544 ps          51 / 41 ps
+clamp     sg13g2_buf_1   561 / 576 ps          46 / 37 ps
+bias_on   sg13g2_buf_1   626 / 589 ps          117 / 90 ps
+fast      sg13g2_buf_1   961 / 855 ps          541 / 412 ps
+ready     sg13g2_buf_1   565 / 541 ps          63 / 50 ps
+========  =============  ====================  ====================
+
+The delays include the clock tree. In ``benches/pa_seq_rtl.inc`` d_cosim now has the
+smallest delay it allows (1 ps), and each output passes a d_buffer and then its own
+dac_bridge. The bridge ramps linearly over the whole swing, so its ramp is the
+transition divided by 0.6, and the buffer's delay is the table's less half the ramp and
+the 2 ps of the two digital stages. ``tests/test_cosim.py`` checks every output edge
+against the table to within 5 ps. Before this change every output moved 0.2 ns after
+the clock with a 69 ps to 89 ps ramp, the flip-flop's own into 10 fF.
+
+With the new edges the modes bench at tt reads 1.301 V (``signoff sim
+signoff/silepa.toml modes --corner tt``, extracted core), against 1.280 V in the release
+3 sign-off run. The pair is the one named under Remaining floor at 1.40 V (the fast
+divider's PMOS switch from its bulk to the last stage's output), at 41.97 ns, in the
+sleep steps of the request that ends one cycle after rf_on rose, a part of the bench
+that did not change. The drive now stops at another phase of the carrier. The pa and drive benches were not
+rerun with the new edges.
+
+Reset while transmitting
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The modes bench holds rst_n low from 165 ns to 170 ns during its long request, once ready
+has risen (154.8 ns at tt) and the drive runs. Every control falls at once, ready at
+165.6 ns. The request is still high, so a whole wake follows (ready at 230.2 ns), and the
+sleep entry at 280 ns, with the clock stopping after it, is the bench's last. In the run
+above the largest pair from 164 ns to 280 ns is 1.300 V, at the same PMOS switch during
+the second wake's drive (186.2 ns), and the current 100 ns after the last sleep entry is
+0.076 uA. The bench now runs to 385 ns instead of 305 ns. It took 2 min 45 s of CPU at
+tt.
 
 Raw files
 ---------
@@ -1186,6 +1431,35 @@ Drive bench stopped at ss_cold in a clean build
    build (55.42991 fF against 55.42992 fF), which moved the sign-off figures in their
    fifth digit between two runs. The run is still sensitive to the order of the matrix
    at that corner, which we have not cured.
+
+Sequencer stuck after an upset
+   The design review (finding 22) found that a state register that lost a bit after en
+   fell left drv_on, rf_on, bias_on and ready high and the clamp low in the RTL, and left
+   the routed netlist awake with en low, or deaf to en, until rst_n. Cause: ASLEEP never
+   looked at the controls, an unused code went to ASLEEP with the controls still up,
+   and the flow had recoded the state one-hot, which adds codes that no branch names.
+   Fix: the state holds only with the controls that it implies, anything else takes the
+   sleep steps from the controls that are up, and the binary codes are kept through
+   synthesis (Sequencer, Recovery from an upset). On the bench's 240 upsets the release
+   3 RTL reached the sleep levels in 26 and gave 3320 failures, and the new RTL, its
+   synthesised netlist and its routed netlist reach them in every case within three
+   edges.
+
+Reset from power-up unseen in d_cosim
+   With rst_n low from time zero and the clock still, the d_cosim sequencer held clamp
+   at 0 V instead of VDD (a deck with the RTL alone, checked at 5 ns and 25 ns). Cause:
+   ivlng sets the Verilog top's inputs to 0 before any process starts, so the
+   flip-flops' falling-edge reset never ran. Fix: the image's top passes rst_n on 1 ps
+   late, which makes that start an edge (Sequencer, Reset at power-up).
+
+Control loads and edges understated
+   The SDC gave every output 10 fF, and the bridges in the benches took a flip-flop's
+   edges into 10 fF, while fast drives about 0.12 pF of gates in pa_pwrdn through a
+   sg13g2_buf_1. Cause: the loads were never taken from pa_pwrdn. Fix: the SDC's loads
+   come from ``make pin-load``, and each bridge takes the delay and edges of its routed
+   buffer into that load (Sequencer, Output loads and bridge edges). fast's ramps went
+   from 89 ps rising and 69 ps falling to 0.90 ns and 0.69 ns, and its output path now
+   has the least setup slack of the outputs, 1.054 ns at the slow corner.
 
 Corner crossings
 ----------------

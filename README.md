@@ -116,8 +116,9 @@ Design runs that CI does not make: `make sweeps` runs the model over the drain s
 with transistor points beside it, `make datasheet` writes the datasheet's tables and
 curves from a finished `make test` and `make sweeps`, `make crossings` runs the benches
 at the crossings of the ranges (`signoff/crossings.toml`), `make switch-loss` gives the
-drain voltage at turn-on and the switch's loss split per corner, `make mim` the MIM
-area, and `make layout-png` the layout picture.
+drain voltage at turn-on and the switch's loss split per corner, `make pin-load` the
+load that each sequencer output drives in pa_pwrdn, `make mim` the MIM area, and `make
+layout-png` the layout picture.
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. Both configurations end
 in `SIGNOFF PASS`. `signoff/pending` keeps two targets of our own that are not met, a
@@ -134,7 +135,7 @@ each with its best figure.
 | rf_in | input | 2.44 GHz drive, CMOS levels. It must toggle from en's rise until eight clk cycles after en falls, or rest low; resting high while awake turns the switch fully on |
 | rf_out | output | To the 50 ohm antenna port |
 | clk | input | Sequencer clock, carrier/8 (305 MHz); must run for eight cycles after en falls |
-| rst_n | input | Asynchronous reset, low active; sets every control to its sleep level. Hold it low across at least one clk edge, or from power-up |
+| rst_n | input | Asynchronous reset, low active; sets every control to its sleep level. Held low from power-up, it needs no clock |
 | en | input | Transmit request, asynchronous |
 | ready | output | High once the wake sequence has finished |
 
@@ -148,9 +149,10 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 | Configuration | Bench | Deck | Figures | Corners | Wall time of one run |
 |---|---|---|---|---|---|
 | silepa | pa | `benches/pa.sp` | pout_dbm, drain_eff_pct, pae_pct, p_total_mw, h2_dbc, vpeak_v, t_wake_ns, t_bias_ns | all five, and eight mismatch samples at tt | 130 s to 203 s |
-| silepa | modes | `benches/modes.sp` | vpeak_v, i_vdd_sleep_ua, i_vdrain_sleep_ua, i_sleep_ua | all five | 175 s to 236 s |
+| silepa | modes | `benches/modes.sp` | vpeak_v, i_vdd_sleep_ua, i_vdrain_sleep_ua, i_sleep_ua | all five | 175 s to 236 s before the reset case was added; 181 s at tt alone after it |
 | silepa | drive | `benches/drive.sp` | vpeak_v | all five | 87 s to 135 s |
 | silepa | sleep | `benches/sleep.sp` | i_pd_ua | ff, 85 C | 93 s |
+| silepa | powerup | `benches/powerup.sp` | vpeak_v, i_reset_ua, i_vdd_reset_ua, i_vdrain_reset_ua, t_ready_ns, pout_dbm | all five | not yet in a sign-off run; 5 min 33 s (tt) to 8 min 56 s (ff_cold) alone |
 | silepa | model | `silepa/model_bench.py` | pout_error_db, and the model's and transistors' power and drain efficiency | all five | 27 s to 42 s |
 | silepa | rtl | `scripts/rtl_bench.sh` | failures, reset_unknowns | none (RTL) | 2 s |
 | silepa | flow | `flow/pa_seq/retime.tcl` | setup_slack_ns, hold_slack_ns, route_violations | none (slow and fast Liberty inside) | 1 s |
@@ -172,11 +174,13 @@ netlist).
 
 Every bench drives its inputs through 50 ohms with real edges, feeds each supply through
 0.2 nH, and loads the output with 50 ohms. In pa, modes and drive the sequencer runs as
-its RTL in Icarus through ngspice's d_cosim, with output edges of the kit's flip-flop. In
-sleep it runs as the routed netlist of kit cells from `make flow`, fill cells included, at
-transistor level and without its wiring. The peak
-device voltage is read from the netlist that was simulated, over every terminal pair of
-every sg13_lv device, and the measurement fails if any terminal's waveform is missing.
+its RTL in Icarus through ngspice's d_cosim, reset from time zero, with the delay and edge
+of each routed output buffer into its load in pa_pwrdn. In sleep and powerup it runs as
+the routed netlist of kit cells from `make flow`, fill cells included, at transistor level
+and without its wiring. The peak device voltage is read from the netlist that was
+simulated, over every terminal pair of every sg13_lv device, and the measurement fails if
+any terminal's waveform is missing. The powerup bench leaves out the sequencer's own
+cells, whose internal nodes are not saved (design notes, Power-up bench).
 
 The benches' save lists are written at build time from the netlists that the
 configuration simulates, so a net that extraction adds is saved too.
@@ -186,8 +190,11 @@ gives it: an AC sweep of pa_load, the extracted core's switch current and drain 
 tables, and one whole-amplifier run with the controls at their awake levels through
 50 ohms, which also gives the switch's gate waveform. The sequencer's testbench checks
 every output at every clock against a reference model over 2000 seeded random requests,
-and the flow bench re-times the routed result of `make flow` at the slow and fast
-corners and runs the router's rule and antenna checks on it.
+starts from a reset at power-up with the clock still, and then upsets every state bit,
+every unused state code and every control at 20 points of the sequence, requiring the
+sleep levels within three clock edges and a normal wake after. The flow bench re-times
+the routed result of `make flow` at the slow and fast corners and runs the router's rule
+and antenna checks on it.
 
 Four faults are planted, each as a patch applied to a copy of the project:
 
@@ -205,9 +212,12 @@ list writer, the finger merge of the extracted core, the MIM area report (every
 schematic MIM within MIM.g), the model (the ideal Class-E switch against its textbook
 power and zero-voltage turn-on, a doubled capacitance, a swapped phase and a wrong
 harmonic index, and missing or garbled parameter files), the datasheet's table writer,
-the sequencer (its self-checking bench on the RTL and at gate level on the synthesised
-and routed netlists, the d_cosim wrapper in ngspice, and the mapped cells at transistor
-level) and the netlist converter.
+the sequencer (its self-checking bench with its upsets on the RTL and at gate level on
+the synthesised and routed netlists, the reset test on the routed netlist, the
+flip-flop finder for the upsets, the d_cosim wrapper in ngspice with its reset at time
+zero and its output delays, and the mapped cells at transistor level), the power-up
+post (a known record, a missing vector, a current still settling, reset or clock moving
+too early, and a burst that never readies) and the netlist converter.
 
 `make device` prints the per-micron device figures from which the switch and header were
 sized (design notes, Device figures). The design review and what covers each of its
