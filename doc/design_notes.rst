@@ -1201,13 +1201,27 @@ the 2 ps of the two digital stages. ``tests/test_cosim.py`` checks every output 
 against the table to within 5 ps. Before this change every output moved 0.2 ns after
 the clock with a 69 ps to 89 ps ramp, the flip-flop's own into 10 fF.
 
-With the new edges the modes bench at tt reads 1.301 V (``signoff sim
-signoff/silepa.toml modes --corner tt``, extracted core), against 1.280 V in the release
-3 sign-off run. The pair is the one named under Remaining floor at 1.40 V (the fast
-divider's PMOS switch from its bulk to the last stage's output), at 41.97 ns, in the
-sleep steps of the request that ends one cycle after rf_on rose, a part of the bench
-that did not change. The drive now stops at another phase of the carrier. The pa and drive benches were not
-rerun with the new edges.
+The same benches at tt with the old bridges and with the new ones, on the same netlists
+otherwise (``signoff sim signoff/silepa.toml BENCH --corner tt --samples 0``, extracted
+core, the modes bench with its reset case in both):
+
+=========================  ============  ============
+Figure at tt               Old bridges   New bridges
+=========================  ============  ============
+pa, wake-up                19.31 ns      19.67 ns
+pa, gate bias start-up     45.29 ns      46.11 ns
+pa, peak voltage           1.2978 V      1.3004 V
+modes, peak voltage        1.2978 V      1.3006 V
+drive, peak voltage        1.3048 V      1.3048 V
+=========================  ============  ============
+
+Output power, efficiencies and the second harmonic did not move. Wake-up grows by
+0.36 ns, about the outputs' extra delay, and bias start-up by 0.82 ns, with fast's slower
+edge as well. The peaks grow by up to 2.8 mV at the pair named under Remaining floor at
+1.40 V (the fast divider's PMOS switch from its bulk to the last stage's output), since
+the drive starts and stops at another phase of the carrier. The pa and modes peaks at tt
+in the release 3 sign-off run were 1.275 V and 1.280 V, so most of the step to 1.30 V
+was already there without this change, on the core netlist as it now stands.
 
 Reset while transmitting
 ~~~~~~~~~~~~~~~~~~~~~~~~
