@@ -65,10 +65,12 @@ set bar_inner 0.15
 set bar_outer 4.96
 set top_bar_inner 0.82
 set gate_reach 6.35
-set stage_drain_inner 2.55
-set stage_source_outer 2.25
-set stage_top_drain_inner 3.3
-set stage_top_source_outer 1.6
+
+# last stage bars by finger width: Metal3 to Metal5 and TopMetal1 edges off the row's centre
+set stage_bars {
+    10 {drain_inner 2.55 source_outer 2.25 top_drain_inner 3.3 top_source_outer 1.6 outer 4.96}
+    5 {drain_inner 1.335 source_outer 1.125 top_drain_inner 2.47 top_source_outer 0.83 outer 4.16}
+}
 
 # One row of 10 um fingers. Drains get the north half of the Metal3 to TopMetal1 bars and
 # sources the south half; Via2 lands only where a stripe meets its own bar, so the bars
@@ -107,19 +109,22 @@ proc strap_row {cx cy nf drain_east source_west top_west top_east} {
 
 # One row of the last stage, whose fingers carry several times the switch's current
 # each. The drain's bars sit over both ends of the row and the source's over its middle,
-# so a stripe carries at most a quarter of its current past a bar's edge.
-proc strap_stage_row {cx cy nf drain_east source_west} {
-    global pitch stage_drain_inner stage_source_outer stage_top_drain_inner stage_top_source_outer bar_outer
+# so a stripe carries at most a third of its current past a bar's edge. Rows of 5 um
+# fingers reach their drain bars past the guard ring, where two such rows share one.
+proc strap_stage_row {cx cy nf w drain_east source_west} {
+    global pitch stage_bars
+    dict with stage_bars $w {}
     set half [expr {$nf * $pitch / 2.0}]
     set east [expr {$cx + $half + 0.125}]
     set west [expr {$cx - $half - 0.125}]
+    set via2_top [expr {$w / 2.0 - 0.14}]
     set bars [list \
-        $west $drain_east [expr {$cy + $stage_drain_inner}] [expr {$cy + $bar_outer}] \
-            [expr {$cy + $stage_top_drain_inner}] [expr {$cy + $bar_outer}] \
-        $west $drain_east [expr {$cy - $bar_outer}] [expr {$cy - $stage_drain_inner}] \
-            [expr {$cy - $bar_outer}] [expr {$cy - $stage_top_drain_inner}] \
-        $source_west $east [expr {$cy - $stage_source_outer}] [expr {$cy + $stage_source_outer}] \
-            [expr {$cy - $stage_top_source_outer}] [expr {$cy + $stage_top_source_outer}]]
+        $west $drain_east [expr {$cy + $drain_inner}] [expr {$cy + $outer}] \
+            [expr {$cy + $top_drain_inner}] [expr {$cy + $outer}] \
+        $west $drain_east [expr {$cy - $outer}] [expr {$cy - $drain_inner}] \
+            [expr {$cy - $outer}] [expr {$cy - $top_drain_inner}] \
+        $source_west $east [expr {$cy - $source_outer}] [expr {$cy + $source_outer}] \
+            [expr {$cy - $top_source_outer}] [expr {$cy + $top_source_outer}]]
     # via fields stay within the row, clear of the bus's and rail's own fields
     foreach {x1 x2 y1 y2 top1 top2} $bars {
         rect {metal3 metal4 metal5} $x1 $y1 $x2 $y2
@@ -130,31 +135,36 @@ proc strap_stage_row {cx cy nf drain_east source_west} {
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$cx - $half + $i * $pitch}]
         if {$i % 2 == 0} {
-            foreach {y1 y2} [list [expr {$cy + $stage_drain_inner}] [expr {$cy + $bar_outer}] \
-                                  [expr {$cy - $bar_outer}] [expr {$cy - $stage_drain_inner}]] {
-                rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.1}] [expr {$x + 0.1}] [expr {$y2 - 0.1}]
+            foreach {y1 y2} [list [expr {$cy + $drain_inner + 0.1}] [expr {$cy + $via2_top}] \
+                                  [expr {$cy - $via2_top}] [expr {$cy - $drain_inner - 0.1}]] {
+                rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
             }
         } else {
-            rect via2 [expr {$x - 0.1}] [expr {$cy - $stage_source_outer + 0.1}] [expr {$x + 0.1}] [expr {$cy + $stage_source_outer - 0.1}]
+            rect via2 [expr {$x - 0.1}] [expr {$cy - $source_outer + 0.1}] [expr {$x + 0.1}] [expr {$cy + $source_outer - 0.1}]
         }
     }
 
     # guard ring tie, inside the source's rail
-    rect {metal1 metal2} [expr {$cx - $half - 1.7}] [expr {$cy - 4.4}] [expr {$cx - $half - 0.45}] [expr {$cy - 0.6}]
-    rect via1 [expr {$cx - $half - 1.6}] [expr {$cy - 4.3}] [expr {$cx - $half - 0.65}] [expr {$cy - 2.6}]
-    rect via2 [expr {$cx - $half - 1.6}] [expr {$cy - 2.4}] [expr {$cx - $half - 0.65}] [expr {$cy - 0.7}]
+    set tie [expr {$w / 2.0 - 0.6}]
+    set split [expr {($tie + 0.6) / 2.0}]
+    rect {metal1 metal2} [expr {$cx - $half - 1.7}] [expr {$cy - $tie}] [expr {$cx - $half - 0.45}] [expr {$cy - 0.6}]
+    rect via1 [expr {$cx - $half - 1.6}] [expr {$cy - $tie + 0.1}] [expr {$cx - $half - 0.65}] [expr {$cy - $split - 0.1}]
+    rect via2 [expr {$cx - $half - 1.6}] [expr {$cy - $split + 0.1}] [expr {$cx - $half - 0.65}] [expr {$cy - 0.7}]
 }
 
-# Gate bars of a row, top and bottom, carried west on Metal2 to a spine
-proc gate_row {cx cy nf spine_east} {
+# Gate bars of a row, top and bottom, carried west on Metal2 to a spine. A Metal2 strap
+# runs over each bar for the row's whole length, because the generator's 0.2 um bars
+# alone would carry the gate's RF current at twice their limit.
+proc gate_row {cx cy nf spine_east {w 10}} {
     global pitch gate_reach
     set half [expr {$nf * $pitch / 2.0}]
+    set shift [expr {$w / 2.0 - 5.0}]
     foreach sign {1 -1} {
-        set y1 [expr {$cy + $sign * 5.12}]
-        set y2 [expr {$cy + $sign * 5.32}]
-        set y3 [expr {$cy + $sign * $gate_reach}]
+        set y1 [expr {$cy + $sign * (5.12 + $shift)}]
+        set y2 [expr {$cy + $sign * (5.32 + $shift)}]
+        set y3 [expr {$cy + $sign * ($gate_reach + $shift)}]
         rect metal2 $spine_east [expr {min($y1, $y2)}] [expr {$cx - $half + 0.05}] [expr {max($y1, $y2)}]
-        rect metal2 $spine_east [expr {min($y1, $y3)}] [expr {$cx - $half - 0.35}] [expr {max($y1, $y3)}]
+        rect metal2 $spine_east [expr {min($y1, $y3)}] [expr {$cx + $half}] [expr {max($y1, $y3)}]
     }
 }
 
@@ -174,7 +184,7 @@ set switch_half [expr {$switch_nf * $pitch / 2.0}]
 set switch_top [expr {($switch_rows - 1) / 2.0 * $row_pitch + 6.05}]
 set drain_bus {6.75 36.75}
 set vss_bus {-36.75 -6.75}
-set spine {-16.5 -8.5}
+set spine {-18.5 -8.5}
 set vss_bottom -103.0
 
 set drawn_rows {}
@@ -214,7 +224,7 @@ for {set i 0} {$i < $cc_columns} {incr i} {
 
 # gate feed: TopMetal1 off the east column's top plates, down to Metal1 beside the array,
 # then under the VSS bus to the spine's centre
-set feed_half 8.0
+set feed_half 9.5
 set drop [list [expr {$cc_east + 2.0}] [expr {$cc_east + 10.0}]]
 rect metal6 [expr {$cc_east - 15.6 + 14.3 - 2.0}] -$feed_half [lindex $drop 1] $feed_half
 rect {metal1 metal2 metal3 metal4 metal5} [lindex $drop 0] -$feed_half [lindex $drop 1] $feed_half
@@ -223,25 +233,25 @@ rect via5 [expr {[lindex $drop 0] + 0.4}] [expr {-$feed_half + 0.4}] [expr {[lin
 rect {metal1 metal2} [lindex $drop 1] -$feed_half [expr {[lindex $spine 0] + 0.5}] $feed_half
 rect via1 [expr {[lindex $drop 1] + 0.1}] [expr {-$feed_half + 0.1}] [expr {[lindex $spine 0] + 0.4}] [expr {$feed_half - 0.1}]
 
-# last stage: two PMOS rows and one NMOS row of 36 fingers, drains east to the out bus,
-# sources west to the VDDG and VSS rails
+# last stage: two PMOS rows of 36 fingers of 10 um and two NMOS rows of 36 fingers of
+# 5 um, drains east to the out bus, sources west to the VDDG and VSS rails
 set stage_nf 36
 set stage_half [expr {$stage_nf * $pitch / 2.0}]
-set out_bus [list [expr {$cc_west - 12.0}] [expr {$cc_west - 2.0}]]
+set out_bus [list [expr {$cc_west - 15.0}] [expr {$cc_west - 2.0}]]
 set stage_x [expr {[lindex $out_bus 0] - $stage_half - 0.375}]
 set rail [list [expr {$stage_x - $stage_half - 24.0}] [expr {$stage_x - $stage_half - 0.375}]]
 set drive_spine [list [expr {$stage_x - $stage_half - 10.5}] [expr {$stage_x - $stage_half - 2.5}]]
-set stage_rows {{sg13_lv_pmos 13.0} {sg13_lv_pmos 0.0} {sg13_lv_nmos -15.0}}
+set stage_rows {{sg13_lv_pmos 13.0 10} {sg13_lv_pmos 0.0 10} {sg13_lv_nmos -12.5 5} {sg13_lv_nmos -20.0 5}}
 set wells {}
 set n 0
 foreach row $stage_rows {
-    lassign $row device cy
-    set placed [place sg13g2::$device xstage$n $stage_x $cy w 10 l 0.13 nf $stage_nf topc 1 botc 1 conn_gates 1 guard 1]
+    lassign $row device cy w
+    set placed [place sg13g2::$device xstage$n $stage_x $cy w $w l 0.13 nf $stage_nf topc 1 botc 1 conn_gates 1 guard 1]
     set body [expr {$device eq "sg13_lv_pmos" ? "VDDG" : "VSS"}]
     lappend drawn_rows [list xstage$n $device drive $body out $body]
     if {$device eq "sg13_lv_pmos"} { lappend wells $placed }
-    strap_stage_row $stage_x $cy $stage_nf [expr {[lindex $out_bus 0] + 0.5}] [expr {[lindex $rail 1] - 0.5}]
-    gate_row $stage_x $cy $stage_nf [lindex $drive_spine 1]
+    strap_stage_row $stage_x $cy $stage_nf $w [expr {[lindex $out_bus 0] + 0.5}] [expr {[lindex $rail 1] - 0.5}]
+    gate_row $stage_x $cy $stage_nf [lindex $drive_spine 1] $w
     incr n
 }
 
@@ -257,7 +267,7 @@ for {set j 0} {$j < $cc_rows} {incr j} {
     rect metal5 [lindex $out_bus 1] [expr {$row - 5}] [expr {$cc_west + 0.5}] [expr {$row + 5}]
 }
 
-set drive_low [expr {-15.0 - 5.6}]
+set drive_low [expr {-20.0 - 3.1}]
 set drive_high [expr {13.0 + 5.6}]
 rect {metal1 metal2} [lindex $drive_spine 0] $drive_low [lindex $drive_spine 1] $drive_high
 rect via1 [expr {[lindex $drive_spine 0] + 0.1}] [expr {$drive_low + 0.1}] [expr {[lindex $drive_spine 1] - 0.1}] [expr {$drive_high - 0.1}]
@@ -268,7 +278,7 @@ rect {metal3 metal4 metal5} [lindex $rail 0] [lindex $vddg_rail 0] [lindex $rail
 rect {via3 via4} [expr {[lindex $rail 0] + 0.1}] [expr {[lindex $vddg_rail 0] + 0.1}] [expr {[lindex $rail 1] - 0.1}] [expr {[lindex $vddg_rail 1] - 0.1}]
 rect {metal3 metal4 metal5} [lindex $rail 0] [lindex $vss_rail 0] [lindex $rail 1] [lindex $vss_rail 1]
 rect {via3 via4} [expr {[lindex $rail 0] + 0.1}] [expr {[lindex $vss_rail 0] + 0.1}] [expr {[lindex $rail 1] - 0.1}] [expr {[lindex $vss_rail 1] - 0.1}]
-bus [lindex $rail 0] $vss_bottom [lindex $rail 1] -25.0
+bus [lindex $rail 0] $vss_bottom [lindex $rail 1] -27.0
 
 # VSS of the last stage joins the switch's VSS bus on TopMetal2 below the array
 rect metal7 [lindex $rail 0] $vss_bottom [lindex $vss_bus 1] [expr {$vss_bottom + 6.0}]
@@ -366,7 +376,7 @@ proc wiring {values} {
         set spine_delay [expr {$spine_delay + $spine_ohm_um * $y * $row_farads}]
     }
     set reach_ohm [expr {$mx * ($switch_half + 0.35 - [lindex $spine 1]) / (2 * ($gate_reach - 5.12))}]
-    set gate_bar_ohm_um [expr {1.0 / (2 * (0.21 / $m1 + 0.2 / $mx))}]
+    set gate_bar_ohm_um [expr {1.0 / (2 * (0.21 / $m1 + ($gate_reach - 5.12) / $mx))}]
     set row_delay [expr {($reach_ohm + $gate_bar_ohm_um * $row_length / 2.0) * $row_farads}]
     set gate_delay [expr {$feed * $gate_farads + $spine_delay + $row_delay}]
     dict set result feed $feed
@@ -442,52 +452,83 @@ puts $report "finger poly [format %.0f $poly_ohm] ohm end to end, [format %.2f [
 # Electromigration: the maximum current densities of the SG13G2 Process Specification,
 # section 2.15 (11 years at 105 C, mA and mA/um), against the currents (mA) of a pa run
 # at ff, -40 C (scripts/core_em.py on signoff sim signoff/silepa.toml pa --corner ff_cold,
-# extracted core, release 4 layout and driver). The limits are for DC, and the RMS current
+# extracted core, release 4 driver, last stage NMOS in 5 um fingers). The limits are for DC, and the RMS current
 # is held to them. A stripe's Metal1 and Metal2 share its current by their conductance,
 # and a stripe is worst where it meets its own bar.
 set em_current {
-    rms {switch_drain 85.43 switch_source 90.62 drain_port 87.85 source_port 108.58
-        stage_n_drain 50.20 stage_n_source 54.40 stage_p_drain 38.41 stage_p_source 43.87 out 58.35 gate 47.45}
-    mean {switch_drain 60.28 switch_source 60.27 drain_port 60.28 source_port 77.85
-        stage_n_drain 17.58 stage_n_source 17.57 stage_p_drain 17.14 stage_p_source 17.14 out 0.43 gate 0.00}
+    rms {switch_drain 85.76 switch_source 90.50 drain_port 88.20 source_port 109.21
+        stage_n_drain 50.17 stage_n_source 54.23 stage_p_drain 39.01 stage_p_source 44.44 out 58.83 gate 47.33
+        stage_gate_n 6.68 stage_gate_p 9.58}
+    mean {switch_drain 60.65 switch_source 60.64 drain_port 60.65 source_port 78.60
+        stage_n_drain 17.96 stage_n_source 17.96 stage_p_drain 17.53 stage_p_source 17.53 out 0.43 gate 0.01
+        stage_gate_n 0.00 stage_gate_p 0.00}
 }
 set em_limit {m1_line 0.36 m2_line 0.6 mx 2.0 tm1 15.0 tm2 16.0 cont 0.3 via 0.4}
 proc limit {key} { global em_limit; return [dict get $em_limit $key] }
 set m1_share [expr {(0.26 / 0.110) / (0.26 / 0.110 + 0.2 / 0.088)}]
 set m2_share [expr {1.0 - $m1_share}]
 set switch_edge [expr {$open_length / $stripe_length}]
-set stage_via2_drain [expr {2 * [via_cuts 0.2 [expr {$bar_outer - $stage_drain_inner - 0.2}]]}]
-set stage_via2_source [via_cuts 0.2 [expr {2 * $stage_source_outer - 0.2}]]
-set stage_edge [expr {max(($stripe_top - $stage_source_outer + 0.1) / $stripe_length,
-                          ($stage_drain_inner + 0.1) / $stripe_length)}]
 set switch_bar_ma [expr {3 * [limit mx] * ($bar_outer - $bar_inner) + [limit tm1] * ($bar_outer - $top_bar_inner)}]
-set stage_drain_bar_ma [expr {3 * [limit mx] * ($bar_outer - $stage_drain_inner) + [limit tm1] * ($bar_outer - $stage_top_drain_inner)}]
-set stage_source_bar_ma [expr {3 * [limit mx] * 2 * $stage_source_outer + [limit tm1] * 2 * $stage_top_source_outer}]
+
+# cuts, bar limits and the stripe's share past a bar's edge for the last stage's rows of w um fingers
+proc stage_em {w} {
+    global stage_bars
+    dict with stage_bars $w {}
+    set length [expr {$w - 0.27}]
+    set via2_top [expr {$w / 2.0 - 0.14}]
+    return [dict create \
+        edge [expr {max(($length / 2.0 - $source_outer + 0.1) / $length, ($drain_inner + 0.1) / $length)}] \
+        cont [cuts [expr {$w - 0.14}] 0.16 0.18 0.0] \
+        via1 [via_cuts 0.2 [expr {$w - 0.36}]] \
+        via2_drain [expr {2 * [via_cuts 0.2 [expr {$via2_top - $drain_inner - 0.1}]]}] \
+        via2_source [via_cuts 0.2 [expr {2 * $source_outer - 0.2}]] \
+        drain_bar [expr {3 * [limit mx] * ($outer - $drain_inner) + [limit tm1] * ($outer - $top_drain_inner)}] \
+        source_bar [expr {3 * [limit mx] * 2 * $source_outer + [limit tm1] * 2 * $top_source_outer}]]
+}
+set stage_p [stage_em 10]
+set stage_n [stage_em 5]
+
+# the NMOS rows' inner drain bars merge into one between the rows
+lassign [lsearch -all -inline -index 0 $stage_rows sg13_lv_nmos] north south
+set stage_n_rows 2
+set stage_n_gap [expr {[lindex $north 1] - [lindex $south 1]}]
+dict with stage_bars 5 {
+    set stage_n_shared_ma [expr {3 * [limit mx] * ($stage_n_gap - 2 * $drain_inner)
+                                 + [limit tm1] * ($stage_n_gap - 2 * $top_drain_inner)}]
+}
 set bus_ma [expr {$bus_width * (3 * [limit mx] + [limit tm1] + [limit tm2])}]
 
 # part, then its current as a share of each path's current, and its limit (mA)
 set em_parts {}
-foreach {side key fingers rows edge via2 bar_share bar_ma} [list \
-        "switch drain" switch_drain $switch_nf $switch_rows $switch_edge $via2_cuts 1.0 $switch_bar_ma \
-        "switch source" switch_source $switch_nf $switch_rows $switch_edge $via2_cuts 1.0 $switch_bar_ma \
-        "stage NMOS drain" stage_n_drain $stage_nf 1 $stage_edge $stage_via2_drain 0.5 $stage_drain_bar_ma \
-        "stage NMOS source" stage_n_source $stage_nf 1 $stage_edge $stage_via2_source 1.0 $stage_source_bar_ma \
-        "stage PMOS drain" stage_p_drain $stage_nf 2 $stage_edge $stage_via2_drain 0.5 $stage_drain_bar_ma \
-        "stage PMOS source" stage_p_source $stage_nf 2 $stage_edge $stage_via2_source 1.0 $stage_source_bar_ma] {
+foreach {side key fingers rows edge cont via1 via2 bar_share bar_ma} [list \
+        "switch drain" switch_drain $switch_nf $switch_rows $switch_edge $cont_cuts $via1_cuts $via2_cuts 1.0 $switch_bar_ma \
+        "switch source" switch_source $switch_nf $switch_rows $switch_edge $cont_cuts $via1_cuts $via2_cuts 1.0 $switch_bar_ma \
+        "stage NMOS drain" stage_n_drain $stage_nf $stage_n_rows [dict get $stage_n edge] [dict get $stage_n cont] \
+            [dict get $stage_n via1] [dict get $stage_n via2_drain] 0.5 [dict get $stage_n drain_bar] \
+        "stage NMOS source" stage_n_source $stage_nf $stage_n_rows [dict get $stage_n edge] [dict get $stage_n cont] \
+            [dict get $stage_n via1] [dict get $stage_n via2_source] 1.0 [dict get $stage_n source_bar] \
+        "stage PMOS drain" stage_p_drain $stage_nf 2 [dict get $stage_p edge] [dict get $stage_p cont] \
+            [dict get $stage_p via1] [dict get $stage_p via2_drain] 0.5 [dict get $stage_p drain_bar] \
+        "stage PMOS source" stage_p_source $stage_nf 2 [dict get $stage_p edge] [dict get $stage_p cont] \
+            [dict get $stage_p via1] [dict get $stage_p via2_source] 1.0 [dict get $stage_p source_bar]] {
     # an inner stripe takes the current of two fingers
     set stripe [expr {2.0 / ($fingers * $rows)}]
     lappend em_parts "$side, stripe Metal1" $key [expr {$stripe * $edge * $m1_share}] [limit m1_line]
     lappend em_parts "$side, stripe Metal2" $key [expr {$stripe * $edge * $m2_share}] [limit m2_line]
-    lappend em_parts "$side, contact" $key [expr {$stripe / $cont_cuts}] [limit cont]
-    lappend em_parts "$side, Via1" $key [expr {$stripe / $via1_cuts}] [limit via]
+    lappend em_parts "$side, contact" $key [expr {$stripe / $cont}] [limit cont]
+    lappend em_parts "$side, Via1" $key [expr {$stripe / $via1}] [limit via]
     lappend em_parts "$side, Via2" $key [expr {$stripe / $via2}] [limit via]
     lappend em_parts "$side, bar" $key [expr {$bar_share / $rows}] $bar_ma
 }
+lappend em_parts "stage NMOS drain, bar between the rows" stage_n_drain 0.5 $stage_n_shared_ma
 lappend em_parts "drain bus" drain_port 1.0 $bus_ma "VSS bus" source_port 1.0 $bus_ma
 lappend em_parts "out bus" out 1.0 [expr {([lindex $out_bus 1] - [lindex $out_bus 0]) * 3 * [limit mx]}]
 lappend em_parts "gate feed, Metal1 and Metal2" gate 1.0 [expr {$feed_width * (1.0 + [limit mx])}]
 lappend em_parts "gate spine, each half" gate 0.5 [expr {([lindex $spine 1] - [lindex $spine 0]) * (1.0 + [limit mx])}]
-lappend em_parts "gate row feed, Metal2, each" gate [expr {0.5 / $switch_rows}] [expr {($gate_reach - 5.12) * [limit mx]}]
+lappend em_parts "gate row bar, Metal1 and Metal2, each" gate [expr {0.5 / $switch_rows}] [expr {($gate_reach - 5.12) * [limit mx] + [limit m1_line]}]
+lappend em_parts "stage gate bar, PMOS row, each" stage_gate_p [expr {0.5 / 2}] [expr {($gate_reach - 5.12) * [limit mx] + [limit m1_line]}]
+lappend em_parts "stage gate bar, NMOS row, outer" stage_gate_n [expr {0.5 / 2}] [expr {($gate_reach - 5.12) * [limit mx] + [limit m1_line]}]
+lappend em_parts "stage gate bar, NMOS rows, shared" stage_gate_n 0.5 [expr {($stage_n_gap - 2 * 2.62) * [limit mx] + 2 * [limit m1_line]}]
 
 set em_failures {rms 0 mean 0}
 foreach {part key share allowed} $em_parts {

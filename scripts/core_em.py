@@ -17,11 +17,11 @@ PERIODS = 40
 EN_FALL = 140e-9
 
 # Device terminals and ports of the reduced core, each given its own ammeter: element,
-# terminal index (0 drain, 2 source) and probe name.
+# terminal index (0 drain, 1 gate, 2 source) and probe name.
 DEVICE_PROBES = {
     "switch": ("drain gate_fingers VSS VSS sg13_lv_nmos", {0: "sw_d", 2: "sw_s"}),
-    "stage_n": ("out drive VSS VSS sg13_lv_nmos", {0: "n_d", 2: "n_s"}),
-    "stage_p": ("out drive VDDG VDDG sg13_lv_pmos", {0: "p_d", 2: "p_s"}),
+    "stage_n": ("out drive VSS VSS sg13_lv_nmos", {0: "n_d", 1: "n_g", 2: "n_s"}),
+    "stage_p": ("out drive VDDG VDDG sg13_lv_pmos", {0: "p_d", 1: "p_g", 2: "p_s"}),
 }
 PORT_PROBES = {
     "Rcore_drain core_drain drain": "port_d",

@@ -3,8 +3,8 @@
 
 * last stage, wide enough to swing its output close to both rails within a half period at
 * ss, 85 C, with the switch's full overlap capacitance behind Cc
-XMlp out drive VDDG VDDG sg13_lv_pmos w=720u l=0.13u ng=72 ad=136.8p as=139.8p pd=747.4u ps=768u
-XMln out drive VSS VSS sg13_lv_nmos w=360u l=0.13u ng=36 ad=68.4p as=71.4p pd=373.7u ps=394.3u
+XMlp out drive VDDG VDDG sg13_lv_pmos w=720u l=0.13u ng=72 ad=142.8p as=136.8p pd=788.56u ps=747.36u
+XMln out drive VSS VSS sg13_lv_nmos w=360u l=0.13u ng=72 ad=71.4p as=68.4p pd=408.56u ps=387.36u
 
 * Cc about 7 Cg, so the gate swings by k = 0.87 of VDDG. Thirty 30 um units (40.5 pF),
 * since Magic's cap_cmim generator stops at 30 um and MIM.g allows 5625 um2 a device
