@@ -106,7 +106,7 @@ Routing violations                                                              
 
 Over eight fixed-seed mismatch samples at tt in the same run, the output power stays
 within 10.32 dBm to 10.38 dBm and the drain efficiency within 46.79 % to 47.07 %. The
-drawn core occupies 58,085 um² (292.76 um by 198.40 um); area is reported only.
+drawn core occupies 59,894 um² (301.88 um by 198.40 um); area is reported only.
 
 Model
 -----

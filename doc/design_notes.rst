@@ -112,21 +112,24 @@ Drain path      Metal3 to TopMetal1 bars over the north half   Via2 lands only w
                 TopMetal2 on the east
 Source path     the same bars over the south half, into a      mirror of the drain, so both see the same
                 30 um VSS bus on the west                      resistance
-Gate            poly contacted at both ends of every finger,   every finger sees the same gate path
-                Metal1 and Metal2 bars, an 8 um spine under
-                the VSS bus fed at its centre
+Gate            poly contacted at both ends of every finger,   every finger sees the same gate path; the
+                Metal1 and Metal2 bars, each under a 1.23 um   straps carry the row's RF gate current
+                Metal2 strap along the row, a 10 um spine
+                under the VSS bus fed at its centre
 Cc              5 by 6 array of 30 um cap_cmim, columns        the bottom plate's substrate capacitance loads
                 joined on both plates, top plate to the gate   the last stage, not the gate
                 through one TopVia1 drop beside the array
-Last stage      two PMOS rows and one NMOS row of 36 fingers   short connection to Cc's bottom plate, rails on
-                west of Cc; drain bars of Metal3 to TopMetal1  the stage's own side; a stripe carries at most
-                over both ends of each row into the out bus,   a quarter of its current past a bar's edge
-                source bars over the middle into the VDDG
-                and VSS rails
+Last stage      two PMOS rows of 36 fingers of 10 um and two   short connection to Cc's bottom plate, rails on
+                NMOS rows of 36 fingers of 5 um west of Cc;    the stage's own side; a stripe carries at most
+                drain bars of Metal3 to TopMetal1 over both    0.3 of its current past a bar's edge, and the
+                ends of each row into a 13 um out bus, source  NMOS's 5 um fingers halve a stripe's current
+                bars over the middle into the VDDG and VSS
+                rails; the NMOS rows share their inner drain
+                bar
 ==============  =============================================  ==============================================
 
 The last stage's VSS rail joins the switch's VSS bus by a TopMetal2 strap below the
-array. The cell is 292.76 um by 198.40 um, 58,085 um², as ``signoff run
+array. The cell is 301.88 um by 198.40 um, 59,894 um², as ``signoff run
 signoff/pa_core.toml`` reports it (pa_core.area_um2). Cc alone takes 27,000 um² of MIM.
 
 The switch's bars reach from 0.15 um off the row's centre line to 4.96 um, as close as
@@ -172,11 +175,11 @@ resistor inside a subcircuit ("Undefined parameter").
 ==========  ==========  ===============  ================  ===============  ===========
 Corner      Metal       Drain (ohm)      Source (ohm)      Drain + source   Gate (ohm)
 ==========  ==========  ===============  ================  ===============  ===========
-tt, 27 C    typical     0.0161           0.0161            0.0323           0.402
-ss, 85 C    high        0.0374           0.0374            0.0749           0.672
-ss, -40 C   high        0.0237           0.0237            0.0474           0.428
-ff, 85 C    low         0.0118           0.0118            0.0235           0.363
-ff, -40 C   low         0.0074           0.0074            0.0149           0.232
+tt, 27 C    typical     0.0161           0.0161            0.0323           0.297
+ss, 85 C    high        0.0374           0.0374            0.0749           0.506
+ss, -40 C   high        0.0237           0.0237            0.0474           0.322
+ff, 85 C    low         0.0118           0.0118            0.0235           0.266
+ff, -40 C   low         0.0074           0.0074            0.0149           0.170
 ==========  ==========  ===============  ================  ===============  ===========
 
 The budget for drain and source together is 0.05 ohm, and it is missed at ss, 85 C by
@@ -197,12 +200,13 @@ efficiency (see Extraction and the reduced netlist), so every row still holds.
 The gate path is judged by its delay. We take an Elmore delay from Cc's top plate to the
 poly contact of the farthest finger, with every row loaded by 2.5 fF per um of width
 (the plan's figure, which counts the Miller share), 6.25 pF in all. At typical values
-the feed from the array through the TopVia1 drop to the spine's centre, now 16 um wide
-for its current (Electromigration), is 0.17 ohm and costs 1.1 ps, the spine 0.62 ps and
-a row's bars 0.82 ps, so the farthest finger is reached after 2.51 ps against the budget
-of 5 ps, and after 4.2 ps at the high-end values and 85 C. The gate resistance is that
-delay over the load, 0.402 ohm at typical values (0.604 ohm in release 3, with an 8 um
-feed). Each finger's own poly (538 ohm end to end, contacted at both ends) adds 1.7 ps to
+the feed from the array through the TopVia1 drop to the spine's centre, 19 um wide for
+its current (Electromigration), is 0.143 ohm and costs 0.89 ps, the 10 um spine 0.50 ps
+and a row's strapped bars 0.47 ps, so the farthest finger is reached after 1.86 ps
+against the budget of 5 ps, and after 3.2 ps at the high-end values and 85 C. The gate
+resistance is that delay over the load, 0.297 ohm at typical values (0.402 ohm with the
+16 um feed, 8 um spine and unstrapped bars of the first release 4 layout, 0.604 ohm in
+release 3). Each finger's own poly (538 ohm end to end, contacted at both ends) adds 1.7 ps to
 the middle of the finger, which belongs to the device and is the same for every finger.
 
 The gate's resistance carries the gate's RF current, which flows from Cc's top plate
@@ -214,7 +218,7 @@ and a zero-volt source from the divider's net to the core's gate port, which kee
 net ``core_gate`` that the model bench reads. signoff's pex check reads the value of
 every resistor in the extracted netlist. It refused ``{r_core_gate}`` ("cannot read the
 value") and a model name in the value's place, and accepted a number with instance
-parameters after it, so the reduced netlist gives 0.40207 ohm with
+parameters after it, so the reduced netlist gives 0.29682 ohm with
 ``tc1={r_core_gate_tc1} scale={r_core_gate_scale}``, and pex reports it as one resistor of
 wiring. LVS matches Magic's own extraction and is not affected.
 
@@ -227,75 +231,98 @@ for a Metal2 line of 0.2 to 0.3 um, 2 mA/um for wider Metal2 to Metal5, 15 and 1
 for TopMetal1 and TopMetal2, 0.3 mA a contact, and 0.4, 1.4 and 10 mA a cut for Via1 to
 Via4, TopVia1 and TopVia2. The currents come from a pa run at ff, -40 C (the highest
 currents of the five corners), in which ``scripts/core_em.py`` puts a zero-volt source
-in series with the drain and source of each merged device of the reduced core and with
-the core's drain and VSS ports, and takes RMS, mean and peak over the 40 periods before
-en falls. The specification's limits are for DC, and we hold the RMS current to them,
-as the earlier estimate did. A stripe's Metal1 and Metal2 share its current by their
-conductance (0.51 in Metal1), and a stripe is worst where it meets its own bar, past
-which 0.53 of its current flows in the switch and 0.28 in the last stage.
+in series with the drain, source and gate of each merged device of the reduced core, in
+the gate feed and in the core's drain and VSS ports, and takes RMS, mean and peak over
+the 40 periods before en falls. The specification's limits are for DC, and we hold the
+RMS current to them, as the earlier estimate did. A stripe's Metal1 and Metal2 share its
+current by their conductance (0.51 in Metal1), and a stripe is worst where it meets its
+own bar, past which 0.53 of its current flows in the switch, 0.28 in the PMOS and 0.30
+in the NMOS.
+
+The figures below are from the committed layout, extracted and merged (``signoff sim
+signoff/silepa.toml pa --corner ff_cold --samples 0``, then ``python
+scripts/core_em.py`` on its run folder). They are the em_current table of
+``layout/pa_core.tcl``.
 
 ==================  =========  =========  =========  ==========  ==========  ===========
 Path                RMS (mA)   Mean (mA)  Peak (mA)  Stripes     Rows        Bar's edge
 ==================  =========  =========  =========  ==========  ==========  ===========
-Switch drain        89.0       64.1       137        13 a row    10          0.53
-Switch source       89.0       64.1       164        13 a row    10          0.53
-Stage NMOS drain    42.1       16.9       131        13          1           0.28
-Stage NMOS source   44.6       16.9       137        12          1           0.28
-Stage PMOS drain    35.0       16.5       110        13 a row    2           0.28
-Stage PMOS source   38.5       16.5       119        12 a row    2           0.28
-Drain port          91.9       64.1       137
-VSS port            106.7      80.9       152
-Cc and out bus      51.9       0.4        124
-Gate feed           43.4       0.0        103
+Switch drain        85.8       60.6       131        13 a row    10          0.53
+Switch source       90.5       60.6       243        13 a row    10          0.53
+Stage NMOS drain    50.2       18.0       178        19 a row    2           0.30
+Stage NMOS source   54.2       18.0       189        18 a row    2           0.28
+Stage PMOS drain    39.0       17.5       134        19 a row    2           0.28
+Stage PMOS source   44.4       17.5       146        18 a row    2           0.28
+Drain port          88.2       60.6       131
+VSS port            109.2      78.6       212
+Cc and out bus      58.8       0.4        165
+Gate feed           47.3       0.0        132
+Stage NMOS gate     6.7        0.0        16.6
+Stage PMOS gate     9.6        0.0        26.6
 ==================  =========  =========  =========  ==========  ==========  ===========
 
-An inner stripe takes the current of two fingers. The table gives each part's current
-and its share of the limit, by RMS and by mean (``make layout`` writes every part to
-``build/layout/pa_core_wires.txt``; contacts and Via1 are at most 0.43 of their limits
-and are left out here).
+An inner stripe takes the current of two fingers, and each gate bar half of its row's
+gate current. The table gives each part's current and its share of the limit, by RMS
+and by mean (``make layout`` writes every part to ``build/layout/pa_core_wires.txt``;
+contacts and Via1 are at most 0.36 of their limits and are left out here).
 
 ====================================  ==========  ==========  =========  ==========
 Part                                  Limit (mA)  RMS (mA)    RMS share  Mean share
 ====================================  ==========  ==========  =========  ==========
-Switch stripe, Metal1                 0.36        0.191       0.53       0.38
-Switch stripe, Metal2                 0.6         0.183       0.31       0.22
-Switch stripe, Via2                   0.4         0.065       0.16       0.12
-Switch bar, Metal3 to TopMetal1       91          8.9         0.10       0.07
-Stage NMOS stripe, Metal1             0.36        0.528       1.47       0.55
-Stage NMOS stripe, Metal2             0.6         0.508       0.85       0.32
-Stage NMOS stripe, Via2               0.4         0.350       0.88       0.35
-Stage NMOS source bar                 75          44.6        0.59       0.22
-Stage NMOS drain bar, each end        39.4        21.0        0.53       0.21
-Stage PMOS stripe, Metal1             0.36        0.228       0.63       0.27
-Stage PMOS stripe, Metal2             0.6         0.219       0.37       0.16
-Stage PMOS source bar                 75          19.2        0.26       0.11
-Drain and VSS buses                   1110        106.7       0.10       0.07
-Out bus, Metal3 to Metal5             60          51.9        0.86       0.01
-Gate feed, Metal1 and Metal2          48          43.4        0.90       0.00
-Gate spine, each half                 24          21.7        0.90       0.00
-Gate row feed, Metal2, each           2.46        2.17        0.88       0.00
+Switch stripe, Metal1                 0.36        0.194       0.54       0.36
+Switch stripe, Metal2                 0.6         0.187       0.31       0.21
+Switch stripe, Via2                   0.4         0.066       0.16       0.11
+Switch bar, Metal3 to TopMetal1       91          9.05        0.10       0.07
+Stage NMOS stripe, Metal1             0.36        0.233       0.65       0.21
+Stage NMOS stripe, Metal2             0.6         0.224       0.37       0.12
+Stage NMOS drain stripe, Via2         0.4         0.348       0.87       0.31
+Stage NMOS source stripe, Via2        0.4         0.301       0.75       0.25
+Stage NMOS source bar                 38.4        27.1        0.71       0.23
+Stage NMOS drain bar, outer           42.3        12.5        0.30       0.11
+Stage NMOS drain bar, shared          67.4        25.1        0.37       0.13
+Stage PMOS stripe, Metal1             0.36        0.176       0.49       0.19
+Stage PMOS stripe, Metal2             0.6         0.169       0.28       0.11
+Stage PMOS stripe, Via2               0.4         0.112       0.28       0.11
+Stage PMOS source bar                 75          22.2        0.30       0.12
+Stage PMOS drain bar, each end        39.4        9.75        0.25       0.11
+Drain and VSS buses                   1110        109         0.10       0.07
+Out bus, Metal3 to Metal5             78          58.8        0.75       0.01
+Gate feed, Metal1 and Metal2          57          47.3        0.83       0.00
+Gate spine, each half                 30          23.7        0.79       0.00
+Switch gate bar, each                 2.82        2.37        0.84       0.00
+Stage gate bar, PMOS row, each        2.82        2.40        0.85       0.00
+Stage gate bar, NMOS row, outer       2.82        1.67        0.59       0.00
+Stage gate bar, NMOS rows, shared     5.24        3.34        0.64       0.00
 ====================================  ==========  ==========  =========  ==========
 
-The switch holds with room, and so does every bar and bus. The last stage's NMOS stripes
-do not: their Metal1 carries 1.47 times its limit by RMS (1.38 on the drain side),
-though 0.55 by mean. Release 3's reading of the same kind of run, about 36 mA RMS in the
-NMOS row against a 25 mA bar, was right about the bars, which TopMetal1 and the
-quartered layout now hold, but the stripes were the larger problem: with the bars over
-halves of the row, the same reckoning puts their Metal1 at 2.7 times its limit.
-Quartering the bars brought that to 1.47. A stripe is 0.26 um of Metal1 and 0.2 um of
-Metal2 at 0.51 um pitch, so it cannot be widened. Our first try at a third stripe metal
-under quartered bars failed DRC (Layout failures), and we did not find another
-arrangement in this release. Holding the NMOS stripes by RMS needs fingers under about
-7 um with quartered bars, and bars that still carry the row's current over the shorter
-row, which this release does not draw. The gate's and Cc's currents are purely
-capacitive, with a mean of zero, and are held by RMS too. The specification gives no RMS
-limit for heating.
+Every part is under its limit by RMS, and the highest share is 0.87, in the Via2 of the
+NMOS drain stripes. The NMOS is drawn as two rows of 36 fingers of 5 um, 360 um as
+before, so a stripe carries half the current of a 10 um finger, and its Metal1 went from
+1.19 to 0.65 of the limit. The generator's stripe is 0.26 um of Metal1 and 0.2 um of
+Metal2 at 0.51 um pitch, so it cannot be widened, and shorter fingers were the way to
+cut its current. In a 5 um row the source bar (Metal3 to Metal5 over 2.25 um with
+1.66 um of TopMetal1) sits over the middle, and the drain bars reach past the guard
+ring to 4.16 um off the row's centre, so that each carries TopMetal1 at its spacing from
+the source's. The rows are 7.5 um apart, and their inner drain bars merge into one. A
+drain stripe then holds 4 Via2 cuts and a source stripe 5, and moving the bars' shared
+edge trades one against the other. The rows sit where the single NMOS row was, so the
+cell grew only by the 3 um added to the out bus.
+
+The gate feed went from 16 um to 19 um and the spine from 8 um to 10 um, and the out bus
+from 10 um to 13 um. The generator's gate bars along each row are 0.2 um of Metal1 and
+Metal2 (0.96 mA together), against 2.37 mA in each of the switch's bars and 2.40 mA in
+each PMOS bar of the last stage. A 1.23 um Metal2 strap now lies over every gate bar,
+over the guard ring, for the row's whole length. The drive spine of the last stage
+(8 um of Metal1 and Metal2, 24 mA) carries at most the sum of the two gate currents,
+16.3 mA. The gate's and Cc's currents are purely capacitive, with a mean of zero, and
+are held by RMS too. The specification gives no RMS limit for heating.
 
 Extraction and the reduced netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic extracts 322 MOS fingers and the 30 MIM units. The reduced netlist merges the
-fingers that share all four nets into one 10 um finger with m (m = 250, 48 and 24), and
+Magic extracts 394 MOS fingers and the 30 MIM units. The reduced netlist merges the
+fingers that share all four nets and their width into one finger with m (250 of 10 um
+for the switch, 72 of 10 um for the last stage's PMOS and 72 of 5 um for its NMOS), and
 keeps every capacitor. A device with ng would not do: the kit's sg13_lv cards set the
 outer fringe to cfrw = 2e-16/ng, so one device with ng keeps 1/ng of the fringe that its
 fingers have apart, while m multiplies the whole finger, fringe and mismatch alike.
@@ -306,9 +333,8 @@ view (``--pre-layout 1``) is the same merge at ``pre_layout=1``.
 
 Junction areas and perimeters come from the drawing, not from Magic's extraction of
 pa_core. Magic's hierarchical extraction gives the first row of each device cell its
-exact areas and lumps the other rows onto one finger, 382 um² of switch drain against
-490 um² drawn, and 148.6 um² against 97.2 um² on the PMOS output side, with zero areas
-and perimeters on the other fingers. After extraction the layout script reads Magic's
+exact areas and lumps the other rows onto one finger (in release 3, 382 um² of switch
+drain against 490 um² drawn), with zero areas and perimeters on the other fingers. After extraction the layout script reads Magic's
 extraction of each generated device cell on its own, where every finger has its exact
 share of its two stripes, adds the shares into whole stripes and writes
 ``build/layout/pa_core.geometry``: each row with its model, w, l, gate and bulk, and its
@@ -325,26 +351,27 @@ Side                   Drawn (um², um)  Merged device       Release 3 merge    
 =====================  ===============  ==================  ==================  ==================
 Switch drain           490, 2698        1.96p, 10.79u x250  382 um²             475 um², 2595 um
 Switch source          490, 2698        1.96p, 10.79u x250                      478 um², 2616 um
-Stage output, PMOS     97.2, 539.4      2.025p, 11.24u x48  148.6 um²           91.2 um², 498 um
-Stage output, NMOS     48.6, 269.7      2.025p, 11.24u x24                      45.6 um², 249 um
+Stage output, PMOS     142.8, 788.6     1.98p, 10.95u x72   148.6 um²           142.8 um², 788.6 um
+Stage output, NMOS     71.4, 408.6      0.99p, 5.67u x72                        71.4 um², 408.6 um
 =====================  ===============  ==================  ==================  ==================
 
-The wiring capacitance is 2329 fF (pa_core.wiring_fF of ``signoff run
-signoff/pa_core.toml``), 141 fF more than in release 3, mostly the TopMetal1 on the
-switch's bars and the wider gate feed.
+The wiring capacitance is 2610 fF (pa_core.wiring_fF of ``signoff run
+signoff/pa_core.toml`` on the committed layout). Against the first release 4 layout,
+the out net gained most, from the second NMOS row, the wider out bus and the shared
+drain bar, and the gate nets gained the Metal2 straps over the guard rings.
 
 =================  ==============
 Nets               Wiring (fF)
 =================  ==============
-drain, VSS         1061
-gate, VSS          407
-out, VSS           350
-out, VDDG          201
-gate, out          134
-gate, drain        57
-drive, VDDG        49
-drive, VSS         42
-drive, out         17
+drain, VSS         1033
+gate, VSS          457
+out, VSS           439
+out, VDDG          290
+gate, out          135
+drive, VSS         74
+drive, VDDG        67
+gate, drain        66
+drive, out         41
 VDDG, VSS          9
 =================  ==============
 
@@ -527,8 +554,9 @@ Last stage's bars over their current limit
    for the NMOS row against about 44 mA RMS at ff, -40 C. Their stripes carried 0.53 of a
    stripe's current past the bar's edge, 2.7 times Metal1's limit. Fix: TopMetal1 on the
    bars, and the drain's bars over both ends of each row with the source's over its
-   middle. The bars now hold, and the NMOS stripes' Metal1 is still over, see
-   Electromigration.
+   middle. The bars held, but the NMOS stripes' Metal1 was still over, 1.19 of its
+   limit by RMS with the release 4 driver. Fix: the NMOS in two rows of 5 um fingers,
+   which halves a stripe's current (Electromigration).
 
 Partly overlapping via fields broke the cut grid
    The first quartered stage rows had Metal3 over each stripe with Via3 only where it met
@@ -543,7 +571,20 @@ Gate feed over its current limit
    The gate's RF current, 43 mA RMS at ff, -40 C from Cc into the fingers, ran through
    an 8 um feed of Metal1 and Metal2 (24 mA) and 0.88 um Metal2 feeds into each row
    (1.76 mA against 2.2 mA). Fix: a 16 um feed and 1.23 um row feeds, which also took the
-   gate's resistance from 0.60 to 0.40 ohm at typical values.
+   gate's resistance from 0.60 to 0.40 ohm at typical values. With the release 4 driver
+   the feed and the spine reached 0.99 of their limits, and they are now 19 um and 10 um
+   wide.
+
+Gate bars along the rows left out of the check
+   The check followed the gate's current into each row's feed and stopped there. The
+   generator's gate bars that carry it along the row are 0.2 um of Metal1 and Metal2,
+   0.96 mA together, against 2.37 mA in each bar of the switch and 2.40 mA in each PMOS
+   bar of the last stage at ff, -40 C, about 2.5 times the limit. The last stage's gate
+   currents were not measured at all. Fix: a 1.23 um Metal2 strap over every gate bar
+   for the row's whole length, the last stage's gate currents probed by
+   ``scripts/core_em.py``, and the bars in the table. At typical values the wider feed
+   and spine took the gate's resistance from 0.402 to 0.353 ohm, and the straps to
+   0.297 ohm.
 
 Gate resistance outside the gate's RF path
    Release 3 put the gate's 0.6 ohm in the top level between the bias divider and the

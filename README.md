@@ -78,13 +78,16 @@ Corner crossings). There the peak reaches 1.42 V at ss, -40 C with 1.32 V and 0.
 ![pa_core layout](doc/pa_core_layout.png)
 
 `layout/pa_core.tcl` draws pa_core in Magic from the kit's device generators: the last
-stage in three rows on the west, Cc as a 5 by 6 array of 30 um cap_cmim units, and the
-switch as 10 rows of 25 fingers of 10 um with the drain bus on the east and the VSS bus
-on the west. The cell is 292.76 um by 198.40 um, 58,085 um² (pa_core.area_um2 of
-`signoff run signoff/pa_core.toml`, which passes DRC, LVS and its own gate-swing row at
-tt, ss_hot and ff_cold). The script computes the wiring resistances from what it draws:
-0.019 ohm for the drain, 0.019 ohm for the source and 0.60 ohm for the gate, with a gate
-bus delay of 3.8 ps to the farthest finger. `make layout-png` draws the picture.
+stage in four rows on the west (two PMOS rows of 10 um fingers, two NMOS rows of 5 um
+fingers), Cc as a 5 by 6 array of 30 um cap_cmim units, and the switch as 10 rows of 25
+fingers of 10 um with the drain bus on the east and the VSS bus on the west. The cell is
+301.88 um by 198.40 um, 59,894 um² (pa_core.area_um2 of `signoff run
+signoff/pa_core.toml`, which passes DRC, LVS and its own gate-swing row at tt, ss_hot
+and ff_cold). The script computes the wiring resistances from what it draws, at typical
+metal and 27 C: 0.016 ohm for the drain, 0.016 ohm for the source and 0.30 ohm for the
+gate, with a gate delay of 1.9 ps to the farthest finger. Every part of the core's
+metal carries less than its current limit at ff, -40 C (design notes, Electromigration).
+`make layout-png` draws the picture.
 
 The schematics hold 533,862 um² of MIM in all, 3.05 times the kit's recommended total for
 a chip (MIM.gR, 174,800 um²), and every MIM device is within MIM.g's 5625 um² (`make mim`
