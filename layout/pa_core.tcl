@@ -154,7 +154,7 @@ proc strap_stage_row {cx cy nf w drain_east source_west} {
 
 # Gate bars of a row, top and bottom, carried west on Metal2 to a spine. A Metal2 strap
 # runs over each bar for the row's whole length, because the generator's 0.2 um bars
-# alone would carry the gate's RF current at twice their limit.
+# alone would carry the gate's RF current at about 2.5 times their limit.
 proc gate_row {cx cy nf spine_east {w 10}} {
     global pitch gate_reach
     set half [expr {$nf * $pitch / 2.0}]
@@ -489,8 +489,8 @@ set stage_p [stage_em 10]
 set stage_n [stage_em 5]
 
 # the NMOS rows' inner drain bars merge into one between the rows
+set stage_n_rows [llength [lsearch -all -index 0 $stage_rows sg13_lv_nmos]]
 lassign [lsearch -all -inline -index 0 $stage_rows sg13_lv_nmos] north south
-set stage_n_rows 2
 set stage_n_gap [expr {[lindex $north 1] - [lindex $south 1]}]
 dict with stage_bars 5 {
     set stage_n_shared_ma [expr {3 * [limit mx] * ($stage_n_gap - 2 * $drain_inner)
