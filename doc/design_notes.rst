@@ -317,6 +317,37 @@ over the guard ring, for the row's whole length. The drive spine of the last sta
 16.3 mA. The gate's and Cc's currents are purely capacitive, with a mean of zero, and
 are held by RMS too. The specification gives no RMS limit for heating.
 
+With this layout every row of the pa bench holds at tt and ss_hot, and so do the margin
+view's rows at ss_hot (at least 8 dBm, 30 % drain efficiency and 15 % PAE). The table
+compares the layout before the change, with one NMOS row of 10 um fingers, 16 um feed,
+8 um spine, 10 um out bus and bare gate bars, to the committed one. The extracted rows
+come from ``signoff sim signoff/silepa.toml pa --corner CORNER --samples 0`` and the
+margin rows from ``signoff sim signoff/margin.toml pa --corner ss_hot``.
+
+=========  ======  ===========  ===========  ===========  ===========  ===========
+View       Corner  Layout       Pout (dBm)   Drain eff.   PAE          Total (mW)
+=========  ======  ===========  ===========  ===========  ===========  ===========
+Extracted  tt      before       9.67         44.3 %       18.1 %       50.8
+Extracted  tt      committed    9.69         44.2 %       17.9 %       51.7
+Extracted  ss_hot  before       8.47         35.4 %       16.3 %       42.7
+Extracted  ss_hot  committed    8.55         35.4 %       16.5 %       43.1
+Margin     ss_hot  before       8.38         34.3 %       15.6 %       43.6
+Margin     ss_hot  committed    8.35         32.4 %       15.4 %       44.0
+=========  ======  ===========  ===========  ===========  ===========  ===========
+
+The margin view lost 1.8 points of drain efficiency and 0.25 point of PAE, and its PAE
+is now 0.4 point over the row. Three trial layouts, run in the margin view at ss_hot
+and not kept, place the loss in the NMOS's finger width. With every other change but
+the NMOS kept in one row of 10 um fingers, the view gave 34.0 % and 15.6 %. With 5 um
+fingers and no gate straps it gave 32.7 % and 15.5 %, so the straps cost 0.3 point of
+drain efficiency. Two rows of 30 fingers of 6 um gave 33.0 % and 15.5 %. The 6 um rows
+would also hold the NMOS stripes (about 0.76 of the limit by our estimate), but they
+were not drawn clean in this release, because their outer drain bar comes within
+TopMetal1's spacing of the VSS rail's stack. In the extracted view the committed layout
+costs 0.2 point of PAE and 0.9 mW at tt, and at ss_hot it gains 0.08 dB and 0.2 point
+of PAE at the same drain efficiency. We have not split those changes between the NMOS,
+the straps and the lower gate resistance.
+
 Extraction and the reduced netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
