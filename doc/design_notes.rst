@@ -728,7 +728,8 @@ network was centred, and the gate now swings from 0.28 V to 1.04 V there.
 The chosen chain is a NAND of 24/24 um, a first stage of 75/30 um and a second stage of
 450/90 um. The second stage's size was then swept in the margin view at ss_hot, with its
 ratio held (``signoff sim signoff/margin.toml pa --corner ss_hot`` on copies of the tree,
-extracted core with drawn junctions and wiring at the high-end metal values):
+extracted core with drawn junctions and wiring at the high-end metal values, before the
+last stage's NMOS became two rows of 5 um fingers for electromigration):
 
 ============================  ==========  ==========  ======  ==========
 Second stage P/N (um)         Pout (dBm)  Drain eff.  PAE     Total (mW)
@@ -745,7 +746,12 @@ switch hardly turns on. At 1.25 the first stage slows, drive's duty falls and th
 stays high for longer, so the drain efficiency drops to 19 %. The chosen size sits on a
 ridge narrower than a quarter of its size either way. That is the main reason the margin
 configuration runs in CI, where a change to any stage of the chain shows at once. The
-chain and the wider last stage cost about 6 mW at tt (50.7 mW in all, against 55 mW).
+chain and the wider last stage cost about 6 mW at tt.
+
+The NMOS rows of 5 um fingers cost the margin view 1.8 points of drain efficiency at
+ss_hot. On the committed core ``signoff run signoff/margin.toml`` gives 8.35 dBm, 32.4 %
+and 15.4 % at ss_hot, and 8.81 dBm, 35.2 % and 17.2 % at ss_cold, with the peak device
+voltage at 1.20 V. PAE at ss_hot is the thinnest margin of the design, 0.4 point.
 
 Load network and turn-on
 ------------------------

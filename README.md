@@ -89,9 +89,9 @@ gate, with a gate delay of 1.9 ps to the farthest finger. Every part of the core
 metal carries less than its current limit at ff, -40 C (design notes, Electromigration).
 `make layout-png` draws the picture.
 
-The schematics hold 533,862 um² of MIM in all, 3.05 times the kit's recommended total for
+The schematics hold 533,428 um² of MIM in all, 3.05 times the kit's recommended total for
 a chip (MIM.gR, 174,800 um²), and every MIM device is within MIM.g's 5625 um² (`make mim`
-prints the area per block). Most of it is supply decoupling: 294,688 um² in pa_load
+prints the area per block). Most of it is supply decoupling: 294,254 um² in pa_load
 (the drain rail's bypass and damping banks and the network), 150,250 um² in pa_pwrdn (VDD
 decoupling and the control nets' edge capacitors) and 61,924 um² in pa_driver (VDDG
 decoupling and the NAND's middle node). Cc takes 27,000 um².
