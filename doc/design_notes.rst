@@ -2117,42 +2117,39 @@ voltage reached 1.403 V to 1.431 V at ss_cold_high, sf_cold, fs_cold and ff_cold
 in every case across the transmission gate's PMOS from VDD to the last stage's output,
 which dipped 0.07 V to 0.10 V below ground before each of its rising edges.
 
-The table below is the run on the committed design, with the extracted core (``make
-crossings CROSSINGS_JOBS=6``, that is ``signoff run signoff/crossings.toml -j 6``). The
-voltages are vpeak_v of the pa, modes and drive benches, the sleep current is
-i_sleep_ua of the modes bench, and the power-down current is i_pd_ua of the sleep bench.
-The run passed every row.
+The table below is the rerun with release 4's driver and per-corner wiring (``make
+crossings CROSSINGS_JOBS=2``, extracted core). It was made on the drawn core as it
+stood before the last stage's NMOS was split into two rows of 5 um fingers and the gate
+straps were added, which moved the corners' figures by under 0.1 dB and 0.01 V, so the
+table is not from the committed core, and CI does not run it. The voltages are vpeak_v
+of the pa, modes and drive benches, the sleep current is i_sleep_ua of the modes bench,
+and the power-down current is i_pd_ua of the sleep bench. The run passed every row.
 
 ==========================  ========  =======  =======  =======  =======  =======  =======  =======  ========  =======
 Crossing                    Pout dBm  DE %     PAE %    pa V     modes V  drive V  wake ns  bias ns  sleep uA  pd uA
 ==========================  ========  =======  =======  =======  =======  =======  =======  =======  ========  =======
-ss_cold_high                11.13     43.5     24.0     1.419    1.423    1.402    19.4     44.7     0.001     0.003
-ff_hot_low                  9.18      48.7     24.3     1.149    1.149    1.152    18.8     45.3     4.275     5.001
-ss_hot_bcs                  9.06      47.6     24.6     1.183    1.185    1.159    20.1     48.6     0.093     0.121
-ff_cold_wcs                 11.24     44.0     24.0     1.396    1.395    1.402    19.0     24.4     0.027     0.052
-sf_hot                      9.35      44.1     23.9     1.160    1.160    1.161    19.5     45.4     0.458     0.725
-sf_cold                     11.11     48.5     25.2     1.396    1.395    1.395    18.8     44.2     0.005     0.012
-fs_hot                      9.45      44.7     24.1     1.165    1.165    1.168    19.7     46.6     1.840     1.960
-fs_cold                     11.13     48.6     25.1     1.390    1.389    1.388    18.9     44.6     0.009     0.017
-ss_hot_vdd_low_drain_high   10.23     38.7     24.4     1.194    1.194    1.213    20.7     48.7     0.099     0.127
-ff_cold_vdd_high_drain_low  9.65      52.3     21.2     1.386    1.389    1.389    18.5     44.2     0.027     0.051
+ss_cold_high                10.60     41.0     18.0     1.413    1.417    1.399    19.7     44.7     0.001     0.004
+ff_hot_low                  8.51      46.3     17.5     1.144    1.143    1.152    19.2     45.3     4.317     5.165
+ss_hot_bcs                  8.45      45.5     18.2     1.189    1.193    1.195    21.0     49.5     0.094     0.124
+ff_cold_wcs                 10.89     42.1     18.3     1.390    1.389    1.400    19.0     24.8     0.029     0.062
+sf_hot                      8.31      40.3     16.5     1.159    1.159    1.167    21.3     46.0     0.473     0.778
+sf_cold                     10.59     46.6     18.6     1.392    1.399    1.391    18.9     44.3     0.005     0.014
+fs_hot                      8.54      41.2     17.2     1.170    1.170    1.178    20.7     46.6     1.844     1.984
+fs_cold                     10.67     46.8     18.8     1.387    1.395    1.384    19.0     44.3     0.010     0.022
+ss_hot_vdd_low_drain_high   9.45      34.9     18.1     1.205    1.203    1.211    21.8     49.8     0.100     0.130
+ff_cold_vdd_high_drain_low  9.27      51.1     15.3     1.382    1.398    1.385    18.5     44.3     0.029     0.061
 ==========================  ========  =======  =======  =======  =======  =======  =======  =======  ========  =======
 
-Every row of the specification holds at every crossing, and the worst peak is 1.423 V.
-Our own 0.1 V margin (1.40 V) holds at the five corners and at eight crossings, and is
-missed by little at two:
-
-* ss_cold_high, 1.419 V (pa) and 1.423 V (modes), across the NAND's rf_in device in the
-  driver (nand_out to VSS) during wake-up, about 0.1 V above VDDG. It comes while rf_en
-  rises slowly through its 1 pF edge cap and rf_in toggles. We take it to be rf_in's
-  edges coupling into nand_out while the NAND holds it weakly, but no run has confirmed
-  that yet. The drive bench there reads 1.402 V across the transmission gate's
-  PMOS, the dip of the last stage's output seen in the first run, now smaller.
-* ff_cold_wcs, 1.402 V (drive) across the switch, drain to source, at the first pulses
-  after the drive's pause, with the high drain rail and the slow passives' corner.
+Every row of the specification holds at every crossing. The thinnest are the output
+power at sf_hot (8.31 dBm) and PAE at ff_cold_vdd_high_drain_low (15.3 %), where the
+high VDD drives the larger chain hardest for the least drain power. Our own 0.1 V margin
+(1.40 V) is missed at ss_cold_high, 1.413 V (pa) and 1.417 V (modes), across the NAND's
+rf_in device in the driver (drain to bulk) during wake-up, as in release 3. We take it to
+be rf_in's edges coupling into nand_out while the NAND holds it weakly, but no run has
+confirmed that. Release 3's 1.402 V at ff_cold_wcs is now 1.400 V.
 
 Neither is fixed in this release. The NAND kick wants its output held firmly while rf_en
 moves (a stronger NAND, or rf_en gating ahead of it), which changes the driver's timing,
 and we left it for a run over every corner. The list of open items keeps the margin.
-Bias start-up at ff_cold_wcs reads 24.4 ns against 44 ns to 49 ns at the other
+Bias start-up at ff_cold_wcs reads 24.8 ns against 44 ns to 50 ns at the other
 crossings. We have not looked into why, and it is within its row.

@@ -29,49 +29,70 @@ test and the stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/silepa.toml` on this
-release, made by `make test` (report in `build/signoff/silepa/report.json`, table in
-`build/signoff/silepa/spec/table.md`). pa_core is its extracted layout there (Magic's
-capacitance extraction with the fingers merged, and the drain, source and gate wiring
-resistances at its ports), and the other blocks are schematics. signoff labels these
-rows "met on the schematic" because those blocks are not drawn. Corners are tt (1.2 V,
-0.33 V, 27 C), ss at 1.08 V and 0.31 V, ff at 1.32 V and 0.35 V, each at 85 C and
--40 C, with the passives' matching corners.
+Every figure below comes from one run of `signoff run` on each configuration of this
+release in the working tree (`make test`; reports in `build/signoff/NAME/report.json`,
+tables in `build/signoff/NAME/spec/table.md`), and `.ci/run` on a clean clone gave the
+same figures. pa_core is its extracted layout there: Magic's capacitance extraction with
+identical fingers merged as one finger with m, junction areas from the drawn fingers,
+the drain and source wiring at the corner's metal values and temperature in the top
+level, and the gate's wiring inside the core between Cc and the switch's fingers. The
+other blocks are schematics, so signoff labels the rows "met on the schematic". Corners
+are tt (1.2 V, 0.33 V, 27 C), ss at 1.08 V and 0.31 V, ff at 1.32 V and 0.35 V, each at
+85 C and -40 C, with the passives' and the wiring's matching corners.
 
 | Figure | Limit | tt | ss, 85 C | ss, -40 C | ff, 85 C | ff, -40 C |
 |---|---|---|---|---|---|---|
-| Output power (dBm) | at least 8 | 10.35 | 9.20 | 9.43 | 10.56 | 10.71 |
-| Drain efficiency (%) | at least 30 | 46.9 | 39.0 | 40.3 | 50.7 | 52.2 |
-| PAE (%) | at least 15 | 24.9 | 22.4 | 23.1 | 23.6 | 24.4 |
-| Total supply power (mW) | at most 55 at tt | 43.4 | | | | |
-| Second harmonic (dBc) | stretch, -25 | -38.7 | -28.7 | -28.7 | -31.2 | -31.2 |
-| Peak device voltage, pa bench (V) | at most 1.5 | 1.27 | 1.18 | 1.21 | 1.38 | 1.39 |
-| Peak device voltage, modes bench (V) | at most 1.5 | 1.28 | 1.18 | 1.21 | 1.38 | 1.39 |
-| Peak device voltage, drive bench (V) | at most 1.5 | 1.27 | 1.16 | 1.20 | 1.38 | 1.39 |
-| Wake-up (ns) | at most 100 | 19.3 | 20.7 | 20.8 | 18.5 | 18.5 |
-| Gate bias start-up (ns) | at most 100 | 45.3 | 48.7 | 48.7 | 44.2 | 44.2 |
-| Power-down current (uA) | at most 10 at ff, 85 C | | | | 5.71 | |
-| Current 100 ns after sleep entry (uA) | at most 10 | 0.08 | 0.09 | 0.0004 | 4.65 | 0.03 |
-| Model output power error (dB) | at most 0.5 | 0.015 | 0.033 | 0.031 | 0.014 | 0.013 |
+| Output power (dBm) | at least 8 | 9.69 | 8.55 | 8.93 | 10.19 | 10.34 |
+| Drain efficiency (%) | at least 30 | 44.2 | 35.4 | 37.2 | 49.2 | 51.0 |
+| PAE (%) | at least 15 | 17.9 | 16.5 | 17.8 | 17.2 | 17.9 |
+| Total supply power (mW) | at most 55 at tt | 51.7 | | | | |
+| Second harmonic (dBc) | stretch, -25 | -38.8 | -29.3 | -29.1 | -31.6 | -31.5 |
+| Peak device voltage, pa bench (V) | at most 1.5 | 1.28 | 1.20 | 1.24 | 1.39 | 1.39 |
+| Peak device voltage, modes bench (V) | at most 1.5 | 1.27 | 1.19 | 1.23 | 1.39 | 1.40 |
+| Peak device voltage, drive bench (V) | at most 1.5 | 1.28 | 1.20 | 1.24 | 1.38 | 1.39 |
+| Peak device voltage, power-up bench (V) | at most 1.5 | 1.28 | 1.20 | 1.24 | 1.38 | 1.40 |
+| Wake-up (ns) | at most 100 | 19.8 | 22.0 | 22.0 | 18.9 | 18.8 |
+| Gate bias start-up (ns) | at most 100 | 45.5 | 51.2 | 51.8 | 45.0 | 46.1 |
+| Power-down current (uA) | at most 10 at ff, 85 C | | | | 5.70 | |
+| Current 100 ns after sleep entry (uA) | at most 10 | 0.08 | 0.09 | 0.0005 | 4.70 | 0.03 |
+| Current with rst_n low after power-up (uA) | at most 10 | 0.10 | 0.13 | 0.007 | 5.74 | 0.07 |
+| Model output power error (dB) | at most 0.5 | {M_TT} | {M_SH} | {M_SC} | {M_FH} | {M_FC} |
+| Model AM-PM error at 0.2 V (degrees) | at most 1 | {A_TT} | {A_SH} | {A_SC} | {A_FH} | {A_FC} |
+| Model h2 error at 0.2 V (dB) | at most 1 | {H_TT} | {H_SH} | {H_SC} | {H_FH} | {H_FC} |
+| Margin view: output power (dBm) | at least 8 | | 8.35 | 8.81 | | |
+| Margin view: drain efficiency (%) | at least 30 | | 32.4 | 35.2 | | |
+| Margin view: PAE (%) | at least 15 | | 15.4 | 17.2 | | |
+| Peak device voltage at VSWR 2:1, worst of eight phases (V) | stretch, 1.5 | | | | | 1.56 |
 
-The model's figure is the magnitude of the difference between the model and a
-transistor run of the whole amplifier, both in the model bench at that corner; the
-model reads 0.01 dB to 0.03 dB high at every corner. The sequencer's rows come from the
+The margin view (`signoff/margin.toml`) is the same extracted core with its devices at
+pre_layout=1, which keeps the kit's full overlap on top of Magic's wiring capacitance, so
+it bounds the gate's load from above. It holds the specification's binding limits on
+the pa bench's figures at the two slow corners, where the driver has the least margin;
+its peak device voltage, wake-up and bias start-up rows are met too (1.20 V, 22.2 ns and
+55.9 ns at worst). Its PAE at ss, 85 C, 0.4 point over the limit, is the thinnest margin
+of the design.
+
+The model's figures are the magnitudes of the differences between the model and
+transistor runs of the whole amplifier in the model bench at that corner: output power
+at the corner's own drain supply, and the output phase change and the second harmonic
+at 0.2 V, a supply that the model takes nothing from. The sequencer's rows come from the
 same run: the self-checking bench found no failed check and the reset test no unknown
-output, and the routed sequencer has a worst setup slack of 1.481 ns and a worst hold
+output, and the routed sequencer has a worst setup slack of 0.851 ns and a worst hold
 slack of 0.124 ns over the slow and fast corners with a 5 % derate, and no routing
 violation.
 
-Over eight fixed-seed mismatch samples at tt, the output power lies between 10.32 and
-10.38 dBm and the drain efficiency between 46.79 % and 47.07 % (same run). Both stretch
-rows at tt are met: drain efficiency 46.9 % against 45 %, and the second harmonic, now
-with a trap at 2 f0, -28.7 dBc at worst against -25 dBc.
+Over eight fixed-seed mismatch samples at tt, the output power lies between 9.54 and
+9.78 dBm and the drain efficiency between 43.66 % and 44.57 % (same run). The stretch
+row on drain efficiency at tt is missed, 44.2 % against 45 %, and the second harmonic's
+is met, -29.1 dBc at worst against -25 dBc. Into a load at VSWR 2:1 the peak device
+voltage at ff, -40 C reaches 1.56 V at 25 ohm, over the 1.5 V of its stretch row;
+`make loadpull` and the datasheet give the whole table and the VSWR up to which 1.5 V
+holds at each corner.
 
-The peak device voltage at every corner is 1.39 V at most, 0.11 V under the limit. Ten
-crossings of the supply, temperature and process ranges outside the five corners meet
-every row too (`make crossings`, which CI does not run; table in the design notes,
-Corner crossings). There the peak reaches 1.42 V at ss, -40 C with 1.32 V and 0.35 V, and
-1.40 V at ff, -40 C with the slow passives, just over our own 0.1 V margin.
+The peak device voltage at every corner is 1.40 V at most. Ten crossings of the supply,
+temperature and process ranges outside the five corners meet every row too (`make
+crossings`, which CI does not run; design notes, Corner crossings), with the peak at
+1.42 V at ss, -40 C with 1.32 V and 0.35 V, over our own 0.1 V margin.
 
 ## Layout
 
