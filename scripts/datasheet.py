@@ -221,17 +221,32 @@ def read_loadpull(path):
         records = list(csv.DictReader(stream))
     if not records:
         raise DatasheetError(f"{path}: empty")
+    figures = ("pout_dbm", "drain_eff_pct", "vpeak_v")
+    parsed = []
     try:
-        return [{name: record[name] if name == "corner" else float(record[name]) for name in LOADPULL_COLUMNS}
-                for record in records]
+        for record in records:
+            entry = {name: record[name] if name == "corner" else float(record[name])
+                     for name in LOADPULL_COLUMNS if name not in figures}
+            note = record.get("note", "")
+            if note:
+                if any(record[name] for name in figures):
+                    raise DatasheetError(f"{path}: a point with a note also has figures: {record}")
+                entry.update(dict.fromkeys(figures), note=note)
+            else:
+                entry.update({name: float(record[name]) for name in figures}, note="")
+            parsed.append(entry)
     except (KeyError, ValueError) as error:
         raise DatasheetError(f"{path}: column or value {error} unreadable") from None
+    return parsed
 
 
 def loadpull_table(records, vswr=2.0):
+    def cells(record):
+        if record["note"]:
+            return (record["note"], "", "")
+        return (f"{record['pout_dbm']:.2f}", f"{record['drain_eff_pct']:.1f}", f"{record['vpeak_v']:.3f}")
     body = [(record["corner"], f"{record['phase_deg']:.0f}", f"{record['r_ohm']:.1f}", f"{record['x_ohm']:.1f}",
-             f"{record['pout_dbm']:.2f}", f"{record['drain_eff_pct']:.1f}", f"{record['vpeak_v']:.3f}")
-            for record in records if record["vswr"] == vswr]
+             *cells(record)) for record in records if record["vswr"] == vswr]
     if not body:
         raise DatasheetError(f"the load-pull table has no point at VSWR {vswr:g}")
     header = ("Corner", "Phase (deg)", "R (ohm)", "X (ohm)", "Pout into R (dBm)", "Drain eff. (%)",
@@ -243,7 +258,7 @@ def loadpull_limit(records):
     """Per corner, the VSWR at the worst phase up to which the peak stays within the limit."""
     body = []
     for corner in dict.fromkeys(record["corner"] for record in records):
-        mine = [record for record in records if record["corner"] == corner]
+        mine = [record for record in records if record["corner"] == corner and not record["note"]]
         # the worst phase of the full phase sweep
         swept = max({record["vswr"] for record in mine}, key=lambda vswr: sum(r["vswr"] == vswr for r in mine))
         worst = max((record for record in mine if record["vswr"] == swept), key=lambda record: record["vpeak_v"])

@@ -38,8 +38,10 @@ def simulate(corner, vswrs, phases, out, cores):
     print(" ".join(command), flush=True)
     finished = subprocess.run(command, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(finished.stdout + finished.stderr)
-    if finished.returncode != 0:
-        raise LoadPullError(f"{' '.join(command)} exited with {finished.returncode}")
+    # A run whose post fails (an output that has not settled, say) is kept as a miss in the
+    # table, so signoff's exit code alone does not stop the sweep. Every run must still
+    # have left its post's log.
+    return finished.returncode
 
 
 def figures_of(out, corner, vswr, phase):
@@ -48,10 +50,16 @@ def figures_of(out, corner, vswr, phase):
     if not log.is_file():
         raise LoadPullError(f"{log} is missing")
     found = {}
-    for line in log.read_text().splitlines():
+    text = log.read_text()
+    for line in text.splitlines():
         match = FIGURE_LINE.match(line.strip())
         if match:
             found[match[1]] = float(match[2])
+    if not found:
+        errors = [line for line in text.splitlines() if "error" in line]
+        if not errors:
+            raise LoadPullError(f"{log}: neither figures nor an error")
+        return {"note": "not settled" if "not settled" in errors[-1] else "no figure"}
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise LoadPullError(f"{log}: no {', '.join(missing)}")
@@ -74,7 +82,10 @@ def main(argv=None):
             rows += [(corner, VSWR, phase, found) for phase, found in table]
 
             # the worst phase at other VSWRs, for the VSWR at which the peak reaches 1.5 V
-            worst = max(table, key=lambda item: item[1]["vpeak_v"])[0]
+            measured = [item for item in table if "vpeak_v" in item[1]]
+            if not measured:
+                raise LoadPullError(f"{corner}: no phase gave a figure")
+            worst = max(measured, key=lambda item: item[1]["vpeak_v"])[0]
             other = args.out / f"{corner}_worst_phase"
             simulate(corner, OTHER_VSWR, (worst,), other, args.cores)
             rows += [(corner, vswr, worst, figures_of(other, corner, vswr, worst)) for vswr in OTHER_VSWR]
@@ -84,11 +95,12 @@ def main(argv=None):
 
     with open(args.out / "loadpull.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["corner", "vswr", "phase_deg", "r_ohm", "x_ohm", *FIGURES])
+        writer.writerow(["corner", "vswr", "phase_deg", "r_ohm", "x_ohm", *FIGURES, "note"])
         for corner, vswr, phase, found in rows:
             r, x = load(vswr, phase)
             writer.writerow([corner, f"{vswr:g}", f"{phase:g}", f"{r:.2f}", f"{x:.2f}",
-                             *(f"{found[name]:.6g}" for name in FIGURES)])
+                             *(f"{found[name]:.6g}" if name in found else "" for name in FIGURES),
+                             found.get("note", "")])
 
     # the VSWR up to which the peak holds, as the datasheet gives it
     try:

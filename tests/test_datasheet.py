@@ -158,3 +158,18 @@ def test_model_log_without_a_low_supply_figure_fails(tmp_path):
     assert datasheet.model_corners(tmp_path / "run")
     with pytest.raises(datasheet.DatasheetError, match="no h2_error_db"):
         datasheet.model_low_supply(tmp_path / "run")
+
+
+def test_loadpull_point_without_figure_is_listed_not_used(tmp_path):
+    text = LOADPULL.replace("vpeak_v\n", "vpeak_v,note\n", 1)
+    text = "\n".join(line + "," if line and not line.startswith("corner") else line for line in text.splitlines())
+    text += "\nff_cold,2,180,25.00,0.00,,,,not settled\n"
+    (tmp_path / "loadpull.csv").write_text(text)
+    records = datasheet.read_loadpull(tmp_path / "loadpull.csv")
+    table = datasheet.loadpull_table(records)
+    assert any(line.split()[:2] == ["ff_cold", "180"] and "not settled" in line for line in table)
+    # the unsettled point is not taken as the worst phase
+    assert line_of(datasheet.loadpull_limit(records), "ff_cold")[1] == "90"
+    (tmp_path / "loadpull.csv").write_text(text.replace(",,,,not settled", ",9.0,50.0,1.7,not settled"))
+    with pytest.raises(datasheet.DatasheetError, match="note"):
+        datasheet.read_loadpull(tmp_path / "loadpull.csv")
