@@ -3,7 +3,7 @@ silepa datasheet
 
 silepa is a Class-E transmit power amplifier for a duty-cycled 2.44 GHz
 constant-envelope radio on IHP SG13G2. It delivers 8 dBm or more into 50 ohms from a
-0.33 V drain rail with a drain efficiency of 39 % or more, wakes in about 20 ns, and
+0.33 V drain rail with a drain efficiency of 35 % or more, wakes in about 20 ns, and
 draws under 6 uA asleep at the fast corner and 85 C. A tapered CMOS chain on the gated
 rail VDDG drives one 2.5 mm thin-oxide switch through a 40 pF coupling capacitor, and a
 parallel-circuit Class-E network shapes the drain voltage so that the switch turns on
@@ -60,9 +60,11 @@ Electrical characteristics
 
 The table below is written by ``make datasheet`` from the sign-off run of this release,
 ``signoff run signoff/silepa.toml`` (``build/signoff/silepa/spec/values.csv``). In that
-run pa_core is its extracted layout, that is Magic's capacitance extraction with the
-fingers merged and the drain, source and gate wiring resistances at its ports, and the
-other blocks are schematics with estimated wire loads. Min and max span the corners that
+run pa_core is its extracted layout, that is Magic's capacitance extraction with
+identical fingers merged as one finger with m, junction areas from the drawn fingers,
+the drain and source wiring at its ports and the gate's wiring inside it, each at the
+corner's metal values and temperature. The other blocks are schematics with estimated
+wire loads. Min and max span the corners that
 the row was run at, and typ is the tt corner. Every input is driven through 50 ohms
 with real edges and every supply through 0.2 nH.
 
@@ -104,7 +106,7 @@ Routing violations                                                              
 .. end characteristics
 
 Over eight fixed-seed mismatch samples at tt in the same run, the output power stays
-within 10.32 dBm to 10.38 dBm and the drain efficiency within 46.79 % to 47.07 %. The
+within 9.54 dBm to 9.78 dBm and the drain efficiency within 43.66 % to 44.57 %. The
 drawn core occupies 59,894 um² (301.88 um by 198.40 um); area is reported only.
 
 Model
@@ -229,6 +231,20 @@ interpolation, taking the worst phase at 2:1 as the worst at every VSWR.
 
 .. begin load-pull limit, written by scripts/datasheet.py
 .. end load-pull limit
+
+Power-up
+--------
+
+Hold rst_n low while VDD and VDRAIN come up. The sequencer then holds every control at
+its sleep level with clk still, so the clamp holds the switch gate, the header and the
+dividers are off, and the amplifier draws its sleep current, 5.74 uA at the fast corner
+and 85 C (power-up bench of the sign-off run, current at the end of the ramps). Release
+rst_n once both supplies are within their ranges. The power-up bench ramps both
+supplies from 0 over 100 ns, releases rst_n at 260 ns, starts clk 10 ns later and raises
+en 5 ns after that for one whole burst, at every corner, and the peak device voltage
+over all of it is 1.40 V at most. A state upset while the sequencer runs (a runt clk edge, a supply droop)
+is walked down to the sleep levels within three clk edges, and the next request wakes
+normally.
 
 Wake and sleep sequence
 -----------------------
