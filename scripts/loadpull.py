@@ -48,6 +48,9 @@ def figures_of(out, corner, vswr, phase):
     """The figures that the bench's post printed for one run."""
     log = out / "spec" / "loadpull" / f"{corner}_phase_{phase:.1f}_vswr_{vswr:.1f}" / "post.log"
     if not log.is_file():
+        run_log = log.with_name("run.log")
+        if run_log.is_file() and "Timestep too small" in run_log.read_text():
+            return {"note": "no convergence"}
         raise LoadPullError(f"{log} is missing")
     found = {}
     text = log.read_text()
