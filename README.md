@@ -172,31 +172,25 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 
 | Configuration | Bench | Deck | Figures | Corners | Wall time of one run |
 |---|---|---|---|---|---|
-| silepa | pa | `benches/pa.sp` | pout_dbm, drain_eff_pct, pae_pct, p_total_mw, h2_dbc, vpeak_v, t_wake_ns, t_bias_ns | all five, and eight mismatch samples at tt | 130 s to 203 s |
-| silepa | modes | `benches/modes.sp` | vpeak_v, i_vdd_sleep_ua, i_vdrain_sleep_ua, i_sleep_ua | all five | 175 s to 236 s before the reset case was added; 181 s at tt alone after it |
-| silepa | drive | `benches/drive.sp` | vpeak_v | all five | 87 s to 135 s |
-| silepa | sleep | `benches/sleep.sp` | i_pd_ua | ff, 85 C | 93 s |
-| silepa | powerup | `benches/powerup.sp` | vpeak_v, i_reset_ua, i_vdd_reset_ua, i_vdrain_reset_ua, t_ready_ns, pout_dbm | all five | not yet in a sign-off run; 5 min 33 s (tt) to 8 min 56 s (ff_cold) alone |
-| silepa | model | `silepa/model_bench.py` | pout_error_db, ampm_error_deg, h2_error_db, and the model's and transistors' power, drain efficiency, phase and h2 | all five | 67 s to 98 s of CPU |
+| silepa | pa | `benches/pa.sp` | pout_dbm, drain_eff_pct, pae_pct, p_total_mw, h2_dbc, h2_dbm to h5_dbm, vpeak_v, t_wake_ns, t_bias_ns | all five, and eight mismatch samples at tt | 73 s to 112 s |
+| silepa | modes | `benches/modes.sp` | vpeak_v, i_vdd_sleep_ua, i_vdrain_sleep_ua, i_sleep_ua | all five | 110 s to 166 s |
+| silepa | drive | `benches/drive.sp` | vpeak_v | all five | 45 s to 69 s |
+| silepa | sleep | `benches/sleep.sp` | i_pd_ua | ff, 85 C | 43 s |
+| silepa | powerup | `benches/powerup.sp` | vpeak_v, i_reset_ua, i_vdd_reset_ua, i_vdrain_reset_ua, t_ready_ns, pout_dbm | all five | 272 s to 363 s |
+| silepa | loadpull | `benches/loadpull.sp` | pout_dbm, drain_eff_pct, vpeak_v at the parameters vswr and phase | ff, -40 C at VSWR 2:1 and eight phases (`make loadpull`: tt, ss_hot and ff_cold, more VSWRs) | 21 s to 23 s |
+| silepa | model | `silepa/model_bench.py` | pout_error_db, ampm_error_deg, h2_error_db, and the model's and transistors' power, drain efficiency, phase and h2 | all five | {MODEL_TIME} |
 | silepa | rtl | `scripts/rtl_bench.sh` | failures, reset_unknowns | none (RTL) | 2 s |
 | silepa | flow | `flow/pa_seq/retime.tcl` | setup_slack_ns, hold_slack_ns, route_violations | none (slow and fast Liberty inside) | 1 s |
+| margin | pa | `benches/pa.sp` on the margin view | the pa bench's figures | ss_hot, ss_cold | about 110 s |
 | pa_core | core | `benches/core.sp` | gate_swing_v | tt, ss_hot, ff_cold | 5 s to 6 s |
-| pa_core | charge | `benches/core_charge.sp` | drain charge, for re-centring Csh (no row) | not run by CI, tt by hand | |
+| pa_core | charge | `benches/core_charge.sp` | drain and gate charge, for re-centring Csh (no row) | not run by CI, tt by hand | |
 
-The wall times are those of single-threaded ngspice runs in the sign-off run above, with
-eight runs sharing eight cores. Its spec check took 9 minutes 21 seconds and its planted
-faults 4 minutes 14 seconds, and `signoff run signoff/pa_core.toml` about two minutes.
-`make flow` took 3 minutes 4 seconds in the working tree, with two cores. `.ci/run` on a
-clean clone took 19 minutes 36 seconds in all, and its figures agreed with these to the
-fourth digit. One pa run at tt on this release
-took 3 minutes 3 seconds of CPU (`signoff sim signoff/silepa.toml pa --corner tt
---samples 0`, with six other runs sharing the machine). In the comparison of core
-netlists on the release 1 load network, a pa run at tt took 2 minutes 28 seconds with
-the merged extracted core, 2 minutes 24 seconds with the schematic core and 19 minutes
-33 seconds with Magic's fingers kept apart (design notes, Extraction and the reduced
-netlist). The model bench's time is not from that run. It comes from `signoff sim
-signoff/silepa.toml model` at all five corners, two at a time, on the present model
-(design notes, Model), and was 27 s to 42 s for the release 3 bench.
+The wall times are those of single-threaded ngspice runs in the working-tree sign-off
+run above, with six runs sharing eight cores. Its spec check took 13 minutes 44 seconds
+and its planted faults 1 minute 32 seconds. {CI_TIME} One pa run at tt on this release
+took {PA_CPU} of CPU. In the comparison of the merged and the per-finger extracted core
+(design notes, Extraction and the reduced netlist), a pa run took 63 s of CPU at tt with
+the merged core and 9 minutes 5 seconds with Magic's fingers kept apart.
 
 Every bench drives its inputs through 50 ohms with real edges, feeds each supply through
 0.2 nH, and loads the output with 50 ohms. In pa, modes and drive the sequencer runs as
