@@ -119,6 +119,25 @@ class Charges:
         return Table(self.gate_v, self.drain_v,
                      np.stack((self.gate.values, self.drain.values), axis=-1))
 
+    def growing(self, c_shunt_f=0.0):
+        """Points where dQ/dv of both nodes, with c_shunt_f on the drain, has a negative determinant or trace.
+
+        The grid's points and its cells' centres are checked. At such a point one mode of the
+        two nodes grows on its own, at about the source's and the switch's conductance over
+        the capacitance, which no step integrates. Returns rows of gate and drain voltage and
+        the determinant.
+        """
+        def with_centres(grid):
+            return np.sort(np.concatenate((grid, 0.5 * (grid[1:] + grid[:-1]))))
+
+        gate, drain = np.meshgrid(with_centres(self.gate_v), with_centres(self.drain_v), indexing="ij")
+        _, by_gate, by_drain = self.both.at(gate.ravel(), drain.ravel())
+        c_gg, c_dg = by_gate[:, 0], by_gate[:, 1]
+        c_gd, c_dd = by_drain[:, 0], by_drain[:, 1] + c_shunt_f
+        determinant = c_gg * c_dd - c_gd * c_dg
+        bad = (determinant <= 0) | (c_gg + c_dd <= 0)
+        return np.column_stack((gate.ravel()[bad], drain.ravel()[bad], determinant[bad]))
+
 
 @dataclass(frozen=True)
 class Source:
@@ -587,10 +606,14 @@ def solve_circuit(circuit, vdrain, guess=None, iterations=NEWTON_ITERATIONS):
     x = circuit.guess(vdrain) if guess is None else np.asarray(guess, dtype=float)
     tolerance = 1e-10 + 1e-8 * vdrain
     values, jacobian, gate, drain = _jacobian(circuit, x, vdrain)
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"the period diverged from the starting point at vdrain {vdrain:.4g} V")
     for _ in range(iterations):
         largest = np.max(np.abs(values))
         if largest < tolerance:
             return x, gate, drain
+        if not np.all(np.isfinite(jacobian)):
+            break
         try:
             change = linalg.solve(jacobian, values)
         except linalg.LinAlgError:

@@ -22,6 +22,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 WIRES = "build/layout/pa_core_wires.spice"
 TOP = "spice/silepa.spice"
+FINGERS = "gate_fingers"
 
 # load network sweep, f0/4 to 10 f0 in steps of f0/4, so every harmonic is a point
 AC_POINTS = 40
@@ -223,11 +224,16 @@ class TopLevel:
         # side (net gate_fingers). The switch's own gate is then the model's gate node, so
         # the source's impedance includes that wiring.
         instance = next(instance for instance in top.instances if instance.subckt == "pa_core")
-        body = subckt_text(cells, "pa_core", corner.netlist)
-        if "gate_fingers" in body.split():
-            self.switch_gate = f"v(xdut.{instance.name.lower()}.gate_fingers)"
+        self.core_ports = ports_of(cells, "pa_core", corner.netlist)
+        self.core_body = subckt_text(cells, "pa_core", corner.netlist)
+        if self.fingers:
+            self.switch_gate = f"v(xdut.{instance.name.lower()}.{FINGERS})"
         else:
             self.switch_gate = self.probe("gate")
+
+    @property
+    def fingers(self):
+        return FINGERS in self.core_body.split()
 
     @staticmethod
     def _nets(top, cell, ports):
@@ -330,13 +336,29 @@ def load_network(corner):
 
 # Switch current and capacitances
 
-def core_deck(corner):
+def fingers_core(top):
+    """pa_core with the switch's fingers as a seventh port, if the core has that net.
+
+    The AC drives the gate port and the fingers together, so no current flows in the gate's
+    wiring. Driven through that wiring, the fingers lag the port by the wiring's RC, and the
+    switch turns that lag into a quadrature drain current (g_m R C_gg, 3.3 pF at tt) that
+    would read as push but is no charge. The model cannot integrate such tables.
+    """
+    if not top.fingers:
+        return "", "pa_core", ""
+    lines = [f".subckt pa_core_fingers {' '.join(top.core_ports)} {FINGERS}", top.core_body,
+             ".ends pa_core_fingers"]
+    return "\n".join(lines) + "\n", "pa_core_fingers", " {gate}"
+
+
+def core_deck(corner, top):
     drains = " ".join(f"{value:g}" for value in CHARGE_DRAIN)
     gates = " ".join(f"{value:g}" for value in CHARGE_GATE)
     omega = f"(2*pi*{CHARGE_FREQUENCY:g})"
+    definition, core, fingers = fingers_core(top)
     return f"""* silepa model bench: switch current and capacitances of pa_core
 {corner.includes()}
-
+{definition}
 * switch through the core's drain and source wiring, the last stage held off
 Vd d_src 0 0
 Rd d_src sw_drain {{r_core_drain}}
@@ -354,14 +376,14 @@ Vda da 0 dc 0
 Voa oa 0 0
 Vxa xa 0 0
 Vya ya 0 0
-Xa xa ga da oa ya sa pa_core
+Xa xa ga da oa ya sa{fingers.format(gate="ga")} {core}
 Rsa sa 0 {{r_core_source}}
 Vgb gb 0 dc 0
 Vdb db 0 dc 0 ac 1
 Vob ob 0 0
 Vxb xb 0 0
 Vyb yb 0 0
-Xb xb gb db ob yb sb pa_core
+Xb xb gb db ob yb sb{fingers.format(gate="gb")} {core}
 Rsb sb 0 {{r_core_source}}
 
 * Every ac run keeps its plot, and ngspice slows with each one kept, so the loop drops them.
@@ -394,8 +416,8 @@ def grid(start, stop, step):
     return np.round(np.linspace(start, stop, int(round((stop - start) / step)) + 1), 6)
 
 
-def core_tables(corner):
-    output = run_ngspice(corner.folder, "core", core_deck(corner))
+def core_tables(corner, top):
+    output = run_ngspice(corner.folder, "core", core_deck(corner, top))
     drain = grid(DRAIN_FROM, DRAIN_TO, DRAIN_STEP)
     gate = grid(GATE_FROM, GATE_TO, GATE_STEP)
 
@@ -414,6 +436,16 @@ def core_tables(corner):
     if np.any(charges.c_gg <= 0) or np.any(charges.c_dd[0] <= 0):
         raise BenchError("the switch's gate or drain capacitance is not positive")
     return switch, charges
+
+
+def check_charges(charges, c_shunt_f):
+    """Fails if the tables, with the drain's shunt, are not the slopes of two charges the model can integrate."""
+    growing = charges.growing(c_shunt_f)
+    if growing.size:
+        gate, drain, determinant = growing[np.argmin(growing[:, 2])]
+        raise BenchError(f"the switch's capacitances give both nodes a growing mode at {len(growing)} "
+                         f"points, the worst at gate {gate:.3f} V and drain {drain:.3f} V "
+                         f"(determinant {determinant:.3g} F^2)")
 
 
 # Steady-state runs
@@ -499,7 +531,7 @@ def settled(name, t, v_gate, v_out=None):
 def amplifier(corner, top, name="amplifier"):
     """Output power, drain efficiency, phase and harmonics of the whole amplifier, after settling."""
     gate = top.switch_gate
-    saves = ["v(rf_out)", gate, "v(vdrain_src)", "i(vvdrain)"]
+    saves = ["v(rf_out)", gate, top.probe("drain"), "v(vdrain_src)", "i(vvdrain)"]
     deck = steady_deck(corner, top.path, "whole amplifier awake, at steady state", "", saves,
                        f"{name}.raw", AMP_MAX_STEP)
     run_ngspice(corner.folder, name, deck)
@@ -680,7 +712,8 @@ def main(argv=None):
         top = TopLevel(corner)
 
         network, r_dc = load_network(corner)
-        switch, charges = core_tables(corner)
+        switch, charges = core_tables(corner, top)
+        check_charges(charges, model.load_from_network(network, r_dc).c_shunt_f)
         source = gate_source(corner, top, charges)
         transistor = amplifier(corner, top)
         print(transistor["report"])

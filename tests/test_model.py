@@ -8,8 +8,8 @@ import skrf
 
 from conftest import CASES
 from silepa import model
-from silepa.model_bench import (BenchError, TopLevel, agreement, class_e_drain, echoed, echoed_table,
-                                read_wrdata)
+from silepa.model_bench import (BenchError, TopLevel, agreement, check_charges, class_e_drain,
+                                core_tables, echoed, echoed_table, read_wrdata)
 
 # Ideal Class E with an RF choke at 50 % duty and infinite loaded Q, from the design equations
 # of "Class-E RF Power Amplifiers", N. O. Sokal, QEX, January/February 2001:
@@ -312,6 +312,42 @@ def test_linear_gate_and_drain_match_their_harmonic_solution():
     assert gate_mean == pytest.approx(0.6 - shift, abs=1e-5)
 
 
+def test_linear_gate_and_drain_on_a_low_source_impedance():
+    # The last stage and Cc as seen from the switch's fingers, 0.4 ohm to 6 ohm, with the
+    # gate's charging time far below one step
+    source = sampled_source(lambda t: 0.6 + 0.7 * np.cos(OMEGA * t) + 0.1 * np.cos(3 * OMEGA * t))
+    source = dataclasses.replace(source, r_high_ohm=0.4, mean_shift_ohm=1.2 - 0.5j,
+                                 impedance_ohm=np.array([6 - 1.5j, 2 - 2.7j, 0.7 + 1.9j, 4.7 - 1.3j, 1.2]))
+    charges = linear_charges(c_gg=4e-12, c_gd=-1.8e-12, c_dg=-2.1e-12, c_dd=3e-12)
+    network = series_network(lambda k: 3.0 + 3j * k)
+    p = parameters(switch=open_switch(), charges=charges, source=source, network=network,
+                   r_dc_ohm=0.5, vdrain=0.33)
+    result = model.steady_state(p, steps=STEPS)
+
+    load = p.load()
+    solution = [harmonic_solution(source, charges, load, k) for k in range(1, model.HARMONICS + 1)]
+    _, gate = model.harmonics_of(result.gate_v[:-1])
+    assert gate == pytest.approx(np.array([g for g, _, _ in solution]), abs=1e-3)
+    out = load.transfer[0] * solution[0][1]
+    assert result.pout_w == pytest.approx(abs(out) ** 2 / (2 * model.R_LOAD), rel=2e-3)
+
+
+def test_charges_with_a_growing_mode_are_reported():
+    # Constant tables are the slopes of two charges, but these give both nodes a capacitance
+    # matrix of negative determinant. On a 0.1 ohm source one mode grows within a few
+    # picoseconds, and the period's integration runs off.
+    charges = linear_charges(c_gg=1e-12, c_gd=-2e-12, c_dg=-2e-12, c_dd=1e-12)
+    assert len(charges.growing()) == 9  # every grid point and cell centre
+    assert len(linear_charges(c_gg=4e-12, c_gd=-1.8e-12, c_dg=-2.1e-12, c_dd=3e-12).growing()) == 0
+
+    source = dataclasses.replace(sampled_source(lambda t: 0.6 + 0.5 * np.cos(OMEGA * t)),
+                                 r_high_ohm=0.1, impedance_ohm=np.full(model.HARMONICS, 0.1 + 0j))
+    p = parameters(switch=open_switch(), charges=charges, source=source,
+                   network=series_network(lambda k: 3.0 + 3j * k), r_dc_ohm=0.5, vdrain=0.33)
+    with np.errstate(all="ignore"), pytest.raises(model.ModelError, match="diverged"):
+        model.steady_state(p, steps=STEPS)
+
+
 def test_push_is_taken_at_the_drain_voltage():
     # The push is there above 0.5 V of drain only, and the drain rests at 1 V, so the
     # output follows from the network and the node as in the linear solution.
@@ -446,6 +482,7 @@ def test_top_level_nets_and_held_drain(tmp_path):
     top = top_level(tmp_path, (CASES / "model" / "silepa.spice").read_text())
     assert top.probe("gate") == "v(xdut.sw_gate)"
     assert top.probe("drain") == "v(xdut.sw_drain)"
+    assert not top.fingers and top.switch_gate == "v(xdut.sw_gate)"
     assert top.load_ports == ["drain", "rf_out", "vdrain", "vss"]
     held = top.held(tmp_path).read_text()
     assert "Xload drain rf_out VDRAIN VSS drain_hold" in held
@@ -461,6 +498,71 @@ def test_top_level_that_cannot_be_read_fails(tmp_path, old, new, message):
     assert old in text
     with pytest.raises(BenchError, match=message):
         top_level(tmp_path, text.replace(old, new))
+
+
+# Switch's capacitances behind the gate's wiring
+
+# A linear switch (1 S) behind 0.4 ohm of gate wiring, Cc on the port's side
+FINGERS_CORE = """* pa_core with a linear switch behind the gate's wiring
+.subckt pa_core drive gate drain out VDDG VSS
+Gswitch drain VSS gate_fingers VSS 1
+Cgate gate_fingers VSS 3p
+Cmiller drain gate_fingers 1p
+Cdrain drain VSS 2p
+Rgate_feed gate gate_fingers 0.4
+Ccouple gate out 40p
+.ends pa_core
+
+.subckt pa_load drain rf_out VDRAIN VSS
+Rfeed VDRAIN drain 1
+.ends pa_load
+"""
+
+
+class CoreCorner:
+    def __init__(self, folder):
+        self.root = self.folder = folder
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(FINGERS_CORE)
+        (folder / "spice").mkdir()
+        (folder / "spice" / "silepa.spice").write_text((CASES / "model" / "silepa.spice").read_text())
+
+    def includes(self, top=None):
+        return f".include {self.netlist}\n.param r_core_drain=0.01 r_core_source=0.01"
+
+
+def test_capacitances_are_taken_at_the_switch_fingers(tmp_path):
+    # Through the wiring alone, the gate's charging current would delay the fingers and the
+    # switch would turn that delay into 1 S x 0.4 ohm x 4 pF of apparent push.
+    corner = CoreCorner(tmp_path)
+    top = TopLevel(corner)
+    assert top.fingers and top.switch_gate == "v(xdut.xcore.gate_fingers)"
+    switch, charges = core_tables(corner, top)
+    assert charges.c_gg == pytest.approx(np.full(charges.c_gg.shape, 4e-12), rel=1e-3)
+    assert charges.c_gd == pytest.approx(np.full(charges.c_gd.shape, -1e-12), rel=1e-3)
+    assert charges.c_dg == pytest.approx(np.full(charges.c_dg.shape, -1e-12), rel=1e-3)
+    assert charges.c_dd == pytest.approx(np.full(charges.c_dd.shape, 3e-12), rel=1e-3)
+    assert switch.current_a[-1, -1] == pytest.approx(1.6 / 1.01, rel=1e-4)
+    check_charges(charges, 0.0)
+
+
+def test_capacitances_taken_through_the_gate_wiring_are_refused():
+    # The tables as the gate port alone gives them: the push and the drain's capacitance move
+    # by g_m R C_gg and g_m R C_gd, with g_m rising from 0 to 2 S over the gate and falling
+    # to 0 towards 0 V of drain as in triode.
+    gate_v, drain_v = np.linspace(-0.2, 1.6, 19), np.linspace(-0.2, 1.5, 18)
+    gate, drain = np.meshgrid(gate_v, drain_v, indexing="ij")
+    transconductance = 2 * np.clip(gate - 0.4, 0, 1) * np.clip(drain / 0.3, 0, 1)
+    c_gg, c_gd, c_dg, c_dd = 4e-12, -1.5e-12, -2e-12, 3e-12
+    resistance = 0.4
+
+    def tables(r):
+        return model.Charges(gate_v, drain_v, np.full(gate.shape, c_gg), np.full(gate.shape, c_gd),
+                             c_dg - transconductance * r * c_gg, c_dd - transconductance * r * c_gd)
+
+    check_charges(tables(0.0), 1.5e-12)
+    with pytest.raises(BenchError, match="growing mode"):
+        check_charges(tables(resistance), 1.5e-12)
 
 
 # Load network
