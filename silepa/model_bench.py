@@ -592,21 +592,32 @@ def class_e_drain(points=4096):
     return drain / drain.mean(), model.harmonics_of(gate, 1)[1][0]
 
 
-def held_class_e(vdrain, gate_fundamental):
-    """ngspice expression of the ideal Class-E drain at vdrain, its gate in phase with gate_fundamental."""
-    drain, ideal_gate = class_e_drain()
-    mean, phasors = model.harmonics_of(drain, HELD_HARMONICS)
-    turn = np.angle(gate_fundamental) - np.angle(ideal_gate)
+def held(mean, phasors):
+    """ngspice expression of a drain with this mean and these phasors from the window's start."""
     start, _ = window()
-    terms = [f"{vdrain * mean:.8g}"]
+    terms = [f"{mean:.8g}"]
     for k, phasor in enumerate(phasors, start=1):
-        terms.append(f"{vdrain * abs(phasor):.8g}*cos({2 * np.pi * k * F0:.10g}*(time-{start:.10g})"
-                     f"+{np.angle(phasor) + k * turn:.8g})")
+        terms.append(f"{abs(phasor):.8g}*cos({2 * np.pi * k * F0:.10g}*(time-{start:.10g})"
+                     f"+{np.angle(phasor):.8g})")
     return " + ".join(terms)
 
 
-def gate_source(corner, top, charges):
-    """The gate's source from two driver runs, the drain at 0 V and then in ideal Class-E."""
+def held_class_e(vdrain, gate_fundamental):
+    """The ideal Class-E drain at vdrain, its gate in phase with gate_fundamental."""
+    drain, ideal_gate = class_e_drain()
+    mean, phasors = model.harmonics_of(drain, HELD_HARMONICS)
+    turn = np.angle(gate_fundamental) - np.angle(ideal_gate)
+    orders = np.arange(1, HELD_HARMONICS + 1)
+    return held(vdrain * mean, vdrain * phasors * np.exp(1j * orders * turn))
+
+
+def gate_source(corner, top, switch, charges, network, r_dc):
+    """The gate's source from driver runs: the drain at 0 V, then held as the model's own drain.
+
+    A first source from the ideal Class-E drain gives the model's drain at the corner's
+    supply, and that drain is held in a third run. The second source passes through the
+    model's own operating point, where the amplifier's drain is far from the ideal one.
+    """
     held_top = top.held(corner.folder)
     still = driver(corner, top, held_top, "driver_still", "0")
     print(still["report"])
@@ -614,8 +625,15 @@ def gate_source(corner, top, charges):
     swinging = driver(corner, top, held_top, "driver_class_e", held_class_e(corner.vdrain, fundamental))
     print(swinging["report"])
     time = np.arange(GATE_POINTS) * PERIOD / GATE_POINTS
-    return model.source_from_runs(F0, time, [still["gate_v"], swinging["gate_v"]],
-                                  [still["drain_v"], swinging["drain_v"]], charges)
+    first = model.source_from_runs(F0, time, [still["gate_v"], swinging["gate_v"]],
+                                   [still["drain_v"], swinging["drain_v"]], charges)
+
+    parameters = model.Parameters(F0, corner.vdrain, switch, charges, first, network, r_dc)
+    drain = model.steady_state(parameters).drain_v[:-1]
+    own = driver(corner, top, held_top, "driver_model", held(*model.harmonics_of(drain, HELD_HARMONICS)))
+    print(own["report"])
+    return model.source_from_runs(F0, time, [still["gate_v"], own["gate_v"]],
+                                  [still["drain_v"], own["drain_v"]], charges)
 
 
 # Model against transistors
@@ -714,7 +732,7 @@ def main(argv=None):
         network, r_dc = load_network(corner)
         switch, charges = core_tables(corner, top)
         check_charges(charges, model.load_from_network(network, r_dc).c_shunt_f)
-        source = gate_source(corner, top, charges)
+        source = gate_source(corner, top, switch, charges, network, r_dc)
         transistor = amplifier(corner, top)
         print(transistor["report"])
         low = amplifier(corner.at(LOW_SUPPLY), top, f"amplifier_{int(round(LOW_SUPPLY * 1000))}mv")
