@@ -9,7 +9,8 @@ import skrf
 from conftest import CASES
 from silepa import model
 from silepa.model_bench import (BenchError, TopLevel, agreement, check_charges, class_e_drain,
-                                core_tables, echoed, echoed_table, read_wrdata)
+                                core_tables, echoed, echoed_table, held, held_class_e, read_wrdata,
+                                window)
 
 # Ideal Class E with an RF choke at 50 % duty and infinite loaded Q, from the design equations
 # of "Class-E RF Power Amplifiers", N. O. Sokal, QEX, January/February 2001:
@@ -444,6 +445,20 @@ def test_ideal_class_e_drain_of_the_bench():
     assert drain.max() == pytest.approx(PEAK_FACTOR, rel=1e-3)
     assert drain[-1] == 0 and drain[len(drain) // 2 - 1] == pytest.approx(0, abs=1e-5)
     assert np.degrees(np.angle(gate)) == pytest.approx(90, abs=0.1)
+
+
+def test_held_drain_follows_its_phasors_from_the_window_start():
+    start, _ = window()
+    time = start + np.arange(64) * PERIOD / 64
+    phasors = np.array([0.4 - 0.3j, 0.1j, -0.05])
+    expression = held(0.33, phasors)
+    expected = 0.33 + np.real(phasors @ np.exp(1j * OMEGA * np.outer([1, 2, 3], time - start)))
+    assert eval(expression, {"cos": np.cos, "time": time}) == pytest.approx(expected, abs=1e-7)
+
+    # with the ideal gate itself the drain is zero over the second half, where the gate is on
+    drain = eval(held_class_e(0.33, class_e_drain()[1]), {"cos": np.cos, "time": time})
+    assert drain.mean() == pytest.approx(0.33, rel=1e-3)
+    assert np.abs(drain[34:62]).max() < 0.02
 
 
 # Bench figures
