@@ -960,8 +960,11 @@ silepa.model_bench``, the bench ``model`` of signoff/silepa.common.toml). The be
 writes its decks into the run folder, each including the corner's header and the
 netlist that signoff gives, so pa_core is the extracted reduced netlist and the other
 blocks are their schematics. The top level comes from ``spice/silepa.spice``, and the
-bench finds the nets on pa_core's gate and drain ports and the pa_load instance there, so
-it follows the netlist wherever the gate's wiring resistance sits. It writes the
+bench finds the nets on pa_core's gate and drain ports and the pa_load instance there.
+The extracted core holds the gate's wiring (0.40 ohm at tt) between Cc's side, its gate
+port, and the switch's fingers (net gate_fingers). When the core has that net, the
+fingers are the model's gate node, so the switch's capacitances are taken there and the
+source seen from there includes the wiring. It writes the
 parameters to ``model_parameters.json`` in the run folder and the model reads them back
 from there. A missing or garbled file, a missing key or a value that is not finite stops
 the model with an error.
@@ -981,23 +984,32 @@ Switch capacitances         C_gg, C_gd, C_dg and C_dd from the imaginary part of
                             currents at 100 MHz, on gate voltages from -0.2 V to 1.6 V in
                             50 mV steps and drain voltages from -0.2 V to 1.5 V (50 mV steps
                             to 0.35 V, 100 mV above). Two copies of pa_core take the AC on
-                            the gate and on the drain. The last stage is held off with its
-                            output at 0 V, and that output's current is added to the gate's,
-                            so Cc's own current is left out
-Gate source                 two driver runs, the whole top level with pa_load replaced by a
-                            held drain: first the drain at 0 V, then the ideal Class-E drain
-                            waveform at the corner's supply (below)
+                            the gate and on the drain. The gate's AC drives the gate port
+                            and gate_fingers together, so no current flows in the wiring
+                            between them. The last stage is held off with its output at
+                            0 V, and that output's current is added to the gate's, so Cc's
+                            own current is left out
+Gate source                 three driver runs, the whole top level with pa_load replaced by
+                            a held drain: the drain at 0 V, the ideal Class-E drain waveform
+                            at the corner's supply, and the model's own drain at that supply
+                            (below)
 ==========================  ================================================================
 
 The model integrates the capacitances into Q_g and Q_d, first along the drain at the
 lowest gate voltage and then along the gate, and reads both as bilinear tables. The
 switch's current is the whole table, linear between points. In the final runs below, with
-the gate at 0 V the gate holds 2.9 pF to 3.1 pF (C_gg) and couples -1.23 pF to -1.29 pF
+the gate at 0 V the fingers hold 2.9 pF to 3.1 pF (C_gg) and couple -1.23 pF to -1.30 pF
 to the drain (C_gd) at 0 V of drain. With the gate at 1.2 V and the drain at 1 V, C_gg is
-3.7 pF to 3.8 pF and the push C_dg is -2.0 pF to -2.3 pF, where the channel's share counts
-too. The drain holds 2.7 pF at 0 V and 2.5 pF at 1 V with the gate off, about 1 pF of
-which is the extracted wiring. C_sh comes out at 2.13 pF at tt, 2.36 pF to 2.37 pF at the
-slow cap corner and 1.90 pF at the fast one.
+3.6 pF to 3.9 pF and the push C_dg is -2.0 pF to -2.2 pF, where the channel's share counts
+too. The drain holds 2.9 pF at 0 V and 2.6 pF at 1 V with the gate off, about 1 pF of
+which is the extracted wiring. C_sh comes out at 1.48 pF at tt, 1.65 pF at the slow cap
+corner and 1.31 pF at the fast one.
+
+The bench refuses tables whose integrated charges, with C_sh on the drain, give the two
+nodes a capacitance matrix of negative determinant or trace anywhere on the grid or at a
+cell's centre. There one mode of the two nodes grows on its own, at about the source's
+and the switch's conductance over the capacitance, and no step size integrates it (Model
+failures).
 
 The driver runs and the whole-amplifier runs share one deck. It includes the top level
 silepa with the sequencer replaced by its awake levels, each through 50 ohms (drv_on,
@@ -1024,43 +1036,62 @@ under that run's drain. Z_m follows from the change in the gate's mean and in J_
 the two runs. Only its part along that change is known, and it is the part that acts,
 because J_1 moves in nearly the same direction when the supply changes.
 
-=======  =================  =================  ================  ==============  ==============
-Corner   Z at f0 (ohm)      Z at 5 f0 (ohm)    Z_m (ohm)         Gate mean,      Gate mean,
-                                                                 drain at 0 V    Class-E drain
-=======  =================  =================  ================  ==============  ==============
-tt       10.18 - j0.36      8.94 + j1.23       1.50 - j0.37      0.684 V         0.671 V
-ss_hot   18.12 - j15.08     7.73 - j10.25      -3.94 - j6.13     0.733 V         0.769 V
-ss_cold  17.96 - j13.69     7.50 - j6.63       -3.65 - j5.79     0.729 V         0.764 V
-ff_hot   5.95 - j2.04       2.70 - j0.66       0.26 - j0.60      0.735 V         0.729 V
-ff_cold  4.82 - j2.06       1.71 + j0.04       0.11 - j0.54      0.734 V         0.728 V
-=======  =================  =================  ================  ==============  ==============
+The amplifier's drain is not the ideal one, so the bench does this twice. The model is
+solved at the corner's supply with the source from the first two runs, and the third run
+holds the model's own drain, again as its first 15 harmonics. The source kept is the one
+from the first and third runs, so the model gives back the third run's gate under its own
+drain. Nothing of this comes from the whole-amplifier runs.
 
-The source is soft at ss, where the last stage's output never reaches the rails and its
-devices spend most of the period in saturation. There the drain's swing lifts the gate's
-low level from 0.21 V with the drain held at 0 V to 0.39 V at 0.31 V of supply, through
-C_gd of about 1.2 pF. At ff the source is four times stiffer.
+The table gives the source kept, from the runs of Agreement below. The gate's means are
+those of the second set of 10 periods in each driver run.
+
+=======  ===============  ===============  ===============  =======  ========  ===========
+Corner   Z at f0 (ohm)    Z at 5 f0 (ohm)  Z_m (ohm)        Gate     Gate      Gate mean,
+                                                            mean,    mean,     model's
+                                                            drain    Class-E   drain
+                                                            at 0 V   drain
+=======  ===============  ===============  ===============  =======  ========  ===========
+tt       3.60 - j1.71     2.90 - j2.51     -0.004 + j0.003  0.613 V  0.602 V   0.613 V
+ss_hot   15.57 + j1.19    9.78 - j0.53     0.078 + j0.180   0.610 V  0.613 V   0.609 V
+ss_cold  16.84 + j0.13    6.56 - j4.52     -0.61 - j1.52    0.620 V  0.635 V   0.628 V
+ff_hot   2.33 - j1.95     2.54 - j1.64     -0.016 + j0.071  0.673 V  0.668 V   0.674 V
+ff_cold  1.39 - j1.83     2.04 - j1.65     -0.002 + j0.248  0.679 V  0.674 V   0.681 V
+=======  ===============  ===============  ===============  =======  ========  ===========
+
+The source is softest at ss, where the last stage's devices spend most of the period in
+saturation, and five to seven times stiffer at ff at f0. With the 720/360 um last stage the
+drain's swing moves the gate's low level little, and at ss_hot it even falls, from
+0.082 V with the drain at 0 V to 0.022 V under the model's drain.
+
+Z at 4 f0 is poorly determined. The gate currents of the first and third runs at 4 f0
+differ by 0.9 mA of about 6 mA at tt, and the kept source has -7.04 + j7.51 ohm there at
+tt, 0.00 - j0.11 ohm at ff_hot and -2.17 + j0.41 ohm at ff_cold. These are secants of a
+stage that is not linear, not impedances that could be measured on their own. They act
+only on the change in J_4 away from the third run, and the model's h4 at the output
+agrees with the transistors' within 0.5 dB at tt at both supplies. The time-domain part
+of the source is R_high, which is positive at every corner.
 
 Agreement
 ~~~~~~~~~
 
-From ``signoff sim signoff/silepa.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold
--j 2`` on the committed model (extracted core). The transistor figures are the
-whole-amplifier runs of the same bench, at the corner's own drain supply and at 0.2 V.
-The model's figures come from the block runs alone, and the gate source was identified at
-the corner's own supply and at 0 V of drain. 0.2 V is a supply the model was not fitted
-on.
+From ``signoff sim signoff/silepa.toml model --corner X`` at each corner in turn, two at a
+time, on the committed model and bench (extracted core, 720/360 um last stage). The
+transistor figures are the whole-amplifier runs of the same bench, at the corner's own
+drain supply and at 0.2 V. The model's figures come from the block runs alone, and the
+gate source was identified at 0 V of drain and under the model's own drain at the
+corner's supply. 0.2 V is a supply the model was not fitted on.
 
-=======  ============  ============  ==========  ============  ============  =============
+=======  ============  ============  ==========  ============  ============  ================
 Corner   Transistors   Model (dBm)   Error (dB)  Drain eff.,   Drain eff.,   Phase,
          (dBm)                                   transistors   model         transistors /
                                                                              model (deg)
-=======  ============  ============  ==========  ============  ============  =============
-tt       10.001        9.994         0.007       46.3 %        46.3 %        51.24 / 51.14
-ss_hot   8.912         8.897         0.015       34.0 %        34.1 %        -39.65 / -39.75
-ss_cold  9.278         9.243         0.034       39.8 %        39.5 %        -36.98 / -36.82
-ff_hot   10.299        10.290        0.009       50.1 %        49.9 %        105.54 / 104.97
-ff_cold  10.437        10.422        0.015       52.1 %        52.2 %        117.39 / 116.80
-=======  ============  ============  ==========  ============  ============  =============
+=======  ============  ============  ==========  ============  ============  ================
+tt       9.674         9.694         0.020       44.3 %        44.5 %        62.68 / 62.61
+ss_hot   8.497         8.523         0.027       35.5 %        35.6 %        -30.12 / -30.13
+ss_cold  8.814         8.828         0.014       37.0 %        37.1 %        -29.98 / -29.94
+ff_hot   10.167        10.180        0.013       49.3 %        49.4 %        116.51 / 116.48
+ff_cold  10.321        10.331        0.010       51.0 %        51.1 %        126.77 / 126.80
+=======  ============  ============  ==========  ============  ============  ================
 
 At 0.2 V of drain, against the same runs:
 
@@ -1069,26 +1100,47 @@ Corner   AM-PM,         AM-PM,         Error (deg)  h2,           h2,           
          transistors    model (deg)                 transistors   model (dBc)
          (deg)                                      (dBc)
 =======  =============  =============  ===========  ============  ============  ==========
-tt       -4.25          -3.87          0.38         -40.55        -40.55        0.003
-ss_hot   -2.38          -2.37          0.016        -29.34        -29.48        0.14
-ss_cold  -2.60          -2.54          0.063        -29.96        -30.10        0.14
-ff_hot   -4.38          -4.26          0.13         -32.46        -32.44        0.018
-ff_cold  -5.15          -4.95          0.19         -32.59        -32.61        0.026
+tt       -4.43          -4.48          0.050        -39.16        -39.10        0.058
+ss_hot   -3.13          -3.04          0.091        -29.87        -29.82        0.045
+ss_cold  -3.24          -2.86          0.38         -29.95        -29.89        0.053
+ff_hot   -4.55          -4.65          0.10         -31.69        -31.60        0.086
+ff_cold  -4.99          -5.04          0.049        -31.58        -31.50        0.073
 =======  =============  =============  ===========  ============  ============  ==========
 
 The rows model_am_pm and model_second_harmonic of signoff/silepa.toml hold these errors to
-1 degree and 1 dB at every corner. The output power at 0.2 V agrees within 0.026 dB. The
-bench took 90 s to 98 s of CPU a corner in this run, two corners at a time, and 67 s to
-81 s in an earlier run on a quieter machine, whose code differed only in the bench's
-printed text, against 27 s to 42 s for the release 3 bench. The two whole-amplifier runs at 1 ps take about two
-thirds of it and the two driver runs a quarter.
+1 degree and 1 dB at every corner, and model_agreement holds the output power's to
+0.5 dB. The output power at 0.2 V agrees within 0.035 dB. The bench took 90 s to 104 s
+of CPU a corner. The two whole-amplifier runs at 1 ps take about two thirds of it.
 
-The formulation was settled on ss_hot alone, on its whole-amplifier runs at 0.31 V and
-0.2 V, so ss_hot at 0.2 V is not a blind figure. The other four corners at 0.2 V, and every
-transistor point of the supply sweep below, were first run with the model as committed.
+With the source from the first two driver runs alone, as first committed for this
+netlist, the same transistor runs gave these errors:
 
-We reached this formulation in steps, each run by the model alone on the parameter files
-and the saved driver and whole-amplifier runs of the run above. The first two columns give
+=======  ==============  ==============  ==============
+Corner   Output power    AM-PM at 0.2 V  h2 at 0.2 V
+         (dB)            (deg)           (dB)
+=======  ==============  ==============  ==============
+tt       0.156           0.954           0.012
+ss_hot   0.031           0.105           0.008
+ss_cold  0.016           0.397           0.020
+ff_hot   0.049           0.287           0.020
+ff_cold  0.082           0.363           0.002
+=======  ==============  ==============  ==============
+
+At tt that source put the gate's mean 8 mV low and its peak 20 mV low, and given the
+transistors' own gate from a stiff source the model read 9.693 dBm and 62.74 degrees, so
+the error was the source's and not the switch's or the network's. Held under the
+model's drain, the third driver run's gate mean is within 0.3 mV of the whole-amplifier
+run's at every corner but ss_cold (0.47 mV).
+
+The third driver run was added on this netlist after the runs at tt, and tt and ss_hot
+were the first corners run with it. The other three corners were first run with it as
+committed, so their figures at 0.2 V are blind to that step.
+
+The rest of the formulation was settled on the earlier netlist, with a 480/240 um last
+stage, the gate's wiring outside the core between the bias network and Cc, and two driver
+runs. It was settled on ss_hot alone, on its whole-amplifier runs at 0.31 V and 0.2 V.
+We reached it in steps, each run by the model alone on the parameter files and the saved
+driver and whole-amplifier runs of that netlist's agreement run. The first two columns give
 the model a fixed gate waveform from a stiff source. The first keeps the gate of the
 corner's own supply at 0.2 V, as the release 3 model did, and the second gives it the
 gate of the 0.2 V run, the best any gate model can do. The next two are the source
@@ -1212,9 +1264,20 @@ then linear in the supply and that charge, so the output is V A + B, and the swe
 phase must match the angle of that sum, 1 degree or more from zero. The source's
 identification gives back a known linear source from two synthetic runs, and runs with
 the same gate current are refused. The bench's own parts are tested too: the ideal
-Class-E drain it holds (mean 1, peak 3.562, zero at turn-on), the figures it compares,
-and the top level it reads (tests/cases/model), which must hold one pa_core and one
-pa_load with the right number of nodes.
+Class-E drain it holds (mean 1, peak 3.562, zero at turn-on), the held drain's phasors
+from the window's start, the figures it compares, and the top level it reads
+(tests/cases/model), which must hold one pa_core and one pa_load with the right number
+of nodes.
+
+Three tests cover the period that ran off (Model failures). The capacitance deck runs in
+ngspice on a core whose switch is a 1 S transconductance behind 0.4 ohm of gate wiring,
+and must give back its four capacitances within 0.1 %. Driven at the gate port alone, as
+before, the push reads -2.62 pF against -1 pF. Tables that carry g_m R C_gg and g_m R
+C_gd over a triode region are refused by the bench, and the same tables without them
+pass. Constant tables of negative determinant on a 0.1 ohm source must stop the model
+with an error that says the period diverged, where before the solve stopped on a NaN.
+The linear gate and drain are also solved on a source of 0.4 ohm to 6 ohm, close to the
+one seen from the fingers at ff, and match their harmonic solution within 1 mV.
 
 Five slips are planted as patches in tests/cases/model_slips, each beginning with lines
 that call it a deliberate test bug. tests/test_model_slips.py applies each to a copy of
@@ -1301,6 +1364,33 @@ Capacitance deck 20 times slower than its points
    ss_hot, while any two of its drain voltages alone took about 1.5 s. Cause: ngspice
    keeps the plot of every ac run, and each new one gets slower with the plots kept.
    Fix: the loop drops all plots after each point, and the deck takes 2.7 s.
+
+Period that ran off with the gate's wiring inside the core
+   Once the extracted core held the gate's wiring (0.40 ohm at tt) between its gate port
+   and the switch's fingers, the model bench failed at every corner with a NaN in the
+   Newton solve (``signoff sim signoff/silepa.toml model --corner tt``, extracted core).
+   From the first guess the gate left the tables after 79 steps and reached 1e166 V
+   within the period. Cause: the capacitance deck drove its AC at the gate port, so the
+   fingers lagged it by the wiring's RC and the switch turned that lag into a drain
+   current in quadrature, g_m R C_gg. It read as push,
+   -5.4 pF against -2.1 pF at 1.2 V of gate and 0.8 V of drain at tt, and as drain
+   capacitance, and is no charge. Integrated, those tables gave dQ_d/dv_d down to -5.8 pF
+   and a capacitance matrix of negative determinant at 582 points of the grid, where one
+   mode of the two nodes grows at about the conductances over the capacitance. The
+   source's low resistance above 5 f0 (1.15 ohm at tt) made that growth fast but did not
+   cause it, because the same source on the corrected tables solves in 2 s. Fix: the deck
+   drives the gate port and gate_fingers together, the bench refuses tables with a
+   growing mode, and the model reports a diverging period as an error.
+
+Model 0.16 dB low at tt with the source from the ideal drain
+   On the same netlist, with the corrected tables and the source from the drain at 0 V
+   and the ideal Class-E drain, the model met its rows, but at tt it read 0.156 dB low in
+   output power and 0.95 degrees off in AM-PM, against a row of 1 degree. Cause: the
+   amplifier's drain at tt is far from the ideal one (0.41 V at f0 against 0.54 V, and
+   2.2 times the third harmonic), and a source fitted through two runs of a stage that is
+   not linear misses the gate at an operating point that far away. Its gate's mean was
+   8 mV low. Fix: a third driver run holds the model's own drain, and the source is taken from
+   it and the 0 V run (Parameters). The errors at tt fell to 0.020 dB and 0.050 degrees.
 
 Sequencer
 ---------
