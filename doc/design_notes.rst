@@ -1233,6 +1233,8 @@ an error of 0.26 dB, where the release 3 model, given the gate of that very run,
 identified under, and the model's gate swings 0.16 V to 1.23 V against the transistors'
 0.13 V to 1.19 V. The h2 error at 0.2 V is 1.15 dB there, over our own row's 1 dB. The
 planted fault runs the pa bench alone, so these rows are not judged under it.
+These model figures are from the earlier netlist, with the 480/240 um last stage, and have
+not been rerun on this one.
 
 Tests
 ~~~~~

@@ -615,8 +615,9 @@ def gate_source(corner, top, switch, charges, network, r_dc):
     """The gate's source from driver runs: the drain at 0 V, then held as the model's own drain.
 
     A first source from the ideal Class-E drain gives the model's drain at the corner's
-    supply, and that drain is held in a third run. The second source passes through the
-    model's own operating point, where the amplifier's drain is far from the ideal one.
+    supply, and that drain is held in a third run. The source kept passes through the
+    model's own operating point, which matters at tt, where the amplifier's drain is far
+    from the ideal one.
     """
     held_top = top.held(corner.folder)
     still = driver(corner, top, held_top, "driver_still", "0")
