@@ -1189,32 +1189,33 @@ h4_dbc         fourth harmonic (dBc)
 h5_dbc         fifth harmonic (dBc)
 =============  ==============================================================
 
-The sweep of the committed model took 8 min 9 s in all (``make sweeps``, extracted core),
-146 s to 181 s of CPU a corner. Over its 23 transistor points the output power agrees
-within 0.034 dB, the drain efficiency within 0.27 points, AM-PM within 0.51 degrees (tt,
-0.15 V), h2 within 0.18 dB and h3 within 0.42 dB. A selection of its rows at tt and at
-ss_hot:
+The sweep of the committed model and bench was run corner by corner, two at a time, as
+``signoff sim signoff/silepa.toml model --corner X`` with SILEPA_SWEEPS set (extracted
+core), and took 182 s to 218 s of CPU a corner. Over its 23 transistor points the output
+power agrees within 0.042 dB, the drain efficiency within 0.27 points, AM-PM within
+0.54 degrees (ss_cold, 0.15 V), h2 within 0.11 dB and h3 within 0.31 dB. A selection of
+its rows at tt and at ss_hot:
 
 =======  ========  ==========  ===========  ==========  ===========  ========  ==========
 Corner   VDRAIN    Model       Transistors  Model       Transistors  Model h2  Model
          (V)       (dBm)       (dBm)        phase (°)   phase (°)    (dBc)     eff. (%)
 =======  ========  ==========  ===========  ==========  ===========  ========  ==========
-tt       0.05      -5.54                    -30.43                   -40.0     65.6
-tt       0.15      3.19        3.19         -7.19       -7.70        -40.8     47.9
-tt       0.20      5.67        5.67         -3.87       -4.25        -40.6     47.1
-tt       0.33      9.99        10.00        0           0            -40.3     46.3
-tt       0.40      11.64                    0.88                     -40.2     46.0
-ss_hot   0.05      -6.31                    -18.83                   -28.7     41.9
-ss_hot   0.15      2.86        2.87         -4.53       -4.53        -29.4     37.3
-ss_hot   0.20      5.29        5.31         -2.37       -2.38        -29.5     36.5
-ss_hot   0.31      8.90        8.91         0           0            -29.8     34.1
-ss_hot   0.40      10.90                    0.89                     -30.1     31.9
+tt       0.05      -5.82                    -32.28                   -39.1     61.0
+tt       0.15      2.94        2.89         -7.99       -7.92        -39.3     45.9
+tt       0.20      5.41        5.37         -4.48       -4.43        -39.1     45.2
+tt       0.33      9.69        9.67         0           0            -38.7     44.5
+tt       0.40      11.32                    1.30                     -38.6     44.2
+ss_hot   0.05      -6.58                    -32.94                   -31.9     56.8
+ss_hot   0.15      2.28        2.25         -6.45       -6.61        -30.3     37.6
+ss_hot   0.20      4.78        4.76         -3.04       -3.13        -29.8     36.7
+ss_hot   0.31      8.52        8.50         0           0            -29.4     35.6
+ss_hot   0.40      10.61                    0.61                     -29.3     34.8
 =======  ========  ==========  ===========  ==========  ===========  ========  ==========
 
 The phase lags more and more towards low supply, because the gate's push into the drain
 stays much the same while the load's current shrinks with the supply. Below 0.1 V that
-push is a large part of the drain's swing, so at tt the model gives 65.6 % of drain
-efficiency and 30 degrees of lag at 0.05 V. Below 0.15 V no transistor run checks the
+push is a large part of the drain's swing, so at tt the model gives 61.0 % of drain
+efficiency and 32 degrees of lag at 0.05 V. Below 0.15 V no transistor run checks the
 model.
 
 Planted fault
