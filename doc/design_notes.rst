@@ -964,9 +964,8 @@ bench finds the nets on pa_core's gate and drain ports and the pa_load instance 
 The extracted core holds the gate's wiring (0.40 ohm at tt) between Cc's side, its gate
 port, and the switch's fingers (net gate_fingers). When the core has that net, the
 fingers are the model's gate node, so the switch's capacitances are taken there and the
-source seen from there includes the wiring. It writes the
-parameters to ``model_parameters.json`` in the run folder and the model reads them back
-from there. A missing or garbled file, a missing key or a value that is not finite stops
+source seen from there includes the wiring. The bench writes the parameters to
+``model_parameters.json`` in the run folder and the model reads them back from there. A missing or garbled file, a missing key or a value that is not finite stops
 the model with an error.
 
 ==========================  ================================================================
@@ -1059,9 +1058,9 @@ ff_cold  1.39 - j1.83     2.04 - j1.65     -0.002 + j0.248  0.679 V  0.674 V   0
 =======  ===============  ===============  ===============  =======  ========  ===========
 
 The source is softest at ss, where the last stage's devices spend most of the period in
-saturation, and five to seven times stiffer at ff at f0. With the 720/360 um last stage the
-drain's swing moves the gate's low level little, and at ss_hot it even falls, from
-0.082 V with the drain at 0 V to 0.022 V under the model's drain.
+saturation, and five to seven times stiffer at ff at f0. With the 480/240 um last stage
+the drain's swing lifted the gate's low level at ss. With the 720/360 um stage it lowers
+it, at ss_hot from 0.082 V with the drain at 0 V to 0.022 V under the model's drain.
 
 Z at 4 f0 is poorly determined. The gate currents of the first and third runs at 4 f0
 differ by 0.9 mA of about 6 mA at tt, and the kept source has -7.04 + j7.51 ohm there at
