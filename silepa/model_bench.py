@@ -22,6 +22,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 WIRES = "build/layout/pa_core_wires.spice"
 TOP = "spice/silepa.spice"
+FINGERS = "gate_fingers"
 
 # load network sweep, f0/4 to 10 f0 in steps of f0/4, so every harmonic is a point
 AC_POINTS = 40
@@ -223,11 +224,16 @@ class TopLevel:
         # side (net gate_fingers). The switch's own gate is then the model's gate node, so
         # the source's impedance includes that wiring.
         instance = next(instance for instance in top.instances if instance.subckt == "pa_core")
-        body = subckt_text(cells, "pa_core", corner.netlist)
-        if "gate_fingers" in body.split():
-            self.switch_gate = f"v(xdut.{instance.name.lower()}.gate_fingers)"
+        self.core_ports = ports_of(cells, "pa_core", corner.netlist)
+        self.core_body = subckt_text(cells, "pa_core", corner.netlist)
+        if self.fingers:
+            self.switch_gate = f"v(xdut.{instance.name.lower()}.{FINGERS})"
         else:
             self.switch_gate = self.probe("gate")
+
+    @property
+    def fingers(self):
+        return FINGERS in self.core_body.split()
 
     @staticmethod
     def _nets(top, cell, ports):
@@ -330,13 +336,29 @@ def load_network(corner):
 
 # Switch current and capacitances
 
-def core_deck(corner):
+def fingers_core(top):
+    """pa_core with the switch's fingers as a seventh port, if the core has that net.
+
+    The AC drives the gate port and the fingers together, so no current flows in the gate's
+    wiring. Driven through that wiring, the fingers lag the port by the wiring's RC, and the
+    switch turns that lag into a quadrature drain current (g_m R C_gg, 3.3 pF at tt) that
+    would read as push but is no charge. The model cannot integrate such tables.
+    """
+    if not top.fingers:
+        return "", "pa_core", ""
+    lines = [f".subckt pa_core_fingers {' '.join(top.core_ports)} {FINGERS}", top.core_body,
+             ".ends pa_core_fingers"]
+    return "\n".join(lines) + "\n", "pa_core_fingers", " {gate}"
+
+
+def core_deck(corner, top):
     drains = " ".join(f"{value:g}" for value in CHARGE_DRAIN)
     gates = " ".join(f"{value:g}" for value in CHARGE_GATE)
     omega = f"(2*pi*{CHARGE_FREQUENCY:g})"
+    definition, core, fingers = fingers_core(top)
     return f"""* silepa model bench: switch current and capacitances of pa_core
 {corner.includes()}
-
+{definition}
 * switch through the core's drain and source wiring, the last stage held off
 Vd d_src 0 0
 Rd d_src sw_drain {{r_core_drain}}
@@ -354,14 +376,14 @@ Vda da 0 dc 0
 Voa oa 0 0
 Vxa xa 0 0
 Vya ya 0 0
-Xa xa ga da oa ya sa pa_core
+Xa xa ga da oa ya sa{fingers.format(gate="ga")} {core}
 Rsa sa 0 {{r_core_source}}
 Vgb gb 0 dc 0
 Vdb db 0 dc 0 ac 1
 Vob ob 0 0
 Vxb xb 0 0
 Vyb yb 0 0
-Xb xb gb db ob yb sb pa_core
+Xb xb gb db ob yb sb{fingers.format(gate="gb")} {core}
 Rsb sb 0 {{r_core_source}}
 
 * Every ac run keeps its plot, and ngspice slows with each one kept, so the loop drops them.
@@ -394,8 +416,8 @@ def grid(start, stop, step):
     return np.round(np.linspace(start, stop, int(round((stop - start) / step)) + 1), 6)
 
 
-def core_tables(corner):
-    output = run_ngspice(corner.folder, "core", core_deck(corner))
+def core_tables(corner, top):
+    output = run_ngspice(corner.folder, "core", core_deck(corner, top))
     drain = grid(DRAIN_FROM, DRAIN_TO, DRAIN_STEP)
     gate = grid(GATE_FROM, GATE_TO, GATE_STEP)
 
@@ -414,6 +436,16 @@ def core_tables(corner):
     if np.any(charges.c_gg <= 0) or np.any(charges.c_dd[0] <= 0):
         raise BenchError("the switch's gate or drain capacitance is not positive")
     return switch, charges
+
+
+def check_charges(charges, c_shunt_f):
+    """Fails if the tables, with the drain's shunt, are not the slopes of two charges the model can integrate."""
+    growing = charges.growing(c_shunt_f)
+    if growing.size:
+        gate, drain, determinant = growing[np.argmin(growing[:, 2])]
+        raise BenchError(f"the switch's capacitances give both nodes a growing mode at {len(growing)} "
+                         f"points, the worst at gate {gate:.3f} V and drain {drain:.3f} V "
+                         f"(determinant {determinant:.3g} F^2)")
 
 
 # Steady-state runs
@@ -499,7 +531,7 @@ def settled(name, t, v_gate, v_out=None):
 def amplifier(corner, top, name="amplifier"):
     """Output power, drain efficiency, phase and harmonics of the whole amplifier, after settling."""
     gate = top.switch_gate
-    saves = ["v(rf_out)", gate, "v(vdrain_src)", "i(vvdrain)"]
+    saves = ["v(rf_out)", gate, top.probe("drain"), "v(vdrain_src)", "i(vvdrain)"]
     deck = steady_deck(corner, top.path, "whole amplifier awake, at steady state", "", saves,
                        f"{name}.raw", AMP_MAX_STEP)
     run_ngspice(corner.folder, name, deck)
@@ -560,21 +592,33 @@ def class_e_drain(points=4096):
     return drain / drain.mean(), model.harmonics_of(gate, 1)[1][0]
 
 
-def held_class_e(vdrain, gate_fundamental):
-    """ngspice expression of the ideal Class-E drain at vdrain, its gate in phase with gate_fundamental."""
-    drain, ideal_gate = class_e_drain()
-    mean, phasors = model.harmonics_of(drain, HELD_HARMONICS)
-    turn = np.angle(gate_fundamental) - np.angle(ideal_gate)
+def held(mean, phasors):
+    """ngspice expression of a drain with this mean and these phasors from the window's start."""
     start, _ = window()
-    terms = [f"{vdrain * mean:.8g}"]
+    terms = [f"{mean:.8g}"]
     for k, phasor in enumerate(phasors, start=1):
-        terms.append(f"{vdrain * abs(phasor):.8g}*cos({2 * np.pi * k * F0:.10g}*(time-{start:.10g})"
-                     f"+{np.angle(phasor) + k * turn:.8g})")
+        terms.append(f"{abs(phasor):.8g}*cos({2 * np.pi * k * F0:.10g}*(time-{start:.10g})"
+                     f"+{np.angle(phasor):.8g})")
     return " + ".join(terms)
 
 
-def gate_source(corner, top, charges):
-    """The gate's source from two driver runs, the drain at 0 V and then in ideal Class-E."""
+def held_class_e(vdrain, gate_fundamental):
+    """The ideal Class-E drain at vdrain, its gate in phase with gate_fundamental."""
+    drain, ideal_gate = class_e_drain()
+    mean, phasors = model.harmonics_of(drain, HELD_HARMONICS)
+    turn = np.angle(gate_fundamental) - np.angle(ideal_gate)
+    orders = np.arange(1, HELD_HARMONICS + 1)
+    return held(vdrain * mean, vdrain * phasors * np.exp(1j * orders * turn))
+
+
+def gate_source(corner, top, switch, charges, network, r_dc):
+    """The gate's source from driver runs: the drain at 0 V, then held as the model's own drain.
+
+    A first source from the ideal Class-E drain gives the model's drain at the corner's
+    supply, and that drain is held in a third run. The source kept passes through the
+    model's own operating point, which matters at tt, where the amplifier's drain is far
+    from the ideal one.
+    """
     held_top = top.held(corner.folder)
     still = driver(corner, top, held_top, "driver_still", "0")
     print(still["report"])
@@ -582,8 +626,15 @@ def gate_source(corner, top, charges):
     swinging = driver(corner, top, held_top, "driver_class_e", held_class_e(corner.vdrain, fundamental))
     print(swinging["report"])
     time = np.arange(GATE_POINTS) * PERIOD / GATE_POINTS
-    return model.source_from_runs(F0, time, [still["gate_v"], swinging["gate_v"]],
-                                  [still["drain_v"], swinging["drain_v"]], charges)
+    first = model.source_from_runs(F0, time, [still["gate_v"], swinging["gate_v"]],
+                                   [still["drain_v"], swinging["drain_v"]], charges)
+
+    parameters = model.Parameters(F0, corner.vdrain, switch, charges, first, network, r_dc)
+    drain = model.steady_state(parameters).drain_v[:-1]
+    own = driver(corner, top, held_top, "driver_model", held(*model.harmonics_of(drain, HELD_HARMONICS)))
+    print(own["report"])
+    return model.source_from_runs(F0, time, [still["gate_v"], own["gate_v"]],
+                                  [still["drain_v"], own["drain_v"]], charges)
 
 
 # Model against transistors
@@ -680,8 +731,9 @@ def main(argv=None):
         top = TopLevel(corner)
 
         network, r_dc = load_network(corner)
-        switch, charges = core_tables(corner)
-        source = gate_source(corner, top, charges)
+        switch, charges = core_tables(corner, top)
+        check_charges(charges, model.load_from_network(network, r_dc).c_shunt_f)
+        source = gate_source(corner, top, switch, charges, network, r_dc)
         transistor = amplifier(corner, top)
         print(transistor["report"])
         low = amplifier(corner.at(LOW_SUPPLY), top, f"amplifier_{int(round(LOW_SUPPLY * 1000))}mv")
