@@ -98,7 +98,7 @@ SWEEP_RUN ?= build/signoff/sweeps
 sweeps: all
 	SILEPA_SWEEPS=$(CURDIR)/build/sweeps signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) -j 2 --out $(SWEEP_RUN)
 
-# steady state at VSWR 2:1 over eight phases at tt, ss_hot and ff_cold, then lower VSWR at each
+# steady state at VSWR 2:1 over eight phases at tt, ss_hot and ff_cold, then other VSWRs at each
 # corner's worst phase, as CSV in build/loadpull
 loadpull: all
 	$(PYTHON) scripts/loadpull.py -j 2
