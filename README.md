@@ -131,23 +131,29 @@ Run the main job, the pa bench at the typical corner, which prints its figures:
     make pa
 
 Run the tests, pytest and then the whole sign-off, first of the drawn core
-(`signoff/pa_core.toml`) and then of the amplifier (`signoff/silepa.toml`); this is what
-`.ci/run` calls, after `make flow` has routed the sequencer:
+(`signoff/pa_core.toml`), then of the margin view (`signoff/margin.toml`) and last of the
+amplifier (`signoff/silepa.toml`); this is what `.ci/run` calls, after `make flow` has
+routed the sequencer:
 
     make test
 
 Design runs that CI does not make: `make sweeps` runs the model over the drain supply
-at every corner with transistor points beside it, `make datasheet` writes the datasheet's tables and
-curves from a finished `make test` and `make sweeps`, `make crossings` runs the benches
+at every corner with transistor points beside it, `make loadpull` runs the amplifier into
+loads at VSWR 2:1 and eight phases at tt, ss_hot and ff_cold, and at higher VSWR at each
+corner's worst phase, `make datasheet` writes the datasheet's tables and
+curves from a finished `make test`, `make sweeps` and `make loadpull`, `make crossings` runs the benches
 at the crossings of the ranges (`signoff/crossings.toml`), `make switch-loss` gives the
 drain voltage at turn-on and the switch's loss split per corner, `make pin-load` the
 load that each sequencer output drives in pa_pwrdn, `make mim` the MIM area, and `make
 layout-png` the layout picture.
 
-Only a run whose last line reads `SIGNOFF PASS` is signed off. Both configurations end
-in `SIGNOFF PASS`. `signoff/pending` keeps two targets of our own that are not met, a
-0.1 V margin on the peak device voltage at two crossings and exact zero-voltage turn-on,
-each with its best figure.
+Only a run whose last line reads `SIGNOFF PASS` is signed off. All three configurations,
+`signoff/pa_core.toml`, `signoff/margin.toml` and `signoff/silepa.toml`, end in `SIGNOFF
+PASS`. `signoff/pending` keeps the targets of our own that are not met, each with its
+best figure: a 0.1 V margin on the peak device voltage at one crossing, exact
+zero-voltage turn-on, the 0.05 ohm budget for the switch's drain and source wiring at
+ss, 85 C, the peak device voltage at VSWR 2:1, and the stretch row on drain efficiency at
+tt.
 
 ## Ports
 
@@ -188,7 +194,8 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 The wall times are those of single-threaded ngspice runs in the working-tree sign-off
 run above, with six runs sharing eight cores. Its spec check took 13 minutes 44 seconds
 and its planted faults 1 minute 32 seconds. {CI_TIME} One pa run at tt on this release
-took {PA_CPU} of CPU. In the comparison of the merged and the per-finger extracted core
+took 1 minute 47 seconds (user and system time of `signoff sim signoff/silepa.toml pa --corner
+tt --samples 0`, with other runs sharing the machine) of CPU. In the comparison of the merged and the per-finger extracted core
 (design notes, Extraction and the reduced netlist), a pa run took 63 s of CPU at tt with
 the merged core and 9 minutes 5 seconds with Magic's fingers kept apart.
 
