@@ -180,8 +180,9 @@ about it and what covers it now.
        the kit's mismatch right. The design notes' account of the per-finger difference and
        the device table's gate charge were corrected.
      - The merged view against Magic's per-finger view at tt and ss_hot in the design notes
-       (Extraction and the reduced netlist): output power within 0.003 dB, PAE within
-       0.01 point, total power within 0.01 mW, gate and drain charge within 0.01 %.
+       (Extraction and the reduced netlist, run on this release's core before the driver
+       was widened): output power within 0.003 dB, PAE within 0.01 point, total power
+       within 0.01 mW, gate and drain charge within 0.01 %.
    * - 19
      - With the core's full overlap (pre_layout=1) the driver collapsed at ss_hot: the last
        stage's output never fell below 0.58 V, the switch never turned off, and the output
@@ -209,7 +210,8 @@ about it and what covers it now.
      - The wiring follows the corner's metal parameter (the kit's high-end values at the
        slow corners, low-end at the fast ones) with the Process Specification's
        temperature coefficients. The gate's resistance sits inside the core between Cc and
-       the fingers. Electromigration is checked from a pa run's currents at ff_cold. The
+       the fingers. Electromigration is checked from a pa run's currents at ff_cold, which
+       split the last stage's NMOS into two rows of 5 um fingers and added gate straps. The
        drain and source budget of 0.05 ohm is not held at ss_hot (0.075 ohm) after two
        attempts, and stays open.
      - The pa bench at every corner on the per-corner wiring; the layout script's report;
