@@ -26,7 +26,7 @@ about it and what covers it now.
      - Load network designed at 6.4 ohm with an L-match to 4.8 ohm, L0 at a loaded Q of
        0.7, Cc at about 7 Cg with a 0.55 divider, a 2.5 mm switch chosen from the device
        bench, and the feed's supply end bypassed with no series resistance.
-     - pa bench ``pout_dbm`` at every corner (9.20 dBm at ss_hot with the extracted core);
+     - pa bench ``pout_dbm`` at every corner (8.55 dBm at ss_hot with the extracted core);
        device figures in the design notes.
    * - 2
      - A driver that idled high kicked the gate through Cc at every start and stop, to
@@ -62,7 +62,7 @@ about it and what covers it now.
      - Switch and header widths chosen together from the device bench. The sleep bench
        starts asleep with rst_n low at the operating point and runs the sequencer as kit
        cells at transistor level.
-     - sleep bench ``i_pd_ua`` at ff_hot (5.71 uA with the extracted core and the routed
+     - sleep bench ``i_pd_ua`` at ff_hot (5.70 uA with the extracted core and the routed
        sequencer), with the split by supply in the design notes.
    * - 6
      - The gate capacitance, Cc, bias time constants and driver power disagreed, giving
@@ -98,8 +98,9 @@ about it and what covers it now.
        7.9 dBm.
      - moderate
      - The layout script computes the drain, source and gate resistance from the metal and
-       vias it draws (0.019, 0.019 and 0.60 ohm), and the top level puts them in series
-       with pa_core's ports.
+       vias it draws, per corner since finding 21 (0.016, 0.016 and 0.30 ohm at tt). The
+       top level puts the drain and source in series with pa_core's ports, and the gate's
+       sits inside the core.
      - Every bench on the extracted core; the calculation in the design notes
        (Interconnect resistance).
    * - 10
@@ -160,8 +161,8 @@ about it and what covers it now.
      - serious
      - The flow runs in the build (``make flow``, which CI calls before the tests) and
        writes the routed netlist; the flow bench re-times that result.
-     - the sleep bench's ``i_pd_ua`` on the routed netlist (5.71 uA) and the flow rows
-       (setup slack 1.481 ns, hold slack 0.124 ns, no routing violation).
+     - the sleep bench's ``i_pd_ua`` on the routed netlist (5.70 uA) and the flow rows
+       (setup slack 0.851 ns, hold slack 0.124 ns, no routing violation).
    * - 17
      - A per-finger extracted core takes 8.5 minutes of CPU for one pa run and moves the
        figures through the model's treatment of ng alone.
