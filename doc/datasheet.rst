@@ -80,28 +80,32 @@ ff_cold     ff       1.32 V   0.35 V    -40 C     fast (bcs)
 
 .. begin characteristics, written by scripts/datasheet.py
 
-============================================  ==================================  =====  =====  =====  ====  ===============
-Parameter                                     Conditions                          Min    Typ    Max    Unit  Bench, corners
-============================================  ==================================  =====  =====  =====  ====  ===============
-Output power                                  2.44 GHz into 50 ohms               9.20   10.35  10.71  dBm   pa, all five
-Drain efficiency                                                                  39.0   46.9   52.2   %     pa, all five
-Power-added efficiency                        drain, VDD and RF input power       22.4   24.9   24.9   %     pa, all five
-Total supply power                            tt only                                    43.4          mW    pa, tt
-Second harmonic                               relative to the carrier             -38.7  -38.7  -28.7  dBc   pa, all five
-Peak sg13_lv device voltage                   wake-up, steady state, sleep entry  1.182  1.275  1.389  V     pa, all five
-Peak sg13_lv device voltage                   short requests, clock stopping      1.182  1.280  1.390  V     modes, all five
-Peak sg13_lv device voltage                   rf_in still, then paused            1.163  1.273  1.392  V     drive, all five
-Wake-up time                                  en to output within 1 dB            18.5   19.3   20.8   ns    pa, all five
-Gate bias start-up                            en to gate mean within 10 mV        44.2   45.3   48.7   ns    pa, all five
-Power-down current                            ff, 1.32 V, 0.35 V, 85 C                          5.71   uA    sleep, ff_hot
-Current after sleep entry                     100 ns after the last sleep entry   0.00   0.08   4.65   uA    modes, all five
-Model output power error                      model against transistors           0.013  0.015  0.033  dB    model, all five
-Sequencer bench, failed checks                                                           0                   rtl
-Unknown outputs after reset                                                              0                   rtl
-Worst setup slack, slow and fast, 5 % derate                                             1.481         ns    flow
-Worst hold slack, slow and fast, 5 % derate                                              0.124         ns    flow
-Routing violations                                                                       0                   flow
-============================================  ==================================  =====  =====  =====  ====  ===============
+============================================  ====================================  =====  =====  =====  ====  =================
+Parameter                                     Conditions                            Min    Typ    Max    Unit  Bench, corners
+============================================  ====================================  =====  =====  =====  ====  =================
+Output power                                  2.44 GHz into 50 ohms                 8.55   9.69   10.34  dBm   pa, all five
+Drain efficiency                                                                    35.4   44.2   51.0   %     pa, all five
+Power-added efficiency                        drain, VDD and RF input power         16.5   17.9   17.9   %     pa, all five
+Total supply power                            tt only                                      51.7          mW    pa, tt
+Second harmonic                               relative to the carrier               -38.8  -38.8  -29.1  dBc   pa, all five
+Peak sg13_lv device voltage                   wake-up, steady state, sleep entry    1.198  1.275  1.392  V     pa, all five
+Peak sg13_lv device voltage                   short requests, clock stopping        1.193  1.274  1.398  V     modes, all five
+Peak sg13_lv device voltage                   rf_in still, then paused              1.204  1.282  1.390  V     drive, all five
+Peak sg13_lv device voltage                   supply ramp, reset, one burst         1.202  1.281  1.398  V     powerup, all five
+Wake-up time                                  en to output within 1 dB              18.8   19.8   22.0   ns    pa, all five
+Gate bias start-up                            en to gate mean within 10 mV          45.0   45.5   51.8   ns    pa, all five
+Power-down current                            ff, 1.32 V, 0.35 V, 85 C                            5.70   uA    sleep, ff_hot
+Current after sleep entry                     100 ns after the last sleep entry     0.00   0.08   4.70   uA    modes, all five
+Current in reset at power-up                  after the supply ramps, rst_n low     0.01   0.10   5.74   uA    powerup, all five
+Model output power error                      model against transistors             0.009  0.025  0.025  dB    model, all five
+Model AM-PM error                             0.2 V drain against the corner's own  0.04   0.06   0.40   deg   model, all five
+Model second harmonic error                   0.2 V drain                           0.053  0.061  0.084  dB    model, all five
+Sequencer bench, failed checks                                                             0                   rtl
+Unknown outputs after reset                                                                0                   rtl
+Worst setup slack, slow and fast, 5 % derate                                               0.851         ns    flow
+Worst hold slack, slow and fast, 5 % derate                                                0.124         ns    flow
+Routing violations                                                                         0                   flow
+============================================  ====================================  =====  =====  =====  ====  =================
 
 .. end characteristics
 
@@ -133,11 +137,11 @@ from the release 3 sign-off run.
 =======  =================  ===========  ==========  ===========================  =====================
 Corner   Transistors (dBm)  Model (dBm)  Error (dB)  Drain eff., transistors (%)  Drain eff., model (%)
 =======  =================  ===========  ==========  ===========================  =====================
-tt       10.00              9.99         0.007       46.3                         46.3
-ss_hot   8.91               8.90         0.015       34.0                         34.1
-ss_cold  9.28               9.24         0.034       39.8                         39.5
-ff_hot   10.30              10.29        0.009       50.1                         49.9
-ff_cold  10.44              10.42        0.015       52.1                         52.2
+tt       9.69               9.72         0.025       44.2                         44.4
+ss_hot   8.58               8.61         0.025       35.5                         35.6
+ss_cold  8.96               8.97         0.013       37.3                         37.3
+ff_hot   10.19              10.20        0.013       49.2                         49.3
+ff_cold  10.34              10.35        0.009       51.0                         51.0
 =======  =================  ===========  ==========  ===========================  =====================
 
 .. end model agreement
@@ -152,11 +156,11 @@ against theirs:
 =======  =======================  =================  ========================  ==================  ===========  =====================  ===============  ==========
 Corner   Pout, transistors (dBm)  Pout, model (dBm)  AM-PM, transistors (deg)  AM-PM, model (deg)  Error (deg)  h2, transistors (dBc)  h2, model (dBc)  Error (dB)
 =======  =======================  =================  ========================  ==================  ===========  =====================  ===============  ==========
-tt       5.67                     5.67               -4.25                     -3.87               0.38         -40.6                  -40.6            0.00
-ss_hot   5.31                     5.29               -2.38                     -2.37               0.02         -29.3                  -29.5            0.14
-ss_cold  5.56                     5.53               -2.60                     -2.54               0.06         -30.0                  -30.1            0.14
-ff_hot   5.47                     5.47               -4.38                     -4.26               0.13         -32.5                  -32.4            0.02
-ff_cold  5.58                     5.57               -5.15                     -4.95               0.19         -32.6                  -32.6            0.03
+tt       5.38                     5.42               -4.47                     -4.52               0.06         -39.2                  -39.2            0.06
+ss_hot   4.83                     4.87               -3.19                     -3.01               0.19         -30.0                  -29.9            0.06
+ss_cold  5.13                     5.15               -3.40                     -3.00               0.40         -30.0                  -29.9            0.05
+ff_hot   5.36                     5.38               -4.59                     -4.70               0.11         -31.7                  -31.6            0.08
+ff_cold  5.52                     5.54               -5.06                     -5.10               0.04         -31.6                  -31.5            0.07
 =======  =======================  =================  ========================  ==================  ===========  =====================  ===============  ==========
 
 .. end model at 0.2 V
@@ -174,15 +178,15 @@ relative to the fundamental.
 ======  ==========  ================  ========  ==============  ===========  =================  ========  ========  ========  ========
 VDRAIN  Pout model  Pout transistors  DE model  DE transistors  Phase model  Phase transistors  h2 model  h3 model  h4 model  h5 model
 ======  ==========  ================  ========  ==============  ===========  =================  ========  ========  ========  ========
-0.05    -5.54                         65.6                      -30.4                           -40.0     -43.1     -43.1     -49.7
-0.10    -0.25                         50.3                      -13.6                           -41.0     -37.9     -46.1     -57.5
-0.15    3.19        3.19              47.9      47.9            -7.2         -7.7               -40.8     -36.1     -47.6     -65.0
-0.20    5.67        5.67              47.1      47.1            -3.9         -4.3               -40.6     -35.2     -48.5     -73.8
-0.25    7.60        7.60              46.7      46.7            -1.9         -2.1               -40.4     -34.7     -49.1     -74.2
-0.31    9.46                          46.4                      -0.4                            -40.3     -34.3     -49.8     -68.9
-0.33    9.99        10.00             46.3      46.3            0.0          0.0                -40.3     -34.2     -50.0     -67.8
-0.35    10.50       10.51             46.2      46.2            0.3          0.4                -40.2     -34.1     -50.1     -66.9
-0.40    11.64                         46.0                      0.9                             -40.2     -33.9     -50.6     -65.3
+0.05    -5.85                         61.1                      -32.8                           -39.5     -28.3     -41.2     -53.9
+0.10    -0.51                         47.6                      -14.8                           -39.7     -29.3     -46.1     -53.3
+0.15    2.94        2.90              45.7      45.4            -8.1         -8.0               -39.4     -29.5     -48.9     -52.9
+0.20    5.42        5.38              45.1      44.8            -4.5         -4.5               -39.2     -29.4     -50.6     -52.6
+0.25    7.34        7.31              44.7      44.5            -2.3         -2.2               -39.0     -29.3     -51.9     -52.4
+0.31    9.18                          44.5                      -0.5                            -38.9     -29.1     -53.0     -52.1
+0.33    9.72        9.69              44.4      44.2            0.0          0.0                -38.8     -29.0     -53.3     -52.0
+0.35    10.22       10.19             44.3      44.1            0.4          0.4                -38.8     -29.0     -53.7     -51.9
+0.40    11.34                         44.1                      1.3                             -38.7     -28.8     -54.4     -51.8
 ======  ==========  ================  ========  ==============  ===========  =================  ========  ========  ========  ========
 
 .. end supply sweep
@@ -208,9 +212,20 @@ The last two columns give the attenuation that a filter between rf_out and the a
 needs at the worst corner. ETSI EN 300 328 limits transmitter spurious emissions between
 1 GHz and 12.75 GHz to -30 dBm. FCC part 15 (47 CFR 15.205 and 15.209) allows 500 uV/m at
 3 m in its restricted bands, -41.2 dBm EIRP, and h4 at 9.76 GHz falls outside them. Both
-columns take a 0 dBi antenna.
+columns take a 0 dBi antenna. The pa bench's 4 ps step reads h2 at ss, 85 C about 0.7 dB
+higher than a 1 ps step does (design notes, Model), so these levels err on the high side.
 
 .. begin harmonics, written by scripts/datasheet.py
+
+========  =====  ========  ============  =============  ============  =============  ===========  =======================  =========================
+Harmonic  GHz    tt (dBm)  ss_hot (dBm)  ss_cold (dBm)  ff_hot (dBm)  ff_cold (dBm)  Worst (dBm)  Filter for -30 dBm (dB)  Filter for -41.2 dBm (dB)
+========  =====  ========  ============  =============  ============  =============  ===========  =======================  =========================
+h2        4.88   -29.1     -20.7         -20.2          -21.4         -21.1          -20.2        9.8                      21.0
+h3        7.32   -19.5     -24.5         -23.3          -18.2         -17.4          -17.4        12.6                     23.8
+h4        9.76   -44.2     -44.7         -43.6          -39.7         -40.2          -39.7        0.0                      not restricted
+h5        12.20  -42.2     -53.8         -51.4          -43.1         -41.3          -41.3        0.0                      0.0
+========  =====  ========  ============  =============  ============  =============  ===========  =======================  =========================
+
 .. end harmonics
 
 Load mismatch
@@ -221,8 +236,40 @@ amplifier awake at steady state (controls at their awake levels, 60 ns, figures 
 last 20 carrier periods and device peaks over the last 20 ns) into a resistor behind one
 series reactance at VSWR 2:1 and eight phases of the reflection coefficient, at tt,
 ss_hot and ff_cold. Output power is the fundamental delivered to the load's resistance.
+A point whose output did not settle within 0.02 dB over the window, or which ngspice
+could not finish, is listed as such (design notes, Load mismatch).
 
 .. begin load-pull, written by scripts/datasheet.py
+
+=======  ===========  =======  =======  =================  ==============  =======================
+Corner   Phase (deg)  R (ohm)  X (ohm)  Pout into R (dBm)  Drain eff. (%)  Peak device voltage (V)
+=======  ===========  =======  =======  =================  ==============  =======================
+tt       0            100.0    0.0      8.86               34.9            1.248
+tt       45           69.5     36.9     not settled
+tt       90           40.0     30.0     8.72               49.5            1.265
+tt       135          28.1     14.9     9.27               50.4            1.284
+tt       180          25.0     0.0      9.85               44.1            1.365
+tt       225          28.1     -14.9    9.99               37.5            1.349
+tt       270          40.0     -30.0    9.67               33.3            1.267
+tt       315          69.5     -36.9    9.21               32.2            1.255
+ss_hot   0            100.0    0.0      7.94               26.4            1.129
+ss_hot   45           69.5     36.9     8.26               33.0            1.129
+ss_hot   90           40.0     30.0     no convergence
+ss_hot   135          28.1     14.9     8.36               45.0            1.129
+ss_hot   180          25.0     0.0      8.10               36.8            1.130
+ss_hot   225          28.1     -14.9    7.80               28.6            1.130
+ss_hot   270          40.0     -30.0    7.66               24.3            1.129
+ss_hot   315          69.5     -36.9    7.71               23.7            1.129
+ff_cold  0            100.0    0.0      9.15               42.5            1.363
+ff_cold  45           69.5     36.9     8.75               48.2            1.365
+ff_cold  90           40.0     30.0     9.03               53.0            1.374
+ff_cold  135          28.1     14.9     9.96               52.5            1.480
+ff_cold  180          25.0     0.0      10.84              49.0            1.565
+ff_cold  225          28.1     -14.9    11.20              44.8            1.464
+ff_cold  270          40.0     -30.0    10.69              41.1            1.376
+ff_cold  315          69.5     -36.9    9.88               40.0            1.367
+=======  ===========  =======  =======  =================  ==============  =======================
+
 .. end load-pull
 
 At each corner's worst phase the same bench then runs at VSWR 1.5, 2.5, 3 and 4. The
@@ -230,6 +277,15 @@ table gives the VSWR up to which the peak device voltage stays within 1.5 V, by 
 interpolation, taking the worst phase at 2:1 as the worst at every VSWR.
 
 .. begin load-pull limit, written by scripts/datasheet.py
+
+=======  =================  ==============================================================  ======================
+Corner   Worst phase (deg)  Peak device voltage (V) at VSWR                                 1.5 V holds up to VSWR
+=======  =================  ==============================================================  ======================
+tt       180                1.281 at 1.5, 1.365 at 2, 1.436 at 2.5, 1.484 at 3, 1.546 at 4  3.26
+ss_hot   180                1.130 at 1.5, 1.130 at 2, 1.138 at 2.5, 1.164 at 3, 1.202 at 4  4 or more
+ff_cold  180                1.432 at 1.5, 1.565 at 2, 1.640 at 2.5, 1.692 at 3, 1.759 at 4  1.76
+=======  =================  ==============================================================  ======================
+
 .. end load-pull limit
 
 Power-up

@@ -56,9 +56,9 @@ are tt (1.2 V, 0.33 V, 27 C), ss at 1.08 V and 0.31 V, ff at 1.32 V and 0.35 V, 
 | Power-down current (uA) | at most 10 at ff, 85 C | | | | 5.70 | |
 | Current 100 ns after sleep entry (uA) | at most 10 | 0.08 | 0.09 | 0.0005 | 4.70 | 0.03 |
 | Current with rst_n low after power-up (uA) | at most 10 | 0.10 | 0.13 | 0.007 | 5.74 | 0.07 |
-| Model output power error (dB) | at most 0.5 | {M_TT} | {M_SH} | {M_SC} | {M_FH} | {M_FC} |
-| Model AM-PM error at 0.2 V (degrees) | at most 1 | {A_TT} | {A_SH} | {A_SC} | {A_FH} | {A_FC} |
-| Model h2 error at 0.2 V (dB) | at most 1 | {H_TT} | {H_SH} | {H_SC} | {H_FH} | {H_FC} |
+| Model output power error (dB) | at most 0.5 | 0.025 | 0.025 | 0.013 | 0.013 | 0.009 |
+| Model AM-PM error at 0.2 V (degrees) | at most 1 | 0.06 | 0.19 | 0.40 | 0.11 | 0.04 |
+| Model h2 error at 0.2 V (dB) | at most 1 | 0.06 | 0.06 | 0.05 | 0.08 | 0.07 |
 | Margin view: output power (dBm) | at least 8 | | 8.35 | 8.81 | | |
 | Margin view: drain efficiency (%) | at least 30 | | 32.4 | 35.2 | | |
 | Margin view: PAE (%) | at least 15 | | 15.4 | 17.2 | | |
@@ -184,7 +184,7 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 | silepa | sleep | `benches/sleep.sp` | i_pd_ua | ff, 85 C | 43 s |
 | silepa | powerup | `benches/powerup.sp` | vpeak_v, i_reset_ua, i_vdd_reset_ua, i_vdrain_reset_ua, t_ready_ns, pout_dbm | all five | 272 s to 363 s |
 | silepa | loadpull | `benches/loadpull.sp` | pout_dbm, drain_eff_pct, vpeak_v at the parameters vswr and phase | ff, -40 C at VSWR 2:1 and eight phases (`make loadpull`: tt, ss_hot and ff_cold, more VSWRs) | 21 s to 23 s |
-| silepa | model | `silepa/model_bench.py` | pout_error_db, ampm_error_deg, h2_error_db, and the model's and transistors' power, drain efficiency, phase and h2 | all five | {MODEL_TIME} |
+| silepa | model | `silepa/model_bench.py` | pout_error_db, ampm_error_deg, h2_error_db, and the model's and transistors' power, drain efficiency, phase and h2 | all five | 95 s to 109 s |
 | silepa | rtl | `scripts/rtl_bench.sh` | failures, reset_unknowns | none (RTL) | 2 s |
 | silepa | flow | `flow/pa_seq/retime.tcl` | setup_slack_ns, hold_slack_ns, route_violations | none (slow and fast Liberty inside) | 1 s |
 | margin | pa | `benches/pa.sp` on the margin view | the pa bench's figures | ss_hot, ss_cold | about 110 s |
@@ -233,7 +233,7 @@ Four faults are planted, each as a patch applied to a copy of the project:
 |---|---|---|
 | A missing TopVia1 array in the core's gate feed | `tests/faults/gate_feed_no_topvia.patch` | LVS of pa_core |
 | The bias divider's cut switch wired to the wrong polarity | `tests/faults/bias_switch_polarity.patch` | power_down_current |
-| The L-match's shunt capacitor on the drain side of its inductor, which moves the model's output power at tt from 9.99 dBm to 4.73 dBm, and its whole-amplifier run's to 4.99 dBm | `tests/faults/lmatch_cm_drain_side.patch` | function_typ |
+| The L-match's shunt capacitor on the drain side of its inductor, which moves the model's output power at tt from 9.72 dBm to 4.30 dBm, and its whole-amplifier run's from 9.69 dBm to 4.28 dBm | `tests/faults/lmatch_cm_drain_side.patch` | function_typ |
 | The clamp released one clock after rf_on rises | `tests/faults/clamp_release_late.patch` | logic_bench |
 
 The pytest suite covers the measurement code (synthetic sines of known power and
