@@ -214,13 +214,19 @@ LOADPULL_COLUMNS = ("corner", "vswr", "phase_deg", "r_ohm", "x_ohm", "pout_dbm",
 LOADPULL_LIMIT_V = 1.5
 
 
-def read_loadpull(path):
+def read_records(path, missing):
+    """The rows of a CSV file as dicts; missing says what to run when there is no file."""
     if not path.is_file():
-        raise DatasheetError(f"{path}: no load-pull table; run `make loadpull` first")
+        raise DatasheetError(f"{path}: {missing}")
     with open(path, newline="") as stream:
         records = list(csv.DictReader(stream))
     if not records:
         raise DatasheetError(f"{path}: empty")
+    return records
+
+
+def read_loadpull(path):
+    records = read_records(path, "no load-pull table; run `make loadpull` first")
     figures = ("pout_dbm", "drain_eff_pct", "vpeak_v")
     parsed = []
     try:
@@ -338,12 +344,7 @@ def wake_up(raw, png):
 # Model sweep against the drain supply
 
 def read_columns(path, names):
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no sweep; run `make sweeps` first")
-    with open(path, newline="") as stream:
-        records = list(csv.DictReader(stream))
-    if not records:
-        raise DatasheetError(f"{path}: empty")
+    records = read_records(path, "no sweep; run `make sweeps` first")
     try:
         return {name: np.array([float(record[name]) for record in records]) for name in names}
     except (KeyError, ValueError) as error:
