@@ -103,7 +103,7 @@ sweeps: all
 loadpull: all
 	$(PYTHON) scripts/loadpull.py -j 2
 
-# datasheet table and curves, from a finished `make signoff` and `make sweeps`
+# datasheet tables and curves, from a finished `make signoff`, `make sweeps` and `make loadpull`
 datasheet: venv
 	$(PYTHON) scripts/datasheet.py --run build/signoff/silepa --sweeps build/sweeps --doc doc
 
