@@ -1151,8 +1151,8 @@ of the source is R_high, which is positive at every corner.
 Agreement
 ~~~~~~~~~
 
-From ``signoff sim signoff/silepa.toml model --corner X`` at each corner in turn, two at a
-time, on the committed model and bench (extracted core, 720/360 um last stage). The
+From the model bench in the sign-off run of this release (``signoff run
+signoff/silepa.toml`` in the working tree, extracted core). The
 transistor figures are the whole-amplifier runs of the same bench, at the corner's own
 drain supply and at 0.2 V. The model's figures come from the block runs alone, and the
 gate source was identified at 0 V of drain and under the model's own drain at the
@@ -1163,11 +1163,11 @@ Corner   Transistors   Model (dBm)   Error (dB)  Drain eff.,   Drain eff.,   Pha
          (dBm)                                   transistors   model         transistors /
                                                                              model (deg)
 =======  ============  ============  ==========  ============  ============  ================
-tt       9.674         9.694         0.020       44.3 %        44.5 %        62.68 / 62.61
-ss_hot   8.497         8.523         0.027       35.5 %        35.6 %        -30.12 / -30.13
-ss_cold  8.814         8.828         0.014       37.0 %        37.1 %        -29.98 / -29.94
-ff_hot   10.167        10.180        0.013       49.3 %        49.4 %        116.51 / 116.48
-ff_cold  10.321        10.331        0.010       51.0 %        51.1 %        126.77 / 126.80
+tt       9.692         9.717         0.025       44.2 %        44.4 %        59.90 / 59.82
+ss_hot   8.582         8.607         0.025       35.5 %        35.6 %        -34.02 / -34.07
+ss_cold  8.956         8.969         0.013       37.3 %        37.3 %        -33.14 / -33.13
+ff_hot   10.187        10.200        0.013       49.2 %        49.3 %        114.72 / 114.68
+ff_cold  10.341        10.350        0.009       51.0 %        51.0 %        125.11 / 125.14
 =======  ============  ============  ==========  ============  ============  ================
 
 At 0.2 V of drain, against the same runs:
@@ -1177,17 +1177,17 @@ Corner   AM-PM,         AM-PM,         Error (deg)  h2,           h2,           
          transistors    model (deg)                 transistors   model (dBc)
          (deg)                                      (dBc)
 =======  =============  =============  ===========  ============  ============  ==========
-tt       -4.43          -4.48          0.050        -39.16        -39.10        0.058
-ss_hot   -3.13          -3.04          0.091        -29.87        -29.82        0.045
-ss_cold  -3.24          -2.86          0.38         -29.95        -29.89        0.053
-ff_hot   -4.55          -4.65          0.10         -31.69        -31.60        0.086
-ff_cold  -4.99          -5.04          0.049        -31.58        -31.50        0.073
+tt       -4.47          -4.52          0.056        -39.25        -39.19        0.061
+ss_hot   -3.19          -3.01          0.185        -29.95        -29.89        0.060
+ss_cold  -3.40          -3.00          0.396        -29.96        -29.90        0.053
+ff_hot   -4.59          -4.70          0.105        -31.69        -31.61        0.084
+ff_cold  -5.06          -5.10          0.044        -31.59        -31.52        0.070
 =======  =============  =============  ===========  ============  ============  ==========
 
 The rows model_am_pm and model_second_harmonic of signoff/silepa.toml hold these errors to
 1 degree and 1 dB at every corner, and model_agreement holds the output power's to
-0.5 dB. The output power at 0.2 V agrees within 0.035 dB. The bench took 90 s to 104 s
-of CPU a corner. The two whole-amplifier runs at 1 ps take about two thirds of it.
+0.5 dB. The output power at 0.2 V agrees within 0.039 dB. The bench took 95 s to 109 s
+of wall time a corner in that run. The two whole-amplifier runs at 1 ps take about two thirds of it.
 
 With the source from the first two driver runs alone, as first committed for this
 netlist, the same transistor runs gave these errors:
@@ -1266,32 +1266,30 @@ h4_dbc         fourth harmonic (dBc)
 h5_dbc         fifth harmonic (dBc)
 =============  ==============================================================
 
-The sweep of the committed model and bench was run corner by corner, two at a time, as
-``signoff sim signoff/silepa.toml model --corner X`` with SILEPA_SWEEPS set (extracted
-core), and took 182 s to 218 s of CPU a corner. Over its 23 transistor points the output
-power agrees within 0.042 dB, the drain efficiency within 0.27 points, AM-PM within
-0.54 degrees (ss_cold, 0.15 V), h2 within 0.11 dB and h3 within 0.31 dB. A selection of
-its rows at tt and at ss_hot:
+``make sweeps`` of this release (extracted core, five corners, two at a time) gives the
+table below. Over its 23 transistor points the output power agrees within 0.045 dB and
+AM-PM within 0.56 degrees (ss_cold, 0.15 V). A selection of its rows at tt and at
+ss_hot:
 
 =======  ========  ==========  ===========  ==========  ===========  ========  ==========
 Corner   VDRAIN    Model       Transistors  Model       Transistors  Model h2  Model
          (V)       (dBm)       (dBm)        phase (°)   phase (°)    (dBc)     eff. (%)
 =======  ========  ==========  ===========  ==========  ===========  ========  ==========
-tt       0.05      -5.82                    -32.28                   -39.1     61.0
-tt       0.15      2.94        2.89         -7.99       -7.92        -39.3     45.9
-tt       0.20      5.41        5.37         -4.48       -4.43        -39.1     45.2
-tt       0.33      9.69        9.67         0           0            -38.7     44.5
-tt       0.40      11.32                    1.30                     -38.6     44.2
-ss_hot   0.05      -6.58                    -32.94                   -31.9     56.8
-ss_hot   0.15      2.28        2.25         -6.45       -6.61        -30.3     37.6
-ss_hot   0.20      4.78        4.76         -3.04       -3.13        -29.8     36.7
-ss_hot   0.31      8.52        8.50         0           0            -29.4     35.6
-ss_hot   0.40      10.61                    0.61                     -29.3     34.8
+tt       0.05      -5.85                    -32.83                   -39.5     61.1
+tt       0.15      2.94        2.90         -8.09       -8.01        -39.4     45.7
+tt       0.20      5.42        5.38         -4.52       -4.47        -39.2     45.1
+tt       0.33      9.72        9.69         0           0            -38.8     44.4
+tt       0.40      11.34                    1.30                     -38.7     44.1
+ss_hot   0.05      -6.54                    -32.23                   -31.7     56.1
+ss_hot   0.15      2.36        2.33         -6.40       -6.66        -30.3     37.7
+ss_hot   0.20      4.87        4.83         -3.01       -3.19        -29.9     36.8
+ss_hot   0.31      8.61        8.58         0           0            -29.6     35.6
+ss_hot   0.40      10.70                    0.57                     -29.6     34.6
 =======  ========  ==========  ===========  ==========  ===========  ========  ==========
 
 The phase lags more and more towards low supply, because the gate's push into the drain
 stays much the same while the load's current shrinks with the supply. Below 0.1 V that
-push is a large part of the drain's swing, so at tt the model gives 61.0 % of drain
+push is a large part of the drain's swing, so at tt the model gives 61.1 % of drain
 efficiency and 32 degrees of lag at 0.05 V. Below 0.15 V no transistor run checks the
 model.
 
@@ -1303,16 +1301,15 @@ mid1, the drain side of Lm, instead of at rf_out. It is the [[fault]]
 lmatch_cm_drain_side in signoff/silepa.toml and must fail the row function_typ. On a
 patched copy of the project in release 3, ``signoff sim signoff/silepa.toml pa --corner tt
 --samples 0`` (extracted core) gave 4.98 dBm in the pa bench against the row's 8 dBm. The
-model bench of this release on a patched copy (``signoff sim signoff/silepa.toml model
---corner tt``) gives 4.73 dBm from the model against 4.99 dBm from its whole-amplifier run,
-an error of 0.26 dB, where the release 3 model, given the gate of that very run, read
-0.05 dB off. The drain then sees 3.44 + j7.51 ohm at f0 with the shunt split off, against
-2.92 + j2.90 ohm, so its swing is far from the Class-E drain that the source was
-identified under, and the model's gate swings 0.16 V to 1.23 V against the transistors'
-0.13 V to 1.19 V. The h2 error at 0.2 V is 1.15 dB there, over our own row's 1 dB. The
-planted fault runs the pa bench alone, so these rows are not judged under it.
-These model figures are from the earlier netlist, with the 480/240 um last stage, and have
-not been rerun on this one.
+model bench of this release on a patched copy of the committed design (``signoff sim
+signoff/silepa.toml model --corner tt``) gives 4.30 dBm from the model against 4.28 dBm
+from its whole-amplifier run, an error of 0.022 dB, against 9.72 dBm and 9.69 dBm
+unpatched. At 0.2 V the AM-PM error is 0.48 degrees and the h2 error 0.61 dB, both within
+our own rows. On the earlier netlist, with the 480/240 um last stage and the source from
+the first two driver runs, the same patch left the model 0.26 dB off and its h2 at
+0.2 V 1.15 dB off, because the fault's drain is far from the Class-E drain that the
+source was first identified under. The planted fault runs the pa bench alone, so the
+model's rows are not judged under it.
 
 Tests
 ~~~~~
