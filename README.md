@@ -32,7 +32,7 @@ test and the stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 Every figure below comes from one run of `signoff run` on each configuration of this
 release in the working tree (`make test`; reports in `build/signoff/NAME/report.json`,
 tables in `build/signoff/NAME/spec/table.md`), and `.ci/run` on a clean clone gave the
-same figures. pa_core is its extracted layout there: Magic's capacitance extraction with
+same figures at the precision shown. pa_core is its extracted layout there: Magic's capacitance extraction with
 identical fingers merged as one finger with m, junction areas from the drawn fingers,
 the drain and source wiring at the corner's metal values and temperature in the top
 level, and the gate's wiring inside the core between Cc and the switch's fingers. The
