@@ -1,4 +1,4 @@
-"""Bench post-processor, run as python3 -m silepa.post pa|modes|drive|powerup with SIGNOFF_DIR set."""
+"""Bench post-processor, run as python3 -m silepa.post pa|modes|drive|loadpull|powerup with SIGNOFF_DIR set."""
 
 import argparse
 import os
