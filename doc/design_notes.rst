@@ -2158,10 +2158,10 @@ Control loads and edges understated
    has the least setup slack of the outputs, 1.054 ns at the slow corner.
 
 Load-pull run stopped in a clean clone
-   In the first clean-clone run of ``.ci/run`` on this release, the load-pull run at
-   ff_cold and 45 degrees stopped at 6.8 ns with a time step too small at vdd_pin, so the
-   stretch row read seven of its eight phases there (1.565 V at worst, as in the working
-   tree, where all eight ran). The working tree's netlist differs from the clone's only in
+   In both clean-clone runs of ``.ci/run`` on this release, the load-pull run at ff_cold
+   and 45 degrees stopped at 6.8 ns with a time step too small at vdd_pin, so the stretch
+   row was not measured there. In the working tree all eight phases ran (1.565 V at
+   worst). The working tree's netlist differs from the clone's only in
    the last digits of Magic's capacitances. The same happened in ``make loadpull`` at
    ss_hot and 90 degrees, at 35 ns, at the gate's probe source. A maximum step of 4 ps
    changed neither the failures nor any figure, and was not kept. Not fixed; the

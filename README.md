@@ -32,7 +32,10 @@ test and the stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 Every figure below comes from one run of `signoff run` on each configuration of this
 release in the working tree (`make test`; reports in `build/signoff/NAME/report.json`,
 tables in `build/signoff/NAME/spec/table.md`), and `.ci/run` on a clean clone gave the
-same figures at the precision shown. pa_core is its extracted layout there: Magic's capacitance extraction with
+same figures at the precision shown. The one exception is the stretch row at VSWR 2:1,
+whose run at 45 degrees stopped in the clean clone with a time step too small, so that
+row has its figure from the working tree only (design notes, Load-pull run stopped in
+a clean clone). pa_core is its extracted layout there: Magic's capacitance extraction with
 identical fingers merged as one finger with m, junction areas from the drawn fingers,
 the drain and source wiring at the corner's metal values and temperature in the top
 level, and the gate's wiring inside the core between Cc and the switch's fingers. The
@@ -193,9 +196,9 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 
 The wall times are those of single-threaded ngspice runs in the working-tree sign-off
 run above, with six runs sharing eight cores. `.ci/run` on a clean clone, with `../shared`
-beside it and an empty HOME, took 17 minutes 49 seconds in all on eight cores: `make
-flow` 70 s, pytest 107 s, and in `signoff/silepa.toml` the spec check 656 s and the
-planted faults 91 s. One pa run at tt on this release
+beside it and an empty HOME, took 16 minutes 13 seconds in all on eight cores: `make
+flow` 59 s, pytest 98 s, and in `signoff/silepa.toml` the spec check 596 s and the
+planted faults 96 s. One pa run at tt on this release
 took 1 minute 47 seconds (user and system time of `signoff sim signoff/silepa.toml pa --corner
 tt --samples 0`, with other runs sharing the machine) of CPU. In the comparison of the merged and the per-finger extracted core
 (design notes, Extraction and the reduced netlist), a pa run took 63 s of CPU at tt with
