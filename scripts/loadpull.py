@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +15,6 @@ PHASES = (0, 45, 90, 135, 180, 225, 270, 315)
 VSWR = 2.0
 OTHER_VSWR = (1.5, 2.5, 3.0, 4.0)
 FIGURES = ("pout_dbm", "drain_eff_pct", "vpeak_v")
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class LoadPullError(RuntimeError):
@@ -52,21 +50,13 @@ def figures_of(out, corner, vswr, phase):
         if run_log.is_file() and "Timestep too small" in run_log.read_text():
             return {"note": "no convergence"}
         raise LoadPullError(f"{log} is missing")
-    found = {}
-    text = log.read_text()
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    if not found:
-        errors = [line for line in text.splitlines() if "error" in line]
+    lines = log.read_text().splitlines()
+    if not any(line.startswith(f"{name} = ") for line in lines for name in FIGURES):
+        errors = [line for line in lines if "error" in line]
         if not errors:
             raise LoadPullError(f"{log}: neither figures nor an error")
         return {"note": "not settled" if "not settled" in errors[-1] else "no figure"}
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise LoadPullError(f"{log}: no {', '.join(missing)}")
-    return found
+    return datasheet.printed_figures(log, FIGURES)
 
 
 def main(argv=None):
@@ -92,7 +82,7 @@ def main(argv=None):
             other = args.out / f"{corner}_worst_phase"
             simulate(corner, OTHER_VSWR, (worst,), other, args.cores)
             rows += [(corner, vswr, worst, figures_of(other, corner, vswr, worst)) for vswr in OTHER_VSWR]
-    except (LoadPullError, OSError) as error:
+    except (LoadPullError, datasheet.DatasheetError, OSError) as error:
         print(f"loadpull: {error}", file=sys.stderr)
         return 1
 

@@ -10,7 +10,6 @@ from pathlib import Path
 
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
-JUNCTIONS = ("ad", "as", "pd", "ps")
 TOLERANCE = 0.01
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
