@@ -50,7 +50,7 @@ are tt (1.2 V, 0.33 V, 27 C), ss at 1.08 V and 0.31 V, ff at 1.32 V and 0.35 V, 
 | PAE (%) | at least 15 | 17.9 | 16.5 | 17.8 | 17.2 | 17.9 |
 | Total supply power (mW) | at most 55 at tt | 51.7 | | | | |
 | Second harmonic (dBc) | stretch, -25 | -38.8 | -29.3 | -29.1 | -31.6 | -31.5 |
-| Peak device voltage, pa bench (V) | at most 1.5 | 1.28 | 1.20 | 1.24 | 1.39 | 1.39 |
+| Peak device voltage, pa bench (V) | at most 1.5 | 1.27 | 1.20 | 1.24 | 1.39 | 1.39 |
 | Peak device voltage, modes bench (V) | at most 1.5 | 1.27 | 1.19 | 1.23 | 1.39 | 1.40 |
 | Peak device voltage, drive bench (V) | at most 1.5 | 1.28 | 1.20 | 1.24 | 1.38 | 1.39 |
 | Peak device voltage, power-up bench (V) | at most 1.5 | 1.28 | 1.20 | 1.24 | 1.38 | 1.40 |
