@@ -1,4 +1,4 @@
-* silepa load-pull bench: steady state into a load at a given VSWR and phase
+* silepa load-pull bench: steady state into a load at a given VSWR and phase, rf_in at a given duty and edge
 .include $ROOT/benches/silepa_cells.inc
 
 .param tper={1/2.44e9}
@@ -29,8 +29,9 @@ Rclamp low clamp 50
 Rfast fast_src fast 50
 .ends pa_seq
 
-* carrier from 50 ohms as in the pa bench; clock, reset and enable held
-Vrf rf_src 0 pulse(0 {vdd} 0 50p 50p {tper/2-50p} {tper})
+* carrier from 50 ohms, duty (percent) at the 50 % crossings and edge (s) from rail to rail;
+* clock, reset and enable held
+Vrf rf_src 0 pulse(0 {vdd} 0 {edge} {edge} {tper*duty/100-edge} {tper})
 Rrf rf_src rf_in 50
 Vhold hold 0 {vdd}
 Rclk 0 clk 50

@@ -13,6 +13,9 @@ CONFIG = "signoff/silepa.toml"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 PHASES = (0, 45, 90, 135, 180, 225, 270, 315)
 VSWR = 2.0
+# rf_in as in the pa bench
+DUTY = 50.0
+EDGE = 50e-12
 OTHER_VSWR = (1.5, 2.5, 3.0, 4.0)
 FIGURES = ("pout_dbm", "drain_eff_pct", "vpeak_v")
 
@@ -32,7 +35,8 @@ def load(vswr, phase):
 def simulate(corner, vswrs, phases, out, cores):
     command = ["signoff", "sim", CONFIG, "loadpull", "--corner", corner, "-j", str(cores),
                "--at", "vswr=" + ",".join(f"{v:g}" for v in vswrs),
-               "--at", "phase=" + ",".join(f"{p:g}" for p in phases), "--out", str(out)]
+               "--at", "phase=" + ",".join(f"{p:g}" for p in phases),
+               "--at", f"duty={DUTY:g}", "--at", f"edge={EDGE:g}", "--out", str(out)]
     print(" ".join(command), flush=True)
     finished = subprocess.run(command, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(finished.stdout + finished.stderr)
@@ -44,7 +48,8 @@ def simulate(corner, vswrs, phases, out, cores):
 
 def figures_of(out, corner, vswr, phase):
     """The figures that the bench's post printed for one run."""
-    log = out / "spec" / "loadpull" / f"{corner}_phase_{phase:.1f}_vswr_{vswr:.1f}" / "post.log"
+    run = f"{corner}_duty_{DUTY:.1f}_edge_{EDGE:g}_phase_{phase:.1f}_vswr_{vswr:.1f}"
+    log = out / "spec" / "loadpull" / run / "post.log"
     if not log.is_file():
         run_log = log.with_name("run.log")
         if run_log.is_file() and "Timestep too small" in run_log.read_text():

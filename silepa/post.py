@@ -220,15 +220,17 @@ def post_loadpull(folder):
 
     p_out = delivered(window)
     p_drain = measure.supply_power(t, vector(raw, V_DRAIN), vector(raw, I_DRAIN), window)
+    p_vdd = measure.supply_power(t, vector(raw, V_VDD), vector(raw, I_VDD), window)
+    p_in = measure.input_power(t, vector(raw, V_RF_SOURCE), vector(raw, V_RF_IN), R_SOURCE, window)
     resistance = float(np.real(measure.harmonic(t, v_load, F0, *window, n=1)
                                / measure.harmonic(t, i_load, F0, *window, n=1)))
     info = [f"load resistance {resistance:.4f} ohm, output {p_out * 1e3:.4f} mW, "
-            f"drain supply {p_drain * 1e3:.4f} mW"]
-    figures = {
-        "pout_dbm": 10 * np.log10(p_out / 1e-3),
-        "drain_eff_pct": 100 * p_out / p_drain,
-        "vpeak_v": peak(raw, folder, info, t_from=LOADPULL_PEAK_FROM),
-    }
+            f"input {p_in * 1e3:.4f} mW",
+            f"drain supply {p_drain * 1e3:.4f} mW, vdd supply {p_vdd * 1e3:.4f} mW"]
+    figures = {"pout_dbm": 10 * np.log10(p_out / 1e-3)}
+    figures.update(measure.efficiencies(p_out, p_in, p_drain, p_vdd))
+    figures["p_vdd_mw"] = 1e3 * p_vdd
+    figures["vpeak_v"] = peak(raw, folder, info, t_from=LOADPULL_PEAK_FROM)
     return figures, info
 
 
