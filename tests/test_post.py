@@ -284,7 +284,8 @@ def test_signoff_dir_missing(tmp_path, monkeypatch, capsys):
 
 
 def loadpull_vectors(drift=0.0, early_spike=1.7, late_spike=1.3):
-    """1 V across 25 ohm at 30 degrees of current lag, 33 mW from the drain rail."""
+    """1 V across 25 ohm at 30 degrees of current lag, 33 mW from the drain rail, 12 mW from
+    VDD and 4 uW in."""
     t = jittered_grid(60e-9)
     amplitude = 1.0 + drift * (t - 40e-9) / 20e-9
     v_load = amplitude * np.cos(W * t)
@@ -299,9 +300,10 @@ def loadpull_vectors(drift=0.0, early_spike=1.7, late_spike=1.3):
         "i(vvdd)": np.full_like(t, -10e-3),
         "v(vdrain_src)": np.full_like(t, 0.33),
         "i(vvdrain)": np.full_like(t, -0.1),
+        "v(rf_src)": 0.04 * np.cos(W * t),
     }
     zero = np.zeros_like(t)
-    vectors.update(devices_nets(t, zero, spike, zero, zero))
+    vectors.update(devices_nets(t, zero, spike, zero, 0.02 * np.cos(W * t)))
     return vectors, late.max()
 
 
@@ -311,10 +313,13 @@ def test_loadpull_end_to_end(tmp_path, monkeypatch, capsys):
     code, out, err = run_main(monkeypatch, capsys, folder, "loadpull")
     assert code == 0, err
     figures = figures_of(out)
-    assert list(figures) == ["pout_dbm", "drain_eff_pct", "vpeak_v"]
+    assert list(figures) == ["pout_dbm", "drain_eff_pct", "pae_pct", "p_total_mw", "p_vdd_mw", "vpeak_v"]
     # 0.5 V I cos(30 degrees) = 20 mW, whatever the phase of the current
     assert figures["pout_dbm"] == pytest.approx(10 * np.log10(20), abs=0.005)
     assert figures["drain_eff_pct"] == pytest.approx(100 * 20 / 33, rel=2e-3)
+    assert figures["pae_pct"] == pytest.approx(100 * (20 - 0.004) / 45, rel=2e-3)
+    assert figures["p_total_mw"] == pytest.approx(45, rel=1e-4)
+    assert figures["p_vdd_mw"] == pytest.approx(12, rel=1e-4)
     # the start-up spike at 20 ns is left out, the one at 50 ns counts
     assert figures["vpeak_v"] == pytest.approx(late, rel=1e-5) and late > 1.25
     assert "load resistance 18.75" in out
