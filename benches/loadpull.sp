@@ -16,11 +16,16 @@
 .param lseries={xload > 0 ? xload/omega : 1e-15}
 .param cseries={xload < 0 ? -1/(omega*xload) : 1}
 
-* sequencer replaced by its awake levels, each through 50 ohms; fast held for the first 25 ns
+* The two timed sources are written as functions of time, not as pulse and pwl sources, so
+* that ngspice sets no breakpoints at their corners: a time step that ends just short of a
+* corner left a step of under 1e-15 s to it, and the steps after it fell below the minimum.
+
+* sequencer replaced by its awake levels, each through 50 ohms; fast held for the first 25 ns,
+* then down in 50 ps
 .subckt pa_seq clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS
 Vhigh high VSS {vdd}
 Vlow low VSS 0
-Vfast fast_src VSS pwl(0 {vdd} 25n {vdd} 25.05n 0)
+Bfast fast_src VSS V={vdd}*min(1, max(0, (25.05n - time)/50p))
 Rdrv_on high drv_on 50
 Rrf_on high rf_on 50
 Rbias_on high bias_on 50
@@ -31,7 +36,9 @@ Rfast fast_src fast 50
 
 * carrier from 50 ohms, duty (percent) at the 50 % crossings and edge (s) from rail to rail;
 * clock, reset and enable held
-Vrf rf_src 0 pulse(0 {vdd} 0 {edge} {edge} {tper*duty/100-edge} {tper})
+* the pulse (0 {vdd} 0 {edge} {edge} {tper*duty/100-edge} {tper}), from the time into its period
+Brf rf_src 0 V={vdd}*max(0, min(1, min((time - {tper}*floor(time/{tper}))/{edge},
++ 1 - (time - {tper}*floor(time/{tper}) - {tper*duty/100})/{edge})))
 Rrf rf_src rf_in 50
 Vhold hold 0 {vdd}
 Rclk 0 clk 50
