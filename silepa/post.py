@@ -1,4 +1,5 @@
-"""Bench post-processor, run as python3 -m silepa.post pa|modes|drive|loadpull|powerup with SIGNOFF_DIR set."""
+"""Bench post-processor, run as python3 -m silepa.post pa|modes|drive|loadpull|burst_loadpull|powerup
+with SIGNOFF_DIR set."""
 
 import argparse
 import os
@@ -35,6 +36,7 @@ PA_RAW = "pa.raw"
 MODES_RAW = "modes.raw"
 DRIVE_RAW = "drive.raw"
 LOADPULL_RAW = "loadpull.raw"
+BURST_LOADPULL_RAW = "burst_loadpull.raw"
 POWERUP_RAW = "powerup.raw"
 
 # pa timing
@@ -52,6 +54,11 @@ LOADPULL_PEAK_FROM = 40e-9
 LOADPULL_SETTLE_DB = 0.02
 V_LOAD_R = "v(load_r)"
 I_LOAD = "i(lseries)"
+
+# burst load-pull: one request from sleep, and 30 ns asleep after it
+BURST_EN_RISE = 10e-9
+BURST_EN_FALL = 80e-9
+BURST_STOP = 110e-9
 
 HARMONIC_ORDERS = (2, 3, 4, 5)
 
@@ -234,6 +241,34 @@ def post_loadpull(folder):
     return figures, info
 
 
+def post_burst_loadpull(folder):
+    raw = read_raw(folder / BURST_LOADPULL_RAW)
+    t = vector(raw, TIME)
+    if t[-1] < BURST_STOP - END_TOLERANCE:
+        raise PostError(f"run ends at {t[-1] * 1e9:.4f} ns, before {BURST_STOP * 1e9:.4f} ns")
+    info = []
+
+    # The whole burst: en's edges where the deck puts them, and ready up in between and
+    # down again by the end, so the wake-up and the sleep entry are both in the run
+    level = en_level(raw)
+    v_en = vector(raw, V_EN)
+    t_rise = measure.crossing(t, v_en, level, "rising", "first")
+    t_fall = measure.crossing(t, v_en, level, "falling", "last")
+    for edge, expected in ((t_rise, BURST_EN_RISE), (t_fall, BURST_EN_FALL)):
+        if abs(edge - expected) > EDGE_TOLERANCE:
+            raise PostError(f"en edge at {edge * 1e9:.4f} ns, expected {expected * 1e9:.4f} ns")
+    v_ready = vector(raw, V_READY)
+    t_ready = measure.crossing(t, v_ready, level, "rising", "first")
+    if not t_rise < t_ready < t_fall:
+        raise PostError(f"ready rises at {t_ready * 1e9:.4f} ns, outside the request")
+    if v_ready[-1] > level:
+        raise PostError("ready is still high at the end of the run")
+    info.append(f"ready rises {(t_ready - t_rise) * 1e9:.4f} ns after en")
+
+    # The peak over the whole run, wake-up, steady state and sleep entry alike
+    return {"vpeak_v": peak(raw, folder, info)}, info
+
+
 def post_powerup(folder):
     raw = read_raw(folder / POWERUP_RAW)
     t = vector(raw, TIME)
@@ -291,7 +326,7 @@ def post_powerup(folder):
 
 
 BENCHES = {"pa": post_pa, "modes": post_modes, "drive": post_drive, "loadpull": post_loadpull,
-           "powerup": post_powerup}
+           "burst_loadpull": post_burst_loadpull, "powerup": post_powerup}
 
 
 def main(argv=None):

@@ -341,6 +341,74 @@ def test_loadpull_without_load_current_fails(tmp_path, monkeypatch, capsys):
     assert "i(lseries) is missing" in err
 
 
+# Burst load-pull: en high from 10 ns to 80 ns, ready from 30 ns to 82 ns, the run to 110 ns
+def burst_vectors(t_stop=110e-9, en=(10e-9, 80e-9), ready=(30e-9, 82e-9)):
+    """A 1.63 V spike at 29 ns during wake-up, 1.56 V at steady state."""
+    t = jittered_grid(t_stop, points_per_period=20)
+    awake = (t >= 25e-9) & (t < 81e-9)
+    wake_spike = 1.63 * np.clip(1 - np.abs(t - 29e-9) / 1e-9, 0, None)
+    rf_out = np.maximum(1.56 * np.sin(W * t) * awake, wake_spike)
+    vectors = {
+        "time": t,
+        "v(vdd_src)": np.full_like(t, 1.32),
+        "v(ready)": 1.32 * (edge(t, ready[0]) - edge(t, ready[1])),
+    }
+    zero = np.zeros_like(t)
+    vectors.update(devices_nets(t, 1.32 * (edge(t, en[0]) - edge(t, en[1])), rf_out, zero, zero))
+    return vectors, wake_spike.max()
+
+
+def test_burst_loadpull_end_to_end(tmp_path, monkeypatch, capsys):
+    vectors, spike = burst_vectors()
+    folder = run_folder(tmp_path, "burst_loadpull.raw", vectors)
+    code, out, err = run_main(monkeypatch, capsys, folder, "burst_loadpull")
+    assert code == 0, err
+    figures = figures_of(out)
+    assert list(figures) == ["vpeak_v"]
+    # the wake-up spike counts: the peak is over the whole run
+    assert figures["vpeak_v"] == pytest.approx(spike, rel=1e-5) and spike > 1.6
+    assert "at xdut.xcore.xm1" in out and "t 29.0" in out
+    assert "ready rises 20.0" in out
+
+
+def garble(path):
+    path.write_bytes(path.read_bytes()[:200] + b"\x00garbled")
+
+
+@pytest.mark.parametrize("options, change, message", [
+    ({}, drop("v(ready)"), r"vector v\(ready\) is missing"),
+    ({}, poison("v(rf_out)"), "NaN"),
+    ({}, truncate(100e-9), "before 110.0000 ns"),
+    ({"en": (10e-9, 60e-9), "ready": (30e-9, 62e-9)}, None, "en edge at 60.0000 ns"),
+    ({"en": (15e-9, 80e-9)}, None, "en edge at 15.0000 ns"),
+    ({"ready": (30e-9, 200e-9)}, None, "ready is still high"),
+    ({"ready": (85e-9, 100e-9)}, None, "ready rises at 85.0000 ns, outside the request"),
+])
+def test_burst_loadpull_bad_record(tmp_path, monkeypatch, capsys, options, change, message):
+    vectors, _ = burst_vectors(**options)
+    if change:
+        change(vectors)
+    folder = run_folder(tmp_path, "burst_loadpull.raw", vectors)
+    code, out, err = run_main(monkeypatch, capsys, folder, "burst_loadpull")
+    assert (code, out) == (1, "")
+    assert err.count("\n") == 1
+    assert re.search(message, err), err
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "burst_loadpull.raw").unlink(), "raw file not found"),
+    (lambda folder: garble(folder / "burst_loadpull.raw"), "error"),
+    (lambda folder: (folder / "run.sp").unlink(), "netlist not found"),
+])
+def test_burst_loadpull_missing_or_garbled_input(tmp_path, monkeypatch, capsys, damage, message):
+    vectors, _ = burst_vectors()
+    folder = run_folder(tmp_path, "burst_loadpull.raw", vectors)
+    damage(folder)
+    code, out, err = run_main(monkeypatch, capsys, folder, "burst_loadpull")
+    assert (code, out) == (1, "")
+    assert message in err, err
+
+
 # Power-up: VDD and VDRAIN ramp over 100 ns, rst_n is released at 260 ns and the clock
 # starts at 270 ns; en is high from 275 ns to 348.5 ns and ready from 337 ns to 352 ns.
 POWERUP_RF_START = 340e-9
