@@ -2164,8 +2164,42 @@ Load-pull run stopped in a clean clone
    worst). The working tree's netlist differs from the clone's only in
    the last digits of Magic's capacitances. The same happened in ``make loadpull`` at
    ss_hot and 90 degrees, at 35 ns, at the gate's probe source. A maximum step of 4 ps
-   changed neither the failures nor any figure, and was not kept. Not fixed; the
-   stretch row gates nothing, and make loadpull lists such a point as a miss.
+   changed neither the failures nor any figure, and was not kept. Cause: each stop began
+   at a corner of the carrier's pulse (142.5 periods at ff_cold, 85.5 periods and the
+   50 ps fall at ss_hot). ngspice puts a breakpoint on every corner; when a step ended
+   just short of one (1.0e-15 s and 2.4e-16 s short), the next step was that sliver, the
+   step after the corner was cut from it, and the steps fell to ngspice's minimum (1e-11
+   of the 4 ps maximum step) as Newton's iteration stopped converging. Where a step ends
+   beside a corner hangs on the last digits of every value, hence the clean clones. Fix:
+   the load-pull bench writes the carrier and fast as the same functions of time in
+   behavioural sources, which set no breakpoints. Tried and not kept: 100 iterations a
+   time point (itl4: the same stop at the same time), gmin of 1e-10 (stopped at the first
+   falling corner, 0.61 ns), a 10 ps maximum step and trapezoidal integration (both ran
+   the two stopped points, but change every step of every run and cure nothing by
+   design), 0.05 ohm in series with each supply inductor (ran them, but moved the output
+   at ff_cold and 45 degrees by 0.05 dB), and reltol 1e-5 (stopped within two periods
+   with either source, its steps down to femtoseconds).
+
+   Runs on the extracted core, ``signoff sim signoff/silepa.toml loadpull --corner C
+   --at vswr=2 --at phase=0,45,90,135,180,225,270,315 --at duty=50 --at edge=50e-12
+   -j 2`` at ff_cold, ss_hot and tt, each on the reduced view and on two copies of it
+   with every extracted capacitor scaled by 1+1e-6 and 1-1e-6 (``python3
+   scripts/scale_capacitors.py build/layout/pa_core.reduced.spice 1.000001 -o
+   build/layout/pa_core.cap_up.spice``, then ``-D core_view=cap_up``, and likewise
+   cap_down). Before the fix, 3 of the 40 runs made gave no figure: ss_hot at 90
+   degrees (stopped at 35.09 ns), the 1-1e-6 copy at ff_cold and 45 degrees (stopped at
+   58.40 ns) and tt at 45 degrees (not settled, 0.083 dB between the window's halves).
+   With it all 72 ran and settled, and the scaled copies agree with the reduced view
+   within 0.0013 dB and 0.4 mV. Against the runs that ran before, the peaks moved by
+   0.6 mV at most and the output by +0.0004 dB to +0.0055 dB at ff_cold and tt, but by
+   up to +0.022 dB at ss_hot (0 degrees; +0.012 dB at 45 and 315 degrees), where most
+   steps sit at the 4 ps maximum and the corners no longer fall on a step. That is more
+   than the 0.01 dB we aimed for. At reltol 1e-5 the run at ff_cold and 315 degrees gave
+   9.868 dBm with either source, against 9.884 dBm (pulse) and 9.890 dBm (functions of
+   time) at the sign-off's 1e-4, so the bench's output carries about 0.02 dB of
+   integration error whichever source drives it. At ff_cold the eight phases now give
+   8.76 dBm to 11.20 dBm and peaks of 1.363 V (0 degrees) to 1.564 V (180 degrees, the
+   switch's drain to source); at ss_hot 1.129 V to 1.130 V; at tt 1.248 V to 1.365 V.
 
 Load mismatch
 -------------
@@ -2180,6 +2214,15 @@ that window. The device peak is taken over the last 20 ns, so the start-up from 
 awake levels does not count. ``make loadpull`` runs it at VSWR 2:1 and eight phases at
 tt, ss_hot and ff_cold, then at VSWR 1.5, 2.5, 3 and 4 at each corner's worst phase. A
 stretch row of our own holds the peak at 2:1 and all eight phases at ff_cold in CI.
+
+The burst load-pull bench (``benches/burst_loadpull.sp``) runs one whole burst into the
+same load, with the sequencer as RTL and the pa bench's sources: en high from 10 ns to
+80 ns, the run to 110 ns, and the peak taken over the whole run. A second stretch row
+holds it at ff_cold, VSWR 2:1 and 180 degrees (25 ohm). ``signoff sim
+signoff/silepa.toml burst_loadpull --corner ff_cold --at vswr=2 --at phase=180`` on the
+extracted core gives 1.634 V at 29.1 ns, across the switch's drain and source during
+wake-up, against 1.571 V later in the burst and 1.568 V after en falls; ready rises
+62.8 ns after en. The wake-up adds about 0.07 V to the steady-state peak.
 
 ``make loadpull`` on the committed design (extracted core, ``build/loadpull/loadpull.csv``),
 worst phase at each corner:
