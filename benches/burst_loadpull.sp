@@ -1,4 +1,4 @@
-* silepa burst load-pull bench: one burst from sleep, wake-up and sleep entry included, into a load at a given VSWR and phase
+* silepa burst load-pull bench: one burst from sleep, wake-up and sleep entry included, into a load at a given VSWR and phase, rf_in at a given duty and edge
 .include $ROOT/benches/silepa_cells.inc
 .include $ROOT/benches/silepa_rtl_top.inc
 
@@ -23,10 +23,14 @@ Rload load_r 0 {rload}
 
 .include $ROOT/benches/silepa_rtl_dut.inc
 
-* carrier, clock at carrier/8, enable and reset as in the pa bench, each from 50 ohms;
-* one request from 10 ns to 80 ns, then 30 ns asleep
-Vrf rf_src 0 pulse(0 {vdd} 0 50p 50p {tper/2-50p} {tper})
+* carrier from 50 ohms, duty (percent) at the 50 % crossings and edge (s) from rail to rail,
+* written as a function of time as in the load-pull bench, so that it sets no breakpoints
+Brf rf_src 0 V={vdd}*max(0, min(1, min((time - {tper}*floor(time/{tper}))/{edge},
++ 1 - (time - {tper}*floor(time/{tper}) - {tper*duty/100})/{edge})))
 Rrf rf_src rf_in 50
+
+* clock at carrier/8, enable and reset as in the pa bench, each from 50 ohms; one request
+* from 10 ns to 80 ns, then 30 ns asleep
 Vclk clk_src 0 pulse(0 {vdd} {tper/4} 50p 50p {4*tper-50p} {8*tper})
 Rclk clk_src clk 50
 Ven en_src 0 pwl(0 0 9.95n 0 10.05n {vdd} 79.95n {vdd} 80.05n 0)

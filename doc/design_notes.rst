@@ -2102,32 +2102,6 @@ Drive bench stopped at ss_cold in a clean build
    fifth digit between two runs. The run is still sensitive to the order of the matrix
    at that corner, which we have not cured.
 
-Corner   Worst phase  Load (ohm)          Peak at 2:1     1.5 V holds up to VSWR
-=======  ===========  ==================  ==============  ==========================
-tt       180 deg      25.0                1.368 V         3.18
-ss_hot   270 deg      40.0 - j30.0        1.181 V         4 or more
-ff_cold  180 deg      25.0                1.563 V         1.77
-=======  ===========  ==================  ==============  ==========================
-
-At ff_cold the worst pair is the switch's drain to source at phase 180 degrees (25 ohm),
-where the drain rings highest. The output power spreads from 8.7 dBm to 11.2 dBm over
-the eight phases at ff_cold and the drain efficiency from 40 % to 53 %, and at ss_hot
-the output stays between 7.6 dBm and 8.3 dBm.
-
-We made one attempt at holding 1.5 V at 2:1, a thin-oxide PMOS of 500 um from the drain
-to VDRAIN with its gate on VDDG, so that it conducts only while awake and only when the
-drain rises a threshold above VDDG (a copy of the tree, load-pull bench at ff_cold,
-phase 180 degrees). At VDDG of 1.32 V the clamp cannot start before about 1.7 V, so the
-drain still peaked at 1.56 V, and the clamp's own source to bulk reached 1.61 V. It was
-not kept. Two diode-connected thick-oxide NMOS of 100 um in series, drain to VSS, carry
-only 0.23 mA at 1.5 V at ff, -40 C (DC sweep of the pair), several hundred times less
-than the drain's peak current, and any passive knee low enough to act by 1.5 V already
-conducts at the 1.38 V of a matched load. The Class-E peak is about 3.6 times the rail
-whatever the switch's size, so a full solution needs a lower drain peak at the fast
-corner (a drain rail that is trimmed down at ff) or a detector on the drain that stops
-the drive or lowers the rail when the peak nears the limit. Both change the
-architecture, and neither is built.
-=======
 Sequencer stuck after an upset
    The design review (finding 22) found that a state register that lost a bit after en
    fell left drv_on, rf_on, bias_on and ready high and the clamp low in the RTL, and left
@@ -2257,54 +2231,7 @@ whatever the switch's size, so a full solution needs a lower drain peak at the f
 corner (a drain rail that is trimmed down at ff) or a detector on the drain that stops
 the drive or lowers the rail when the peak nears the limit. Both change the
 architecture, and neither is built.
-=======
-Sequencer stuck after an upset
-   The design review (finding 22) found that a state register that lost a bit after en
-   fell left drv_on, rf_on, bias_on and ready high and the clamp low in the RTL, and left
-   the routed netlist awake with en low, or deaf to en, until rst_n. Cause: ASLEEP never
-   looked at the controls, an unused code went to ASLEEP with the controls still up,
-   and the flow had recoded the state one-hot, which adds codes that no branch names.
-   Fix: the state holds only with the controls that it implies, anything else takes the
-   sleep steps from the controls that are up, and the binary codes are kept through
-   synthesis (Sequencer, Recovery from an upset). On the bench's 240 upsets the release
-   3 RTL reached the sleep levels in 26 and gave 3320 failures, and the new RTL, its
-   synthesised netlist and its routed netlist reach them in every case within three
-   edges.
 
-Reset from power-up unseen in d_cosim
-   With rst_n low from time zero and the clock still, the d_cosim sequencer held clamp
-   at 0 V instead of VDD (a deck with the RTL alone, checked at 5 ns and 25 ns). Cause:
-   ivlng sets the Verilog top's inputs to 0 before any process starts, so the
-   flip-flops' falling-edge reset never ran. Fix: the image's top passes rst_n on 1 ps
-   late, which makes that start an edge (Sequencer, Reset at power-up).
-
-Control loads and edges understated
-   The SDC gave every output 10 fF, and the bridges in the benches took a flip-flop's
-   edges into 10 fF, while fast drives about 0.12 pF of gates in pa_pwrdn through a
-   sg13g2_buf_1. Cause: the loads were never taken from pa_pwrdn. Fix: the SDC's loads
-   come from ``make pin-load``, and each bridge takes the delay and edges of its routed
-   buffer into that load (Sequencer, Output loads and bridge edges). fast's ramps went
-   from 89 ps rising and 69 ps falling to 0.90 ns and 0.69 ns, and its output path now
-   has the least setup slack of the outputs, 1.054 ns at the slow corner.
-
-Load mismatch
--------------
-
-A detuned antenna moves the drain's load, and with it the drain's peak. The load-pull
-bench (``benches/loadpull.sp``) runs the amplifier awake at steady state, with the
-sequencer replaced by its awake levels as in the model bench, into a resistor behind one
-series inductor or capacitor that together make the load at the chosen VSWR and phase of
-the reflection coefficient. It runs 60 ns, takes power and efficiency over the last 20
-periods, and fails if the output moves by more than 0.02 dB between the two halves of
-that window. The device peak is taken over the last 20 ns, so the start-up from forced
-awake levels does not count. ``make loadpull`` runs it at VSWR 2:1 and eight phases at
-tt, ss_hot and ff_cold, then at VSWR 1.5, 2.5, 3 and 4 at each corner's worst phase. A
-stretch row of our own holds the peak at 2:1 and all eight phases at ff_cold in CI.
-
-First table, ``make loadpull`` on the extracted core with the release 4 driver
-(``build/loadpull/loadpull.csv``), worst phase at each corner:
-
-=======  ===========  ==================  ==============  ===================
 Corner crossings
 ----------------
 

@@ -265,8 +265,16 @@ def post_burst_loadpull(folder):
         raise PostError("ready is still high at the end of the run")
     info.append(f"ready rises {(t_ready - t_rise) * 1e9:.4f} ns after en")
 
+    # The wake-up against the 40 whole periods that end as en falls, as in the pa bench
+    v_out = vector(raw, V_OUT)
+    window = (BURST_EN_FALL - FINAL_PERIODS / F0, BURST_EN_FALL)
+    figures = {"pout_dbm": measure.pout_dbm(t, v_out, window, F0, R_LOAD),
+               "t_wake_ns": measure.t_wake_ns(t, v_out, v_en, level, window, F0, WAKE_BAND_DB,
+                                              ENVELOPE_STEP)}
+
     # The peak over the whole run, wake-up, steady state and sleep entry alike
-    return {"vpeak_v": peak(raw, folder, info)}, info
+    figures["vpeak_v"] = peak(raw, folder, info)
+    return figures, info
 
 
 def post_powerup(folder):

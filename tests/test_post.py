@@ -364,7 +364,11 @@ def test_burst_loadpull_end_to_end(tmp_path, monkeypatch, capsys):
     code, out, err = run_main(monkeypatch, capsys, folder, "burst_loadpull")
     assert code == 0, err
     figures = figures_of(out)
-    assert list(figures) == ["vpeak_v"]
+    assert list(figures) == ["pout_dbm", "t_wake_ns", "vpeak_v"]
+    # A half-wave of 1.56 V has a fundamental of 0.78 V; 20 points a period leave 0.1 dB
+    assert figures["pout_dbm"] == pytest.approx(10 * np.log10(0.78 ** 2 / 100 / 1e-3), abs=0.15)
+    # the output starts at 25 ns, 15 ns after en, and the spike's period at 29 ns is over the band
+    assert 15 <= figures["t_wake_ns"] <= 20.5
     # the wake-up spike counts: the peak is over the whole run
     assert figures["vpeak_v"] == pytest.approx(spike, rel=1e-5) and spike > 1.6
     assert "at xdut.xcore.xm1" in out and "t 29.0" in out
