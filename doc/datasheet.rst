@@ -52,8 +52,14 @@ Temperature             -40 C            27 C             85 C
 Carrier                                  2.44 GHz
 rf_in source                             50 ohm, 50 ps
                                          edges, 0 to VDD
+rf_in duty              45 %             50 %             55 %
+rf_in edges                              50 ps            100 ps
 Load                                     50 ohm
 ======================  ===============  ===============  ===============
+
+The rf_in duty and edge range is the one that the steady-state duty rows check. With the
+present driver the binding rows hold at the slow, hot corner only from about 49 % to 52 %
+duty (design review), so the range is a target that the open items list as not met.
 
 Electrical characteristics
 --------------------------

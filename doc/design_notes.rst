@@ -753,6 +753,96 @@ ss_hot. On the committed core ``signoff run signoff/margin.toml`` gives 8.35 dBm
 and 15.4 % at ss_hot, and 8.81 dBm, 35.2 % and 17.2 % at ss_cold, with the peak device
 voltage at 1.20 V. PAE at ss_hot is the thinnest margin of the design, 0.4 point.
 
+Driver over rf_in's duty
+------------------------
+
+The bias dividers return to drv_out, so the switch's on-time is drv_out's duty and its off
+level is drv_out's low level. The steady-state bench (the load-pull bench at VSWR 1, with
+rf_in's duty and edge as parameters) shows how far that holds. All figures in this section
+are from ``signoff sim CONFIG loadpull --at vswr=1 --at phase=0 --at duty=D --at edge=E``
+on copies of the tree, extracted core or margin view as named, the other blocks
+schematic, at ss_hot unless stated. None of the candidates below is committed; the
+committed driver is still release 4's.
+
+Release 4's chain in the margin view gives 8.34 dBm, 32.2 % and 15.4 % PAE at 50 %, while
+at 45 % the output does not settle and at 55 % it falls to -0.2 dBm with the switch never
+off. Its stages do not swing to their rails at ss, 85 C, and a stage whose output stops
+short of a rail passes its input's mean on to the next threshold, so every such stage
+multiplies a duty error. Release 4's skew puts drv_out at 60 % for a 50 % input, and at
+55 % its low level stays above 0.7 V.
+
+Power at tt, 50 % input, from 0 V sense sources in each stage's supply on a copy of the
+tree (extracted core): the input NAND 0.75 mW, the first inverter 3.15 mW, the second
+7.36 mW, and the core's VDDG pin (the last stage and, through Cc, the switch's gate)
+18.17 mW, out of 30.62 mW from VDD; the bias and the power-down buffers take the rest.
+About 11 mW of the core's share is the switch's gate (3.8 pC a cycle at 1.2 V).
+
+What the network wants was measured with an ideal inverter in place of the driver (a
+behavioural source at the last stage's input, exploration only): even a perfect
+one-for-one drive gives 5.25 dBm at 45 % and 7.44 dBm at 55 % in the margin view (6.19
+and 8.18 dBm on the extracted core), because the last stage's 720 um PMOS shortens
+drv_out's high time by about 6 points and the switch needs its gate above 0.45 V for
+65 % to 75 % of the period at ss, 85 C. At 60 % and 65 % input the same ideal drive gives
+8.74 dBm and 9.03 dBm with a last stage of twice the PMOS. A chain that passes the duty
+one for one must therefore add about 10 points and still swing to both rails at 65 %.
+
+=============================================  ==========  ==========  ==========  ===============
+Candidate (margin view unless stated)           45 %        50 %        55 %        Power at tt
+=============================================  ==========  ==========  ==========  ===============
+Release 4 chain                                 no settle   8.34 dBm    -0.18 dBm   30.6 mW VDD
+Balanced, NAND and 4 inverters, taper 3, P/N 3  no settle   8.31 dBm    -4.57 dBm
+Balanced, 2 inverters, P/N 3 (24/16, 90/30,     4.81 dBm    8.32 dBm    -0.86 dBm
+360/120)
+Gate level 0.30 of VDD, ideal drive             7.37 dBm                8.45 dBm
+Csh 45 um, ideal drive, extracted core          6.85 dBm                8.23 dBm
+Fixed stretch, extracted core (best of six)     8.16 dBm                8.77 dBm    about 34 mW VDD
+                                                15.0 %                  29.7 % DE
+Servo stretch, extracted core                   8.34 dBm                8.79 dBm    52.9 mW total
+                                                15.7 % PAE              39.0 % DE
+Servo stretch, margin view                      8.26 dBm    8.52 dBm    8.15 dBm
+                                                14.8 % PAE  35.9 % DE   24.5 % DE
+=============================================  ==========  ==========  ==========  ===============
+
+The balanced chains (no deliberate skew, each stage's pull-up and pull-down near the
+mobility ratio at ss, 85 C) cure nothing on their own. Each stage still stops short of its
+rails within the 184 ps of the shorter half period, and the 1x last stage shortens the
+high time, so a 45 % input collapses the output and 55 % leaves the switch on.
+
+The gate level alone (the divider's ratio raised from 0.09 to 0.30, so the gate's low
+level sits near 0.28 V at ff, -40 C and its high level near 1.43 V) lengthens the
+on-time but not enough: 7.37 dBm at 45 % with the ideal drive, and the high level at
+ff_cold leaves no room under the 1.40 V we hold ourselves to. A larger Csh (45 um instead
+of 33.56 um) raises the drain efficiency by about 4 points at ss, 85 C at the same output
+power, which helps PAE but not the duty range.
+
+The stretch is an OR of rf_in with a copy delayed on its falling edge only (an inverter
+with a starved pull-up into a NAND with rf_b), ahead of the rf_en NAND, so the chain still
+rests low whenever rf_in or rf_en rests low. A fixed stretch gives the 45 % end its
+on-time, but the chain after it expands the 55 % end (stretch 62 %, drv_out 72 % with its
+low level at 0.3 V). The servo sets the stretch from drive's mean through 22 kohm and
+0.22 pF (about 5 ns): a longer on-time lowers drive's mean, which strengthens the starving
+PMOS and shortens the stretch. Its range is bounded by a 2.6 um PMOS in parallel (the
+most stretch, with the servo node at VDDG, as during a still drive) and by the stretch
+falling to zero. A coordinate search over its sizes (servo PMOS, input NAND, first and
+second inverter, Csh), judged on the extracted core at 45 % and 55 % at ss_hot, the
+margin view at 50 % and the total power at tt, ended at a 78 um servo pair, a 60/30 um
+NAND, a first inverter of 91.8/56.2 um, a second of 340/110 um and Csh of 45 um. On the
+extracted core it holds both ends at ss_hot (8.34 dBm, 38.8 %, 15.7 % at 45 %; 8.79 dBm,
+39.0 %, 17.3 % at 55 %) with 52.9 mW in total at tt. In the margin view it misses 55 %
+(8.15 dBm, 24.5 %, 12.8 %) and 45 % PAE (14.8 %), and in a whole-configuration run of the
+margin view its pa bench at ss_cold never settled within 1 dB (still outside the band at
+123.6 ns), a row that release 4 meets. It was not kept.
+
+The three recorded attempts are therefore the balanced chains, the fixed stretch and the
+servo stretch with its search. The duty rows, the slow edge rows and the slow-corner
+mismatch rows stand in the open items with release 4's figures. What is left to try is a
+last stage with a stronger PMOS (about P/N 3 at the same input capacitance), which needs
+a redrawn core, together with the servo, and a total power at tt that keeps the
+specification's 55 mW: every candidate that held the duty range cost 1.6 mW to 3.3 mW
+more from VDD at tt than release 4 (52.9 mW to 54.6 mW in total against 51.7 mW).
+Neither the stage sweep from 0.75 to 1.25 nor a whole burst at 45 % and 55 % was run on a
+candidate, since none was kept.
+
 Load network and turn-on
 ------------------------
 

@@ -275,3 +275,68 @@ about it and what covers it now.
        VDDG) did not clamp and was not kept. Holding 2:1 needs a lower drain peak at the
        fast corner or a detector that stops the drive, which is not built.
      - The stretch row and ``signoff/pending``; design notes (Load mismatch).
+   * - 32
+     - The chain swings drv_out to its rails only near 50 % input duty at the slow corners;
+       at ss_hot 45 % gives 3.94 dBm and 55 % leaves the switch on.
+     - serious
+     - Not fixed in this release. Three techniques were compared on the steady-state bench
+       (balanced chains, a fixed stretch, a servo-set stretch with a coordinate search);
+       the best held both ends on the extracted core at ss_hot but missed 55 % in the margin
+       view and broke the margin view's pa run at ss_cold, so release 4's chain stays.
+     - Rows of our own at 45 % and 55 % at tt, ss_hot, ss_cold and ff_cold and in the margin
+       configuration, in ``signoff/pending`` with their figures; design notes (Driver over
+       rf_in's duty).
+   * - 33
+     - Mismatch is judged at tt only, where the margin is wide.
+     - serious
+     - Rows of our own at ss_hot over 16 fixed-seed samples on the steady-state bench, at
+       the mean less three sigma, on output power and PAE.
+     - pout_mismatch_slow and pae_mismatch_slow; misses stand in ``signoff/pending``.
+   * - 34
+     - The driver costs more than the drain (30.6 mW from VDD at tt).
+     - serious for the mission
+     - Each stage's power at tt is in the design notes; every candidate that held the duty
+       range cost more, not less.
+     - Stretch rows vdd_power_typical and pae_goal.
+   * - 35
+     - Stale figures in the open items, and a load-pull run that stopped with a time step
+       too small in one clean clone.
+     - moderate
+     - The load-pull bench's carrier and fast are functions of time, so ngspice sets no
+       breakpoints at their corners; all eight phases ran at three corners and on
+       capacitor-scaled copies. make crossings and make switch-loss were not rerun, since
+       the driver did not change; their rows still say which design they come from.
+     - The stretch row peak_voltage_vswr2 in CI; design notes (Load-pull run stopped in a
+       clean clone).
+   * - 36
+     - A chain that passes the duty through must centre the on-time where the network
+       wants it.
+     - serious, in part refuted
+     - An ideal one-for-one drive gives 5.25 dBm at 45 % in the margin view; the switch needs
+       its gate above threshold for 65 % to 75 % of the period at ss_hot, which fixes the
+       stretch of about 10 points that the candidates add.
+     - Design notes (Driver over rf_in's duty).
+   * - 37
+     - An AC-coupled, self-biased input stage loses the rest level.
+     - serious
+     - Not used. Every candidate keeps rf_in DC-coupled into the gating, and the stretch is
+       an OR that rests low with rf_in.
+     - The drive bench's row peak_voltage_drive_still.
+   * - 38
+     - A duty servo winds up whenever the drive is still.
+     - serious
+     - The servo candidate was bounded (a 2.6 um PMOS sets its largest stretch with the
+       servo node at VDDG). It was not kept, so its wake was not shown in a whole burst.
+     - The burst rows duty_wake_up and duty_burst_peak_voltage (release 4's chain).
+   * - 40
+     - The new rows would take CI to about 50 minutes.
+     - serious
+     - The duty cases and the slow-corner mismatch run on the 60 ns steady-state bench; the
+       whole bursts at 45 % and 55 % run at two corners only.
+     - CI's wall time in the README.
+   * - 41
+     - Load-pull runs the steady state only; a burst into 25 ohm peaks higher during
+       wake-up.
+     - moderate
+     - A burst load-pull bench and a second stretch row at ff_cold, VSWR 2:1, 180 degrees.
+     - peak_voltage_vswr2_burst (1.634 V, missed, in ``signoff/pending``).

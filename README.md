@@ -165,7 +165,7 @@ tt.
 | VDD | supply | Driver, bias and logic supply, 1.08 V to 1.32 V |
 | VDRAIN | supply | Drain rail, 0.31 V to 0.35 V |
 | VSS | supply | Ground |
-| rf_in | input | 2.44 GHz drive, CMOS levels. It must toggle from en's rise until eight clk cycles after en falls, or rest low; resting high while awake turns the switch fully on |
+| rf_in | input | 2.44 GHz drive, CMOS levels, duty 45 % to 55 % with edges up to 100 ps (the range the duty rows check; at ss, 85 C the binding rows hold only from 49 % to 52 %, see the open items). It must toggle from en's rise until eight clk cycles after en falls, or rest low; resting high while awake turns the switch fully on |
 | rf_out | output | To the 50 ohm antenna port |
 | clk | input | Sequencer clock, carrier/8 (305 MHz); must run for eight cycles after en falls |
 | rst_n | input | Asynchronous reset, low active; sets every control to its sleep level. Held low from power-up, it needs no clock |
