@@ -29,13 +29,7 @@ test and the stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from one run of `signoff run` on each configuration of this
-release in the working tree (`make test`; reports in `build/signoff/NAME/report.json`,
-tables in `build/signoff/NAME/spec/table.md`), and `.ci/run` on a clean clone gave the
-same figures at the precision shown. The one exception is the stretch row at VSWR 2:1,
-whose run at 45 degrees stopped in the clean clone with a time step too small, so that
-row has its figure from the working tree only (design notes, Load-pull run stopped in
-a clean clone). pa_core is its extracted layout there: Magic's capacitance extraction with
+The table's figures come from release 4's run of `signoff run` on each configuration in the working tree (`make test`; reports in `build/signoff/NAME/report.json`, tables in `build/signoff/NAME/spec/table.md`). This release keeps the same circuit, and its working-tree run of `signoff run signoff/silepa.toml` (spec check; its planted-fault stage was stopped, CI runs it) and of `signoff/margin.toml` gave the same figures at the precision shown. The load-pull bench now measures all eight phases in a clean clone too (design notes, Load-pull run stopped in a clean clone). pa_core is its extracted layout there: Magic's capacitance extraction with
 identical fingers merged as one finger with m, junction areas from the drawn fingers,
 the drain and source wiring at the corner's metal values and temperature in the top
 level, and the gate's wiring inside the core between Cc and the switch's fingers. The
@@ -96,6 +90,20 @@ The peak device voltage at every corner is 1.40 V at most. Ten crossings of the 
 temperature and process ranges outside the five corners meet every row too (`make
 crossings`, which CI does not run; design notes, Corner crossings), with the peak at
 1.42 V at ss, -40 C with 1.32 V and 0.35 V, over our own 0.1 V margin.
+
+### rf_in's duty and the slow corner
+
+The driver is still release 4's. On the steady-state bench (the load-pull bench at
+VSWR 1, with rf_in's duty and edge as parameters) it holds every binding limit at tt and
+ff, -40 C with rf_in at 45 % and 55 %, and at ss, 85 C with 100 ps edges at 50 % (8.82 dBm,
+35.9 %, 17.8 %), but not at the slow corners at 45 % and 55 %: at ss, 85 C the binding rows
+hold only from about 49 % to 52 % duty. Over 16 fixed-seed mismatch samples at ss, 85 C
+the mean less three sigma is 8.10 dBm and 14.94 % PAE, so the PAE row is missed. The VDD
+supply draws 30.6 mW at tt against the 22 mW of our stretch row, and the PAE at the worst
+corner is 16.5 % (ss, 85 C) against its 20 %. Three redesigns of the chain were compared
+and none was kept (design notes, Driver over rf_in's duty); the misses stand in
+`signoff/pending`. These figures come from the working-tree run of `signoff run
+signoff/silepa.toml` of this release, extracted core.
 
 ## Layout
 
@@ -186,7 +194,8 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 | silepa | drive | `benches/drive.sp` | vpeak_v | all five | 45 s to 69 s |
 | silepa | sleep | `benches/sleep.sp` | i_pd_ua | ff, 85 C | 43 s |
 | silepa | powerup | `benches/powerup.sp` | vpeak_v, i_reset_ua, i_vdd_reset_ua, i_vdrain_reset_ua, t_ready_ns, pout_dbm | all five | 272 s to 363 s |
-| silepa | loadpull | `benches/loadpull.sp` | pout_dbm, drain_eff_pct, vpeak_v at the parameters vswr and phase | ff, -40 C at VSWR 2:1 and eight phases (`make loadpull`: tt, ss_hot and ff_cold, more VSWRs) | 21 s to 23 s |
+| silepa | loadpull | `benches/loadpull.sp` | pout_dbm, drain_eff_pct, pae_pct, p_total_mw, p_vdd_mw, vpeak_v at the parameters vswr, phase, duty and edge | ff, -40 C at VSWR 2:1 and eight phases (`make loadpull`: tt, ss_hot and ff_cold, more VSWRs); VSWR 1 at 45 % and 55 % duty at tt, ss_hot, ss_cold and ff_cold, 100 ps edges and 16 mismatch samples at ss_hot | 21 s to 23 s |
+| silepa | burst_loadpull | `benches/burst_loadpull.sp` | pout_dbm, t_wake_ns, vpeak_v over one burst at the same parameters | ff, -40 C at VSWR 2:1 and 180 degrees; ss_hot at VSWR 1, 45 % and 55 % duty | about 80 s |
 | silepa | model | `silepa/model_bench.py` | pout_error_db, ampm_error_deg, h2_error_db, and the model's and transistors' power, drain efficiency, phase and h2 | all five | 95 s to 109 s |
 | silepa | rtl | `scripts/rtl_bench.sh` | failures, reset_unknowns | none (RTL) | 2 s |
 | silepa | flow | `flow/pa_seq/retime.tcl` | setup_slack_ns, hold_slack_ns, route_violations | none (slow and fast Liberty inside) | 1 s |
