@@ -158,13 +158,15 @@ drain voltage at turn-on and the switch's loss split per corner, `make pin-load`
 load that each sequencer output drives in pa_pwrdn, `make mim` the MIM area, and `make
 layout-png` the layout picture.
 
-Only a run whose last line reads `SIGNOFF PASS` is signed off. All three configurations,
-`signoff/pa_core.toml`, `signoff/margin.toml` and `signoff/silepa.toml`, end in `SIGNOFF
-PASS`. `signoff/pending` keeps the targets of our own that are not met, each with its
-best figure: a 0.1 V margin on the peak device voltage at one crossing, exact
-zero-voltage turn-on, the 0.05 ohm budget for the switch's drain and source wiring at
-ss, 85 C, the peak device voltage at VSWR 2:1, and the stretch row on drain efficiency at
-tt.
+Only a run whose last line reads `SIGNOFF PASS` is signed off. `signoff/pa_core.toml`
+ends in `SIGNOFF PASS`; `signoff/margin.toml` and `signoff/silepa.toml` end in `SIGNOFF
+OPEN`, so this release is not signed off. Every row of the specification is met, and
+what is open are rows of our own that `signoff/pending` lists with their best figures:
+rf_in at 45 % and 55 % duty at the slow corners (both views), PAE over mismatch at ss,
+85 C at the mean less three sigma, a 0.1 V margin on the peak device voltage at one
+crossing, exact zero-voltage turn-on, the 0.05 ohm budget for the switch's drain and
+source wiring at ss, 85 C, the peak device voltage at VSWR 2:1, the stretch row on drain
+efficiency at tt, and the driver's stage sweep, which was not run.
 
 ## Ports
 
