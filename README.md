@@ -206,10 +206,7 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 | pa_core | charge | `benches/core_charge.sp` | drain and gate charge, for re-centring Csh (no row) | not run by CI, tt by hand | |
 
 The wall times are those of single-threaded ngspice runs in the working-tree sign-off
-run above, with six runs sharing eight cores. `.ci/run` on a clean clone, with `../shared`
-beside it and an empty HOME, took 16 minutes 13 seconds in all on eight cores: `make
-flow` 59 s, pytest 98 s, and in `signoff/silepa.toml` the spec check 596 s and the
-planted faults 96 s. One pa run at tt on this release
+run above, with six runs sharing eight cores. `.ci/run` on a clean clone of this release, with `../shared` beside it, an empty HOME and CI=true, took 14 minutes 23 seconds in all on eight cores: pytest 265 cases in 93 s, and in `signoff/silepa.toml` the spec check 523 s and the planted faults 82 s. One pa run at tt on this release
 took 1 minute 47 seconds (user and system time of `signoff sim signoff/silepa.toml pa --corner
 tt --samples 0`, with other runs sharing the machine) of CPU. In the comparison of the merged and the per-finger extracted core
 (design notes, Extraction and the reduced netlist), a pa run took 63 s of CPU at tt with
