@@ -801,6 +801,10 @@ Servo stretch, extracted core                   8.34 dBm                8.79 dBm
                                                 15.7 % PAE              39.0 % DE
 Servo stretch, margin view                      8.26 dBm    8.52 dBm    8.15 dBm
                                                 14.8 % PAE  35.9 % DE   24.5 % DE
+Gate-sensing pump servo, margin view            8.35 dBm    8.46 dBm    8.51 dBm    52.7 mW total
+                                                15.2 % PAE  15.5 % PAE  15.5 % PAE  33.2 mW VDD
+Gate-sensing pump servo, extracted core         8.43 dBm                8.62 dBm
+                                                16.1 % PAE              16.7 % PAE
 =============================================  ==========  ==========  ==========  ===============
 
 The balanced chains (no deliberate skew, each stage's pull-up and pull-down near the
@@ -833,15 +837,90 @@ extracted core it holds both ends at ss_hot (8.34 dBm, 38.8 %, 15.7 % at 45 %; 8
 margin view its pa bench at ss_cold never settled within 1 dB (still outside the band at
 123.6 ns), a row that release 4 meets. It was not kept.
 
-The three recorded attempts are therefore the balanced chains, the fixed stretch and the
-servo stretch with its search. The duty rows, the slow edge rows and the slow-corner
-mismatch rows stand in the open items with release 4's figures. What is left to try is a
-last stage with a stronger PMOS (about P/N 3 at the same input capacitance), which needs
-a redrawn core, together with the servo, and a total power at tt that keeps the
-specification's 55 mW: every candidate that held the duty range cost 1.6 mW to 3.3 mW
-more from VDD at tt than release 4 (52.9 mW to 54.6 mW in total against 51.7 mW).
-Neither the stage sweep from 0.75 to 1.25 nor a whole burst at 45 % and 55 % was run on a
-candidate, since none was kept.
+The fourth attempt closes the loop on what the switch sees. The same stretch front end
+(the rf_in-gated PMOS moved to VDDG and the servo-gated one to late_b, so that rf_in's edges
+kick the inner node and not late_b, and the late_b NMOS on top in the stretch NAND; these two
+swaps took the ff, -40 C peak from 1.49 V to 1.38 V) is set by a charge pump on a 0.2 pF
+node: about 10 uA from 50 kohm of rhigh, mirrored as a constant 1.95 units up and 3 units
+down, the down leg switched by a 2 um lv NMOS whose gate is the switch's gate. The pump
+settles where the gate is above an lv NMOS threshold, the switch's own, for 1.95/3 = 65 %
+of the period, at every corner and duty. The up leg is gated by rf_en and by a detector
+that rf_in has been high within about 2 ns, so the servo holds when rf_in rests low; while
+rf_en is low ctl is held at the reference, mid-range. Its sizes were found by hand on
+copies of the tree, steady-state bench and pa bench, in this order:
+
+* sensing drv_out instead of the gate held the duty rows but not the gate's low level; the
+  gate is the better sense, since the switch's own threshold tracks the corners;
+* a target of 2/3 failed the margin view's pa bench at ss, -40 C (never settled within
+  1 dB; the gate stayed near 0.45 V through the off half), 0.6 missed PAE at 45 % at
+  ss_hot in the margin view (14.65 %), 0.633 and 0.65 held both;
+* with the pump's output at 0 V before rf_en rose, rf_in's edges coupled through the 78 um
+  starving device swung ctl by about 0.2 V either way, and at ff, -40 C its gate stood
+  1.66 V from its well; holding ctl at the reference instead took that to 1.44 V;
+* the stretch's bound by a 2.6 um PMOS let the first periods after wake-up at ss, -40 C go
+  without an off time (the drain then rose to 1.54 V); 4 um held it there;
+* wider, quieter servo nodes (0.4 pF to 2.7 pF, or mirrors with four times the width) took
+  away the ripple and the pump's floor near 0.35 V, and the margin view then fell to 24 %
+  to 31 % drain efficiency at 55 %; the sensed share is not the network's optimum once the
+  loop is exact, and no target was found that holds both ends there.
+
+With a 65 % target, 4 um bound and the reference reset, signoff run signoff/margin.toml
+in a working tree with this driver and Csh at 45 um passed every row: 8.458 dBm, 37.30 %,
+15.50 % PAE and 1.428 V on the pa bench, and at 45 % and 55 % at ss_hot 8.35 dBm, 36.2 %,
+15.17 % PAE at worst. signoff run signoff/silepa.toml in the same tree met the duty rows
+at ss_hot, ss_cold and ff_cold at both ends (8.43 dBm and 16.1 % PAE at ss_hot, 45 %), the
+slow edge rows (8.53 dBm, 16.5 %), both mismatch rows at ss_hot (8.17 dBm and 15.25 % PAE,
+mean less three sigma over 16 samples), both VSWR 2:1 stretch rows (1.388 V steady, 1.441 V
+over the burst), the total power at tt (52.7 mW) and the planted faults. It failed the
+specification's peak voltage with rf_in still: 2.12 V at ss, -40 C and 1.68 V at tt, on
+the drain, in the periods after the 10 ns pause. The hold is too slow: the detector takes
+about 2 ns to let go, and the up leg wound ctl from 0.54 V to 0.97 V over the pause, the
+4 um bound alone was then left, and the first period after the pause had no off time. It
+also gave no figure at 55 % at tt (0.046 dB between the window's halves), on the model
+bench at tt (the gate's mean still moving with the drive still), on the burst load-pull
+at ss_hot (time step too small at the supply pin) and on the modes bench at ss, -40 C
+(ngspice stopped with a time reversal in the digital co-simulation). A faster detector
+(14 kohm) fixed the pause at tt and ff but cost 0.7 dB at 45 % in the margin view, or,
+with a stronger charging device, left the margin view's pa bench at ss, -40 C at 1.55 V
+during wake-up; the stretch's time then follows VDDG's dip as the chain starts, and the
+servo's node referred to VDDG instead of VSS moved the missed period to the drive bench.
+A fixed bound in the stretch gate (rf_in OR (late AND rf_in delayed by two small
+inverters)) made it worse at every corner tried. It was not kept: a row the specification
+locks may not be traded for rows of our own.
+
+The four recorded attempts are therefore the balanced chains, the fixed stretch, the
+servo stretch with its search, and the gate-sensing pump servo. The duty rows, the slow
+edge rows and the slow-corner mismatch rows stand in the open items with release 4's
+figures. What the fourth attempt leaves to build is a bound on the stretch that does not
+depend on a starved device (a stretch that ends at a fixed fraction of the period, or a
+delay line whose maximum is set by a replica) and a hold that lets go within one period,
+with the last stage's PMOS stronger so that less stretch is needed at ss, 85 C. Every
+candidate that held the duty range cost 1.6 mW to 3.3 mW more from VDD at tt than release
+4 (52.7 mW to 54.6 mW in total against 51.7 mW). Neither the stage sweep from 0.75 to
+1.25 nor a whole burst at 45 % and 55 % was run on a candidate, since none was kept.
+
+Release 4's chain, the one kept, was swept stage by stage in the margin view at ss_hot:
+each stage's widths (NAND, first and second inverter, and the last stage through the
+margin view's finger count) at 0.75 and 1.25 of their size, with the others as drawn, on
+the steady-state bench (``signoff sim signoff/margin.toml loadpull --corner ss_hot --at
+vswr=1 --at phase=0 --at duty=45,50,55 --at edge=5e-11`` on copies of the tree whose
+driver was written by a generator with its own junction areas, so the base row differs
+slightly from the committed netlist's run). At 45 % and 55 % no size holds (the base
+does not either). At 50 %:
+
+================  ======================  ======================
+Stage             0.75                    1.25
+================  ======================  ======================
+as drawn          8.31 dBm, 30.7 %, 15.07 % PAE
+NAND 24/24 um     3.54 dBm, 4.0 %         7.98 dBm, 14.3 % PAE
+first, 75/30 um   7.51 dBm, 19.2 %        8.22 dBm, 26.4 %
+second, 450/90    7.70 dBm, 14.0 % PAE    6.94 dBm, 13.7 %
+last, 720/360     8.13 dBm, 31.6 %, 15.35 %   8.15 dBm, 26.1 %
+================  ======================  ======================
+
+Only the last stage at 0.75 holds every binding limit at 50 %; every other step of a
+quarter misses one. Release 4's chain has no ridge to speak of, which is what the duty
+rows show from the other side.
 
 Load network and turn-on
 ------------------------
@@ -948,6 +1027,23 @@ ss_hot   0.050  5.19   0.01   5.18   15.2   9.20   39.0   22.4   37.1   -28.7   
 ss_cold  0.023  4.51   0.00   4.76   15.4   9.43   40.3   23.1   37.8   -28.7   1.208
 ff_hot   0.115  2.74   0.06   2.99   24.8   10.56  50.7   23.6   48.0   -31.2   1.383
 ff_cold  0.138  2.20   0.08   2.48   24.6   10.71  52.2   24.4   48.0   -31.2   1.389
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======  =====
+
+On release 4's extracted core and driver, with Csh at 33.56 um (``make switch-loss`` on the
+committed design, rerun in release 5; the pa figures match the sign-off run's), the drain
+comes down less far before turn-on than on release 3's at every corner (the cause was not
+isolated), though the turn-on loss stays at 0.25 mW or less:
+
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======  =====
+Corner   v_on   Cond.  Turn-  Sw.    Gate   Pout   Eff.   PAE    Total  h2      Vpeak
+         (V)    (mW)   on     (mW)   (mW)   (dBm)  (%)    (%)    (mW)   (dBc)   (V)
+                       (mW)
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======  =====
+tt       0.237  3.67   0.21   4.41   29.4   9.69   44.2   17.9   51.7   -38.8   1.275
+ss_hot   0.091  5.86   0.02   6.28   21.8   8.55   35.4   16.5   43.1   -29.3   1.198
+ss_cold  0.096  5.20   0.03   5.78   21.5   8.93   37.2   17.8   43.7   -29.1   1.241
+ff_hot   0.199  2.79   0.14   3.43   37.7   10.19  49.2   17.2   60.2   -31.6   1.387
+ff_cold  0.259  2.27   0.25   2.87   37.4   10.34  51.0   17.9   60.0   -31.5   1.392
 =======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======  =====
 
 The switch still does not turn on at exactly zero volts anywhere. With this gate, a network that
@@ -2389,3 +2485,33 @@ moves (a stronger NAND, or rf_en gating ahead of it), which changes the driver's
 and we left it for a run over every corner. The list of open items keeps the margin.
 Bias start-up at ff_cold_wcs reads 24.8 ns against 44 ns to 50 ns at the other
 crossings. We have not looked into why, and it is within its row.
+
+Release 5 reran ``make crossings CROSSINGS_JOBS=4`` on the committed design (release 4's
+driver, the drawn core with its split NMOS and gate straps, extracted), in 1021 s of the
+spec check. Every figure that came out meets its row. The modes bench gave no figure at
+ss_hot_bcs and fs_cold: ngspice stopped with "time reversal in Icarus Shim VPI" at
+165.05 ns, in the digital co-simulation, so those two cells are not measured (the same
+message stopped one modes run of a driver candidate at ss_cold; CI's five corners ran).
+The power-down current is the run's worst, 5.15 uA; the sleep bench's per-crossing
+figures were not tabulated.
+
+==========================  ========  =======  =======  =======  =======  =======  =======  =======  ========
+Crossing                    Pout dBm  DE %     PAE %    pa V     modes V  drive V  wake ns  bias ns  sleep uA
+==========================  ========  =======  =======  =======  =======  =======  =======  =======  ========
+ss_cold_high                10.62     40.9     17.7     1.406    1.411    1.407    20.0     45.5     0.001
+ff_hot_low                  8.54      46.2     17.3     1.151    1.150    1.157    19.4     46.2     4.317
+ss_hot_bcs                  8.59      45.6     18.6     1.194    no run   1.202    21.3     50.6
+ff_cold_wcs                 10.92     42.1     18.2     1.391    1.398    1.405    19.4     25.7     0.029
+sf_hot                      8.36      40.2     16.4     1.165    1.165    1.174    21.8     46.8     0.472
+sf_cold                     10.62     46.5     18.4     1.393    1.399    1.392    19.2     45.1     0.005
+fs_hot                      8.57      41.1     17.0     1.177    1.177    1.185    21.6     47.2     1.844
+fs_cold                     10.69     46.8     18.6     1.395    no run   1.387    19.3     45.1
+ss_hot_vdd_low_drain_high   9.56      35.0     18.4     1.210    1.206    1.218    22.0     51.4     0.100
+ff_cold_vdd_high_drain_low  9.30      51.1     15.2     1.389    1.398    1.387    18.8     46.2     0.029
+==========================  ========  =======  =======  =======  =======  =======  =======  =======  ========
+
+Our own 1.40 V is still missed at ss_cold_high: 1.406 V (pa), 1.411 V (modes) and 1.407 V
+(drive). The pa and modes peaks are across the NAND's rf_in-gated NMOS (drain to bulk),
+at 27.9 ns and 109.9 ns; the drive bench's is across the fast divider's transmission-gate
+PMOS (source to bulk) at 71.5 ns. The drive bench also reads 1.405 V at ff_cold_wcs, the
+switch's drain to source at 111.9 ns, just after rf_in's pause.

@@ -279,10 +279,12 @@ about it and what covers it now.
      - The chain swings drv_out to its rails only near 50 % input duty at the slow corners;
        at ss_hot 45 % gives 3.94 dBm and 55 % leaves the switch on.
      - serious
-     - Not fixed in this release. Three techniques were compared on the steady-state bench
-       (balanced chains, a fixed stretch, a servo-set stretch with a coordinate search);
-       the best held both ends on the extracted core at ss_hot but missed 55 % in the margin
-       view and broke the margin view's pa run at ss_cold, so release 4's chain stays.
+     - Not fixed in this release. Four techniques were compared on the steady-state bench
+       (balanced chains, a fixed stretch, a servo-set stretch with a coordinate search, a
+       charge-pump servo on the switch's gate). The last held every row of the margin
+       configuration and the duty and mismatch rows at ss_hot, but its hold let go too
+       slowly and rf_in's 10 ns pause put 2.12 V on the drain at ss_cold, a locked row, so
+       release 4's chain stays.
      - Rows of our own at 45 % and 55 % at tt, ss_hot, ss_cold and ff_cold and in the margin
        configuration, in ``signoff/pending`` with their figures; design notes (Driver over
        rf_in's duty).
@@ -304,8 +306,9 @@ about it and what covers it now.
      - moderate
      - The load-pull bench's carrier and fast are functions of time, so ngspice sets no
        breakpoints at their corners; all eight phases ran at three corners and on
-       capacitor-scaled copies. make crossings and make switch-loss were not rerun, since
-       the driver did not change; their rows still say which design they come from.
+       capacitor-scaled copies. make crossings and make switch-loss were rerun on the
+       committed design (release 4's driver, since no new one was kept), and the
+       stress-margin and turn-on rows restated with their figures.
      - The stretch row peak_voltage_vswr2 in CI; design notes (Load-pull run stopped in a
        clean clone).
    * - 36
@@ -325,8 +328,12 @@ about it and what covers it now.
    * - 38
      - A duty servo winds up whenever the drive is still.
      - serious
-     - The servo candidate was bounded (a 2.6 um PMOS sets its largest stretch with the
-       servo node at VDDG). It was not kept, so its wake was not shown in a whole burst.
+     - Both servo candidates were bounded by a small PMOS that sets the largest stretch.
+       The second held its node while rf_in rested, through a detector of rf_in's recent
+       high level; it let go in about 2 ns, long enough to wind the node to the bound
+       during the drive bench's pause, and the bound alone then left a period with no
+       off time (design notes, Driver over rf_in's duty). Neither was kept, so no wake was
+       shown in a whole burst.
      - The burst rows duty_wake_up and duty_burst_peak_voltage (release 4's chain).
    * - 40
      - The new rows would take CI to about 50 minutes.

@@ -87,9 +87,11 @@ voltage at ff, -40 C reaches 1.56 V at 25 ohm, over the 1.5 V of its stretch row
 holds at each corner.
 
 The peak device voltage at every corner is 1.40 V at most. Ten crossings of the supply,
-temperature and process ranges outside the five corners meet every row too (`make
-crossings`, which CI does not run; design notes, Corner crossings), with the peak at
-1.42 V at ss, -40 C with 1.32 V and 0.35 V, over our own 0.1 V margin.
+temperature and process ranges outside the five corners meet every row too wherever they
+gave a figure (`make crossings`, rerun in this release, which CI does not run; design
+notes, Corner crossings), with the peak at 1.411 V at ss, -40 C with 1.32 V and 0.35 V,
+over our own 0.1 V margin; the modes bench gave no figure at two crossings, where ngspice
+stopped with a time reversal in the Icarus co-simulation.
 
 ### rf_in's duty and the slow corner
 
@@ -100,9 +102,12 @@ ff, -40 C with rf_in at 45 % and 55 %, and at ss, 85 C with 100 ps edges at 50 %
 hold only from about 49 % to 52 % duty. Over 16 fixed-seed mismatch samples at ss, 85 C
 the mean less three sigma is 8.10 dBm and 14.94 % PAE, so the PAE row is missed. The VDD
 supply draws 30.6 mW at tt against the 22 mW of our stretch row, and the PAE at the worst
-corner is 16.5 % (ss, 85 C) against its 20 %. Three redesigns of the chain were compared
-and none was kept (design notes, Driver over rf_in's duty); the misses stand in
-`signoff/pending`. These figures come from the working-tree run of `signoff run
+corner is 16.5 % (ss, 85 C) against its 20 %. Four redesigns of the chain were compared
+and none was kept (design notes, Driver over rf_in's duty). The last, a charge-pump servo
+that holds the switch's gate above threshold for 65 % of the period, met every duty and
+mismatch row at the slow corners and every row of the margin configuration in a working
+tree, but put 2.12 V on the drain at ss, -40 C after the drive bench's pause in rf_in, a
+row of the specification; the misses stand in `signoff/pending`. These figures come from the working-tree run of `signoff run
 signoff/silepa.toml` of this release, extracted core.
 
 ## Layout
@@ -207,8 +212,8 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 
 The wall times are those of single-threaded ngspice runs in the working-tree sign-off
 run above, with six runs sharing eight cores. `.ci/run` on a clean clone of this release, with `../shared` beside it, an empty HOME and CI=true, took 14 minutes 23 seconds in all on eight cores: pytest 265 cases in 93 s, and in `signoff/silepa.toml` the spec check 523 s and the planted faults 82 s. One pa run at tt on this release
-took 1 minute 47 seconds (user and system time of `signoff sim signoff/silepa.toml pa --corner
-tt --samples 0`, with other runs sharing the machine) of CPU. In the comparison of the merged and the per-finger extracted core
+took 1 minute 46 seconds of CPU (101.9 s user and 4.3 s system time of `signoff sim signoff/silepa.toml pa --corner
+tt --samples 0`, measured with /usr/bin/time while `make crossings` shared the machine). In the comparison of the merged and the per-finger extracted core
 (design notes, Extraction and the reduced netlist), a pa run took 63 s of CPU at tt with
 the merged core and 9 minutes 5 seconds with Magic's fingers kept apart.
 
