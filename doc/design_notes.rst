@@ -786,9 +786,9 @@ drv_out's high time by about 6 points and the switch needs its gate above 0.45 V
 8.74 dBm and 9.03 dBm with a last stage of twice the PMOS. A chain that passes the duty
 one for one must therefore add about 10 points and still swing to both rails at 65 %.
 
-=============================================  ==========  ==========  ==========  ===============
+==============================================  =========== =========== =========== ===============
 Candidate (margin view unless stated)           45 %        50 %        55 %        Power at tt
-=============================================  ==========  ==========  ==========  ===============
+==============================================  =========== =========== =========== ===============
 Release 4 chain                                 no settle   8.34 dBm    -0.18 dBm   30.6 mW VDD
 Balanced, NAND and 4 inverters, taper 3, P/N 3  no settle   8.31 dBm    -4.57 dBm
 Balanced, 2 inverters, P/N 3 (24/16, 90/30,     4.81 dBm    8.32 dBm    -0.86 dBm
@@ -802,10 +802,10 @@ Servo stretch, extracted core                   8.34 dBm                8.79 dBm
 Servo stretch, margin view                      8.26 dBm    8.52 dBm    8.15 dBm
                                                 14.8 % PAE  35.9 % DE   24.5 % DE
 Gate-sensing pump servo, margin view            8.35 dBm    8.46 dBm    8.51 dBm    52.7 mW total
-                                                15.2 % PAE  15.5 % PAE  15.5 % PAE  33.2 mW VDD
+(50 %: the pa bench)                            15.2 % PAE  15.5 % PAE  15.5 % PAE  33.2 mW VDD
 Gate-sensing pump servo, extracted core         8.43 dBm                8.62 dBm
                                                 16.1 % PAE              16.7 % PAE
-=============================================  ==========  ==========  ==========  ===============
+==============================================  =========== =========== =========== ===============
 
 The balanced chains (no deliberate skew, each stage's pull-up and pull-down near the
 mobility ratio at ss, 85 C) cure nothing on their own. Each stage still stops short of its
@@ -856,13 +856,14 @@ copies of the tree, steady-state bench and pa bench, in this order:
   ss_hot in the margin view (14.65 %), 0.633 and 0.65 held both;
 * with the pump's output at 0 V before rf_en rose, rf_in's edges coupled through the 78 um
   starving device swung ctl by about 0.2 V either way, and at ff, -40 C its gate stood
-  1.66 V from its well; holding ctl at the reference instead took that to 1.44 V;
+  1.66 V from its well; holding ctl at the reference instead left 1.44 V as the worst
+  peak there, elsewhere in the stretch gate;
 * the stretch's bound by a 2.6 um PMOS let the first periods after wake-up at ss, -40 C go
   without an off time (the drain then rose to 1.54 V); 4 um held it there;
 * wider, quieter servo nodes (0.4 pF to 2.7 pF, or mirrors with four times the width) took
-  away the ripple and the pump's floor near 0.35 V, and the margin view then fell to 24 %
-  to 31 % drain efficiency at 55 %; the sensed share is not the network's optimum once the
-  loop is exact, and no target was found that holds both ends there.
+  away the ripple on ctl and let it go below about 0.35 V, and the margin view then fell
+  to 24 % to 28 % drain efficiency at 55 %: with the loop exact, the sensed share is not
+  the network's optimum, and neither target tried (0.633, 0.667) held both ends there.
 
 With a 65 % target, 4 um bound and the reference reset, signoff run signoff/margin.toml
 in a working tree with this driver and Csh at 45 um passed every row: 8.458 dBm, 37.30 %,
@@ -880,12 +881,13 @@ also gave no figure at 55 % at tt (0.046 dB between the window's halves), on the
 bench at tt (the gate's mean still moving with the drive still), on the burst load-pull
 at ss_hot (time step too small at the supply pin) and on the modes bench at ss, -40 C
 (ngspice stopped with a time reversal in the digital co-simulation). A faster detector
-(14 kohm) fixed the pause at tt and ff but cost 0.7 dB at 45 % in the margin view, or,
-with a stronger charging device, left the margin view's pa bench at ss, -40 C at 1.55 V
-during wake-up; the stretch's time then follows VDDG's dip as the chain starts, and the
-servo's node referred to VDDG instead of VSS moved the missed period to the drive bench.
-A fixed bound in the stretch gate (rf_in OR (late AND rf_in delayed by two small
-inverters)) made it worse at every corner tried. It was not kept: a row the specification
+(14 kohm) held the pause at tt, ss, -40 C and ff, -40 C (1.48 V at most) but cost 0.7 dB
+at 45 % in the margin view; with a stronger charging device as well it left the margin
+view's pa bench at ss, -40 C at 1.55 V during wake-up. The missed periods there coincide
+with VDDG's dip as the chain starts, and with the servo's node referred to VDDG instead
+of VSS the drive bench at ss, -40 C went to 1.76 V instead. A fixed bound in the stretch
+gate (rf_in OR (late AND rf_in delayed by two small inverters)) was worse on every bench
+tried. It was not kept: a row the specification
 locks may not be traded for rows of our own.
 
 The four recorded attempts are therefore the balanced chains, the fixed stretch, the
@@ -908,15 +910,15 @@ driver was written by a generator with its own junction areas, so the base row d
 slightly from the committed netlist's run). At 45 % and 55 % no size holds (the base
 does not either). At 50 %:
 
-================  ======================  ======================
-Stage             0.75                    1.25
-================  ======================  ======================
-as drawn          8.31 dBm, 30.7 %, 15.07 % PAE
-NAND 24/24 um     3.54 dBm, 4.0 %         7.98 dBm, 14.3 % PAE
-first, 75/30 um   7.51 dBm, 19.2 %        8.22 dBm, 26.4 %
-second, 450/90    7.70 dBm, 14.0 % PAE    6.94 dBm, 13.7 %
-last, 720/360     8.13 dBm, 31.6 %, 15.35 %   8.15 dBm, 26.1 %
-================  ======================  ======================
+================  ==============================  ==============================
+Stage             0.75                            1.25
+================  ==============================  ==============================
+as drawn (1.0)    8.31 dBm, 30.7 %, 15.07 % PAE   8.31 dBm, 30.7 %, 15.07 % PAE
+NAND 24/24 um     3.54 dBm, 4.0 %                 7.98 dBm, 14.3 % PAE
+first, 75/30 um   7.51 dBm, 19.2 %                8.22 dBm, 26.4 %
+second, 450/90    7.70 dBm, 14.0 % PAE            6.94 dBm, 13.7 %
+last, 720/360     8.13 dBm, 31.6 %, 15.35 % PAE   8.15 dBm, 26.1 %
+================  ==============================  ==============================
 
 Only the last stage at 0.75 holds every binding limit at 50 %; every other step of a
 quarter misses one. Release 4's chain has no ridge to speak of, which is what the duty

@@ -211,7 +211,7 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 | pa_core | charge | `benches/core_charge.sp` | drain and gate charge, for re-centring Csh (no row) | not run by CI, tt by hand | |
 
 The wall times are those of single-threaded ngspice runs in the working-tree sign-off
-run above, with six runs sharing eight cores. `.ci/run` on a clean clone of this release, with `../shared` beside it, an empty HOME and CI=true, took 14 minutes 23 seconds in all on eight cores: pytest 265 cases in 93 s, and in `signoff/silepa.toml` the spec check 523 s and the planted faults 82 s. One pa run at tt on this release
+run above, with six runs sharing eight cores. `.ci/run` on a clean clone of this release, with `../shared` beside it, an empty HOME and CI=true, took 20 minutes 52 seconds in all on eight cores: pytest 265 cases in 111 s, and in `signoff/silepa.toml` the spec check 787 s and the planted faults 125 s. One pa run at tt on this release
 took 1 minute 46 seconds of CPU (101.9 s user and 4.3 s system time of `signoff sim signoff/silepa.toml pa --corner
 tt --samples 0`, measured with /usr/bin/time while `make crossings` shared the machine). In the comparison of the merged and the per-finger extracted core
 (design notes, Extraction and the reduced netlist), a pa run took 63 s of CPU at tt with
