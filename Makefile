@@ -9,7 +9,7 @@ CONFIG := signoff/silepa.toml
 # signoff runs the benches' posts as python3, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv benches pa test pytest signoff device pin-load mim switch-loss sweeps loadpull datasheet clean
+.PHONY: all venv benches pa test pytest signoff device pin-load mim switch-loss sweeps loadpull power-control datasheet clean
 
 all: venv rtl benches
 
@@ -102,6 +102,11 @@ sweeps: all
 # corner's worst phase, as CSV in build/loadpull
 loadpull: all
 	$(PYTHON) scripts/loadpull.py -j 2
+
+# both modes over the drain rail at tt, and the low-power mode at one rail at every corner,
+# as CSV in build/power_control
+power-control: all
+	$(PYTHON) scripts/power_control.py -j 3
 
 # datasheet tables and curves, from a finished `make signoff`, `make sweeps` and `make loadpull`
 datasheet: venv

@@ -37,6 +37,7 @@ Ven en_src 0 pwl(0 0 9.95n 0 10.05n {vdd} 79.95n {vdd} 80.05n 0)
 Ren en_src en 50
 Vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 Rrst rst_src rst_n 50
+Rlp 0 lp 50
 
 .control
 set filetype=binary

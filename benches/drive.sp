@@ -9,6 +9,9 @@ Ren en_src en 50
 Vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 Rrst rst_src rst_n 50
 
+* full mode
+Rlp 0 lp 50
+
 * clock at carrier/8
 Vclk clk_src 0 pulse(0 {vdd} {tper/4} 50p 50p {4*tper-50p} {8*tper})
 Rclk clk_src clk 50

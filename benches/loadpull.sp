@@ -22,7 +22,7 @@
 
 * sequencer replaced by its awake levels, each through 50 ohms; fast held for the first 25 ns,
 * then down in 50 ps
-.subckt pa_seq clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS
+.subckt pa_seq clk rst_n en lp drv_on rf_on clamp bias_on fast ready lp_on VDD VSS
 Vhigh high VSS {vdd}
 Vlow low VSS 0
 Bfast fast_src VSS V={vdd}*min(1, max(0, (25.05n - time)/50p))
@@ -31,6 +31,7 @@ Rrf_on high rf_on 50
 Rbias_on high bias_on 50
 Rready high ready 50
 Rclamp low clamp 50
+Rlp_on low lp_on 50
 Rfast fast_src fast 50
 .ends pa_seq
 
@@ -44,6 +45,7 @@ Vhold hold 0 {vdd}
 Rclk 0 clk 50
 Rrst hold rst_n 50
 Ren hold en 50
+Rlp 0 lp 50
 
 * supplies, each through 0.2 nH of routing
 Vvdd vdd_src 0 {vdd}
@@ -56,7 +58,7 @@ Cseries load_mid load_r {cseries}
 Rload load_r 0 {rload}
 Cready ready 0 10f
 
-Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en ready silepa
+Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en lp ready silepa
 
 .save v(rf_out) v(load_r) i(lseries) v(vdd_src) i(vvdd) v(vdrain_src) i(vvdrain) v(rf_src) v(rf_in)
 .save v(vdd_pin) v(vdrain_pin) v(clk) v(rst_n) v(ready) v(xdut.gate) v(xdut.drain)

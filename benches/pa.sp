@@ -13,6 +13,9 @@ Ren en_src en 50
 Vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 Rrst rst_src rst_n 50
 
+* full mode
+Rlp 0 lp 50
+
 .control
 set filetype=binary
 tran 4p 170n

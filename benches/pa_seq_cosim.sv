@@ -9,20 +9,22 @@ module pa_seq_cosim (
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic lp,
     output logic drv_on,
     output logic rf_on,
     output logic clamp,
     output logic bias_on,
     output logic fast,
-    output logic ready
+    output logic ready,
+    output logic lp_on
 );
 
     wire rst_n_late;
     assign #0.001 rst_n_late = rst_n;
 
     pa_seq sequencer (
-        .clk, .rst_n(rst_n_late), .en,
-        .drv_on, .rf_on, .clamp, .bias_on, .fast, .ready
+        .clk, .rst_n(rst_n_late), .en, .lp,
+        .drv_on, .rf_on, .clamp, .bias_on, .fast, .ready, .lp_on
     );
 
 endmodule

@@ -5,8 +5,8 @@
 
 * sequencer view: the routed netlist from make flow at transistor level, so its
 * flip-flops come up from the ramp on their own
-.subckt pa_seq clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS
-Xcells clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS pa_seq_routed
+.subckt pa_seq clk rst_n en lp drv_on rf_on clamp bias_on fast ready lp_on VDD VSS
+Xcells clk rst_n en lp drv_on rf_on clamp bias_on fast ready lp_on VDD VSS pa_seq_routed
 .ends pa_seq
 
 .param tper={1/2.44e9}
@@ -31,6 +31,9 @@ Rclk clk_src clk 50
 Ven en_src 0 pwl(0 0 274.95n 0 275.05n {vdd} 348.45n {vdd} 348.55n 0)
 Ren en_src en 50
 
+* full mode
+Rlp 0 lp 50
+
 * Carrier, low through wake-up (ready rises near 336 ns) and running for 20 periods from
 * 340 ns, so it stops low as en falls
 Vrf rf_src 0 pulse(0 {vdd} 340n 50p 50p {tper/2-50p} {tper} 20)
@@ -39,7 +42,7 @@ Rrf rf_src rf_in 50
 Rload rf_out 0 50
 Cready ready 0 10f
 
-Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en ready silepa
+Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en lp ready silepa
 
 * Time step. The step control alone sets it, under 0.5 ns, except while the carrier
 * runs. There this source puts a breakpoint every 4 ps, which holds the step to 4 ps as

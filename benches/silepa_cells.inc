@@ -2,6 +2,7 @@
 .include $ROOT/spice/ind_q12.spice
 .include $ROOT/spice/pa_load.spice
 .include $ROOT/spice/pa_core.spice
+.include $ROOT/spice/pa_core_lp.spice
 .include $ROOT/spice/pa_driver.spice
 .include $ROOT/spice/pa_bias.spice
 .include $ROOT/spice/pa_pwrdn.spice

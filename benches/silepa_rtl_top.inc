@@ -4,8 +4,8 @@
 .include $ROOT/benches/pa_seq_rtl.inc
 
 * sequencer view: the RTL through d_cosim
-.subckt pa_seq clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS
-Xrtl clk rst_n en drv_on rf_on clamp bias_on fast ready pa_seq_rtl
+.subckt pa_seq clk rst_n en lp drv_on rf_on clamp bias_on fast ready lp_on VDD VSS
+Xrtl clk rst_n en lp drv_on rf_on clamp bias_on fast ready lp_on pa_seq_rtl
 .ends pa_seq
 
 * supplies, each through 0.2 nH of routing

@@ -4,8 +4,8 @@
 .include $ROOT/build/flow/pa_seq_routed.spice
 
 * sequencer view for this bench: the routed netlist from make flow, fill cells included
-.subckt pa_seq clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS
-Xcells clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS pa_seq_routed
+.subckt pa_seq clk rst_n en lp drv_on rf_on clamp bias_on fast ready lp_on VDD VSS
+Xcells clk rst_n en lp drv_on rf_on clamp bias_on fast ready lp_on VDD VSS pa_seq_routed
 .ends pa_seq
 
 * supplies, each through 0.2 nH of routing
@@ -22,15 +22,16 @@ Vclk clk_src 0 0
 Rclk clk_src clk 50
 Ven en_src 0 0
 Ren en_src en 50
+Rlp 0 lp 50
 Vrf rf_src 0 0
 Rrf rf_src rf_in 50
 
 Rload rf_out 0 50
 Cready ready 0 10f
 
-Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en ready silepa
+Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en lp ready silepa
 
-.save i(vvdd) i(vvdrain) v(xdut.gate) v(xdut.vddg)
+.save i(vvdd) i(vvdrain) v(xdut.gate) v(xdut.gate_lp) v(xdut.vddg)
 
 .control
 tran 100p 200n

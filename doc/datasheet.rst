@@ -37,6 +37,10 @@ clk      input      Sequencer clock, carrier/8 (305 MHz). It must run for eight
 rst_n    input      Asynchronous reset, low active. It sets every control to its
                     sleep level, and held low from power-up it needs no clock
 en       input      Transmit request, asynchronous
+lp       input      Low-power mode select, asynchronous. It must be at its new level
+                    at least one clk cycle before en rises and held until ready
+                    rises. A change at any other time takes effect at the next
+                    request
 ready    output     High once the wake sequence has finished
 =======  =========  ==============================================================
 
@@ -48,6 +52,7 @@ Condition               Min              Typ              Max
 ======================  ===============  ===============  ===============
 VDD                     1.08 V           1.2 V            1.32 V
 VDRAIN                  0.31 V           0.33 V           0.35 V
+VDRAIN, low-power mode                   trimmed (below)
 Temperature             -40 C            27 C             85 C
 Carrier                                  2.44 GHz
 rf_in source                             50 ohm, 50 ps
@@ -290,6 +295,82 @@ ff_cold  180                1.432 at 1.5, 1.565 at 2, 1.640 at 2.5, 1.692 at 3, 
 =======  =================  ==============================================================  ======================
 
 .. end load-pull limit
+
+Low-power mode
+--------------
+
+With lp high the request wakes a second, small core (a 480 um switch, 3/16 of the main
+one) on the same drain node, and the main core stays clamped off. The drain rail is then
+lowered and trimmed for 0 dBm at each part, as the radio calibrates its transmit power:
+the lp bench searches the rail at each corner and its last run is a whole burst there.
+The calibration table below gives that rail and the figures at it (the lp bench of
+``signoff run signoff/silepa.toml`` in the working tree, the small core a schematic and
+the main core extracted; written by ``make datasheet``).
+
+.. begin calibration, written by scripts/datasheet.py
+
+=======  ================  =======  ===============================  =================
+Corner   Trimmed rail (V)  PAE (%)  Peak sg13_lv device voltage (V)  Wake-up time (ns)
+=======  ================  =======  ===============================  =================
+tt       0.170             10.0     1.381                            22.1
+ss_hot   0.216             10.1     1.247                            24.1
+ss_cold  0.202             10.4     1.283                            23.9
+ff_hot   0.158             8.8      1.473                            19.2
+ff_cold  0.146             9.1      1.520                            19.0
+=======  ================  =======  ===============================  =================
+
+.. end calibration
+
+VDRAIN must be within 1 % of its trimmed value when en rises, and lp at its level at
+least one clk cycle before en rises, as the ports table states. At the trimmed rail the
+small core draws 18 mA (ff, -40 C) to 24 mA (ss, 85 C) from VDRAIN, 20 mA at tt, and 4 mA
+to 6 mA from VDD.
+
+At one fixed rail of 0.24 V the output spreads over 3.4 dB across the corners, which is
+why the rail is trimmed (``make power-control``, steady state at 50 % duty):
+
+.. begin fixed low-power rail, written by scripts/datasheet.py
+
+=======  ==============  ============  ====================  =======  ================  ===================  ================
+Corner   Drain rail (V)  Output (dBm)  Drain efficiency (%)  PAE (%)  Total power (mW)  VDRAIN current (mA)  VDD current (mA)
+=======  ==============  ============  ====================  =======  ================  ===================  ================
+tt       0.240           2.73          28.2                  14.3     12.9              27.67                5.23
+ss_hot   0.240           0.71          19.0                  10.8     10.7              25.81                4.21
+ss_cold  0.240           1.15          20.6                  11.7     11.0              26.41                4.30
+ff_hot   0.240           3.49          34.1                  15.1     14.6              27.23                6.13
+ff_cold  0.240           4.14          37.3                  17.1     15.0              29.01                6.12
+=======  ==============  ============  ====================  =======  ================  ===================  ================
+
+.. end fixed low-power rail
+
+Both modes against the drain rail at tt (``make power-control``, steady state at 50 %
+duty, VSWR 1). At 0 dBm the full mode needs about 0.11 V and 32 mW, the low-power mode
+0.17 V and under 10 mW:
+
+.. begin power control, written by scripts/datasheet.py
+
+=========  ==============  ============  ====================  =======  ================  ===================  ================
+Mode       Drain rail (V)  Output (dBm)  Drain efficiency (%)  PAE (%)  Total power (mW)  VDRAIN current (mA)  VDD current (mA)
+=========  ==============  ============  ====================  =======  ================  ===================  ================
+full       0.100           -0.56         47.4                  2.5      32.3              18.54                25.38
+full       0.150           2.90          45.5                  5.4      34.8              28.57                25.43
+full       0.200           5.39          44.9                  8.8      38.3              38.50                25.47
+full       0.250           7.32          44.6                  12.4     42.7              48.32                25.50
+full       0.300           8.88          44.4                  15.9     48.0              58.06                25.51
+full       0.330           9.70          44.3                  17.9     51.7              63.89                25.52
+low-power  0.150           -1.01         29.2                  8.5      9.0               18.04                5.24
+low-power  0.200           1.30          28.7                  12.1     11.0              23.52                5.23
+low-power  0.250           3.04          28.1                  14.8     13.4              28.68                5.23
+low-power  0.300           4.41          27.5                  16.8     16.3              33.50                5.22
+=========  ==============  ============  ====================  =======  ================  ===================  ================
+
+.. end power control
+
+.. image:: datasheet_power_control.png
+
+The wrong-rail cases of the modes bench deliver 6.7 dBm to 7.4 dBm with the main core on
+a 0.25 V rail, under the specification's 8 dBm, and 2.3 dBm to 7.2 dBm with the small
+core on the full rail, with every device under 1.5 V (modes bench of the same run).
 
 Power-up
 --------

@@ -2009,18 +2009,21 @@ back, and takes the charge of its source over both edges divided by twice VDD:
 ========  ===============  ================  =================  ========
 Control   tt, 1.2 V, 27 C  ss, 1.08 V, 85 C  ff, 1.32 V, -40 C  SDC load
 ========  ===============  ================  =================  ========
-drv_on    30.1 fF          27.1 fF           33.0 fF            35 fF
-rf_on     6.0 fF           5.7 fF            6.3 fF             7 fF
-clamp     6.0 fF           5.7 fF            6.3 fF             7 fF
-bias_on   22.7 fF          21.5 fF           24.0 fF            25 fF
-fast      120.4 fF         113.5 fF          127.7 fF           130 fF
+drv_on    30.1 fF          27.1 fF           33.0 fF            34 fF
+rf_on     13.0 fF          12.3 fF           13.6 fF            14 fF
+clamp     16.7 fF          15.7 fF           17.8 fF            18 fF
+bias_on   34.1 fF          32.2 fF           36.1 fF            37 fF
+fast      169.2 fF         159.4 fF          179.5 fF           180 fF
+lp_on     12.0 fF          11.4 fF           12.6 fF            13 fF
 ready                                                           10 fF
 ========  ===============  ================  =================  ========
 
 The SDC takes the largest of the three, rounded up. ready leaves the amplifier and keeps
-the benches' 10 fF. The top level is not drawn, so no wiring is added. With these loads
-the flow still puts a sg13g2_buf_1 on every output, fast's included, which drives
-0.13 pF against its Liberty limit of 0.3 pF.
+the benches' 10 fF. The top level is not drawn, so no wiring is added. The low-power
+mode's gating in pa_pwrdn (a NAND or NOR a core on rf_on, clamp, bias_on and fast) about
+doubled the loads of rf_on, clamp and bias_on and added 50 fF to fast. With these loads
+the flow puts a sg13g2_buf_2 on fast, which drives 0.18 pF, and a sg13g2_buf_1 on every
+other output.
 
 ``flow/pa_seq/output_edges.tcl`` times the routed result at the typical Liberty (1.2 V,
 25 C) with the extracted wires and without derate, and prints for each output its cell,
@@ -2029,12 +2032,13 @@ its delay from the clk pin (50 % to 50 %) and its 20 % to 80 % transition:
 ========  =============  ====================  ====================
 Output    Cell           Delay, rise/fall      Transition, rise/fall
 ========  =============  ====================  ====================
-drv_on    sg13g2_buf_1   604 / 572 ps          164 / 126 ps
-rf_on     sg13g2_buf_1   572 / 544 ps          51 / 41 ps
-clamp     sg13g2_buf_1   561 / 576 ps          46 / 37 ps
-bias_on   sg13g2_buf_1   626 / 589 ps          117 / 90 ps
-fast      sg13g2_buf_1   961 / 855 ps          541 / 412 ps
-ready     sg13g2_buf_1   565 / 541 ps          63 / 50 ps
+drv_on    sg13g2_buf_1   633 / 595 ps          151 / 116 ps
+rf_on     sg13g2_buf_1   606 / 574 ps          74 / 59 ps
+clamp     sg13g2_buf_1   639 / 647 ps          95 / 75 ps
+bias_on   sg13g2_buf_1   698 / 647 ps          169 / 130 ps
+fast      sg13g2_buf_2   829 / 758 ps          377 / 290 ps
+ready     sg13g2_buf_1   549 / 525 ps          58 / 46 ps
+lp_on     sg13g2_buf_1   536 / 517 ps          70 / 56 ps
 ========  =============  ====================  ====================
 
 The delays include the clock tree. In ``benches/pa_seq_rtl.inc`` d_cosim now has the
@@ -2076,8 +2080,200 @@ has risen (154.8 ns at tt) and the drive runs. Every control falls at once, read
 sleep entry at 280 ns, with the clock stopping after it, is the bench's last. In the run
 above the largest pair from 164 ns to 280 ns is 1.300 V, at the same PMOS switch during
 the second wake's drive (186.2 ns), and the current 100 ns after the last sleep entry is
-0.076 uA. The bench now runs to 385 ns instead of 305 ns. It took 2 min 45 s of CPU at
-tt.
+0.076 uA. The bench then ran to 385 ns. Since the low-power mode it goes on with four
+more bursts (Both modes in the modes bench, below), runs to 850 ns, and its last sleep
+entry is at 740 ns.
+
+Low-power mode
+--------------
+
+The low-power mode adds a second, small core on the drain node beside pa_core. It is
+pa_core_lp (last stage, Cc and switch, with pa_core's topology and ports), driven by its
+own branch in pa_driver, biased by its own divider pair in pa_bias and enabled, clamped
+and cut by its own controls in pa_pwrdn. The input lp selects it. In either mode the
+other core's clamp stays on and its dividers stay cut, so its switch is held off and only
+its drain capacitance stays on the network. The integrator lowers VDRAIN, and the rail is
+trimmed for 0 dBm at each part, as a radio calibrates its transmit power.
+
+Both switches load the drain in both modes, so Csh was re-centred by charge once more:
+0.26 pF less for the small switch's drain charge, 3/2 of the 0.21 pC that the charge
+bench gave for a 320 um switch over 0 to 1.2 V, which takes Csh from 33.56 um to
+30.84 um.
+
+Size of the small core
+~~~~~~~~~~~~~~~~~~~~~~
+
+We scaled the whole branch together (switch, Cc, last stage, the two inverters and the
+NAND, and the divider pair's conductance and switches) and trimmed the rail for 0 dBm
+with the lp bench (``signoff sim signoff/silepa.toml lp --corner CORNER --samples 0`` on
+copies of the tree, the small core as a schematic and the main core extracted). The
+eighth is the plan's starting point, a 320 um switch with four Cc units and a 90/45 um
+last stage.
+
+==========  ======  ========  ======  =========  ==========  =========  ================
+Core        Switch  Cc units  Rail    Drain      PAE at tt   Total at   ss, 85 C
+            (um)              at tt   eff. at tt             tt (mW)
+==========  ======  ========  ======  =========  ==========  =========  ================
+1/8         320     4         0.240   21.0 %     9.95 %      9.79       0.39 V needed
+3/16        480     6         0.169   29.3 %     10.06 %     9.69       0.214 V, 10.2 %
+1/4         640     8         0.147   33.8 %     9.10 %      10.65      10.1 %, 9.65 mW
+==========  ======  ========  ======  =========  ==========  =========  ================
+
+The rail of the eighth at ss, 85 C is the model's (model bench at ss_hot). Its transistor
+search did not finish there: at 0.296 V the output reached only -1.19 dBm, with the gate
+between 0.23 V and 1.05 V and the drain never below 0.18 V, so the switch never pulled
+the drain down. The quarter's VDD supply takes 7.7 mW at tt, against 5.1 mW for the
+eighth and 6.3 mW for 3/16. We chose 3/16, the smallest total power at tt of the sizes
+that give 0 dBm at every corner.
+
+The VDD power of the eighth at its trimmed rail at tt goes almost all into its own
+branch (zero-volt sources in a copy of the lp bench's steady deck, averaged over the
+bench's 20 periods):
+
+==============================================  ==========
+Part                                            Power (mW)
+==============================================  ==========
+Small core's last stage, into Cc and the gate   3.50
+Second inverter                                 0.98
+First inverter                                  0.44
+NAND                                            0.12
+Divider pair                                    0.04
+Main core's idle branch, clamps and buffers     0.00
+VDD supply                                      5.08
+Small switch                                    2.81
+Output                                          1.00
+Inductors (feed, L0, L-match, trap)             0.76
+Straps, main switch and rest of the network     0.17
+VDRAIN supply                                   4.73
+==============================================  ==========
+
+At tt the switch's gate is high for half the period while the drain's natural minimum
+comes about 160 ps after turn-off, so the switch turns on into 0.27 V to 0.30 V and
+the switch alone takes 60 % of the drain power. Chains with less skew in the second
+inverter and a smaller last stage hold the gate high for 0.65 to 0.68 of the period at
+tt, which gave 8.05 mW there (the NAND 1.5 um, inverters 4.7/1.875 and 9.32/5.6 um, a
+45/22.5 um last stage and a divider ratio of 0.03), but at ss, 85 C the same chains hold
+it high for 0.72 of the period or leave it high, and the search either drifted or found
+no rail up to 0.35 V. The present skew gives 0.58 at ss, 85 C. Meeting 8 mW at tt and
+10 % PAE at ss, 85 C together needs an on-time that follows the corner, which is the
+driver that release 5 is to build, and it was not tried here.
+
+Each stage of 3/16 was then scaled alone to 0.75 and 1.25 of its size, with the lp bench
+at ss, 85 C (copies of the tree, before the clamp fix below and with Csh still re-centred
+for the eighth):
+
+================  =====  ===========  =====  ========  ==========  ===========
+Stage             Scale  Sizes (um)   Rail   PAE       Output      Total (mW)
+================  =====  ===========  =====  ========  ==========  ===========
+Chosen                                0.214  10.16 %   -0.04 dBm   9.58
+Last stage        0.75   101/51       0.228  10.14 %   -0.06 dBm   9.55
+Last stage        1.25   169/84       0.206  10.01 %   -0.08 dBm   9.64
+Second inverter   0.75   63/12.6      0.267  9.37 %    -0.08 dBm   10.28
+Second inverter   1.25   105/21       0.196  10.57 %   -0.00 dBm   9.28
+First inverter    0.75   10.6/4.2     0.201  10.65 %   -0.04 dBm   9.12
+First inverter    1.25   17.6/7.0     0.209  10.18 %   -0.03 dBm   9.59
+Switch            0.75   360          0.266  9.30 %    -0.07 dBm   10.39
+Switch            1.25   600          0.188  10.48 %   -0.04 dBm   9.28
+================  =====  ===========  =====  ========  ==========  ===========
+
+The trim leaves up to 0.08 dB of output error, so PAE differences of a few tenths of a
+point are within the bench's own spread. A smaller second inverter or switch clearly
+costs PAE at ss, 85 C, and the larger ones gain about 0.4 point there. The ridge was run
+at ss, 85 C only, not in the margin view.
+
+Results
+~~~~~~~
+
+At the trimmed rail the low-power mode gives the figures below (``signoff run
+signoff/silepa.toml`` in the working tree, the small core as a schematic and the main
+core extracted, before the middle-node MIMs in pa_pwrdn that the design failures below
+describe). The search starts at the model's rail, and one or two steady-state runs
+confirmed it at every corner, so each corner took three transistor runs with the burst.
+
+==========  ======  ========  ==========  ========  ======  =======  ========  =======
+Corner      Rail    Output    Drain eff.  PAE       VDD     Total    Wake-up   Model
+            (V)     (dBm)                           (mW)    (mW)     (ns)      rail (V)
+==========  ======  ========  ==========  ========  ======  =======  ========  =======
+tt          0.170   -0.01     29.0 %      10.02 %   6.28    9.72     22.1      0.168
+ss_hot      0.216   -0.03     19.4 %      10.10 %   4.54    9.66     24.1      0.213
+ss_cold     0.202   -0.04     21.2 %      10.45 %   4.64    9.30     23.9      0.200
+ff_hot      0.158   -0.01     34.7 %      8.84 %    8.09    10.97    19.2      0.156
+ff_cold     0.146   -0.01     37.9 %      9.05 %    8.08    10.71    19.0      0.145
+==========  ======  ========  ==========  ========  ======  =======  ========  =======
+
+The rows on 8 mW at tt and on 10 % PAE at the fast corners are missed and stand in the
+open items. The VDD supply takes most of the power at the fast corners, where the branch
+runs from 1.32 V. The rows on rf_in at 45 % and 55 % duty at ss, 85 C are missed by far
+(-7.37 dBm and -3.96 dBm), because the branch copies release 4's chain and its skew,
+which pass only an input near 50 % at the slow corner. The full mode with its rail lowered
+to 0.1 V gives -0.56 dBm at tt for 32.3 mW and 2.5 % PAE (``make power-control``, steady
+state), so at 0 dBm the low-power mode takes under a third of the full mode's power.
+
+The model's rail for 0 dBm comes from the small core's own tables with the main switch's
+drain charge on the drain node (model bench). Against a transistor run at that rail its
+output is 0.097 dB to 0.117 dB high over the five corners, so the search always needs
+one more run to come within its 0.05 dB. About 0.07 dB of that error is in the path from
+the small core's drain to rf_out, since the model puts the switch straight on the
+drain while its capacitive current passes through the 0.05 ohm strap. The model bench
+now takes 475 s to 551 s of CPU a corner, against about 100 s before.
+
+Wrong rails
+~~~~~~~~~~~
+
+The modes bench's wrong-rail bursts give (same run):
+
+==========  ==============================  ==============================  ===========
+Corner      Main core on 0.25 V (dBm)       Small core on full rail (dBm)   RMS a finger
+==========  ==============================  ==============================  ===========
+tt          7.31                            5.09                            1.08 mA
+ss_hot      6.74                            2.32                            0.90 mA
+ss_cold     7.09                            2.72                            0.94 mA
+ff_hot      7.28                            6.53                            1.13 mA
+ff_cold     7.43                            7.20                            1.22 mA
+==========  ==============================  ==============================  ===========
+
+Neither case overstresses a device. After the middle-node MIMs the modes bench peaks at
+1.400 V at ff, -40 C and 1.241 V at ss, -40 C (``signoff sim signoff/silepa.toml modes
+--corner ff_cold,ss_cold --samples 0``). The small switch on the full rail at ff, -40 C
+carries 1.22 mA RMS a finger, against 0.34 mA a finger in the main switch (the
+electromigration table above, 85.8 mA over 256 fingers). Under the current densities
+above, a finger's drain or source strap must then hold at least 0.61 um of Metal2 or
+wider metal (2 mA/um), four contacts (0.3 mA each) and four Via1 cuts (0.4 mA each), so
+pa_core_lp cannot reuse pa_core's strips when it is drawn. Until then the top level
+gives each side 0.05 ohm, about 3 % of the small switch's on-resistance.
+
+Mode select in the sequencer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+lp enters pa_seq through its own two-flop synchroniser, beside en's. On the edge that
+raises drv_on, lp_on takes the synchronised lp, and it keeps that level until the sleep
+step that drops drv_on, so a change of lp during a burst waits for the next one. lp is
+sampled on the same edges as en, so a level that has settled one clk cycle before en
+rises is the one taken. lp_on high while asleep is an illegal state and takes the sleep
+steps like any other. An upset of lp_on during a burst is left alone until the burst
+ends, because either core is legal while drv_on is up, and the sleep steps then reach
+the sleep levels within five edges instead of three.
+
+The testbench compares lp_on with the reference model every cycle, with lp moved at
+random from its own seed, so the request stream of the earlier cases is unchanged. It
+adds lp held low and held high through bursts, lp moved during a burst and taken by the
+next one, lp moved while asleep, lp first sampled 0 to 3 edges before en (the new level
+expected) and 1 or 2 edges after en (the old level expected) in both directions, and
+lp_on flipped both ways at each of the 20 upset points, 280 upsets in all. The reset
+testbench raises lp_on before each reset. Both run on the RTL and on the synthesised
+cells (``scripts/rtl_bench.sh``), with 0 failures. The planted fault
+``tests/faults/lp_not_held.patch`` lets lp_on follow lp during a burst, and the bench
+then reports 14844 failures.
+
+Both modes in the modes bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After release 4's cases the modes bench runs, in one sequence a corner, a burst in the
+low-power mode on a 0.25 V rail with lp falling halfway through it, the main core on the
+same 0.25 V rail, the small core on the full rail and the main core on the full rail,
+with the rail moved while asleep. Each wrong-rail case is read over the last 24 periods
+of its 80 ns burst. The low-power rail there is fixed at 0.25 V rather than trimmed, so
+the small core's own case on it is not a calibrated point.
 
 Raw files
 ---------
@@ -2362,6 +2558,30 @@ Load-pull run stopped in a clean clone
    integration error whichever source drives it. At ff_cold the eight phases now give
    8.76 dBm to 11.20 dBm and peaks of 1.363 V (0 degrees) to 1.564 V (180 degrees, the
    switch's drain to source); at ss_hot 1.129 V to 1.130 V; at tt 1.248 V to 1.365 V.
+
+Floating stack nodes in pa_pwrdn
+   The first per-core gating in pa_pwrdn put clamp's PMOS at VDD and the mode input's
+   at the output of each NOR. In full mode the stack's middle node then floated, and
+   clamp's rising edge kicked it to 1.51 V across the mode device at ff, -40 C (pa
+   bench, ``xmcl_p2``). Swapping the two devices fixed the pa bench (1.39 V), but the
+   modes bench, which changes lp while asleep, then found the same kick from the mode
+   input itself on the middle node of every two-input gate (1.52 V across ``xmfu_n1``
+   at ff, -40 C, 1.28 V across ``xmca_p2`` at ss, -40 C). Cause: a node between two
+   devices that are both off has only their junctions to hold it. Fix: a MIM of about
+   10 fF an um of stack width on each middle node.
+
+Small core an eighth of the main one
+   The plan's eighth (320 um switch) needed 0.39 V for 0 dBm at ss, 85 C by the model,
+   above the full rail, and its transistor search there stopped with the output still
+   drifting. Cause: at ss, 85 C the eighth's gate swings 0.23 V to 1.05 V and its
+   on-resistance is a large part of the 6.5 ohm drain load. Fix: a 3/16 core, which
+   trims to 0.21 V there.
+
+Low-power steady state not settled in 60 ns
+   At ss, 85 C the small core's output still moved by 0.026 dB between the two halves of
+   the load-pull bench's 20-period window at 60 ns, because its gate bias creeps from the
+   fast divider's level for another 30 ns. Fix: the low-power steady-state deck runs to
+   80 ns (post ``lp_steady``).
 
 Load mismatch
 -------------

@@ -6,7 +6,7 @@ the plan, and a second reading of the plan added two more cases. The plan for th
 core, the model and the logic flow was read again after release 1, which added findings
 10 to 17. A reading of release 3's drawn core, reduction, sequencer and model, with runs
 on a clean clone, added findings 18 to 26, and the plan for releases 4 and 5 added 27
-to 31. Findings 27 to 29 concern the low-power mode, which is not built yet. Each line below is a fault that was shown by a worked case, with what we did
+to 31. Findings 27 to 29 and 39 concern the low-power mode. Each line below is a fault that was shown by a worked case, with what we did
 about it and what covers it now.
 
 .. list-table::
@@ -260,6 +260,35 @@ about it and what covers it now.
      - Output loads from pa_pwrdn's pin loads, bridge edges from the routed output cells
        into those loads, and reset while transmitting as a modes case.
      - The flow rows; the modes bench's peak voltage at every corner.
+   * - 27
+     - One fixed low-power rail ratio cannot meet the low-power rows at every corner.
+     - serious
+     - The lp bench is a trim search. It starts at the rail that the model gives for
+       0 dBm, steps on the transistor runs to within 0.05 dB, and runs one whole burst at
+       the rail it found. The datasheet gives that calibration table and the output
+       spread at one fixed rail.
+     - The rows lp_pout_error, lp_pae, lp_total_power (tt), lp_peak_voltage, lp_wake_up
+       and lp_bias_startup at every corner, and lp_rail (stretch, printed).
+   * - 28
+     - The small core carries three times the main core's current a finger.
+     - serious
+     - The small core's drain and source wiring is given in the top level as 0.05 ohm
+       each side until it is drawn. Its RMS current a finger with lp on the full rail is
+       taken in the modes bench at every corner and set against the kit's current
+       densities in the design notes (Low-power mode). The straps themselves are drawn
+       with pa_core_lp, which this release does not draw.
+     - The modes bench's figure i_lp_finger_rms_ma.
+   * - 29
+     - A mode change needs the rail and lp before en, and neither is tied to en.
+     - serious
+     - lp has its own two-flop synchroniser, and lp_on takes its output on the edge that
+       raises drv_on and keeps it until drv_on falls. The ports tables state when lp
+       must be stable and the rail within its band. The modes bench runs both wrong-rail
+       cases, lp toggled during a burst and both mode orders in one sequence a corner.
+     - The rtl bench (lp at 0 to 3 cycles before en, during a burst and between bursts,
+       and upsets of lp_on); the planted fault lp_not_held; the modes bench's row
+       peak_voltage_modes and its figures pout_main_low_rail_dbm and
+       pout_lp_full_rail_dbm.
    * - 30
      - A margin view run only by hand would let a later change walk the driver back over
        the cliff with CI green.
@@ -335,6 +364,17 @@ about it and what covers it now.
        off time (design notes, Driver over rf_in's duty). Neither was kept, so no wake was
        shown in a whole burst.
      - The burst rows duty_wake_up and duty_burst_peak_voltage (release 4's chain).
+   * - 39
+     - The small core's last stage is release 3's, and no margin view checks it.
+     - serious
+     - The small core's branch is release 4's chain at 3/16, chosen from a sweep of the
+       eighth, 3/16 and the quarter and of less skewed chains (design notes, Low-power
+       mode). Release 5's driver has not landed, so the branch keeps release 4's skew.
+       The small core at pre_layout=1 joins the margin configuration at ss_hot and
+       ss_cold with the low-power rows, and its 0.75 to 1.25 stage sweep at ss_hot is in
+       the design notes.
+     - The margin rows lp_pout_error_margin, lp_pae_margin, lp_peak_voltage_margin and
+       lp_wake_up_margin.
    * - 40
      - The new rows would take CI to about 50 minutes.
      - serious

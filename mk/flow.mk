@@ -7,12 +7,12 @@ FLOW_BUILD := build/flow
 FLOW_RESULTS := $(FLOW_BUILD)/results/ihp-sg13g2/pa_seq/base
 FLOW_SOURCES := rtl/pa_seq.sv $(addprefix flow/pa_seq/,config.mk constraint.sdc make_tracks.tcl fastroute.tcl post_cts.tcl)
 ROUTED_NETLIST := $(FLOW_BUILD)/pa_seq_routed.spice
-SEQUENCER_PORTS := clk rst_n en drv_on rf_on clamp bias_on fast ready
+SEQUENCER_PORTS := clk rst_n en lp drv_on rf_on clamp bias_on fast ready lp_on
 
 # ORFS runs its own Python scripts, which need the system's packages, not the venv's.
 FLOW_PATH := $(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))
 
-.PHONY: flow flow-clean
+.PHONY: flow flow-edges flow-clean
 
 flow: $(ROUTED_NETLIST)
 
@@ -41,6 +41,12 @@ $(FLOW_BUILD)/pa_seq_routed.json: $(FLOW_BUILD)/pa_seq_routed.v $(STDCELL_LIB)
 $(ROUTED_NETLIST): $(FLOW_BUILD)/pa_seq_routed.json scripts/verilog_to_spice.py $(STDCELL_SPICE) $(VENV)/.done
 	$(PYTHON) scripts/verilog_to_spice.py --spice-lib $(STDCELL_SPICE) --subckt pa_seq_routed \
 	    --ports "$(SEQUENCER_PORTS)" -o $@ $<
+
+# output cells, delays and edges at the typical Liberty, for benches/pa_seq_rtl.inc
+flow-edges: $(FLOW_RESULTS)/6_final.odb flow/pa_seq/output_edges.tcl flow/pa_seq/constraint.sdc
+	$(OPENROAD) -no_init -no_splash -threads 1 -exit flow/pa_seq/output_edges.tcl \
+	  > $(FLOW_BUILD)/output_edges.log 2>&1 || { cat $(FLOW_BUILD)/output_edges.log; exit 1; }
+	@grep -E '^[a-z_]+ +sg13g2_' $(FLOW_BUILD)/output_edges.log
 
 flow-clean:
 	rm -rf $(FLOW_BUILD)

@@ -19,7 +19,7 @@ RTL_DONT_USE := sg13g2_sdf* sg13g2_dlygate* sg13g2_sighold sg13g2_lgcp* sg13g2_s
 # through an inverter. Mapping onto dfrbp keeps clamp on the Q_N pin of its flip-flop.
 RTL_DFF_DONT_USE := $(RTL_DONT_USE) sg13g2_dfrbpq*
 
-.PHONY: rtl rtl-clean
+.PHONY: rtl rtl-bench rtl-clean
 
 rtl: $(RTL_BUILD)/pa_seq_cosim.vvp $(RTL_BUILD)/pa_seq_cells.spice
 
@@ -52,6 +52,10 @@ $(RTL_BUILD)/pa_seq_cells.v $(RTL_BUILD)/pa_seq_cells.json &: $(RTL_SOURCES) $(S
 $(RTL_BUILD)/pa_seq_cells.spice: $(RTL_BUILD)/pa_seq_cells.json scripts/verilog_to_spice.py $(STDCELL_SPICE)
 	$(PYTHON) scripts/verilog_to_spice.py --spice-lib $(STDCELL_SPICE) \
 	    --subckt pa_seq_cells -o $@ $(RTL_BUILD)/pa_seq_cells.json
+
+# the logic bench, on the RTL and on this netlist
+rtl-bench: $(RTL_BUILD)/pa_seq_cells.v
+	bash scripts/rtl_bench.sh $<
 
 rtl-clean:
 	rm -rf $(RTL_BUILD)

@@ -1,13 +1,15 @@
 `timescale 1ns/1ps
 
 // Wake/sleep sequencer of the silepa power amplifier, clocked at carrier/8 and
-// powered from the always-on VDD. The transmit request en is synchronised by two
-// flip-flops, and a cycle counter then brings up the driver header, the drive
-// enable with the clamp release, the gate bias with its fast-charge divider and
-// finally ready. Whenever the request is low, or the state and the controls disagree
-// (an illegal state, or a control up while asleep), the sequencer walks back down one
-// clock cycle per step from the controls that are up, and a new request is held off
-// until the driver header is off again.
+// powered from the always-on VDD. The transmit request en and the low-power mode select
+// lp are synchronised by two flip-flops each, and a cycle counter then brings up the
+// driver header, the drive enable with the clamp release, the gate bias with its
+// fast-charge divider and finally ready. The core select lp_on takes lp on the edge that
+// raises drv_on and falls with drv_on, so a change of lp during a burst waits for the
+// next one. Whenever the request is low, or the state and the controls disagree (an
+// illegal state, or a control up while asleep), the sequencer walks back down one clock
+// cycle per step from the controls that are up, and a new request is held off until the
+// driver header is off again.
 
 module pa_seq #(
     parameter int RF_CYCLE = 2,
@@ -18,12 +20,14 @@ module pa_seq #(
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic lp,
     output logic drv_on,
     output logic rf_on,
     output logic clamp,
     output logic bias_on,
     output logic fast,
-    output logic ready
+    output logic ready,
+    output logic lp_on
 );
 
     localparam int COUNT_WIDTH = $clog2(READY_CYCLE + 2);
@@ -40,6 +44,7 @@ module pa_seq #(
     logic [2:0] state;
     logic [COUNT_WIDTH-1:0] count;
     logic en_meta, en_sync;
+    logic lp_meta, lp_sync;
 
     // Controls in the order drv_on, rf_on, clamp, bias_on, fast, ready
     localparam logic [5:0] SLEEP_LEVELS = 6'b001000;
@@ -53,20 +58,24 @@ module pa_seq #(
 
     // A state holds only with the controls it implies. Any other combination, such as
     // an illegal code, a control up while asleep or a count out of range, takes the
-    // sleep steps below.
+    // sleep steps below. A burst may run on either core, so lp_on is checked only asleep.
     wire waking = state == WAKING && count != '0 && count <= COUNT_WIDTH'(READY_CYCLE)
                   && controls == wake_levels(count);
     wire awake = state == AWAKE && controls == wake_levels(COUNT_WIDTH'(READY_CYCLE + 1));
-    wire asleep = state == ASLEEP && controls == SLEEP_LEVELS;
+    wire asleep = state == ASLEEP && controls == SLEEP_LEVELS && !lp_on;
 
-    // Request synchroniser
+    // Request and mode synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             en_meta <= 1'b0;
             en_sync <= 1'b0;
+            lp_meta <= 1'b0;
+            lp_sync <= 1'b0;
         end else begin
             en_meta <= en;
             en_sync <= en_meta;
+            lp_meta <= lp;
+            lp_sync <= lp_meta;
         end
     end
 
@@ -76,6 +85,7 @@ module pa_seq #(
             state <= ASLEEP;
             count <= '0;
             {drv_on, rf_on, clamp, bias_on, fast, ready} <= SLEEP_LEVELS;
+            lp_on <= 1'b0;
         end else if (en_sync && waking) begin
             count <= count + 1'b1;
             {drv_on, rf_on, clamp, bias_on, fast, ready} <= wake_levels(count + 1'b1);
@@ -87,6 +97,7 @@ module pa_seq #(
             if (en_sync) begin
                 count <= COUNT_WIDTH'(1);
                 {drv_on, rf_on, clamp, bias_on, fast, ready} <= wake_levels(COUNT_WIDTH'(1));
+                lp_on <= lp_sync;
                 state <= WAKING;
             end
         end else if (rf_on || ready) begin
@@ -102,6 +113,7 @@ module pa_seq #(
             state <= SLEEP_DRIVER;
         end else begin
             drv_on <= 1'b0;
+            lp_on <= 1'b0;
             state <= ASLEEP;
         end
     end

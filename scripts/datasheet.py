@@ -39,6 +39,11 @@ TABLE = (
     ("power_down_current", "Power-down current", "ff, 1.32 V, 0.35 V, 85 C", "sleep"),
     ("sleep_entry_current", "Current after sleep entry", "100 ns after the last sleep entry", "modes"),
     ("powerup_reset_current", "Current in reset at power-up", "after the supply ramps, rst_n low", "powerup"),
+    ("lp_pout_error", "Low-power output error", "trimmed rail, from 0 dBm", "lp"),
+    ("lp_pae", "Low-power PAE", "trimmed rail", "lp"),
+    ("lp_total_power", "Low-power total supply power", "trimmed rail, tt only", "lp"),
+    ("lp_peak_voltage", "Low-power peak sg13_lv device voltage", "trimmed rail, one burst", "lp"),
+    ("lp_wake_up", "Low-power wake-up time", "en to output within 1 dB", "lp"),
     ("model_agreement", "Model output power error", "model against transistors", "model"),
     ("model_am_pm", "Model AM-PM error", "0.2 V drain against the corner's own", "model"),
     ("model_second_harmonic", "Model second harmonic error", "0.2 V drain", "model"),
@@ -393,6 +398,63 @@ def am_am_pm(model, transistor, png):
     save(fig, png)
 
 
+# Power control: the calibration table from the sign-off run, and both modes over the rail
+
+CALIBRATION = (("lp_rail", "Trimmed rail", "V"), ("lp_pae", "PAE", "%"),
+               ("lp_peak_voltage", "Peak sg13_lv device voltage", "V"),
+               ("lp_wake_up", "Wake-up time", "ns"))
+POWER_COLUMNS = ("rail_v", "pout_dbm", "drain_eff_pct", "pae_pct", "p_total_mw", "i_vdrain_ma", "i_vdd_ma")
+
+
+def calibration_table(rows):
+    header = ("Corner", *(f"{name} ({unit})" for _, name, unit in CALIBRATION))
+    body = []
+    for corner in CORNERS:
+        cells = [corner]
+        for row, _, unit in CALIBRATION:
+            at = {where: value for where, value, _ in rows.get(row, ())}
+            if corner not in at:
+                raise DatasheetError(f"row {row} has no figure at {corner}")
+            cells.append(figure(at[corner], unit))
+        body.append(cells)
+    return rst_table(header, body)
+
+
+def read_power(path):
+    records = read_records(path, "no power-control sweep; run `make power-control` first")
+    try:
+        return [{"mode": record["mode"], "corner": record["corner"],
+                 **{name: float(record[name]) for name in POWER_COLUMNS}} for record in records]
+    except (KeyError, ValueError) as error:
+        raise DatasheetError(f"{path}: column or value {error} unreadable") from None
+
+
+def power_table(records, with_corner=False):
+    header = (*(("Corner",) if with_corner else ("Mode",)), "Drain rail (V)", "Output (dBm)",
+              "Drain efficiency (%)", "PAE (%)", "Total power (mW)", "VDRAIN current (mA)",
+              "VDD current (mA)")
+    body = []
+    for record in records:
+        first = record["corner"] if with_corner else record["mode"].replace("_", "-")
+        body.append((first, figure(record["rail_v"], "V"), figure(record["pout_dbm"], "dBm"),
+                     figure(record["drain_eff_pct"], "%"), figure(record["pae_pct"], "%"),
+                     figure(record["p_total_mw"], "mW"), f"{record['i_vdrain_ma']:.2f}",
+                     f"{record['i_vdd_ma']:.2f}"))
+    return rst_table(header, body)
+
+
+def pae_against_output(full, low_power, png):
+    fig, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for records, label, marker in ((full, "full mode", "o-"), (low_power, "low-power mode", "s-")):
+        axis.plot([record["pout_dbm"] for record in records], [record["pae_pct"] for record in records],
+                  marker, label=label)
+    axis.set_xlabel("output power (dBm)")
+    axis.set_ylabel("PAE (%)")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="upper left", fontsize="small")
+    save(fig, png)
+
+
 def save(fig, png):
     fig.tight_layout()
     fig.savefig(png, dpi=DPI)
@@ -407,6 +469,8 @@ def main(argv=None):
     parser.add_argument("--sweeps", type=Path, default=Path("build/sweeps"), help="output of make sweeps")
     parser.add_argument("--loadpull", type=Path, default=Path("build/loadpull/loadpull.csv"),
                         help="table of make loadpull")
+    parser.add_argument("--power-control", type=Path, default=Path("build/power_control"),
+                        help="output of make power-control")
     parser.add_argument("--doc", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
 
@@ -429,6 +493,13 @@ def main(argv=None):
         wake_up(raw, args.doc / "datasheet_wake_up.png")
         supply_sweep(model, transistor, args.doc / "datasheet_supply.png")
         am_am_pm(model, transistor, args.doc / "datasheet_am.png")
+        write_block(rst, "calibration", calibration_table(rows))
+        full = read_power(args.power_control / "full_tt.csv")
+        low_power = read_power(args.power_control / "low_power_tt.csv")
+        write_block(rst, "power control", power_table(full + low_power))
+        write_block(rst, "fixed low-power rail",
+                    power_table(read_power(args.power_control / "low_power_fixed_rail.csv"), True))
+        pae_against_output(full, low_power, args.doc / "datasheet_power_control.png")
     except (DatasheetError, measure.MeasureError, OSError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

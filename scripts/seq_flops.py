@@ -6,7 +6,8 @@ import json
 import re
 import sys
 
-CONTROLS = ["drv_on", "rf_on", "clamp", "bias_on", "fast", "ready"]
+# in the order of the testbench's outputs vector, lp_on at index 6 and ready at 0
+CONTROLS = ["lp_on", "drv_on", "rf_on", "clamp", "bias_on", "fast", "ready"]
 STATE_WIDTH = 3
 OUTPUT_PINS = ("Q", "Q_N")
 
@@ -86,7 +87,6 @@ def write_module(state, controls, instance, source):
             lines.append(f"        force {pin(instance, name, which)} = {invert}state_bit{bit};")
     lines += ["    endtask", ""]
 
-    # controls indexed as the outputs vector, ready at 0 and drv_on at 5
     lines.append("    task automatic flip_control(input int index);")
     lines.append("        case (index)")
     for position, (name, pins) in enumerate(controls):
@@ -98,6 +98,7 @@ def write_module(state, controls, instance, source):
             invert = "~" if which != first else ""
             lines.append(f"                force {pin(instance, name, which)} = {invert}control_value;")
         lines.append("            end")
+    lines.append('            default: $fatal(1, "no control flip-flop at index %0d", index);')
     lines += ["        endcase", "    endtask", ""]
 
     lines.append("    task automatic release_all();")

@@ -23,6 +23,10 @@ NEWTON_HALVINGS = 8
 STEP_ITERATIONS = 30
 STEP_TOLERANCE = 1e-11
 
+# rail search for an output power
+RAIL_ITERATIONS = 12
+RAIL_TOLERANCE_DB = 0.002
+
 
 class ModelError(ValueError):
     pass
@@ -688,3 +692,84 @@ def sweep(parameters, supplies=SWEEP_SUPPLIES, reference=None, steps=STEPS):
         result = results[float(vdrain)]
         rows.append((result, phase_change(result.phase_deg, start.phase_deg)))
     return start, rows
+
+
+# Drain rail for an output power
+
+def with_drain_capacitance(charges, drain_v, c_dd):
+    """Charges with another device's drain capacitance against drain voltage added on the drain.
+
+    The other device's gate is held, so it adds to C_dd at every gate voltage and to nothing
+    else. Its table must cover the drain grid of the charges.
+    """
+    drain_v = np.asarray(drain_v, dtype=float)
+    c_dd = np.asarray(c_dd, dtype=float)
+    if drain_v.shape != c_dd.shape or drain_v.size < 2 or np.any(np.diff(drain_v) <= 0):
+        raise ModelError("the added drain capacitance needs a rising drain grid of its own size")
+    if drain_v[0] > charges.drain_v[0] + 1e-9 or drain_v[-1] < charges.drain_v[-1] - 1e-9:
+        raise ModelError(f"the added drain capacitance spans {drain_v[0]:.3g} V to {drain_v[-1]:.3g} V, "
+                         f"short of the charges' {charges.drain_v[0]:.3g} V to {charges.drain_v[-1]:.3g} V")
+    extra = np.interp(charges.drain_v, drain_v, c_dd)
+    return Charges(charges.gate_v, charges.drain_v, charges.c_gg, charges.c_gd, charges.c_dg,
+                   charges.c_dd + extra[None, :])
+
+
+
+def rail_for_power(parameters, target_dbm, low, high, start=None, tolerance_db=RAIL_TOLERANCE_DB,
+                   iterations=RAIL_ITERATIONS, steps=STEPS):
+    """The drain supply between low and high at which the output is target_dbm, and its result.
+
+    Secant steps on the output in dBm against 20 log10 of the supply, from start (the
+    parameters' own supply if not given), kept inside the bracket once one is found and
+    halved in the log there when a step leaves it. Each solve starts from the nearest supply
+    already solved.
+    """
+    if not 0 < low < high:
+        raise ModelError(f"the rail's range {low:.4g} V to {high:.4g} V is not a range of positive supplies")
+    circuit = circuit_of(parameters, steps=steps)
+    solved = []
+
+    def solve(vdrain):
+        guess = None
+        if solved:
+            nearest = min(solved, key=lambda result: abs(np.log(result.vdrain / vdrain)))
+            guess = _scaled(nearest.unknowns, vdrain / nearest.vdrain)
+        result = _result(circuit, vdrain, *solve_circuit(circuit, vdrain, guess))
+        solved.append(result)
+        return result
+
+    def level(vdrain):
+        return 20 * np.log10(vdrain)
+
+    rail = float(np.clip(parameters.vdrain if start is None else start, low, high))
+    below, above = (low, None), (high, None)
+    for _ in range(iterations):
+        result = solve(rail)
+        error = result.pout_dbm - target_dbm
+        if abs(error) <= tolerance_db:
+            return rail, result
+        if error < 0:
+            below = (rail, error)
+        else:
+            above = (rail, error)
+
+        # square law from one point, then the secant through the last two
+        slope = 1.0
+        if len(solved) >= 2:
+            last, before = solved[-1], solved[-2]
+            if last.vdrain != before.vdrain and last.pout_dbm != before.pout_dbm:
+                slope = (last.pout_dbm - before.pout_dbm) / (level(last.vdrain) - level(before.vdrain))
+        step = rail * 10 ** (-error / (20 * slope)) if slope > 0 else None
+        lower, upper = below[0], above[0]
+        if step is None or not lower < step < upper:
+            if below[1] is None or above[1] is None:
+                edge = upper if error < 0 else lower
+                if edge == rail:
+                    raise ModelError(f"the output at {rail:.4g} V is {result.pout_dbm:.3f} dBm, and "
+                                     f"{target_dbm:.3f} dBm lies beyond {low:.4g} V to {high:.4g} V")
+                step = edge
+            else:
+                step = float(np.sqrt(lower * upper))
+        rail = float(step)
+    raise ModelError(f"no supply within {tolerance_db} dB of {target_dbm:.3f} dBm after {iterations} "
+                     "solves: " + ", ".join(f"{r.vdrain:.5f} V {r.pout_dbm:.4f} dBm" for r in solved))

@@ -23,6 +23,8 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 WIRES = "build/layout/pa_core_wires.spice"
 TOP = "spice/silepa.spice"
 FINGERS = "gate_fingers"
+SMALL_CORE = "pa_core_lp"
+CORE_PORTS = ("drive", "gate", "drain", "out", "vddg", "vss")
 
 # load network sweep, f0/4 to 10 f0 in steps of f0/4, so every harmonic is a point
 AC_POINTS = 40
@@ -56,6 +58,17 @@ LOW_SUPPLY = 0.2
 
 # held drain of the second driver run: the ideal Class-E waveform to this harmonic
 HELD_HARMONICS = 15
+
+# low-power mode: the small core's rail for 0 dBm, searched by the model in this range
+LP_TARGET_DBM = 0.0
+LP_FIRST_RAIL = 0.2
+LP_RAIL_RANGE = (0.05, 0.4)
+
+# The small core's gate bias settles more slowly than pa_core's after the fast charge. Its runs
+# drifted by 0.022 dB over the window at 40 ns at tt and by 0.025 dB at 60 ns at ss_hot, so
+# they run for 80 ns, as the lp bench's steady state does.
+LP_STOP = 80e-9
+LP_FAST_END = 25e-9
 
 NGSPICE_TIMEOUT = 1800
 
@@ -216,6 +229,9 @@ class TopLevel:
             raise BenchError(f"cannot read the top level: {error}") from None
         self.path = path
         self.text = text
+        self.parsed = top
+        self.cells = cells
+        self.where = corner.netlist
         self.load_ports = ports_of(cells, "pa_load", corner.netlist)
         self.core = self._nets(top, "pa_core", ports_of(cells, "pa_core", corner.netlist))
         self.load = self._nets(top, "pa_load", self.load_ports)
@@ -248,6 +264,14 @@ class TopLevel:
     def probe(self, port):
         return f"v(xdut.{self.core[port]})"
 
+    def small_core(self):
+        """The small core's nets, and its drain and source wiring to the load's drain and VSS."""
+        core = Core(self.parsed, self.cells, SMALL_CORE, self.where)
+        body = subckt_text(self.text, "silepa", self.path)
+        core.drain_wire = wire(body, core.nets["drain"], self.load["drain"], self.path)
+        core.source_wire = wire(body, core.nets["vss"], self.load["vss"], self.path)
+        return core
+
     def held(self, folder):
         """The top level with pa_load replaced by a held drain, written into folder."""
         lines, count = [], 0
@@ -262,6 +286,61 @@ class TopLevel:
         path = folder / "silepa_held.spice"
         path.write_text("\n".join(lines) + "\n")
         return path
+
+
+class Core:
+    """One core's ports, body and nets on the top level, and the probes on its switch."""
+
+    def __init__(self, top, cells, cell, where):
+        self.cell = cell
+        self.ports = ports_of(cells, cell, where)
+        missing = [port for port in CORE_PORTS if port not in self.ports]
+        if missing:
+            raise BenchError(f"{where}: {cell} lacks the ports {' '.join(missing)}")
+        self.body = subckt_text(cells, cell, where)
+        self.nets = TopLevel._nets(top, cell, self.ports)
+        self.instance = next(instance.name.lower() for instance in top.instances
+                             if instance.subckt == cell)
+        self.drain_wire = self.source_wire = None
+
+    @property
+    def fingers(self):
+        return FINGERS in self.body.split()
+
+    def probe(self, port):
+        return f"v(xdut.{self.nets[port]})"
+
+    @property
+    def switch_gate(self):
+        if self.fingers:
+            return f"v(xdut.{self.instance}.{FINGERS})"
+        return self.probe("gate")
+
+    def nodes(self, names):
+        """The core's ports in its own order, named from a table of port to node."""
+        unknown = [port for port in self.ports if port not in names]
+        if unknown:
+            raise BenchError(f"{self.cell} has ports {' '.join(unknown)} that the bench cannot tie")
+        return " ".join(names[port] for port in self.ports)
+
+    def with_fingers(self):
+        """The core with the switch's fingers as a last port, if it has that net, as fingers_core."""
+        if not self.fingers:
+            return "", self.cell, lambda gate: ""
+        name = f"{self.cell}_fingers"
+        lines = [f".subckt {name} {' '.join(self.ports)} {FINGERS}", self.body, f".ends {name}"]
+        return "\n".join(lines) + "\n", name, lambda gate: f" {gate}"
+
+
+def wire(body, first, second, where):
+    """The value of the one resistor between two nets of a subcircuit's body, None if they are one net."""
+    if first == second:
+        return None
+    found = [" ".join(fields[3:]) for fields in (line.split() for line in body.splitlines())
+             if fields and fields[0][0] == "r" and len(fields) > 3 and {fields[1], fields[2]} == {first, second}]
+    if len(found) != 1:
+        raise BenchError(f"{where}: {len(found)} resistors between {first} and {second}, expected one")
+    return found[0]
 
 
 # Load network
@@ -438,6 +517,115 @@ def core_tables(corner, top):
     return switch, charges
 
 
+def wiring(name, first, second, value):
+    """A resistor for a wire's value, or a 0 V source where the wire has none."""
+    if value is None:
+        return f"V{name} {first} {second} 0"
+    return f"R{name} {first} {second} {value}"
+
+
+def small_core_deck(corner, top, small):
+    drains = " ".join(f"{value:g}" for value in CHARGE_DRAIN)
+    gates = " ".join(f"{value:g}" for value in CHARGE_GATE)
+    omega = f"(2*pi*{CHARGE_FREQUENCY:g})"
+    definition, core, fingers = small.with_fingers()
+    main_definition, main_core, main_fingers = fingers_core(top)
+
+    def ports(prefix, gate, drain, source):
+        return small.nodes({"drive": f"{prefix}x", "gate": gate, "drain": drain, "out": f"{prefix}o",
+                            "vddg": f"{prefix}y", "vss": source})
+
+    return f"""* silepa model bench: switch current and capacitances of {small.cell}, and pa_core's drain with its gate at 0 V
+{corner.includes()}
+{definition}{main_definition}
+* small switch through its own drain and source wiring, the last stage held off
+Vd d_src 0 0
+{wiring("d", "d_src", "sw_drain", small.drain_wire)}
+Vg sw_gate 0 0
+Vswx sw_x 0 0
+Vswo sw_o 0 0
+Vswy sw_y 0 0
+Xsw {ports("sw_", "sw_gate", "sw_drain", "sw_vss")} {small.cell}
+{wiring("s", "sw_vss", "0", small.source_wire)}
+
+* AC on the gate, then on the drain, as for pa_core
+Vga ga 0 dc 0 ac 1
+Vda da 0 dc 0
+Voa ao 0 0
+Vxa ax 0 0
+Vya ay 0 0
+Xa {ports("a", "ga", "da", "sa")}{fingers("ga")} {core}
+{wiring("sa", "sa", "0", small.source_wire)}
+Vgb gb 0 dc 0
+Vdb db 0 dc 0 ac 1
+Vob bo 0 0
+Vxb bx 0 0
+Vyb by 0 0
+Xb {ports("b", "gb", "db", "sb")}{fingers("gb")} {core}
+{wiring("sb", "sb", "0", small.source_wire)}
+
+* pa_core off beside it, gate and fingers at 0 V, AC on the drain
+Vdm dm 0 dc 0 ac 1
+Vxm xm 0 0
+Vom om 0 0
+Vym ym 0 0
+Xm xm 0 dm om ym sm{main_fingers.format(gate="0")} {main_core}
+Rsm sm 0 {{r_core_source}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc Vd {DRAIN_FROM} {DRAIN_TO} {DRAIN_STEP} Vg {GATE_FROM} {GATE_TO} {GATE_STEP}
+wrdata switch_lp_dc.txt i(vd)
+foreach drain_volts {drains}
+  alter vdm dc = $drain_volts
+  ac lin 1 {CHARGE_FREQUENCY:g} {CHARGE_FREQUENCY:g}
+  let c_dd = -imag(i(vdm))/{omega}
+  echo "main_drain 0 $drain_volts $&c_dd"
+  destroy all
+  foreach gate_volts {gates}
+    alter vga dc = $gate_volts
+    alter vgb dc = $gate_volts
+    alter vda dc = $drain_volts
+    alter vdb dc = $drain_volts
+    ac lin 1 {CHARGE_FREQUENCY:g} {CHARGE_FREQUENCY:g}
+    let c_gg = -imag(i(vga)+i(voa))/{omega}
+    let c_gd = -imag(i(vgb)+i(vob))/{omega}
+    let c_dg = -imag(i(vda))/{omega}
+    let c_dd = -imag(i(vdb))/{omega}
+    echo "capacitance $gate_volts $drain_volts $&c_gg $&c_gd $&c_dg $&c_dd"
+    destroy all
+  end
+end
+.endc
+.end
+"""
+
+
+def small_core_tables(corner, top, small):
+    """The small switch's current and charges, with pa_core's drain capacitance at 0 V of gate added."""
+    output = run_ngspice(corner.folder, "core_lp", small_core_deck(corner, top, small))
+    drain = grid(DRAIN_FROM, DRAIN_TO, DRAIN_STEP)
+    gate = grid(GATE_FROM, GATE_TO, GATE_STEP)
+    data = read_wrdata(corner.folder / "switch_lp_dc.txt", ["i(vd)"])
+    if data["v-sweep"].size != drain.size * gate.size:
+        raise BenchError(f"switch_lp_dc.txt has {data['v-sweep'].size} points, "
+                         f"expected {drain.size * gate.size}")
+    sweep = data["v-sweep"].reshape(gate.size, drain.size)
+    if not np.allclose(sweep, drain[None, :], atol=1e-6):
+        raise BenchError("switch_lp_dc.txt: the drain sweep is not the expected grid")
+    switch = model.Switch(gate, drain, -data["i(vd)"].reshape(gate.size, drain.size))
+
+    tables = echoed_table(output, "capacitance", CHARGE_GATE, CHARGE_DRAIN, count=4)
+    charges = model.Charges(CHARGE_GATE, CHARGE_DRAIN, *tables)
+    if np.any(charges.c_gg <= 0) or np.any(charges.c_dd[0] <= 0):
+        raise BenchError(f"the switch of {small.cell}: gate or drain capacitance is not positive")
+    main_drain = echoed_table(output, "main_drain", [0.0], CHARGE_DRAIN)[0]
+    if np.any(main_drain <= 0):
+        raise BenchError("pa_core's drain capacitance with its gate at 0 V is not positive")
+    return switch, model.with_drain_capacitance(charges, CHARGE_DRAIN, main_drain), main_drain
+
+
 def check_charges(charges, c_shunt_f):
     """Fails if the tables, with the drain's shunt, are not the slopes of two charges the model can integrate."""
     growing = charges.growing(c_shunt_f)
@@ -450,23 +638,32 @@ def check_charges(charges, c_shunt_f):
 
 # Steady-state runs
 
-def steady_deck(corner, top, title, drain_hold, saves, raw_name, max_step=None):
+def timing(small):
+    """Stop and the end of the fast charge of a steady-state run, for the small core or pa_core."""
+    return (LP_STOP, LP_FAST_END) if small else (AMP_STOP, FAST_END)
+
+
+def steady_deck(corner, top, title, drain_hold, saves, raw_name, max_step=None, small=False):
+    select = "high" if small else "low"
+    stop, fast_end = timing(small)
     return f"""* silepa model bench: {title}
 {corner.includes(top)}
 
 .param tper={{1/2.44e9}}
 
-* sequencer replaced by its awake levels, each through 50 ohms; fast pulsed at the start
-.subckt pa_seq clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS
+* sequencer replaced by its awake levels, each through 50 ohms; fast pulsed at the start,
+* lp_on {select} for the {"small" if small else "main"} core
+.subckt pa_seq clk rst_n en lp drv_on rf_on clamp bias_on fast ready lp_on VDD VSS
 Vhigh high VSS {{vdd}}
 Vlow low VSS 0
-Vfast fast_src VSS pwl(0 {{vdd}} {FAST_END} {{vdd}} {FAST_END + 50e-12} 0)
+Vfast fast_src VSS pwl(0 {{vdd}} {fast_end} {{vdd}} {fast_end + 50e-12} 0)
 Rdrv_on high drv_on 50
 Rrf_on high rf_on 50
 Rbias_on high bias_on 50
 Rready high ready 50
 Rclamp low clamp 50
 Rfast fast_src fast 50
+Rlp_on {select} lp_on 50
 .ends pa_seq
 {drain_hold}
 * carrier from 50 ohms as in the pa bench; clock, reset and enable held
@@ -476,6 +673,7 @@ Vhold hold 0 {{vdd}}
 Rclk 0 clk 50
 Rrst hold rst_n 50
 Ren hold en 50
+Rlp {"hold" if small else "0"} lp 50
 
 * supplies, each through 0.2 nH of routing
 Vvdd vdd_src 0 {{vdd}}
@@ -486,33 +684,33 @@ Lvdrain vdrain_src vdrain_pin 0.2n
 Rload rf_out 0 50
 Cready ready 0 10f
 
-Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en ready silepa
+Xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en lp ready silepa
 
 .save {" ".join(saves)}
 
 .control
 set filetype=binary
-tran {AMP_STEP:.4g} {AMP_STOP:.4g}{f" 0 {max_step:.4g}" if max_step else ""}
+tran {AMP_STEP:.4g} {stop:.4g}{f" 0 {max_step:.4g}" if max_step else ""}
 write {raw_name}
 .endc
 .end
 """
 
 
-def window():
-    return AMP_STOP - AMP_PERIODS * PERIOD, AMP_STOP
+def window(stop=AMP_STOP):
+    return stop - AMP_PERIODS * PERIOD, stop
 
 
-def one_period(t, v):
+def one_period(t, v, stop=AMP_STOP):
     """One period of v, the average of the window's periods, from the window's start."""
-    start, _ = window()
+    start, _ = window(stop)
     phase = np.arange(GATE_POINTS) * PERIOD / GATE_POINTS
     return np.interp(start + np.arange(AMP_PERIODS)[:, None] * PERIOD + phase[None, :], t, v).mean(axis=0)
 
 
-def settled(name, t, v_gate, v_out=None):
+def settled(name, t, v_gate, v_out=None, stop=AMP_STOP):
     """Report of the gate's mean (and the output) over the window's two halves; fails if they differ."""
-    start, stop = window()
+    start, stop = window(stop)
     middle = stop - AMP_PERIODS / 2 * PERIOD
     halves = ((start, middle), (middle, stop))
     means = [measure.harmonic(t, v_gate, F0, *half, n=0).real for half in halves]
@@ -528,21 +726,27 @@ def settled(name, t, v_gate, v_out=None):
     return report
 
 
-def amplifier(corner, top, name="amplifier"):
-    """Output power, drain efficiency, phase and harmonics of the whole amplifier, after settling."""
-    gate = top.switch_gate
-    saves = ["v(rf_out)", gate, top.probe("drain"), "v(vdrain_src)", "i(vvdrain)"]
-    deck = steady_deck(corner, top.path, "whole amplifier awake, at steady state", "", saves,
-                       f"{name}.raw", AMP_MAX_STEP)
+def amplifier(corner, top, name="amplifier", small=None):
+    """Output power, drain efficiency, phase and harmonics of the whole amplifier, after settling.
+
+    With small, the small core drives the drain.
+    """
+    core = top if small is None else small
+    gate = core.switch_gate
+    saves = ["v(rf_out)", gate, core.probe("drain"), "v(vdrain_src)", "i(vvdrain)"]
+    title = "whole amplifier awake" + (" in low-power mode" if small else "") + ", at steady state"
+    deck = steady_deck(corner, top.path, title, "", saves, f"{name}.raw", AMP_MAX_STEP,
+                       small is not None)
+    stop, _ = timing(small is not None)
     run_ngspice(corner.folder, name, deck)
     raw = read_raw(corner.folder / f"{name}.raw")
     t = raw["time"]
-    if t[-1] < AMP_STOP * (1 - 1e-9):
+    if t[-1] < stop * (1 - 1e-9):
         raise BenchError(f"{name}: run ends at {t[-1] * 1e9:.4f} ns")
     v_out = raw["v(rf_out)"]
-    report = settled(name, t, raw[gate], v_out)
+    report = settled(name, t, raw[gate], v_out, stop)
 
-    span = window()
+    span = window(stop)
     p_out = measure.pout_w(t, v_out, span)
     fundamental = measure.harmonic(t, v_out, F0, *span, n=1)
     p_drain = measure.supply_power(t, raw["v(vdrain_src)"], raw["i(vvdrain)"], span)
@@ -554,29 +758,35 @@ def amplifier(corner, top, name="amplifier"):
         "h_dbc": [20 * np.log10(abs(measure.harmonic(t, v_out, F0, *span, n=k)) / abs(fundamental))
                   for k in range(2, model.HARMONICS + 1)],
         "phase_deg": float(np.degrees(np.angle(fundamental))),
-        "gate_v": one_period(t, raw[gate]),
+        "gate_v": one_period(t, raw[gate], stop),
         "report": report,
     }
 
 
-def driver(corner, top, held_top, name, drain_volts):
-    """One period of the switch's gate and drain with pa_load replaced by a held drain."""
+def driver(corner, top, held_top, name, drain_volts, small=None):
+    """One period of the switch's gate and drain with pa_load replaced by a held drain.
+
+    With small, the small core is selected and its switch is probed.
+    """
     ports = top.load_ports
     if "drain" not in ports or "vss" not in ports:
         raise BenchError(f"pa_load's ports {ports} lack drain or VSS")
     hold = [f".subckt drain_hold {' '.join(ports)}", f"Bhold drain vss V={{{drain_volts}}}"]
     hold += [f"Rhold_{port} {port} vss 1meg" for port in ports if port not in ("drain", "vss")]
     hold.append(".ends drain_hold")
-    gate, drain = top.switch_gate, top.probe("drain")
-    deck = steady_deck(corner, held_top, "driver and core on a held drain", "\n".join(hold) + "\n",
-                       [gate, drain], f"{name}.raw")
+    core = top if small is None else small
+    gate, drain = core.switch_gate, core.probe("drain")
+    title = "driver and " + ("small core" if small else "core") + " on a held drain"
+    deck = steady_deck(corner, held_top, title, "\n".join(hold) + "\n", [gate, drain],
+                       f"{name}.raw", small=small is not None)
+    stop, _ = timing(small is not None)
     run_ngspice(corner.folder, name, deck)
     raw = read_raw(corner.folder / f"{name}.raw")
     t = raw["time"]
-    if t[-1] < AMP_STOP * (1 - 1e-9):
+    if t[-1] < stop * (1 - 1e-9):
         raise BenchError(f"{name}: run ends at {t[-1] * 1e9:.4f} ns")
-    return {"gate_v": one_period(t, raw[gate]), "drain_v": one_period(t, raw[drain]),
-            "report": settled(name, t, raw[gate])}
+    return {"gate_v": one_period(t, raw[gate], stop), "drain_v": one_period(t, raw[drain], stop),
+            "report": settled(name, t, raw[gate], stop=stop)}
 
 
 def class_e_drain(points=4096):
@@ -592,9 +802,9 @@ def class_e_drain(points=4096):
     return drain / drain.mean(), model.harmonics_of(gate, 1)[1][0]
 
 
-def held(mean, phasors):
+def held(mean, phasors, stop=AMP_STOP):
     """ngspice expression of a drain with this mean and these phasors from the window's start."""
-    start, _ = window()
+    start, _ = window(stop)
     terms = [f"{mean:.8g}"]
     for k, phasor in enumerate(phasors, start=1):
         terms.append(f"{abs(phasor):.8g}*cos({2 * np.pi * k * F0:.10g}*(time-{start:.10g})"
@@ -602,13 +812,13 @@ def held(mean, phasors):
     return " + ".join(terms)
 
 
-def held_class_e(vdrain, gate_fundamental):
+def held_class_e(vdrain, gate_fundamental, stop=AMP_STOP):
     """The ideal Class-E drain at vdrain, its gate in phase with gate_fundamental."""
     drain, ideal_gate = class_e_drain()
     mean, phasors = model.harmonics_of(drain, HELD_HARMONICS)
     turn = np.angle(gate_fundamental) - np.angle(ideal_gate)
     orders = np.arange(1, HELD_HARMONICS + 1)
-    return held(vdrain * mean, vdrain * phasors * np.exp(1j * orders * turn))
+    return held(vdrain * mean, vdrain * phasors * np.exp(1j * orders * turn), stop)
 
 
 def gate_source(corner, top, switch, charges, network, r_dc):
@@ -635,6 +845,69 @@ def gate_source(corner, top, switch, charges, network, r_dc):
     print(own["report"])
     return model.source_from_runs(F0, time, [still["gate_v"], own["gate_v"]],
                                   [still["drain_v"], own["drain_v"]], charges)
+
+
+# Low-power mode
+
+def small_core_model(corner, top, network, r_dc, report=print):
+    """The small core's model and its drain rail for LP_TARGET_DBM, as gate_source does it for pa_core.
+
+    The first Class-E driver run holds the drain at LP_FIRST_RAIL, since no rail is known
+    yet. The model's rail from that source sets the drain of the third run, and the rail
+    is searched again with the source kept. Returns the parameters, the rail and the
+    model's result there.
+    """
+    small = top.small_core()
+    switch, charges, main_drain = small_core_tables(corner, top, small)
+    load = model.load_from_network(network, r_dc)
+    check_charges(charges, load.c_shunt_f)
+    middle = np.argmin(np.abs(CHARGE_DRAIN - LP_FIRST_RAIL))
+    report(f"{small.cell}: pa_core's drain holds {main_drain[middle] * 1e12:.3f} pF at "
+           f"{CHARGE_DRAIN[middle]:g} V with its gate at 0 V")
+
+    held_top = top.held(corner.folder)
+    still = driver(corner, top, held_top, "driver_lp_still", "0", small)
+    report(still["report"])
+    fundamental = model.harmonics_of(still["gate_v"], 1)[1][0]
+    stop, _ = timing(True)
+    swinging = driver(corner, top, held_top, "driver_lp_class_e",
+                      held_class_e(LP_FIRST_RAIL, fundamental, stop), small)
+    report(swinging["report"])
+    time = np.arange(GATE_POINTS) * PERIOD / GATE_POINTS
+    first = model.source_from_runs(F0, time, [still["gate_v"], swinging["gate_v"]],
+                                   [still["drain_v"], swinging["drain_v"]], charges)
+
+    parameters = model.Parameters(F0, LP_FIRST_RAIL, switch, charges, first, network, r_dc)
+    rail, result = model.rail_for_power(parameters, LP_TARGET_DBM, *LP_RAIL_RANGE)
+    report(f"{small.cell}: {rail:.5f} V from the Class-E drain's source")
+    drain = result.drain_v[:-1]
+    own = driver(corner, top, held_top, "driver_lp_model",
+                 held(*model.harmonics_of(drain, HELD_HARMONICS), stop), small)
+    report(own["report"])
+    source = model.source_from_runs(F0, time, [still["gate_v"], own["gate_v"]],
+                                    [still["drain_v"], own["drain_v"]], charges)
+
+    content = model.parameters_to_json(F0, rail, switch, charges, source, network, r_dc,
+                                       {"corner": corner.name, "core": small.cell})
+    path = corner.folder / "model_lp_parameters.json"
+    path.write_text(json.dumps(content))
+    parameters = model.read_parameters(path)
+    rail, result = model.rail_for_power(parameters, LP_TARGET_DBM, *LP_RAIL_RANGE, start=rail)
+    report(f"{small.cell}: {rail:.5f} V from the model's own drain's source, "
+           f"{result.pout_dbm:.4f} dBm")
+    return parameters, rail, result
+
+
+def lp_agreement(model_result, transistor):
+    """Printed figures of the low-power mode at the model's rail."""
+    return {
+        "lp_rail_model_v": model_result.vdrain,
+        "lp_pout_model_dbm": model_result.pout_dbm,
+        "lp_pout_transistor_dbm": transistor["pout_dbm"],
+        "lp_pout_error_db": abs(model_result.pout_dbm - transistor["pout_dbm"]),
+        "lp_drain_eff_model_pct": model_result.drain_eff_pct,
+        "lp_drain_eff_transistor_pct": transistor["drain_eff_pct"],
+    }
 
 
 # Model against transistors
@@ -746,6 +1019,10 @@ def main(argv=None):
         parameters = model.read_parameters(path)
         result = model.steady_state(parameters)
         result_low = model.steady_state(parameters, LOW_SUPPLY)
+
+        _, lp_rail, lp_result = small_core_model(corner, top, network, r_dc)
+        lp_transistor = amplifier(corner.at(lp_rail), top, "amplifier_lp", top.small_core())
+        print(lp_transistor["report"])
     except (BenchError, model.ModelError, measure.MeasureError, OSError, KeyError,
             subprocess.TimeoutExpired) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
@@ -768,6 +1045,12 @@ def main(argv=None):
               + "; transistors: " + " ".join(f"{level:.1f}" for level in figures["h_dbc"]))
     for name, value in agreement(result, result_low, transistor, low).items():
         print(f"{name} = {value:.4f}")
+    gate, measured = lp_result.gate_v, lp_transistor["gate_v"]
+    print(f"small core's gate at {lp_rail:.5f} V: model {gate.min():.3f} to {gate.max():.3f} V, "
+          f"mean {gate[:-1].mean():.4f} V; transistors {measured.min():.3f} to "
+          f"{measured.max():.3f} V, mean {measured.mean():.4f} V")
+    for name, value in lp_agreement(lp_result, lp_transistor).items():
+        print(f"{name} = {value:.5f}" if name.endswith("_v") else f"{name} = {value:.4f}")
 
     if arguments.sweeps:
         try:

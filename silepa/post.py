@@ -1,8 +1,9 @@
-"""Bench post-processor, run as python3 -m silepa.post pa|modes|drive|loadpull|burst_loadpull|powerup
+"""Bench post-processor, run as python3 -m silepa.post pa|modes|drive|loadpull|lp_steady|burst_loadpull|powerup
 with SIGNOFF_DIR set."""
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -26,6 +27,9 @@ V_GATE = "v(xdut.gate)"
 V_CLK = "v(clk)"
 V_RST_N = "v(rst_n)"
 V_READY = "v(ready)"
+V_LP_ON = "v(xdut.lp_on)"
+V_CORE_DRAIN = "v(xdut.drain)"
+V_CORE_LP_DRAIN = "v(xdut.core_lp_drain)"
 
 # Bench values
 F0 = 2.44e9
@@ -51,6 +55,11 @@ END_TOLERANCE = 1e-12
 LOADPULL_STOP = 60e-9
 LOADPULL_PERIODS = 20
 LOADPULL_PEAK_FROM = 40e-9
+
+# the low-power steady state runs 20 ns longer, since the small core's gate bias settles
+# from the fast divider's level more slowly at the slow corners
+LP_STEADY_STOP = 80e-9
+LP_STEADY_PEAK_FROM = 60e-9
 LOADPULL_SETTLE_DB = 0.02
 V_LOAD_R = "v(load_r)"
 I_LOAD = "i(lseries)"
@@ -70,6 +79,14 @@ BIAS_BAND_V = 10e-3
 # modes sleep window, after en's last falling crossing
 SLEEP_FROM = 100e-9
 SLEEP_TO = 105e-9
+
+# modes wrong-rail bursts: the main core on the low-power rail ends at en's third falling
+# crossing from the end, the small core on the full rail at the second; each is read over
+# its last 24 periods
+WRONG_RAIL_WINDOW = 24 / F0
+R_CORE_LP_DRAIN = 0.05
+LP_CORE = re.compile(r"^\.subckt\s+pa_core_lp\s(.*?)^\.ends", re.I | re.M | re.S)
+LP_SWITCH_FINGERS = re.compile(r"^xmsw\s[^\n]*\bng=(\d+)", re.I | re.M)
 
 # powerup timing: the supply current is read with rst_n low after the ramps, and the
 # request's edges are checked against the deck's
@@ -194,7 +211,58 @@ def post_modes(folder):
     figures["i_vdrain_sleep_ua"] = i_drain
     figures["i_sleep_ua"] = i_vdd + i_drain
     info.append(f"sleep window {t_from * 1e9:.4f} ns to {t_to * 1e9:.4f} ns")
+    figures.update(wrong_rail(raw, folder, info))
     return figures, info
+
+
+def falling_crossings(t, v, level):
+    hits = np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
+    return t[hits] + (level - v[hits]) / (v[hits + 1] - v[hits]) * (t[hits + 1] - t[hits])
+
+
+def lp_switch_fingers(folder):
+    core = LP_CORE.search((folder / "cells.spice").read_text())
+    match = LP_SWITCH_FINGERS.search(core.group(1)) if core else None
+    if match is None:
+        raise PostError(f"{folder / 'cells.spice'}: no switch xmsw with ng= in pa_core_lp")
+    return int(match.group(1))
+
+
+def wrong_rail(raw, folder, info):
+    """Output of each core on the other mode's rail, and the small core's switch current."""
+    t = vector(raw, TIME)
+    level = en_level(raw)
+    falls = falling_crossings(t, vector(raw, V_EN), level)
+    if falls.size < 3:
+        raise PostError(f"en falls {falls.size} times, the wrong-rail bursts need 3")
+    lp_on, rail = vector(raw, V_LP_ON), vector(raw, V_DRAIN)
+    v_out = vector(raw, V_OUT)
+    figures = {}
+    cases = (("pout_main_low_rail_dbm", falls[-3], False), ("pout_lp_full_rail_dbm", falls[-2], True))
+    rails = []
+    for name, end, small in cases:
+        window = (end - WRONG_RAIL_WINDOW, end)
+        inside = (t >= window[0]) & (t <= window[1])
+        selected = lp_on[inside] > level
+        if not (selected.all() if small else not selected.any()):
+            core = "small" if small else "main"
+            raise PostError(f"lp_on does not select the {core} core from {window[0] * 1e9:.4f} ns "
+                            f"to {window[1] * 1e9:.4f} ns")
+        rails.append(measure.window_mean(t, rail, *window))
+        figures[name] = measure.pout_dbm(t, v_out, window, F0, R_LOAD)
+        info.append(f"{name[:-4]}: {figures[name]:.4f} dBm on a {rails[-1]:.4f} V rail, "
+                    f"{window[0] * 1e9:.4f} ns to {window[1] * 1e9:.4f} ns")
+    if not rails[0] < rails[1]:
+        raise PostError(f"the low-power rail {rails[0]:.4f} V is not below the full rail {rails[1]:.4f} V")
+
+    # RMS current a finger of the small switch, through its drain wiring, on the full rail
+    window = (falls[-2] - WRONG_RAIL_WINDOW, falls[-2])
+    current = (vector(raw, V_CORE_LP_DRAIN) - vector(raw, V_CORE_DRAIN)) / R_CORE_LP_DRAIN
+    fingers = lp_switch_fingers(folder)
+    rms = np.sqrt(measure.window_mean(t, current ** 2, *window))
+    figures["i_lp_finger_rms_ma"] = 1e3 * rms / fingers
+    info.append(f"small switch {1e3 * rms:.4f} mA RMS over {fingers} fingers on the full rail")
+    return figures
 
 
 def post_drive(folder):
@@ -203,12 +271,16 @@ def post_drive(folder):
     return {"vpeak_v": peak(raw, folder, info)}, info
 
 
-def post_loadpull(folder):
+def post_lp_steady(folder):
+    return post_loadpull(folder, LP_STEADY_STOP, LP_STEADY_PEAK_FROM)
+
+
+def post_loadpull(folder, stop=LOADPULL_STOP, peak_from=LOADPULL_PEAK_FROM):
     raw = read_raw(folder / LOADPULL_RAW)
     t = vector(raw, TIME)
-    if t[-1] < LOADPULL_STOP - END_TOLERANCE:
-        raise PostError(f"run ends at {t[-1] * 1e9:.4f} ns, before {LOADPULL_STOP * 1e9:.4f} ns")
-    window = (LOADPULL_STOP - LOADPULL_PERIODS / F0, LOADPULL_STOP)
+    if t[-1] < stop - END_TOLERANCE:
+        raise PostError(f"run ends at {t[-1] * 1e9:.4f} ns, before {stop * 1e9:.4f} ns")
+    window = (stop - LOADPULL_PERIODS / F0, stop)
     v_load, i_load = vector(raw, V_LOAD_R), vector(raw, I_LOAD)
 
     # Power into the load's resistance, at the fundamental: half of Re(V I*)
@@ -237,7 +309,7 @@ def post_loadpull(folder):
     figures = {"pout_dbm": 10 * np.log10(p_out / 1e-3)}
     figures.update(measure.efficiencies(p_out, p_in, p_drain, p_vdd))
     figures["p_vdd_mw"] = 1e3 * p_vdd
-    figures["vpeak_v"] = peak(raw, folder, info, t_from=LOADPULL_PEAK_FROM)
+    figures["vpeak_v"] = peak(raw, folder, info, t_from=peak_from)
     return figures, info
 
 
@@ -334,6 +406,7 @@ def post_powerup(folder):
 
 
 BENCHES = {"pa": post_pa, "modes": post_modes, "drive": post_drive, "loadpull": post_loadpull,
+           "lp_steady": post_lp_steady,
            "burst_loadpull": post_burst_loadpull, "powerup": post_powerup}
 
 

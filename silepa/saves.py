@@ -11,8 +11,8 @@ TOP_FILE = "spice/silepa.spice"
 
 # The benches instantiate the amplifier with this line and give the sequencer a view of
 # their own, so the sequencer is a stub here.
-DUT_LINE = "xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en ready silepa"
-SEQUENCER_STUB = (".subckt pa_seq clk rst_n en drv_on rf_on clamp bias_on fast ready vdd vss\n"
+DUT_LINE = "xdut vdd_pin vdrain_pin 0 rf_in rf_out clk rst_n en lp ready silepa"
+SEQUENCER_STUB = (".subckt pa_seq clk rst_n en lp drv_on rf_on clamp bias_on fast ready lp_on vdd vss\n"
                   ".ends pa_seq\n")
 
 

@@ -59,9 +59,11 @@ Xdamp25 vdamp VSS cap_cmim w=75u l=75u
 * DC feed, resonant with the drain's 4.7 pF near 1.5 f0
 Xfeed VDRAIN drain ind_q12 l=0.4n
 
-* shunt capacitance, topped up from the switch's own drain capacitance; 1.35 pF less
-* than the schematic-core value of 45 um, the extra drain charge of the drawn core
-Xsh drain VSS cap_cmim w=33.56u l=33.56u
+* shunt capacitance, topped up from the switches' own drain capacitance; 1.35 pF less
+* than the schematic-core value of 45 um for the extra drain charge of the drawn core, and
+* 0.26 pF less again for the small core's switch (0.32 pC over 0 to 1.2 V, 3/2 of the
+* 0.21 pC measured on a 320 um switch)
+Xsh drain VSS cap_cmim w=30.84u l=30.84u
 
 * series resonator at f0, loaded Q about 0.7
 Xc0_1 drain mid0 cap_cmim w=68.6u l=68.6u

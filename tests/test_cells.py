@@ -14,8 +14,11 @@ from tests.helpers import require, read_wrdata, crossings
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SIGNALS = ["clk", "rst_n", "en", "drv_on", "rf_on", "clamp", "bias_on", "fast", "ready"]
-OUTPUTS = SIGNALS[3:]
+SIGNALS = ["clk", "rst_n", "en", "lp", "drv_on", "rf_on", "clamp", "bias_on", "fast", "ready", "lp_on"]
+OUTPUTS = SIGNALS[4:]
+# every output but ready drives pa_pwrdn
+PWRDN_INPUTS = [name for name in OUTPUTS if name != "ready"]
+PORTS = "clk rst_n en lp drv_on rf_on clamp bias_on fast ready lp_on"
 VDD = 1.2
 
 # the sequencer's share of the sleep current in the design notes' budget
@@ -99,10 +102,9 @@ def run_gate_level(netlist, work):
     assert found.returncode == 0, found.stderr
     output = simulate_gates(netlist, "pa_seq_tb",
                             [ROOT / "tests/rtl/pa_seq_ref.sv", flops, ROOT / "tests/rtl/pa_seq_tb.sv"], work)
-    upsets = re.search(r"^(\d+) upsets, sleep levels after 1 to 3 edges: (\d+) (\d+) (\d+)$",
-                       output, re.MULTILINE)
+    upsets = re.search(r"^(\d+) upsets, sleep levels after 1 to 5 edges:((?: \d+)+)$", output, re.MULTILINE)
     assert upsets, output
-    assert int(upsets.group(1)) == 240 == sum(int(upsets.group(index)) for index in (2, 3, 4)), output
+    assert int(upsets.group(1)) == 280 == sum(map(int, upsets.group(2).split())), output
     assert re.search(r"^failures = 0$", output, re.MULTILINE), output
 
 
@@ -118,6 +120,18 @@ def routed_netlist():
     return routed
 
 
+# in the order that mk/flow.mk gives and the top level's instance uses
+def test_routed_spice_keeps_the_sequencer_ports():
+    routed = routed_netlist().with_suffix(".spice")
+    if not routed.is_file():
+        pytest.fail(f"{routed.relative_to(ROOT)} is missing; run make flow")
+    make = (ROOT / "mk/flow.mk").read_text()
+    ports = re.search(r"^SEQUENCER_PORTS := (.+)$", make, re.MULTILINE).group(1).split()
+    assert ports == PORTS.split()
+    subckt = re.search(r"^\.subckt pa_seq_routed (.+)$", routed.read_text(), re.MULTILINE)
+    assert subckt and subckt.group(1).split() == ports + ["VDD", "VSS"]
+
+
 # fill and antenna cells included, as the sleep bench simulates them
 def test_routed_netlist_passes_the_testbench(tmp_path):
     run_gate_level(routed_netlist(), tmp_path)
@@ -127,6 +141,7 @@ def test_routed_netlist_resets_without_a_clock(tmp_path):
     output = simulate_gates(routed_netlist(), "pa_seq_reset_tb", [ROOT / "tests/rtl/pa_seq_reset_tb.sv"], tmp_path)
     assert re.search(r"^reset at power-up, clock still: 0 unknown outputs$", output, re.MULTILINE), output
     assert re.search(r"^reset_unknowns = 0$", output, re.MULTILINE), output
+    assert re.search(r"^failures = 0$", output, re.MULTILINE), output
 
 
 def test_wake_and_sleep_at_tt(runs):
@@ -155,6 +170,9 @@ def test_wake_and_sleep_at_tt(runs):
     assert moves["bias_on"] == [("rise", start + 3), ("fall", stop + 1)]
     assert moves["fast"] == [("rise", start + 3), ("fall", start + 10)]
     assert moves["ready"] == [("rise", start + 16), ("fall", stop)]
+    # lp falls partway through the burst, and lp_on holds until drv_on falls
+    assert len(edges["lp"]) == 2 and start < edge_index(edges["lp"][1][0]) < stop
+    assert moves["lp_on"] == [("rise", start), ("fall", stop + 2)]
 
     # Sleep levels near the rails at the end
     final = {name: columns[name][-1] for name in OUTPUTS}
@@ -170,6 +188,7 @@ def test_sleep_current_at_ff_hot(runs):
     assert 0 < -current * 1e6 < LOGIC_SLEEP_BUDGET_UA
     assert float(re.search(r"clamp_sleep\s*=\s*(\S+)", log).group(1)) > 1.3
     assert float(re.search(r"drv_on_sleep\s*=\s*(\S+)", log).group(1)) < 0.02
+    assert float(re.search(r"lp_on_sleep\s*=\s*(\S+)", log).group(1)) < 0.02
 
 
 # Converter checks on small hand-made netlists
@@ -243,7 +262,7 @@ def test_converter_on_the_mapped_sequencer(mapped):
     for name in OUTPUTS:
         assert module["ports"][name]["bits"][0] in flop_pins, f"{name} is not a flip-flop output"
     text = (mapped / "pa_seq_cells.spice").read_text()
-    assert ".subckt pa_seq_cells clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS" in text
+    assert f".subckt pa_seq_cells {PORTS} VDD VSS" in text
 
 
 # Output loads and the bridges' edges
@@ -273,13 +292,13 @@ def test_sdc_loads_cover_pa_pwrdn_at_tt(tmp_path):
     loads = {name: float(value) for name, value in
              re.findall(r"^load_(\w+)_ff = (\S+)$", run.stdout, re.MULTILINE)}
     print(loads)
-    assert sorted(loads) == sorted(OUTPUTS[:-1]), run.stdout + run.stderr
+    assert sorted(loads) == sorted(PWRDN_INPUTS), run.stdout + run.stderr
     constrained = sdc_loads()
     assert sorted(constrained) == sorted(OUTPUTS)
     for name, load in loads.items():
         assert load < constrained[name] < 1.3 * load + 1, (name, load, constrained[name])
-    # fast drives about 0.12 pF of gates
-    assert 100 < loads["fast"] < 140
+    # fast drives about 0.17 pF of gates, both cores' fast dividers
+    assert 150 < loads["fast"] < 190
 
 
 def test_bridges_follow_the_routed_outputs(tmp_path):
@@ -295,10 +314,10 @@ def test_bridges_follow_the_routed_outputs(tmp_path):
     assert [row[0] for row in timed] == OUTPUTS, run.stdout
     text = BRIDGES.read_text()
     for port, cell, *values in timed:
-        assert cell == "sg13g2_buf_1" and "sg13g2_buf_1" in text, port
-        delays = re.search(rf"^\*\s+{port}\s+(\d+)/(\d+) ps\s+(\d+)/(\d+) ps$", text, re.MULTILINE)
+        delays = re.search(rf"^\*\s+{port}\s+(\w+)\s+(\d+)/(\d+) ps\s+(\d+)/(\d+) ps$", text, re.MULTILINE)
         assert delays, f"no line for {port} in the bridges' table"
-        for written, timed_ns in zip(delays.groups(), values):
+        assert delays.group(1) == cell, (port, delays.group(1), cell)
+        for written, timed_ns in zip(delays.groups()[1:], values):
             assert abs(int(written) - 1e3 * float(timed_ns)) <= 1, (port, written, timed_ns)
 
 

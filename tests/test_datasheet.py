@@ -173,3 +173,27 @@ def test_loadpull_point_without_figure_is_listed_not_used(tmp_path):
     (tmp_path / "loadpull.csv").write_text(text.replace(",,,,not settled", ",9.0,50.0,1.7,not settled"))
     with pytest.raises(datasheet.DatasheetError, match="note"):
         datasheet.read_loadpull(tmp_path / "loadpull.csv")
+
+
+def test_low_power_rows_and_calibration():
+    rows = datasheet.read_values(VALUES)
+    lines = datasheet.characteristics(rows)
+    assert line_of(lines, "Low-power total supply power")[-4:-2] == ["7.5", "mW"]
+    assert line_of(lines, "Low-power PAE")[-7:-3] == ["10.5", "12.0", "13.0", "%"]
+    calibration = datasheet.calibration_table(rows)
+    assert line_of(calibration, "ss_hot") == ["ss_hot", "0.260", "11.0", "1.250", "40.0"]
+
+
+def test_calibration_needs_every_corner(tmp_path):
+    text = VALUES.read_text().splitlines()
+    (tmp_path / "values.csv").write_text("\n".join(line for line in text if not line.startswith("lp_rail,ff_cold")))
+    with pytest.raises(datasheet.DatasheetError, match="lp_rail has no figure at ff_cold"):
+        datasheet.calibration_table(datasheet.read_values(tmp_path / "values.csv"))
+
+
+def test_power_table_currents(tmp_path):
+    path = tmp_path / "full_tt.csv"
+    path.write_text("mode,corner,rail_v,pout_dbm,drain_eff_pct,pae_pct,p_total_mw,i_vdrain_ma,i_vdd_ma\n"
+                    "full,tt,0.33,9.7,44.9,18.0,51.5,63.9,25.6\n")
+    lines = datasheet.power_table(datasheet.read_power(path))
+    assert line_of(lines, "full") == ["full", "0.330", "9.70", "44.9", "18.0", "51.5", "63.90", "25.60"]

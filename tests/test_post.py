@@ -62,21 +62,49 @@ def pa_vectors(t_stop=170e-9):
     return vectors, spike.max()
 
 
-def modes_vectors(t_stop=200e-9):
-    """en pulses 10-30 ns and 50-80 ns; sleep currents settle to 3 uA and 1.5 uA after 170 ns."""
-    t = jittered_grid(t_stop, points_per_period=10)
-    en = 1.2 * (edge(t, 10e-9) - edge(t, 30e-9) + edge(t, 50e-9) - edge(t, 80e-9))
-    late = t >= 170e-9
+def modes_vectors(t_stop=300e-9):
+    """en pulses 10-30, 50-80, 90-120 and 130-160 ns.
+
+    The burst ending at 80 ns runs the main core on a 0.25 V rail at 0.2 V out, the one ending
+    at 120 ns the small core on a 0.33 V rail at 0.4 V out with 64 mA peak in its switch.
+    Sleep currents settle to 3 uA and 1.5 uA after 200 ns.
+    """
+    t = jittered_grid(t_stop)
+    en = 1.2 * (edge(t, 10e-9) - edge(t, 30e-9) + edge(t, 50e-9) - edge(t, 80e-9)
+                + edge(t, 90e-9) - edge(t, 120e-9) + edge(t, 130e-9) - edge(t, 160e-9))
+    lp_on = 1.2 * (edge(t, 91e-9) - edge(t, 125e-9))
+    rail = np.where((t > 40e-9) & (t < 85e-9), 0.25, 0.33)
+    carrier = np.sin(W * t)
+    rf_out = np.where((t > 50e-9) & (t < 81e-9), 0.2, 0) * carrier
+    rf_out += np.where((t > 90e-9) & (t < 121e-9), 0.4, 0) * carrier
+    drain = 0.1 * carrier
+    late = t >= 200e-9
     vectors = {
         "time": t,
         "v(vdd_src)": np.full_like(t, 1.2),
         "i(vvdd)": np.where(late, -3e-6, -50e-6),
-        "v(vdrain_src)": np.full_like(t, 0.33),
+        "v(vdrain_src)": rail,
         "i(vvdrain)": np.where(late, -1.5e-6, -20e-6),
+        "v(xdut.lp_on)": lp_on,
+        "v(xdut.drain)": drain,
+        "v(xdut.core_lp_drain)": drain + 0.05 * 64e-3 * carrier * (lp_on > 0.6),
     }
     zero = np.zeros_like(t)
-    vectors.update(devices_nets(t, en, zero, 0.9 * en, zero))
+    vectors.update(devices_nets(t, en, rf_out, 0.5 * en, zero))
     return vectors
+
+
+LP_CORE_CELL = """
+.subckt pa_core_lp drive gate drain out VDDG VSS
+XMsw drain gate VSS VSS sg13_lv_nmos w=320u l=0.13u ng=32
+.ends pa_core_lp
+"""
+
+
+def with_lp_core(folder):
+    with (folder / "cells.spice").open("a") as cells:
+        cells.write(LP_CORE_CELL)
+    return folder
 
 
 def run_folder(tmp_path, name, vectors):
@@ -134,30 +162,53 @@ def test_pa_end_to_end_cli(tmp_path):
 
 
 def test_modes_end_to_end(tmp_path, monkeypatch, capsys):
-    folder = run_folder(tmp_path, "modes.raw", modes_vectors())
+    folder = with_lp_core(run_folder(tmp_path, "modes.raw", modes_vectors()))
     code, out, err = run_main(monkeypatch, capsys, folder, "modes")
     assert code == 0, err
     figures = figures_of(out)
-    assert list(figures) == ["vpeak_v", "i_vdd_sleep_ua", "i_vdrain_sleep_ua", "i_sleep_ua"]
+    assert list(figures) == ["vpeak_v", "i_vdd_sleep_ua", "i_vdrain_sleep_ua", "i_sleep_ua",
+                             "pout_main_low_rail_dbm", "pout_lp_full_rail_dbm", "i_lp_finger_rms_ma"]
     assert figures["vpeak_v"] == pytest.approx(1.2, rel=1e-6)
     assert figures["i_vdd_sleep_ua"] == pytest.approx(3.0, rel=1e-6)
     assert figures["i_vdrain_sleep_ua"] == pytest.approx(1.5, rel=1e-6)
     assert figures["i_sleep_ua"] == pytest.approx(4.5, rel=1e-6)
+    assert figures["pout_main_low_rail_dbm"] == pytest.approx(10 * np.log10(0.2 ** 2 / 100 / 1e-3), abs=0.01)
+    assert figures["pout_lp_full_rail_dbm"] == pytest.approx(10 * np.log10(0.4 ** 2 / 100 / 1e-3), abs=0.01)
+    assert figures["i_lp_finger_rms_ma"] == pytest.approx(64 / np.sqrt(2) / 32, rel=2e-3)
+
+
+def test_modes_core_not_selected(tmp_path, monkeypatch, capsys):
+    vectors = modes_vectors()
+    vectors["v(xdut.lp_on)"] = np.zeros_like(vectors["time"])
+    folder = with_lp_core(run_folder(tmp_path, "modes.raw", vectors))
+    code, out, err = run_main(monkeypatch, capsys, folder, "modes")
+    assert (code, out) == (1, "")
+    assert "does not select the small core" in err
+
+
+def test_modes_without_lp_core(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path, "modes.raw", modes_vectors())
+    code, out, err = run_main(monkeypatch, capsys, folder, "modes")
+    assert (code, out) == (1, "")
+    assert "no switch xmsw" in err
 
 
 MODES_DECK = """silepa modes deck with stand-in devices
 .include cells.spice
 vvdd vdd_src 0 1.2
-vvdrain vdrain_src 0 0.33
-ven en 0 pulse(0 1.2 10n 100p 100p 20n 1u)
+vvdrain vdrain_src 0 pwl(0 0.33 40n 0.33 41n 0.25 84n 0.25 85n 0.33)
+ven en 0 pwl(0 0 10n 0 10.1n 1.2 30n 1.2 30.1n 0 50n 0 50.1n 1.2 80n 1.2 80.1n 0
++ 90n 0 90.1n 1.2 120n 1.2 120.1n 0 125n 0 125.1n 1.2 128n 1.2 128.1n 0)
 rvdd vdd_src 0 400k
 rdrain vdrain_src 0 220k
 xdut vdd_src vdrain_src en 0 silepa_pa
+brf rf_out 0 v=sin(2*pi*2.44g*time)*(0.2*u(time-50n)*u(81n-time) + 0.4*u(time-90n)*u(121n-time))
+rload rf_out 0 50
 .subckt sg13_lv_nmos d g s b w=1u l=0.13u
 rleak d s 1e12
 .ends
 .control
-tran 0.1n 140n
+tran 4p 240n 0 4p
 set filetype=binary
 write modes.raw
 quit
@@ -170,7 +221,13 @@ MODES_CELLS = """* stand-in amplifier
 xm1 vdd en gate vss sg13_lv_nmos w=1u l=0.13u
 rg gate vss 1k
 xm2 vdrain gate vss vss sg13_lv_nmos
+vlp_on lp_on vss pwl(0 0 91n 0 91.1n 1.2 125n 1.2 125.1n 0)
+vdrain drain vss sin(0 0.1 2.44g)
+bcore core_lp_drain vss v=v(drain) + 3.2m*sin(2*pi*2.44g*time)*u(v(lp_on)-0.6)
 .ends
+.subckt pa_core_lp drive gate drain out VDDG VSS
+XMsw drain gate VSS VSS sg13_lv_nmos w=320u l=0.13u ng=32
+.ends pa_core_lp
 """
 
 
@@ -185,6 +242,9 @@ def test_modes_on_ngspice_output(tmp_path, monkeypatch, capsys):
     assert figures["i_vdd_sleep_ua"] == pytest.approx(3.0, rel=1e-4)
     assert figures["i_vdrain_sleep_ua"] == pytest.approx(1.5, rel=1e-4)
     assert figures["i_sleep_ua"] == pytest.approx(4.5, rel=1e-4)
+    assert figures["pout_main_low_rail_dbm"] == pytest.approx(10 * np.log10(0.2 ** 2 / 100 / 1e-3), abs=0.02)
+    assert figures["pout_lp_full_rail_dbm"] == pytest.approx(10 * np.log10(0.4 ** 2 / 100 / 1e-3), abs=0.02)
+    assert figures["i_lp_finger_rms_ma"] == pytest.approx(64 / np.sqrt(2) / 32, rel=5e-3)
     assert "at xdut.xm1 d-g t 0.0000 ns" in out
 
 
@@ -205,7 +265,7 @@ def test_drive_missing_raw(tmp_path, monkeypatch, capsys):
 
 
 def test_modes_run_too_short(tmp_path, monkeypatch, capsys):
-    folder = run_folder(tmp_path, "modes.raw", modes_vectors(t_stop=184e-9))
+    folder = run_folder(tmp_path, "modes.raw", modes_vectors(t_stop=264e-9))
     code, out, err = run_main(monkeypatch, capsys, folder, "modes")
     assert (code, out) == (1, "")
     assert "before the sleep window ends" in err
@@ -323,6 +383,14 @@ def test_loadpull_end_to_end(tmp_path, monkeypatch, capsys):
     # the start-up spike at 20 ns is left out, the one at 50 ns counts
     assert figures["vpeak_v"] == pytest.approx(late, rel=1e-5) and late > 1.25
     assert "load resistance 18.75" in out
+
+
+def test_lp_steady_reads_its_own_window(tmp_path, monkeypatch, capsys):
+    vectors, _ = loadpull_vectors()
+    folder = run_folder(tmp_path, "loadpull.raw", vectors)
+    code, out, err = run_main(monkeypatch, capsys, folder, "lp_steady")
+    assert (code, out) == (1, "")
+    assert "before 80.0000 ns" in err
 
 
 def test_loadpull_that_has_not_settled_fails(tmp_path, monkeypatch, capsys):

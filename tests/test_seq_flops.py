@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import seq_flops  # noqa: E402
 
-CONTROLS = ["drv_on", "rf_on", "clamp", "bias_on", "fast", "ready"]
+CONTROLS = ["lp_on", "drv_on", "rf_on", "clamp", "bias_on", "fast", "ready"]
 
 
 def flop(q=True, q_n=False):
@@ -46,7 +46,12 @@ def test_finds_the_state_and_control_flip_flops():
     assert "control_value = ~pa_seq_tb.dut.\\clamp$_DFFE_PN1P_ .Q_N;" in text
     assert "force pa_seq_tb.dut.\\clamp$_DFFE_PN1P_ .Q_N = control_value;" in text
     assert "control_value = ~pa_seq_tb.dut.\\drv_on$_DFFE_PN0P_ .Q;" in text
-    assert text.count("release ") == 3 + 1 + 6
+    # lp_on at index 6, above drv_on, and an index without a flip-flop stops the run
+    lp_on = text.index("            6: begin")
+    assert text.index("control_value = ~pa_seq_tb.dut.\\lp_on$_DFFE_PN0P_ .Q;") > lp_on
+    assert text.index("            5: begin") > lp_on
+    assert "default: $fatal(1," in text
+    assert text.count("release ") == 3 + 1 + 7
 
 
 @pytest.mark.parametrize("build, message", [
@@ -55,6 +60,7 @@ def test_finds_the_state_and_control_flip_flops():
     (lambda: netlist(state_names=[f"state[{bit}]$_DFF_PN0_" for bit in range(5)]), "re-encoded"),
     (lambda: netlist(state_names=["state[0]$_DFF_PN0_", "state[2]$_DFF_PN0_"]), r"bits \[0, 2\]"),
     (lambda: netlist(controls=[f"{name}$_DFF_PN0_" for name in CONTROLS[:-1]]), "for ready"),
+    (lambda: netlist(controls=[f"{name}$_DFF_PN0_" for name in CONTROLS[1:]]), "for lp_on"),
     (lambda: netlist(extra={"fast$_DFF_PN0_": flop()}), "two flip-flops hold fast"),
     (lambda: netlist(extra={"ready$_DFFE_PN0P_": flop(q=False)}), "has no Q or Q_N"),
     (lambda: {"modules": {"top": {"cells": {}}}}, "module pa_seq not found"),

@@ -30,7 +30,7 @@ proc port_arrival {path_ends} {
 }
 
 # Clock edge to port, 50 % to 50 %, and the port's 20 % to 80 % transition, in ns
-foreach port {drv_on rf_on clamp bias_on fast ready} {
+foreach port {drv_on rf_on clamp bias_on fast ready lp_on} {
   set driver [lindex [get_pins -of_objects [get_nets $port] -filter "direction == output"] 0]
   set cell [get_property [get_cells -of_objects $driver] ref_name]
   set pin [get_ports $port]

@@ -14,8 +14,9 @@ Vss VSS 0 0
 Vclk clk 0 0
 Vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 Ven en 0 0
+Vlp lp 0 0
 
-Xsequencer clk rst_n en drv_on rf_on clamp bias_on fast ready VDD VSS pa_seq_cells
+Xsequencer clk rst_n en lp drv_on rf_on clamp bias_on fast ready lp_on VDD VSS pa_seq_cells
 
 * Loads
 Cdrv_on drv_on 0 10f
@@ -24,12 +25,14 @@ Cclamp clamp 0 10f
 Cbias_on bias_on 0 10f
 Cfast fast 0 10f
 Cready ready 0 10f
+Clp_on lp_on 0 10f
 
 .control
 tran 1n 100n
 meas tran idd_sleep avg i(Vdd) from=90n to=100n
 meas tran clamp_sleep find v(clamp) at=100n
 meas tran drv_on_sleep find v(drv_on) at=100n
+meas tran lp_on_sleep find v(lp_on) at=100n
 echo "sleep supply current $&idd_sleep A"
 .endc
 .end

@@ -24,12 +24,14 @@ module pa_seq_flops;
     task automatic flip_control(input int index);
         control_value = ~pa_seq_tb.outs[index];
         case (index)
+            6: begin force pa_seq_tb.dut.lp_on = control_value; release pa_seq_tb.dut.lp_on; end
             5: begin force pa_seq_tb.dut.drv_on = control_value; release pa_seq_tb.dut.drv_on; end
             4: begin force pa_seq_tb.dut.rf_on = control_value; release pa_seq_tb.dut.rf_on; end
             3: begin force pa_seq_tb.dut.clamp = control_value; release pa_seq_tb.dut.clamp; end
             2: begin force pa_seq_tb.dut.bias_on = control_value; release pa_seq_tb.dut.bias_on; end
             1: begin force pa_seq_tb.dut.fast = control_value; release pa_seq_tb.dut.fast; end
             0: begin force pa_seq_tb.dut.ready = control_value; release pa_seq_tb.dut.ready; end
+            default: $fatal(1, "no control flip-flop at index %0d", index);
         endcase
     endtask
 

@@ -4,8 +4,11 @@
 // (datasheet, Wake and sleep sequence) rather than from the RTL. While waking, every output is a function
 // of the number of edges since drv_on rose. Once the synchronised request is low,
 // each edge takes the next sleep step whose controls are still up, and a new request
-// is taken only once drv_on has fallen. An upset of the sequencer's state or of one of
-// its controls starts the same walk down from the controls as they are.
+// is taken only once drv_on has fallen. The core select lp_on is the synchronised lp
+// as it was when drv_on rose, and it falls with drv_on. An upset of the sequencer's
+// state or of one of its controls starts the same walk down from the controls as they
+// are, except that a flipped lp_on goes unnoticed until the burst ends, because either
+// core is legal while drv_on is up.
 
 module pa_seq_ref #(
     parameter int RF_CYCLE = 2,
@@ -16,12 +19,14 @@ module pa_seq_ref #(
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic lp,
     output logic drv_on,
     output logic rf_on,
     output logic clamp,
     output logic bias_on,
     output logic fast,
-    output logic ready
+    output logic ready,
+    output logic lp_on
 );
 
     typedef enum {OFF, UP, DOWN} phase_t;
@@ -32,6 +37,8 @@ module pa_seq_ref #(
     int sleep_from;
     logic first_stage, second_stage;
     logic request;
+    logic lp_first, lp_second;
+    logic mode;
 
     task automatic sleep_levels();
         {drv_on, rf_on, clamp, bias_on, fast, ready} = 6'b001000;
@@ -48,23 +55,32 @@ module pa_seq_ref #(
 
     initial sleep_from = -1;
 
-    task automatic upset(input logic [5:0] flip);
-        {drv_on, rf_on, clamp, bias_on, fast, ready} ^= flip;
-        phase = DOWN;
+    // Controls indexed as {lp_on, drv_on, rf_on, clamp, bias_on, fast, ready}, and no
+    // flip for an upset of the state. Only lp_on flipped on its own leaves a burst running.
+    task automatic upset(input logic [6:0] flip);
+        {lp_on, drv_on, rf_on, clamp, bias_on, fast, ready} ^= flip;
+        if (flip != 7'b1000000 || phase == OFF)
+            phase = DOWN;
     endtask
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             first_stage = 1'b0;
             second_stage = 1'b0;
+            lp_first = 1'b0;
+            lp_second = 1'b0;
             phase = OFF;
             step = 0;
             sleep_levels();
+            lp_on = 1'b0;
         end else begin
-            // Synchroniser
+            // Synchronisers
             request = second_stage;
             second_stage = first_stage;
             first_stage = en;
+            mode = lp_second;
+            lp_second = lp_first;
+            lp_first = lp;
 
             if (phase == UP && !request) begin
                 phase = DOWN;
@@ -77,6 +93,7 @@ module pa_seq_ref #(
                         phase = UP;
                         step = 0;
                         wake_levels();
+                        lp_on = mode;
                     end
                 end
 
@@ -99,6 +116,7 @@ module pa_seq_ref #(
                         sleep_step = 2;
                     end else begin
                         drv_on = 1'b0;
+                        lp_on = 1'b0;
                         phase = OFF;
                         sleep_step = 3;
                     end

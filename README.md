@@ -160,7 +160,7 @@ corner's worst phase, `make datasheet` writes the datasheet's tables and
 curves from a finished `make test`, `make sweeps` and `make loadpull`, `make crossings` runs the benches
 at the crossings of the ranges (`signoff/crossings.toml`), `make switch-loss` gives the
 drain voltage at turn-on and the switch's loss split per corner, `make pin-load` the
-load that each sequencer output drives in pa_pwrdn, `make mim` the MIM area, and `make
+load that each sequencer output drives in pa_pwrdn, `make power-control` both modes over the drain rail at tt and the low-power mode at one rail at every corner for the datasheet's power-control tables, `make mim` the MIM area, and `make
 layout-png` the layout picture.
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `signoff/pa_core.toml`
@@ -178,13 +178,14 @@ efficiency at tt, and the driver's stage sweep, which was not run.
 | Port | Direction | Description |
 |---|---|---|
 | VDD | supply | Driver, bias and logic supply, 1.08 V to 1.32 V |
-| VDRAIN | supply | Drain rail, 0.31 V to 0.35 V |
+| VDRAIN | supply | Drain rail, 0.31 V to 0.35 V in full mode. In the low-power mode it is trimmed for 0 dBm at each part (the datasheet's calibration table) and must be within 1 % of that value, the 0.1 dB of the low-power output rows, before en rises |
 | VSS | supply | Ground |
 | rf_in | input | 2.44 GHz drive, CMOS levels, duty 45 % to 55 % with edges up to 100 ps (the range the duty rows check; at ss, 85 C the binding rows hold only from 49 % to 52 %, see the open items). It must toggle from en's rise until eight clk cycles after en falls, or rest low; resting high while awake turns the switch fully on |
 | rf_out | output | To the 50 ohm antenna port |
 | clk | input | Sequencer clock, carrier/8 (305 MHz); must run for eight cycles after en falls |
 | rst_n | input | Asynchronous reset, low active; sets every control to its sleep level. Held low from power-up, it needs no clock |
 | en | input | Transmit request, asynchronous |
+| lp | input | Low-power mode select, asynchronous. It must be at its new level at least one clk cycle before en rises and held until ready rises; a change at any other time takes effect at the next request |
 | ready | output | High once the wake sequence has finished |
 
 The sequencer raises drv_on about 2.7 clock cycles after en rises, releases the clamp and
@@ -197,16 +198,19 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 | Configuration | Bench | Deck | Figures | Corners | Wall time of one run |
 |---|---|---|---|---|---|
 | silepa | pa | `benches/pa.sp` | pout_dbm, drain_eff_pct, pae_pct, p_total_mw, h2_dbc, h2_dbm to h5_dbm, vpeak_v, t_wake_ns, t_bias_ns | all five, and eight mismatch samples at tt | 73 s to 112 s |
-| silepa | modes | `benches/modes.sp` | vpeak_v, i_vdd_sleep_ua, i_vdrain_sleep_ua, i_sleep_ua | all five | 110 s to 166 s |
+| silepa | modes | `benches/modes.sp` | vpeak_v, i_vdd_sleep_ua, i_vdrain_sleep_ua, i_sleep_ua, pout_main_low_rail_dbm, pout_lp_full_rail_dbm, i_lp_finger_rms_ma | all five | about 11 min of CPU at tt (working-tree run) |
 | silepa | drive | `benches/drive.sp` | vpeak_v | all five | 45 s to 69 s |
 | silepa | sleep | `benches/sleep.sp` | i_pd_ua | ff, 85 C | 43 s |
 | silepa | powerup | `benches/powerup.sp` | vpeak_v, i_reset_ua, i_vdd_reset_ua, i_vdrain_reset_ua, t_ready_ns, pout_dbm | all five | 272 s to 363 s |
 | silepa | loadpull | `benches/loadpull.sp` | pout_dbm, drain_eff_pct, pae_pct, p_total_mw, p_vdd_mw, vpeak_v at the parameters vswr, phase, duty and edge | ff, -40 C at VSWR 2:1 and eight phases (`make loadpull`: tt, ss_hot and ff_cold, more VSWRs); VSWR 1 at 45 % and 55 % duty at tt, ss_hot, ss_cold and ff_cold, 100 ps edges and 16 mismatch samples at ss_hot | 21 s to 23 s |
 | silepa | burst_loadpull | `benches/burst_loadpull.sp` | pout_dbm, t_wake_ns, vpeak_v over one burst at the same parameters | ff, -40 C at VSWR 2:1 and 180 degrees; ss_hot at VSWR 1, 45 % and 55 % duty | about 80 s |
-| silepa | model | `silepa/model_bench.py` | pout_error_db, ampm_error_deg, h2_error_db, and the model's and transistors' power, drain efficiency, phase and h2 | all five | 95 s to 109 s |
+| silepa | model | `silepa/model_bench.py` | pout_error_db, ampm_error_deg, h2_error_db, lp_rail_model_v, lp_pout_error_db, and the model's and transistors' power, drain efficiency, phase and h2 | all five | 475 s to 551 s of CPU (working-tree run) |
+| silepa | lp | `silepa/lp_bench.py` (`benches/lp_steady.sp`, `benches/lp_burst.sp`) | rail_v, pout_dbm, drain_eff_pct, pae_pct, p_total_mw, vpeak_v, t_wake_ns, t_bias_ns, pout_error_db, transistor_runs; with the parameter duty, duty_pout_dbm, duty_drain_eff_pct, duty_pae_pct, duty_vpeak_v | all five; ss_hot at 45 % and 55 % duty | 339 s to 461 s of CPU (working-tree run) |
+| silepa | lp_steady | `benches/lp_steady.sp` | the load-pull bench's figures in the low-power mode at the parameter rail (no row; `make power-control`) | not run by CI | about 30 s |
 | silepa | rtl | `scripts/rtl_bench.sh` | failures, reset_unknowns | none (RTL) | 2 s |
 | silepa | flow | `flow/pa_seq/retime.tcl` | setup_slack_ns, hold_slack_ns, route_violations | none (slow and fast Liberty inside) | 1 s |
 | margin | pa | `benches/pa.sp` on the margin view | the pa bench's figures | ss_hot, ss_cold | about 110 s |
+| margin | loadpull, lp | as in silepa, on the margin view | the duty and low-power figures | ss_hot (loadpull), ss_hot and ss_cold (lp) | lp 374 s to 392 s of CPU |
 | pa_core | core | `benches/core.sp` | gate_swing_v | tt, ss_hot, ff_cold | 5 s to 6 s |
 | pa_core | charge | `benches/core_charge.sp` | drain and gate charge, for re-centring Csh (no row) | not run by CI, tt by hand | |
 
