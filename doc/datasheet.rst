@@ -8,7 +8,8 @@ draws under 6 uA asleep at the fast corner and 85 C. A tapered CMOS chain on the
 rail VDDG drives one 2.5 mm thin-oxide switch through a 40 pF coupling capacitor, and a
 parallel-circuit Class-E network shapes the drain voltage so that the switch turns on
 near zero volts, then matches the drain to 50 ohms. A sequencer on the carrier divided
-by eight wakes and sleeps the blocks in a fixed order.
+by eight wakes and sleeps the blocks in a fixed order. A low-power mode runs a second,
+small core on the same drain node from a lowered rail for 0 dBm (Low-power mode, below).
 
 .. code-block:: text
 
@@ -16,7 +17,7 @@ by eight wakes and sleeps the blocks in a fixed order.
                   ^                  gate ^                      ^
                  VDDG               pa_bias                   VDRAIN
                   |                       ^
-              pa_pwrdn <--------------- pa_seq <-- clk, en, rst_n --> ready
+              pa_pwrdn <--------------- pa_seq <-- clk, en, lp, rst_n --> ready
                   ^
                  VDD
 
@@ -304,7 +305,7 @@ one) on the same drain node, and the main core stays clamped off. The drain rail
 lowered and trimmed for 0 dBm at each part, as the radio calibrates its transmit power:
 the lp bench searches the rail at each corner and its last run is a whole burst there.
 The calibration table below gives that rail and the figures at it (the lp bench of
-``signoff run signoff/silepa.toml`` in the working tree, the small core a schematic and
+``signoff run signoff/silepa.toml`` in the clean-clone CI run, the small core a schematic and
 the main core extracted; written by ``make datasheet``).
 
 .. begin calibration, written by scripts/datasheet.py
@@ -312,11 +313,11 @@ the main core extracted; written by ``make datasheet``).
 =======  ================  =======  ===============================  =================
 Corner   Trimmed rail (V)  PAE (%)  Peak sg13_lv device voltage (V)  Wake-up time (ns)
 =======  ================  =======  ===============================  =================
-tt       0.170             10.0     1.381                            22.1
-ss_hot   0.216             10.1     1.247                            24.1
-ss_cold  0.202             10.4     1.283                            23.9
-ff_hot   0.158             8.8      1.473                            19.2
-ff_cold  0.146             9.1      1.520                            19.0
+tt       0.170             10.0     1.269                            22.1
+ss_hot   0.216             10.1     1.164                            24.1
+ss_cold  0.202             10.4     1.174                            23.9
+ff_hot   0.158             8.8      1.395                            19.2
+ff_cold  0.146             9.1      1.401                            19.0
 =======  ================  =======  ===============================  =================
 
 .. end calibration

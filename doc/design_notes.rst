@@ -2208,6 +2208,11 @@ runs from 1.32 V. The rows on rf_in at 45 % and 55 % duty at ss, 85 C are missed
 which pass only an input near 50 % at the slow corner. The full mode with its rail lowered
 to 0.1 V gives -0.56 dBm at tt for 32.3 mW and 2.5 % PAE (``make power-control``, steady
 state), so at 0 dBm the low-power mode takes under a third of the full mode's power.
+At ss, 85 C and ff, 85 C the full mode reaches 0 dBm near 0.115 V and 0.107 V, for
+about 24.5 mW and 40.9 mW and a PAE of about 3.9 % and 2.3 % (interpolated between
+steady-state runs at 0.1 V and 0.12 V, ``signoff sim signoff/silepa.toml loadpull
+--corner ss_hot,ff_hot --at vdrain=0.1,0.12`` with VSWR 1 and 50 % duty), against 9.66 mW
+and 10.97 mW for the low-power mode.
 
 The model's rail for 0 dBm comes from the small core's own tables with the main switch's
 drain charge on the drain node (model bench). Against a transistor run at that rail its

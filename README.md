@@ -5,7 +5,10 @@ IoT radio on IHP SG13G2. It delivers 8 dBm or more into 50 ohms from a 0.33 V dr
 wakes in well under 100 ns, and draws a few microamps asleep. A tapered CMOS chain drives
 one 2.5 mm thin-oxide switch through a coupling capacitor, and a parallel-circuit Class-E
 load network shapes the drain voltage and matches it to 50 ohms. A small sequencer on the
-carrier divided by eight brings the blocks up and down in a fixed order.
+carrier divided by eight brings the blocks up and down in a fixed order. A low-power mode
+(input lp) runs a second core with a 480 um switch on the same drain node from a lowered
+drain rail, trimmed for 0 dBm at each part, for under a third of the full mode's power
+at that output.
 
 Every bench simulates the drawn and extracted core (last driver stage, Cc and switch),
 with the other blocks as schematics and the sequencer as RTL in the loop, or as its
@@ -22,43 +25,55 @@ test and the stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
               VDDG                        v  |                VDRAIN
                |                       pa_bias, dividers
            pa_pwrdn: header, clamp,       ^
-           control buffers <----------- pa_seq <-- clk, en, rst_n
+           control buffers <----------- pa_seq <-- clk, en, lp, rst_n
                ^                                --> ready
               VDD
+
+ low-power mode: pa_driver's second branch --drive_lp--> pa_core_lp (3/16: last stage,
+ Cc, 480 um switch) onto the same drain; its own divider pair, clamp and enables
 ```
 
 ## Results
 
-The table's figures come from release 4's run of `signoff run` on each configuration in the working tree (`make test`; reports in `build/signoff/NAME/report.json`, tables in `build/signoff/NAME/spec/table.md`). This release keeps the same circuit, and its working-tree run of `signoff run signoff/silepa.toml` (spec check; its planted-fault stage was stopped, CI runs it) and of `signoff/margin.toml` gave the same figures at the precision shown. The load-pull bench now measures all eight phases in a clean clone too (design notes, Load-pull run stopped in a clean clone). pa_core is its extracted layout there: Magic's capacitance extraction with
+The table's figures come from the clean-clone `.ci/run` of this release's circuit (`signoff run` on each configuration; reports in `build/signoff/NAME/report.json`, tables in `build/signoff/NAME/spec/table.md`). pa_core is its extracted layout there: Magic's capacitance extraction with
 identical fingers merged as one finger with m, junction areas from the drawn fingers,
 the drain and source wiring at the corner's metal values and temperature in the top
 level, and the gate's wiring inside the core between Cc and the switch's fingers. The
-other blocks are schematics, so signoff labels the rows "met on the schematic". Corners
+other blocks, the small core pa_core_lp included, are schematics, so signoff labels the rows "met on the schematic". Corners
 are tt (1.2 V, 0.33 V, 27 C), ss at 1.08 V and 0.31 V, ff at 1.32 V and 0.35 V, each at
-85 C and -40 C, with the passives' and the wiring's matching corners.
+85 C and -40 C, with the passives' and the wiring's matching corners. The low-power rows
+are at the drain rail that the lp bench trims for 0 dBm at each corner.
 
 | Figure | Limit | tt | ss, 85 C | ss, -40 C | ff, 85 C | ff, -40 C |
 |---|---|---|---|---|---|---|
-| Output power (dBm) | at least 8 | 9.69 | 8.55 | 8.93 | 10.19 | 10.34 |
-| Drain efficiency (%) | at least 30 | 44.2 | 35.4 | 37.2 | 49.2 | 51.0 |
+| Output power (dBm) | at least 8 | 9.69 | 8.56 | 8.95 | 10.18 | 10.34 |
+| Drain efficiency (%) | at least 30 | 44.2 | 35.3 | 37.1 | 49.3 | 51.0 |
 | PAE (%) | at least 15 | 17.9 | 16.5 | 17.8 | 17.2 | 17.9 |
 | Total supply power (mW) | at most 55 at tt | 51.7 | | | | |
-| Second harmonic (dBc) | stretch, -25 | -38.8 | -29.3 | -29.1 | -31.6 | -31.5 |
+| Second harmonic (dBc) | stretch, -25 | -38.8 | -29.3 | -29.1 | -31.7 | -31.5 |
 | Peak device voltage, pa bench (V) | at most 1.5 | 1.27 | 1.20 | 1.24 | 1.39 | 1.39 |
-| Peak device voltage, modes bench (V) | at most 1.5 | 1.27 | 1.19 | 1.23 | 1.39 | 1.40 |
-| Peak device voltage, drive bench (V) | at most 1.5 | 1.28 | 1.20 | 1.24 | 1.38 | 1.39 |
+| Peak device voltage, modes bench (V) | at most 1.5 | 1.27 | 1.19 | 1.24 | 1.40 | 1.40 |
+| Peak device voltage, drive bench (V) | at most 1.5 | 1.28 | 1.20 | 1.24 | 1.39 | 1.39 |
 | Peak device voltage, power-up bench (V) | at most 1.5 | 1.28 | 1.20 | 1.24 | 1.38 | 1.40 |
-| Wake-up (ns) | at most 100 | 19.8 | 22.0 | 22.0 | 18.9 | 18.8 |
-| Gate bias start-up (ns) | at most 100 | 45.5 | 51.2 | 51.8 | 45.0 | 46.1 |
-| Power-down current (uA) | at most 10 at ff, 85 C | | | | 5.70 | |
-| Current 100 ns after sleep entry (uA) | at most 10 | 0.08 | 0.09 | 0.0005 | 4.70 | 0.03 |
-| Current with rst_n low after power-up (uA) | at most 10 | 0.10 | 0.13 | 0.007 | 5.74 | 0.07 |
-| Model output power error (dB) | at most 0.5 | 0.025 | 0.025 | 0.013 | 0.013 | 0.009 |
-| Model AM-PM error at 0.2 V (degrees) | at most 1 | 0.06 | 0.19 | 0.40 | 0.11 | 0.04 |
-| Model h2 error at 0.2 V (dB) | at most 1 | 0.06 | 0.06 | 0.05 | 0.08 | 0.07 |
-| Margin view: output power (dBm) | at least 8 | | 8.35 | 8.81 | | |
-| Margin view: drain efficiency (%) | at least 30 | | 32.4 | 35.2 | | |
-| Margin view: PAE (%) | at least 15 | | 15.4 | 17.2 | | |
+| Wake-up (ns) | at most 100 | 19.8 | 22.0 | 22.0 | 19.0 | 18.8 |
+| Gate bias start-up (ns) | at most 100 | 46.7 | 50.7 | 52.0 | 47.3 | 47.3 |
+| Power-down current (uA) | at most 10 at ff, 85 C | | | | 6.88 | |
+| Current 100 ns after sleep entry (uA) | at most 10 | 0.10 | 0.12 | 0.0009 | 5.75 | 0.05 |
+| Current with rst_n low after power-up (uA) | at most 10 | 0.13 | 0.16 | 0.009 | 6.94 | 0.09 |
+| Model output power error (dB) | at most 0.5 | 0.007 | 0.014 | 0.007 | 0.052 | 0.035 |
+| Model AM-PM error at 0.2 V (degrees) | at most 1 | 0.12 | 0.43 | 0.65 | 0.15 | 0.22 |
+| Model h2 error at 0.2 V (dB) | at most 1 | 0.65 | 0.51 | 0.53 | 0.69 | 0.69 |
+| Low-power mode: trimmed drain rail (V) | stretch, 0.33 | 0.170 | 0.216 | 0.202 | 0.158 | 0.146 |
+| Low-power mode: output error from 0 dBm (dB) | at most 0.1 (ours) | 0.014 | 0.033 | 0.044 | 0.009 | 0.012 |
+| Low-power mode: PAE (%) | at least 10 (ours) | 10.02 | 10.09 | 10.45 | 8.85 (open) | 9.05 (open) |
+| Low-power mode: total supply power (mW) | at most 8 at tt (ours) | 9.72 (open) | | | | |
+| Low-power mode: peak device voltage (V) | at most 1.5 (ours) | 1.27 | 1.16 | 1.17 | 1.40 | 1.40 |
+| Low-power mode: wake-up (ns) | at most 100 (ours) | 22.1 | 24.1 | 23.9 | 19.2 | 19.0 |
+| Low-power mode: model output error (dB) | at most 0.5 (ours) | 0.117 | 0.111 | 0.117 | 0.107 | 0.097 |
+| Margin view: output power (dBm) | at least 8 | | 8.34 | 8.81 | | |
+| Margin view: drain efficiency (%) | at least 30 | | 32.2 | 35.0 | | |
+| Margin view: PAE (%) | at least 15 | | 15.4 | 17.1 | | |
+| Margin view: low-power PAE (%) | at least 10 (ours) | | 10.24 | 10.64 | | |
 | Peak device voltage at VSWR 2:1, worst of eight phases (V) | stretch, 1.5 | | | | | 1.56 |
 
 The margin view (`signoff/margin.toml`) is the same extracted core with its devices at
@@ -167,11 +182,14 @@ Only a run whose last line reads `SIGNOFF PASS` is signed off. `signoff/pa_core.
 ends in `SIGNOFF PASS`; `signoff/margin.toml` and `signoff/silepa.toml` end in `SIGNOFF
 OPEN`, so this release is not signed off. Every row of the specification is met, and
 what is open are rows of our own that `signoff/pending` lists with their best figures:
-rf_in at 45 % and 55 % duty at the slow corners (both views), PAE over mismatch at ss,
-85 C at the mean less three sigma, a 0.1 V margin on the peak device voltage at one
-crossing, exact zero-voltage turn-on, the 0.05 ohm budget for the switch's drain and
-source wiring at ss, 85 C, the peak device voltage at VSWR 2:1, the stretch row on drain
-efficiency at tt, and the driver's stage sweep, which was not run.
+rf_in at 45 % and 55 % duty at the slow corners (both views and the low-power mode), the
+low-power mode's 8 mW at tt and its 10 % PAE at the fast corners, a 0.1 V margin on the
+peak device voltage at one crossing, exact zero-voltage turn-on, the 0.05 ohm budget for
+the switch's drain and source wiring at ss, 85 C, the peak device voltage at VSWR 2:1,
+the stretch row on drain efficiency at tt, the driver's stage sweep, which was not run,
+the small core's stage sweep in the margin view, the model's power-control curves, and
+the burst bench at ss, 85 C, which stops with a time step too small since pa_pwrdn's
+middle-node MIMs, so its two duty rows give no figure.
 
 ## Ports
 
@@ -215,9 +233,9 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 | pa_core | charge | `benches/core_charge.sp` | drain and gate charge, for re-centring Csh (no row) | not run by CI, tt by hand | |
 
 The wall times are those of single-threaded ngspice runs in the working-tree sign-off
-run above, with six runs sharing eight cores. `.ci/run` on a clean clone of this release, with `../shared` beside it, an empty HOME and CI=true, took 20 minutes 52 seconds in all on eight cores: pytest 265 cases in 111 s, and in `signoff/silepa.toml` the spec check 787 s and the planted faults 125 s. One pa run at tt on this release
-took 1 minute 46 seconds of CPU (101.9 s user and 4.3 s system time of `signoff sim signoff/silepa.toml pa --corner
-tt --samples 0`, measured with /usr/bin/time while `make crossings` shared the machine). In the comparison of the merged and the per-finger extracted core
+run above, with six runs sharing eight cores. `.ci/run` on a clean clone of this release, with `../shared` beside it, an empty HOME and CI=true, took 48 minutes 12 seconds in all on eight cores: pytest 298 cases in 146 s, and in `signoff/silepa.toml` the spec check 2064 s and the planted faults 196 s. The low-power rows, the longer modes sequence and the model's low-power tables account for most of the growth from 21 minutes. One pa run at tt on this release
+took 3 minutes 9 seconds of CPU (181.9 s user and 6.8 s system time of `signoff sim signoff/silepa.toml pa --corner
+tt --samples 0`, measured with the shell's time while the clean-clone CI run shared the machine). In the comparison of the merged and the per-finger extracted core
 (design notes, Extraction and the reduced netlist), a pa run took 63 s of CPU at tt with
 the merged core and 9 minutes 5 seconds with Magic's fingers kept apart.
 
