@@ -924,6 +924,102 @@ Only the last stage at 0.75 holds every binding limit at 50 %; every other step 
 quarter misses one. Release 4's chain has no ridge to speak of, which is what the duty
 rows show from the other side.
 
+PAE with VDD high and the drain rail low
+----------------------------------------
+
+The driver supply and the drain rail have separate ranges, so VDD at 1.32 V can meet
+VDRAIN at 0.31 V. The output follows VDRAIN, while the driver's power grows with the
+square of VDD, and PAE then falls under the specification's 15 % at 85 C. The rows
+pout, drain_efficiency, pae, peak_voltage, wake_up and bias_startup are repeated in
+signoff/silepa.toml as rows of our own at ss_hot and ff_hot with ``at = { vdd = 1.32,
+vdrain = 0.31 }``, so CI runs the pa bench there. The passives and the wiring stay at the
+corner's own values (wcs and the high-end metal at ss_hot, bcs and the low-end metal at
+ff_hot). All figures in this section are from ``signoff sim signoff/silepa.toml pa --corner
+C --at vdd=V --at vdrain=0.31``, extracted core, the other blocks schematic, on the
+committed design unless a candidate is named.
+
+==========  ========  ========  ========  ========  ========  ========
+VDD (V)     1.08      1.10      1.14      1.20      1.26      1.32
+==========  ========  ========  ========  ========  ========  ========
+ss, 85 C    16.51 %   15.60 %   14.94 %   14.65 %   14.52 %   14.27 %
+ff, 85 C                        16.73 %   16.04 %   15.32 %   14.58 %
+==========  ========  ========  ========  ========  ========  ========
+
+At ss, 85 C the row is missed from about 1.12 V up. The step between 1.08 V and 1.10 V
+comes from the chain's skew. At 1.08 V the gate is above 0.45 V for 64 % of the period,
+near what the network wants at ss, and at 1.32 V for 56 %, so the output gains only
+0.6 dB (8.56 dBm to 9.19 dBm) for 13.5 mW more from VDD. At 1.32 V and 0.31 V, tt gives
+15.62 %, ss, -40 C 15.31 % and ff, -40 C 15.16 %, so every corner is thin there.
+
+We split VDD's charge per carrier period at ss, 85 C with 0 V sense sources in each
+stage's supply and in series with Cc, on a copy of the tree:
+
+=================================  ===========  ===========
+Charge a period (pC)               VDD 1.08 V   VDD 1.32 V
+=================================  ===========  ===========
+Input NAND                         0.21         0.28
+First inverter                     0.71         1.15
+Second inverter                    1.77         2.78
+Last stage                         5.89         6.91
+Last stage, through Cc to gate     4.37         5.74
+Bias and power-down                0.07         0.09
+VDD in all                         8.65         11.22
+=================================  ===========  ===========
+
+Half of VDD's charge at 1.32 V goes into the switch's gate, and a third into the chain
+that drives the last stage. Both move C times VDD, and the energy is that charge times
+VDD. Three attempts were made on copies of the tree, each judged first on the pa bench at
+ss_hot with 1.32 V and 0.31 V and on the margin view's pa bench at ss_hot, where the
+driver has the least margin (8.34 dBm, 32.2 % and 15.4 % PAE for the committed design in
+the sign-off run):
+
+==============================================  ==========================  ===================  ==========================
+Candidate                                       ss, 85 C, 1.32 V, 0.31 V    ff, 85 C, same       Margin view, ss_hot
+==============================================  ==========================  ===================  ==========================
+Committed                                       9.19 dBm, 38.8 %, 14.27 %   9.13 dBm, 14.58 %    8.34 dBm, 32.2 %, 15.4 %
+Last stage at 0.75                              9.11 dBm, 38.1 %, 14.47 %   9.14 dBm, 15.18 %    8.09 dBm, 32.1 %, 15.30 %
+Every stage at 0.75                             8.99 dBm, 37.7 %, 14.65 %   9.08 dBm, 15.57 %    7.85 dBm, 29.4 %, 15.06 %
+Every stage at 0.6                              8.77 dBm, 36.5 %, 14.66 %   9.02 dBm, 16.12 %    not run
+Every stage at 0.5                              8.51 dBm, 35.3 %, 14.47 %   8.95 dBm, 16.37 %    not run
+VDDG held at 1.20 V (exploration)               9.03 dBm, 37.8 %, 14.52 %   not run              not run
+Divider ratio 0.13                              9.29 dBm, 39.2 %, 14.50 %   not run              8.37 dBm, 31.4 %, 15.20 %
+Divider ratio 0.20                              9.44 dBm, 39.7 %, 14.78 %   9.24 dBm, 14.62 %    8.35 dBm, 29.4 %, 14.69 %
+Ratio 0.13, last stage at 0.75                  9.21 dBm, 38.5 %, 14.68 %   not run              8.16 dBm, 31.7 %, 15.34 %
+Ratio 0.16, last stage at 0.75                  9.28 dBm, 38.7 %, 14.81 %   not run              8.20 dBm, 31.2 %, 15.28 %
+Ratio 0.13, last stage at 0.85                  9.26 dBm, 38.9 %, 14.66 %   not run              8.28 dBm, 32.0 %, 15.40 %
+Csh 40 um                                       9.06 dBm, 41.8 %, 14.22 %   8.96 dBm, 14.19 %    8.36 dBm, 34.1 %, 15.82 %
+==============================================  ==========================  ===================  ==========================
+
+The first attempt made the driver smaller. A scaled stage kept its finger width, and
+the drawn core's last stage was scaled in its merged fingers only, not redrawn. At
+1.32 V the chain is fast enough to lose width, and ff, 85 C passes from 0.75 of the last
+stage. At ss, 85 C, though, the output and the drain efficiency fall with the power, so
+PAE peaks near 14.7 % between 0.6 and 0.75 of every stage. The whole chain at 0.75
+already puts the margin view under 8 dBm at 1.08 V. A driver that is switched to a
+smaller size only at high VDD would need a VDD detector with its threshold between
+1.08 V and 1.12 V at every corner, and it still could not pass 14.7 %.
+
+The second attempt held the driver's supply below VDD, as a regulator in the header's
+place would. An ideal source at 1.20 V fed the header (an exploration, not a circuit),
+and its current was counted at VDD's 1.32 V. PAE rose only to 14.52 %, because a linear
+regulator still draws the chain's and the gate's charge from VDD. Held at 1.08 V, the
+chain lost its duty with rf_in still swinging to 1.32 V (drv_out never fell below
+0.47 V, 7.80 dBm).
+
+The third attempt raised the gate's level with the divider's ratio, which lengthens the
+on-time and lifts the gate's high level for no extra charge. It gave the best figure,
+14.81 % with a ratio of 0.16 and the last stage at 0.75, but the margin view's drain
+efficiency fell with every step of the ratio, to 29.4 % at 0.20, under the
+specification's 30 %. A larger Csh raised the drain efficiency by about 3 points at
+every corner and lowered the output by the same share, so PAE did not move.
+
+None of the three is kept, and the rows pae_vdd_high_drain_low stand in the open items
+with the committed design's figures. Every candidate's PAE at ss, 85 C lies between
+14.2 % and 14.8 %. The switch's gate charge through Cc sets the floor, and what is left
+needs a driver whose own charge is well under the gate's, which release 4's chain on its
+narrow ridge is not (Driver over rf_in's duty), or a supply for it that does not come
+through a linear element from VDD.
+
 Load network and turn-on
 ------------------------
 
@@ -2581,6 +2677,15 @@ Small core an eighth of the main one
    drifting. Cause: at ss, 85 C the eighth's gate swings 0.23 V to 1.05 V and its
    on-resistance is a large part of the 6.5 ohm drain load. Fix: a 3/16 core, which
    trims to 0.21 V there.
+
+PAE with VDD high and the drain rail low
+   With VDD at 1.32 V and VDRAIN at 0.31 V, PAE is 14.27 % at ss, 85 C and 14.58 % at ff,
+   85 C, and at ss, 85 C it is under 15 % from about 1.12 V of VDD up. The five corners
+   pair low VDD with the low rail, and the crossings run outside CI had none at 85 C with
+   VDD high and the rail low. Cause: the gate's and the chain's charge from VDD grow with
+   VDD while the output follows VDRAIN. Not fixed: three attempts (a smaller driver, a
+   held driver supply, a higher gate level) gave at best 14.81 % (PAE with VDD high and
+   the drain rail low, above). The rows now run in CI.
 
 Low-power steady state not settled in 60 ns
    At ss, 85 C the small core's output still moved by 0.026 dB between the two halves of
