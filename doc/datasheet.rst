@@ -34,7 +34,7 @@ rf_in    input      2.44 GHz drive, CMOS levels. It must toggle from en's rise u
                     eight clk cycles after en falls, or rest low
 rf_out   output     To the 50 ohm antenna port
 clk      input      Sequencer clock, carrier/8 (305 MHz). It must run for eight
-                    cycles after en falls
+                    cycles after en falls, then stop while the amplifier is asleep
 rst_n    input      Asynchronous reset, low active. It sets every control to its
                     sleep level, and held low from power-up it needs no clock
 en       input      Transmit request, asynchronous
@@ -106,7 +106,7 @@ Peak sg13_lv device voltage                   rf_in still, then paused          
 Peak sg13_lv device voltage                   supply ramp, reset, one burst         1.202  1.281  1.398  V     powerup, all five
 Wake-up time                                  en to output within 1 dB              18.8   19.8   22.0   ns    pa, all five
 Gate bias start-up                            en to gate mean within 10 mV          45.0   45.5   51.8   ns    pa, all five
-Power-down current                            ff, 1.32 V, 0.35 V, 85 C                            5.70   uA    sleep, ff_hot
+Power-down current                            ff, 1.32 V, 0.35 V, 85 C, clk still                 5.70   uA    sleep, ff_hot
 Current after sleep entry                     100 ns after the last sleep entry     0.00   0.08   4.70   uA    modes, all five
 Current in reset at power-up                  after the supply ramps, rst_n low     0.01   0.10   5.74   uA    powerup, all five
 Model output power error                      model against transistors             0.009  0.025  0.025  dB    model, all five
@@ -120,6 +120,14 @@ Routing violations                                                              
 ============================================  ====================================  =====  =====  =====  ====  =================
 
 .. end characteristics
+
+PAE is under 15 % where VDD is high and VDRAIN low at 85 C. With VDD at 1.32 V and VDRAIN
+at 0.31 V the same run gives 14.27 % at ss, 85 C and 14.58 % at ff, 85 C, against the
+specification's 15 %, while output power (9.13 dBm or more), drain efficiency, peak
+device voltage, wake-up and bias start-up hold there. At ss, 85 C and 0.31 V, PAE is
+under 15 % from about 1.12 V of VDD up, and at ff, 85 C above about 1.28 V. At 1.32 V and
+0.31 V, tt gives 15.6 %, ss, -40 C 15.3 % and ff, -40 C 15.2 % (``signoff sim`` of the pa
+bench at those supplies, extracted core).
 
 Over eight fixed-seed mismatch samples at tt in the same run, the output power stays
 within 9.54 dBm to 9.78 dBm and the drain efficiency within 43.66 % to 44.57 %. The
@@ -323,7 +331,9 @@ ff_cold  0.146             9.1      1.401                            19.0
 .. end calibration
 
 VDRAIN must be within 1 % of its trimmed value when en rises, and lp at its level at
-least one clk cycle before en rises, as the ports table states. At the trimmed rail the
+least one clk cycle before en rises, as the ports table states. The trim holds at the
+temperature and VDD at which it was made, so the radio repeats it when either moves: at
+ss the rail for 0 dBm is 0.216 V at 85 C and 0.202 V at -40 C. At the trimmed rail the
 small core draws 18 mA (ff, -40 C) to 24 mA (ss, 85 C) from VDRAIN, 20 mA at tt, and 4 mA
 to 6 mA from VDD.
 

@@ -36,7 +36,7 @@ TABLE = (
     ("peak_voltage_powerup", "Peak sg13_lv device voltage", "supply ramp, reset, one burst", "powerup"),
     ("wake_up", "Wake-up time", "en to output within 1 dB", "pa"),
     ("bias_startup", "Gate bias start-up", "en to gate mean within 10 mV", "pa"),
-    ("power_down_current", "Power-down current", "ff, 1.32 V, 0.35 V, 85 C", "sleep"),
+    ("power_down_current", "Power-down current", "ff, 1.32 V, 0.35 V, 85 C, clk still", "sleep"),
     ("sleep_entry_current", "Current after sleep entry", "100 ns after the last sleep entry", "modes"),
     ("powerup_reset_current", "Current in reset at power-up", "after the supply ramps, rst_n low", "powerup"),
     ("lp_pout_error", "Low-power output error", "trimmed rail, from 0 dBm", "lp"),

@@ -49,6 +49,7 @@ are at the drain rail that the lp bench trims for 0 dBm at each corner.
 | Output power (dBm) | at least 8 | 9.69 | 8.56 | 8.95 | 10.18 | 10.34 |
 | Drain efficiency (%) | at least 30 | 44.2 | 35.3 | 37.1 | 49.3 | 51.0 |
 | PAE (%) | at least 15 | 17.9 | 16.5 | 17.8 | 17.2 | 17.9 |
+| PAE with VDD at 1.32 V and VDRAIN at 0.31 V (%) | at least 15 | | 14.27 (open) | | 14.58 (open) | |
 | Total supply power (mW) | at most 55 at tt | 51.7 | | | | |
 | Second harmonic (dBc) | stretch, -25 | -38.8 | -29.3 | -29.1 | -31.7 | -31.5 |
 | Peak device voltage, pa bench (V) | at most 1.5 | 1.27 | 1.20 | 1.24 | 1.39 | 1.39 |
@@ -57,7 +58,7 @@ are at the drain rail that the lp bench trims for 0 dBm at each corner.
 | Peak device voltage, power-up bench (V) | at most 1.5 | 1.28 | 1.20 | 1.24 | 1.38 | 1.40 |
 | Wake-up (ns) | at most 100 | 19.8 | 22.0 | 22.0 | 19.0 | 18.8 |
 | Gate bias start-up (ns) | at most 100 | 46.7 | 50.7 | 52.0 | 47.3 | 47.3 |
-| Power-down current (uA) | at most 10 at ff, 85 C | | | | 6.88 | |
+| Power-down current, clk still (uA) | at most 10 at ff, 85 C | | | | 6.88 | |
 | Current 100 ns after sleep entry (uA) | at most 10 | 0.10 | 0.12 | 0.0009 | 5.75 | 0.05 |
 | Current with rst_n low after power-up (uA) | at most 10 | 0.13 | 0.16 | 0.009 | 6.94 | 0.09 |
 | Model output power error (dB) | at most 0.5 | 0.007 | 0.014 | 0.007 | 0.052 | 0.035 |
@@ -101,11 +102,23 @@ voltage at ff, -40 C reaches 1.56 V at 25 ohm, over the 1.5 V of its stretch row
 `make loadpull` and the datasheet give the whole table and the VSWR up to which 1.5 V
 holds at each corner.
 
-The peak device voltage at every corner is 1.40 V at most. Ten crossings of the supply,
-temperature and process ranges outside the five corners meet every row too wherever they
-gave a figure (`make crossings`, rerun in this release, which CI does not run; design
-notes, Corner crossings), with the peak at 1.411 V at ss, -40 C with 1.32 V and 0.35 V,
-over our own 0.1 V margin; the modes bench gave no figure at two crossings, where ngspice
+The peak device voltage at every corner is 1.40 V at most.
+
+PAE is under the specification's 15 % where the driver supply is high and the drain rail
+low at 85 C. The row "PAE with VDD at 1.32 V and VDRAIN at 0.31 V" above comes from the
+same run, which holds the pa bench's binding rows at ss, 85 C and ff, 85 C with those
+supplies. Output power, drain efficiency, peak voltage, wake-up and bias start-up are met
+there (9.13 dBm, 38.8 % drain efficiency and a 1.40 V peak at worst), and PAE is
+missed. At ss, 85 C with 0.31 V
+it is under 15 % from about 1.12 V of VDD up, at ff, 85 C above about 1.28 V (design
+notes, PAE with VDD high and the drain rail low). The driver's charge from VDD, half of
+it the switch's gate, grows with VDD while the output follows VDRAIN. A smaller driver,
+a driver supply held below VDD and a higher gate level were tried and reached 14.81 % at
+best, so the rows stand in `signoff/pending`. Ten more crossings of the supply,
+temperature and process ranges (`make crossings`, outside CI, last run on release 5's circuit
+before the low-power mode; design notes, Corner crossings) met every row wherever
+they gave a figure, with the peak at 1.411 V at ss, -40 C with 1.32 V and 0.35 V, over
+our own 0.1 V margin; the modes bench gave no figure at two crossings, where ngspice
 stopped with a time reversal in the Icarus co-simulation.
 
 ### rf_in's duty and the slow corner
@@ -180,8 +193,9 @@ layout-png` the layout picture.
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `signoff/pa_core.toml`
 ends in `SIGNOFF PASS`; `signoff/margin.toml` and `signoff/silepa.toml` end in `SIGNOFF
-OPEN`, so this release is not signed off. Every row of the specification is met, and
-what is open are rows of our own that `signoff/pending` lists with their best figures:
+OPEN`, so this release is not signed off. The specification's PAE row is missed
+with VDD at 1.32 V and VDRAIN at 0.31 V at 85 C (14.27 % at ss, 14.58 % at ff), and
+every other row of the specification is met. The rest that is open are rows of our own that `signoff/pending` lists with their best figures:
 rf_in at 45 % and 55 % duty at the slow corners (both views and the low-power mode), the
 low-power mode's 8 mW at tt and its 10 % PAE at the fast corners, a 0.1 V margin on the
 peak device voltage at one crossing, exact zero-voltage turn-on, the 0.05 ohm budget for
@@ -196,11 +210,11 @@ middle-node MIMs, so its two duty rows give no figure.
 | Port | Direction | Description |
 |---|---|---|
 | VDD | supply | Driver, bias and logic supply, 1.08 V to 1.32 V |
-| VDRAIN | supply | Drain rail, 0.31 V to 0.35 V in full mode. In the low-power mode it is trimmed for 0 dBm at each part (the datasheet's calibration table) and must be within 1 % of that value, the 0.1 dB of the low-power output rows, before en rises |
+| VDRAIN | supply | Drain rail, 0.31 V to 0.35 V in full mode. In the low-power mode it is trimmed for 0 dBm at each part (the datasheet's calibration table) and must be within 1 % of that value, the 0.1 dB of the low-power output rows, before en rises. The trim holds at the temperature and VDD at which it was made and is repeated when either moves (at ss the rail for 0 dBm is 0.216 V at 85 C and 0.202 V at -40 C) |
 | VSS | supply | Ground |
 | rf_in | input | 2.44 GHz drive, CMOS levels, duty 45 % to 55 % with edges up to 100 ps (the range the duty rows check; at ss, 85 C the binding rows hold only from 49 % to 52 %, see the open items). It must toggle from en's rise until eight clk cycles after en falls, or rest low; resting high while awake turns the switch fully on |
 | rf_out | output | To the 50 ohm antenna port |
-| clk | input | Sequencer clock, carrier/8 (305 MHz); must run for eight cycles after en falls |
+| clk | input | Sequencer clock, carrier/8 (305 MHz); must run for eight cycles after en falls, then stop while the amplifier is asleep |
 | rst_n | input | Asynchronous reset, low active; sets every control to its sleep level. Held low from power-up, it needs no clock |
 | en | input | Transmit request, asynchronous |
 | lp | input | Low-power mode select, asynchronous. It must be at its new level at least one clk cycle before en rises and held until ready rises; a change at any other time takes effect at the next request |
