@@ -4,7 +4,7 @@ silepa datasheet
 silepa is a Class-E transmit power amplifier for a duty-cycled 2.44 GHz
 constant-envelope radio on IHP SG13G2. It delivers 8 dBm or more into 50 ohms from a
 0.33 V drain rail with a drain efficiency of 35 % or more, wakes in about 20 ns, and
-draws under 6 uA asleep at the fast corner and 85 C. A tapered CMOS chain on the gated
+draws under 7 uA asleep at the fast corner and 85 C. A tapered CMOS chain on the gated
 rail VDDG drives one 2.5 mm thin-oxide switch through a 40 pF coupling capacitor, and a
 parallel-circuit Class-E network shapes the drain voltage so that the switch turns on
 near zero volts, then matches the drain to 50 ohms. A sequencer on the carrier divided
@@ -95,27 +95,32 @@ ff_cold     ff       1.32 V   0.35 V    -40 C     fast (bcs)
 ============================================  ====================================  =====  =====  =====  ====  =================
 Parameter                                     Conditions                            Min    Typ    Max    Unit  Bench, corners
 ============================================  ====================================  =====  =====  =====  ====  =================
-Output power                                  2.44 GHz into 50 ohms                 8.55   9.69   10.34  dBm   pa, all five
-Drain efficiency                                                                    35.4   44.2   51.0   %     pa, all five
+Output power                                  2.44 GHz into 50 ohms                 8.56   9.69   10.34  dBm   pa, all five
+Drain efficiency                                                                    35.3   44.2   51.0   %     pa, all five
 Power-added efficiency                        drain, VDD and RF input power         16.5   17.9   17.9   %     pa, all five
 Total supply power                            tt only                                      51.7          mW    pa, tt
 Second harmonic                               relative to the carrier               -38.8  -38.8  -29.1  dBc   pa, all five
-Peak sg13_lv device voltage                   wake-up, steady state, sleep entry    1.198  1.275  1.392  V     pa, all five
-Peak sg13_lv device voltage                   short requests, clock stopping        1.193  1.274  1.398  V     modes, all five
-Peak sg13_lv device voltage                   rf_in still, then paused              1.204  1.282  1.390  V     drive, all five
+Peak sg13_lv device voltage                   wake-up, steady state, sleep entry    1.197  1.274  1.392  V     pa, all five
+Peak sg13_lv device voltage                   short requests, clock stopping        1.193  1.274  1.400  V     modes, all five
+Peak sg13_lv device voltage                   rf_in still, then paused              1.204  1.281  1.389  V     drive, all five
 Peak sg13_lv device voltage                   supply ramp, reset, one burst         1.202  1.281  1.398  V     powerup, all five
 Wake-up time                                  en to output within 1 dB              18.8   19.8   22.0   ns    pa, all five
-Gate bias start-up                            en to gate mean within 10 mV          45.0   45.5   51.8   ns    pa, all five
-Power-down current                            ff, 1.32 V, 0.35 V, 85 C, clk still                 5.70   uA    sleep, ff_hot
-Current after sleep entry                     100 ns after the last sleep entry     0.00   0.08   4.70   uA    modes, all five
-Current in reset at power-up                  after the supply ramps, rst_n low     0.01   0.10   5.74   uA    powerup, all five
-Model output power error                      model against transistors             0.009  0.025  0.025  dB    model, all five
-Model AM-PM error                             0.2 V drain against the corner's own  0.04   0.06   0.40   deg   model, all five
-Model second harmonic error                   0.2 V drain                           0.053  0.061  0.084  dB    model, all five
+Gate bias start-up                            en to gate mean within 10 mV          46.7   46.7   52.0   ns    pa, all five
+Power-down current                            ff, 1.32 V, 0.35 V, 85 C, clk still                 6.88   uA    sleep, ff_hot
+Current after sleep entry                     100 ns after the last sleep entry     0.00   0.10   5.75   uA    modes, all five
+Current in reset at power-up                  after the supply ramps, rst_n low     0.01   0.13   6.94   uA    powerup, all five
+Low-power output error                        trimmed rail, from 0 dBm              0.010  0.015  0.044  dB    lp, all five
+Low-power PAE                                 trimmed rail                          8.8    10.0   10.4   %     lp, all five
+Low-power total supply power                  trimmed rail, tt only                        9.7           mW    lp, tt
+Low-power peak sg13_lv device voltage         trimmed rail, one burst               1.164  1.269  1.401  V     lp, all five
+Low-power wake-up time                        en to output within 1 dB              19.0   22.1   24.1   ns    lp, all five
+Model output power error                      model against transistors             0.006  0.006  0.052  dB    model, all five
+Model AM-PM error                             0.2 V drain against the corner's own  0.12   0.12   0.65   deg   model, all five
+Model second harmonic error                   0.2 V drain                           0.514  0.648  0.694  dB    model, all five
 Sequencer bench, failed checks                                                             0                   rtl
 Unknown outputs after reset                                                                0                   rtl
-Worst setup slack, slow and fast, 5 % derate                                               0.851         ns    flow
-Worst hold slack, slow and fast, 5 % derate                                                0.124         ns    flow
+Worst setup slack, slow and fast, 5 % derate                                               0.716         ns    flow
+Worst hold slack, slow and fast, 5 % derate                                                0.113         ns    flow
 Routing violations                                                                         0                   flow
 ============================================  ====================================  =====  =====  =====  ====  =================
 
@@ -154,17 +159,17 @@ figures in the sign-off run above (``spec/model/CORNER/command.log``).
 =======  =================  ===========  ==========  ===========================  =====================
 Corner   Transistors (dBm)  Model (dBm)  Error (dB)  Drain eff., transistors (%)  Drain eff., model (%)
 =======  =================  ===========  ==========  ===========================  =====================
-tt       9.69               9.72         0.025       44.2                         44.4
-ss_hot   8.58               8.61         0.025       35.5                         35.6
-ss_cold  8.96               8.97         0.013       37.3                         37.3
-ff_hot   10.19              10.20        0.013       49.2                         49.3
-ff_cold  10.34              10.35        0.009       51.0                         51.0
+tt       9.69               9.70         0.006       44.2                         43.2
+ss_hot   8.59               8.60         0.014       35.4                         34.6
+ss_cold  8.97               8.97         0.007       37.2                         36.3
+ff_hot   10.18              10.23        0.052       49.2                         48.4
+ff_cold  10.34              10.37        0.035       51.0                         50.0
 =======  =================  ===========  ==========  ===========================  =====================
 
 .. end model agreement
 
-The drain efficiency agrees within 0.3 points at every corner. At 0.2 V of drain the
-model gives the transistors' output power within 0.03 dB, and the table gives its AM-PM
+The drain efficiency agrees within 1.0 point at every corner. At 0.2 V of drain the
+model gives the transistors' output power within 0.07 dB, and the table gives its AM-PM
 (the phase at 0.2 V less the phase at the corner's own supply) and second harmonic
 against theirs:
 
@@ -173,11 +178,11 @@ against theirs:
 =======  =======================  =================  ========================  ==================  ===========  =====================  ===============  ==========
 Corner   Pout, transistors (dBm)  Pout, model (dBm)  AM-PM, transistors (deg)  AM-PM, model (deg)  Error (deg)  h2, transistors (dBc)  h2, model (dBc)  Error (dB)
 =======  =======================  =================  ========================  ==================  ===========  =====================  ===============  ==========
-tt       5.38                     5.42               -4.47                     -4.52               0.06         -39.2                  -39.2            0.06
-ss_hot   4.83                     4.87               -3.19                     -3.01               0.19         -30.0                  -29.9            0.06
-ss_cold  5.13                     5.15               -3.40                     -3.00               0.40         -30.0                  -29.9            0.05
-ff_hot   5.36                     5.38               -4.59                     -4.70               0.11         -31.7                  -31.6            0.08
-ff_cold  5.52                     5.54               -5.06                     -5.10               0.04         -31.6                  -31.5            0.07
+tt       5.38                     5.41               -4.58                     -4.46               0.12         -39.3                  -38.6            0.65
+ss_hot   4.84                     4.87               -3.26                     -2.83               0.43         -29.9                  -29.4            0.51
+ss_cold  5.14                     5.16               -3.46                     -2.81               0.65         -29.9                  -29.4            0.53
+ff_hot   5.35                     5.42               -4.76                     -4.61               0.15         -31.8                  -31.1            0.69
+ff_cold  5.51                     5.57               -5.22                     -5.00               0.22         -31.7                  -31.0            0.69
 =======  =======================  =================  ========================  ==================  ===========  =====================  ===============  ==========
 
 .. end model at 0.2 V
@@ -217,8 +222,9 @@ AM-AM (output amplitude into 50 ohms) and AM-PM against the drain supply (same s
 
 .. image:: datasheet_am.png
 
-Over the 23 transistor points of the five corners (``make sweeps`` of this release) the
-model agrees within 0.045 dB in output power and 0.56 degrees in AM-PM. Below 0.15 V no transistor run checks the model.
+Over the 23 transistor points of the five corners the model agrees within 0.045 dB in
+output power and 0.56 degrees in AM-PM. This sweep and its table were made before the
+low-power core joined the drain node, and ``make sweeps`` has not been rerun since. Below 0.15 V no transistor run checks the model.
 
 Harmonics
 ---------
@@ -237,10 +243,10 @@ higher than a 1 ps step does (design notes, Model), so these levels err on the h
 ========  =====  ========  ============  =============  ============  =============  ===========  =======================  =========================
 Harmonic  GHz    tt (dBm)  ss_hot (dBm)  ss_cold (dBm)  ff_hot (dBm)  ff_cold (dBm)  Worst (dBm)  Filter for -30 dBm (dB)  Filter for -41.2 dBm (dB)
 ========  =====  ========  ============  =============  ============  =============  ===========  =======================  =========================
-h2        4.88   -29.1     -20.7         -20.2          -21.4         -21.1          -20.2        9.8                      21.0
-h3        7.32   -19.5     -24.5         -23.3          -18.2         -17.4          -17.4        12.6                     23.8
-h4        9.76   -44.2     -44.7         -43.6          -39.7         -40.2          -39.7        0.0                      not restricted
-h5        12.20  -42.2     -53.8         -51.4          -43.1         -41.3          -41.3        0.0                      0.0
+h2        4.88   -29.2     -20.7         -20.2          -21.5         -21.2          -20.2        9.8                      21.0
+h3        7.32   -19.5     -24.5         -23.3          -18.3         -17.5          -17.5        12.5                     23.7
+h4        9.76   -44.0     -44.4         -43.2          -39.6         -40.0          -39.6        0.0                      not restricted
+h5        12.20  -42.3     -54.1         -51.7          -43.3         -41.5          -41.5        0.0                      0.0
 ========  =====  ========  ============  =============  ============  =============  ===========  =======================  =========================
 
 .. end harmonics
@@ -254,7 +260,9 @@ last 20 carrier periods and device peaks over the last 20 ns) into a resistor be
 series reactance at VSWR 2:1 and eight phases of the reflection coefficient, at tt,
 ss_hot and ff_cold. Output power is the fundamental delivered to the load's resistance.
 A point whose output did not settle within 0.02 dB over the window, or which ngspice
-could not finish, is listed as such (design notes, Load mismatch).
+could not finish, is listed as such (design notes, Load mismatch). The tables below were
+made before the low-power core joined the drain node, and ``make loadpull`` has not been
+rerun since.
 
 .. begin load-pull, written by scripts/datasheet.py
 
@@ -388,7 +396,7 @@ Power-up
 
 Hold rst_n low while VDD and VDRAIN come up. The sequencer then holds every control at
 its sleep level with clk still, so the clamp holds the switch gate, the header and the
-dividers are off, and the amplifier draws its sleep current, 5.74 uA at the fast corner
+dividers are off, and the amplifier draws its sleep current, 6.94 uA at the fast corner
 and 85 C (power-up bench of the sign-off run, current at the end of the ramps). Release
 rst_n once both supplies are within their ranges. The power-up bench ramps both
 supplies from 0 over 100 ns, releases rst_n at 260 ns, starts clk 10 ns later and raises
@@ -423,7 +431,7 @@ A request that ends during the wake sequence goes down the sleep steps from the 
 reached. If the sequencer's state or one of its controls is upset, for example by a
 runt clk edge, it takes the same sleep steps from the controls that are up, reaches the
 sleep levels within three clk edges, and wakes normally at the next request. The output
-is within 1 dB of its final level 18.5 ns to 20.8 ns after en rises (the wake-up row
+is within 1 dB of its final level 18.8 ns to 22.0 ns after en rises (the wake-up row
 above), well before ready, because the drive starts on cycle 2.
 
 Curves

@@ -1948,12 +1948,14 @@ those of release 3 beside them:
 =====================  =========  =========  ====================
 Figure                 slow       fast       release 3, slow/fast
 =====================  =========  =========  ====================
-Setup slack            0.851 ns   1.974 ns   1.481 / 2.143 ns
-Hold slack             0.292 ns   0.124 ns   0.293 / 0.124 ns
+Setup slack            0.716 ns   2.059 ns   1.481 / 2.143 ns
+Hold slack             0.268 ns   0.113 ns   0.293 / 0.124 ns
 =====================  =========  =========  ====================
 
-The worst setup check is now count[2] to count[1] at the slow corner, through the
-comparison of the controls with the wake levels of the count. In release 3 it was the
+The slack figures are from the flow bench of this release's clean-clone sign-off run, with
+lp's synchroniser in the RTL. The paths below were read on release 5's routed result,
+before that synchroniser, and were not read again. The worst setup check was count[2] to
+count[1] at the slow corner, through the comparison of the controls with the wake levels of the count. In release 3 it was the
 recovery of rst_n at the clamp flip-flop. Of the outputs, fast with its 0.13 pF has the
 least setup slack, 1.054 ns at the slow corner, against 1.598 ns to 1.698 ns for the
 others (OpenSTA on the same routed result and extracted wires, one path to each port).

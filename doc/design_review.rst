@@ -161,8 +161,8 @@ about it and what covers it now.
      - serious
      - The flow runs in the build (``make flow``, which CI calls before the tests) and
        writes the routed netlist; the flow bench re-times that result.
-     - the sleep bench's ``i_pd_ua`` on the routed netlist (5.70 uA) and the flow rows
-       (setup slack 0.851 ns, hold slack 0.124 ns, no routing violation).
+     - the sleep bench's ``i_pd_ua`` on the routed netlist (6.88 uA) and the flow rows
+       (setup slack 0.716 ns, hold slack 0.113 ns, no routing violation).
    * - 17
      - A per-finger extracted core takes 8.5 minutes of CPU for one pa run and moves the
        figures through the model's treatment of ng alone.

@@ -51,10 +51,10 @@ are at the drain rail that the lp bench trims for 0 dBm at each corner.
 | PAE (%) | at least 15 | 17.9 | 16.5 | 17.8 | 17.2 | 17.9 |
 | PAE with VDD at 1.32 V and VDRAIN at 0.31 V (%) | at least 15 | | 14.27 (open) | | 14.58 (open) | |
 | Total supply power (mW) | at most 55 at tt | 51.7 | | | | |
-| Second harmonic (dBc) | stretch, -25 | -38.8 | -29.3 | -29.1 | -31.7 | -31.5 |
-| Peak device voltage, pa bench (V) | at most 1.5 | 1.27 | 1.20 | 1.24 | 1.39 | 1.39 |
-| Peak device voltage, modes bench (V) | at most 1.5 | 1.27 | 1.19 | 1.24 | 1.40 | 1.40 |
-| Peak device voltage, drive bench (V) | at most 1.5 | 1.28 | 1.20 | 1.24 | 1.39 | 1.39 |
+| Second harmonic (dBc) | stretch, -25 | -38.8 | -29.2 | -29.1 | -31.7 | -31.5 |
+| Peak device voltage, pa bench (V) | at most 1.5 | 1.27 | 1.20 | 1.24 | 1.38 | 1.39 |
+| Peak device voltage, modes bench (V) | at most 1.5 | 1.27 | 1.19 | 1.24 | 1.39 | 1.40 |
+| Peak device voltage, drive bench (V) | at most 1.5 | 1.28 | 1.20 | 1.24 | 1.38 | 1.39 |
 | Peak device voltage, power-up bench (V) | at most 1.5 | 1.28 | 1.20 | 1.24 | 1.38 | 1.40 |
 | Wake-up (ns) | at most 100 | 19.8 | 22.0 | 22.0 | 19.0 | 18.8 |
 | Gate bias start-up (ns) | at most 100 | 46.7 | 50.7 | 52.0 | 47.3 | 47.3 |
@@ -65,8 +65,8 @@ are at the drain rail that the lp bench trims for 0 dBm at each corner.
 | Model AM-PM error at 0.2 V (degrees) | at most 1 | 0.12 | 0.43 | 0.65 | 0.15 | 0.22 |
 | Model h2 error at 0.2 V (dB) | at most 1 | 0.65 | 0.51 | 0.53 | 0.69 | 0.69 |
 | Low-power mode: trimmed drain rail (V) | stretch, 0.33 | 0.170 | 0.216 | 0.202 | 0.158 | 0.146 |
-| Low-power mode: output error from 0 dBm (dB) | at most 0.1 (ours) | 0.014 | 0.033 | 0.044 | 0.009 | 0.012 |
-| Low-power mode: PAE (%) | at least 10 (ours) | 10.02 | 10.09 | 10.45 | 8.85 (open) | 9.05 (open) |
+| Low-power mode: output error from 0 dBm (dB) | at most 0.1 (ours) | 0.015 | 0.032 | 0.044 | 0.010 | 0.012 |
+| Low-power mode: PAE (%) | at least 10 (ours) | 10.02 | 10.10 | 10.45 | 8.84 (open) | 9.05 (open) |
 | Low-power mode: total supply power (mW) | at most 8 at tt (ours) | 9.72 (open) | | | | |
 | Low-power mode: peak device voltage (V) | at most 1.5 (ours) | 1.27 | 1.16 | 1.17 | 1.40 | 1.40 |
 | Low-power mode: wake-up (ns) | at most 100 (ours) | 22.1 | 24.1 | 23.9 | 19.2 | 19.0 |
@@ -90,8 +90,8 @@ transistor runs of the whole amplifier in the model bench at that corner: output
 at the corner's own drain supply, and the output phase change and the second harmonic
 at 0.2 V, a supply that the model takes nothing from. The sequencer's rows come from the
 same run: the self-checking bench found no failed check and the reset test no unknown
-output, and the routed sequencer has a worst setup slack of 0.851 ns and a worst hold
-slack of 0.124 ns over the slow and fast corners with a 5 % derate, and no routing
+output, and the routed sequencer has a worst setup slack of 0.716 ns and a worst hold
+slack of 0.113 ns over the slow and fast corners with a 5 % derate, and no routing
 violation.
 
 Over eight fixed-seed mismatch samples at tt, the output power lies between 9.54 and
@@ -247,7 +247,7 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 | pa_core | charge | `benches/core_charge.sp` | drain and gate charge, for re-centring Csh (no row) | not run by CI, tt by hand | |
 
 The wall times are those of single-threaded ngspice runs in the working-tree sign-off
-run above, with six runs sharing eight cores. `.ci/run` on a clean clone of this release, with `../shared` beside it, an empty HOME and CI=true, took 48 minutes 12 seconds in all on eight cores: pytest 298 cases in 146 s, and in `signoff/silepa.toml` the spec check 2064 s and the planted faults 196 s. The low-power rows, the longer modes sequence and the model's low-power tables account for most of the growth from 21 minutes. One pa run at tt on this release
+run above, with six runs sharing eight cores. `.ci/run` on a clean clone of this release, with `../shared` beside it, an empty HOME and CI=true, took 57 minutes 13 seconds in all on eight cores: pytest 298 cases in 139 s, and in `signoff/silepa.toml` the spec check 2566 s and the planted faults 238 s. The previous release's run took 48 minutes 12 seconds, with a spec check of 2064 s; the two pa runs with VDD at 1.32 V and VDRAIN at 0.31 V are the only runs added since. One pa run at tt on this release
 took 3 minutes 9 seconds of CPU (181.9 s user and 6.8 s system time of `signoff sim signoff/silepa.toml pa --corner
 tt --samples 0`, measured with the shell's time while the clean-clone CI run shared the machine). In the comparison of the merged and the per-finger extracted core
 (design notes, Extraction and the reduced netlist), a pa run took 63 s of CPU at tt with
