@@ -135,7 +135,7 @@ under 15 % from about 1.12 V of VDD up, and at ff, 85 C above about 1.28 V. At 1
 bench at those supplies, extracted core).
 
 Over eight fixed-seed mismatch samples at tt in the same run, the output power stays
-within 9.54 dBm to 9.78 dBm and the drain efficiency within 43.66 % to 44.57 %. The
+within 9.62 dBm to 9.80 dBm and the drain efficiency within 43.92 % to 44.55 %. The
 drawn core occupies 59,894 um² (301.88 um by 198.40 um); area is reported only.
 
 Model

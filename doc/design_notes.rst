@@ -891,10 +891,11 @@ tried. It was not kept: a row the specification
 locks may not be traded for rows of our own.
 
 The four recorded attempts are therefore the balanced chains, the fixed stretch, the
-servo stretch with its search, and the gate-sensing pump servo. The duty rows, the slow
-edge rows and the slow-corner mismatch rows stand in the open items with release 4's
-figures. What the fourth attempt leaves to build is a bound on the stretch that does not
-depend on a starved device (a stretch that ends at a fixed fraction of the period, or a
+servo stretch with its search, and the gate-sensing pump servo. The duty rows stand in
+the open items with release 4's figures. The slow edge rows and the slow-corner mismatch
+rows are met in this release's clean-clone sign-off run (17.8 % and 15.62 % PAE). What
+the fourth attempt leaves to build is a bound on the stretch that does not depend on a
+starved device (a stretch that ends at a fixed fraction of the period, or a
 delay line whose maximum is set by a replica) and a hold that lets go within one period,
 with the last stage's PMOS stronger so that less stretch is needed at ss, 85 C. Every
 candidate that held the duty range cost 1.6 mW to 3.3 mW more from VDD at tt than release
@@ -968,7 +969,7 @@ VDD in all                         8.65         11.22
 
 Half of VDD's charge at 1.32 V goes into the switch's gate, and a third into the chain
 that drives the last stage. Both move C times VDD, and the energy is that charge times
-VDD. Three attempts were made on copies of the tree, each judged first on the pa bench at
+VDD. Four attempts were made on copies of the tree, each judged first on the pa bench at
 ss_hot with 1.32 V and 0.31 V and on the margin view's pa bench at ss_hot, where the
 driver has the least margin (8.34 dBm, 32.2 % and 15.4 % PAE for the committed design in
 the sign-off run):
@@ -988,6 +989,15 @@ Ratio 0.13, last stage at 0.75                  9.21 dBm, 38.5 %, 14.68 %   not 
 Ratio 0.16, last stage at 0.75                  9.28 dBm, 38.7 %, 14.81 %   not run              8.20 dBm, 31.2 %, 15.28 %
 Ratio 0.13, last stage at 0.85                  9.26 dBm, 38.9 %, 14.66 %   not run              8.28 dBm, 32.0 %, 15.40 %
 Csh 40 um                                       9.06 dBm, 41.8 %, 14.22 %   8.96 dBm, 14.19 %    8.36 dBm, 34.1 %, 15.82 %
+Cc at 24 units (32.4 pF)                        9.18 dBm, 38.8 %, 14.33 %   not run              8.31 dBm, 32.0 %, 15.27 %
+Cc at 20 units (27.0 pF)                        9.17 dBm, 38.8 %, 14.39 %   not run              8.27 dBm, 31.8 %, 15.19 %
+Cc 20, ratio 0.13                               9.28 dBm, 39.1 %, 14.62 %   not run              8.30 dBm, 31.0 %, 15.04 %
+Cc 16, ratio 0.16                               9.34 dBm, 39.3 %, 14.84 %   not run              8.25 dBm, 30.0 %, 14.74 %
+Cc 12, ratio 0.20                               9.39 dBm, 39.3 %, 15.06 %   not run              8.16 dBm, 28.3 %, 14.21 %
+Cc 24, ratio 0.13, last stage at 0.75           9.21 dBm, 38.5 %, 14.76 %   not run              8.13 dBm, 31.6 %, 15.26 %
+Cc 20, ratio 0.16, last stage at 0.75           9.27 dBm, 38.6 %, 14.95 %   9.16 dBm, 15.20 %    8.13 dBm, 30.9 %, 15.12 %
+Cc 16, ratio 0.17, last stage at 0.75           9.28 dBm, 38.6 %, 15.07 %   not run              8.09 dBm, 30.4 %, 14.97 %
+Cc 18, ratio 0.17, last stage at 0.65           9.21 dBm, 38.1 %, 14.96 %   not run              7.95 dBm, 29.7 %, 14.85 %
 ==============================================  ==========================  ===================  ==========================
 
 The first attempt made the driver smaller. A scaled stage kept its finger width, and
@@ -1007,17 +1017,29 @@ chain lost its duty with rf_in still swinging to 1.32 V (drv_out never fell belo
 0.47 V, 7.80 dBm).
 
 The third attempt raised the gate's level with the divider's ratio, which lengthens the
-on-time and lifts the gate's high level for no extra charge. It gave the best figure,
-14.81 % with a ratio of 0.16 and the last stage at 0.75, but the margin view's drain
+on-time and lifts the gate's high level for no extra charge. It reached 14.81 % with a
+ratio of 0.16 and the last stage at 0.75, but the margin view's drain
 efficiency fell with every step of the ratio, to 29.4 % at 0.20, under the
 specification's 30 %. A larger Csh raised the drain efficiency by about 3 points at
 every corner and lowered the output by the same share, so PAE did not move.
 
-None of the three is kept, and the rows pae_vdd_high_drain_low stand in the open items
-with the committed design's figures. Every candidate's PAE at ss, 85 C lies between
-14.2 % and 14.8 %. The switch's gate charge through Cc sets the floor, and what is left
-needs a driver whose own charge is well under the gate's, which release 4's chain on its
-narrow ridge is not (Driver over rf_in's duty), or a supply for it that does not come
+The fourth attempt cut Cc, so that less of VDD's charge goes into the gate, and raised
+the divider's ratio to win back the gate's high level, with and without a smaller last
+stage. Cc's units were dropped from the extracted views, not redrawn. Cc alone barely
+moves PAE (14.39 % at 20 units). The gate's charge grows faster than VDD, as the MOS
+gate's charge follows VDD less its threshold, so a smaller swing saves less than its
+share. With the ratio and a smaller last stage, the figure at the crossing and the margin
+view's PAE trade almost point for point: 14.95 % against 15.12 % (Cc at 20 units, ratio
+0.16, last stage 0.75, which also gives 8.44 dBm at ss_hot's own supplies, 0.12 dB under
+the committed design), and 15.07 % against 14.97 % (Cc at 16 units, ratio 0.17). No
+candidate holds both at 15 %, and the ones closest to it leave the margin view at
+30.4 % to 30.9 % drain efficiency and 8.1 dBm.
+
+None of the four is kept, and the rows pae_vdd_high_drain_low stand in the open items
+with the committed design's figures. The best candidate that still holds the margin view
+gives 14.95 % at ss, 85 C. The switch's gate charge through Cc sets the floor, and what is
+left needs a driver whose own charge is well under the gate's, which release 4's chain on
+its narrow ridge is not (Driver over rf_in's duty), or a supply for it that does not come
 through a linear element from VDD.
 
 Load network and turn-on
@@ -2685,9 +2707,10 @@ PAE with VDD high and the drain rail low
    85 C, and at ss, 85 C it is under 15 % from about 1.12 V of VDD up. The five corners
    pair low VDD with the low rail, and the crossings run outside CI had none at 85 C with
    VDD high and the rail low. Cause: the gate's and the chain's charge from VDD grow with
-   VDD while the output follows VDRAIN. Not fixed: three attempts (a smaller driver, a
-   held driver supply, a higher gate level) gave at best 14.81 % (PAE with VDD high and
-   the drain rail low, above). The rows now run in CI.
+   VDD while the output follows VDRAIN. Not fixed: four attempts (a smaller driver, a
+   held driver supply, a higher gate level, a smaller Cc) gave at best 14.95 % with the
+   margin view held (PAE with VDD high and the drain rail low, above). The rows now run
+   in CI.
 
 Low-power steady state not settled in 60 ns
    At ss, 85 C the small core's output still moved by 0.026 dB between the two halves of

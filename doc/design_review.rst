@@ -322,7 +322,7 @@ about it and what covers it now.
      - serious
      - Rows of our own at ss_hot over 16 fixed-seed samples on the steady-state bench, at
        the mean less three sigma, on output power and PAE.
-     - pout_mismatch_slow and pae_mismatch_slow; misses stand in ``signoff/pending``.
+     - pout_mismatch_slow and pae_mismatch_slow, both met (8.35 dBm, 15.62 %).
    * - 34
      - The driver costs more than the drain (30.6 mW from VDD at tt).
      - serious for the mission
@@ -390,5 +390,5 @@ about it and what covers it now.
    * - 42
      - PAE at 85 C with VDD at 1.32 V and VDRAIN at 0.31 V: 14.27 % (ss), 14.58 % (ff).
      - serious
-     - Three driver attempts, none kept; best 14.81 %.
+     - Four driver attempts, none kept; best 14.95 % with the margin view held.
      - pae_vdd_high_drain_low and five sibling rows in CI; open.

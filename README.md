@@ -94,8 +94,8 @@ output, and the routed sequencer has a worst setup slack of 0.716 ns and a worst
 slack of 0.113 ns over the slow and fast corners with a 5 % derate, and no routing
 violation.
 
-Over eight fixed-seed mismatch samples at tt, the output power lies between 9.54 and
-9.78 dBm and the drain efficiency between 43.66 % and 44.57 % (same run). The stretch
+Over eight fixed-seed mismatch samples at tt, the output power lies between 9.62 and
+9.80 dBm and the drain efficiency between 43.92 % and 44.55 % (same run). The stretch
 row on drain efficiency at tt is missed, 44.2 % against 45 %, and the second harmonic's
 is met, -29.1 dBc at worst against -25 dBc. Into a load at VSWR 2:1 the peak device
 voltage at ff, -40 C reaches 1.56 V at 25 ohm, over the 1.5 V of its stretch row;
@@ -113,8 +113,9 @@ missed. At ss, 85 C with 0.31 V
 it is under 15 % from about 1.12 V of VDD up, at ff, 85 C above about 1.28 V (design
 notes, PAE with VDD high and the drain rail low). The driver's charge from VDD, half of
 it the switch's gate, grows with VDD while the output follows VDRAIN. A smaller driver,
-a driver supply held below VDD and a higher gate level were tried and reached 14.81 % at
-best, so the rows stand in `signoff/pending`. Ten more crossings of the supply,
+a driver supply held below VDD, a higher gate level and a smaller Cc were tried. The
+best of them that still holds the margin view reached 14.95 %, so the rows stand in
+`signoff/pending`. Ten more crossings of the supply,
 temperature and process ranges (`make crossings`, outside CI, last run on release 5's circuit
 before the low-power mode; design notes, Corner crossings) met every row wherever
 they gave a figure, with the peak at 1.411 V at ss, -40 C with 1.32 V and 0.35 V, over
@@ -126,16 +127,18 @@ stopped with a time reversal in the Icarus co-simulation.
 The driver is still release 4's. On the steady-state bench (the load-pull bench at
 VSWR 1, with rf_in's duty and edge as parameters) it holds every binding limit at tt and
 ff, -40 C with rf_in at 45 % and 55 %, and at ss, 85 C with 100 ps edges at 50 % (8.82 dBm,
-35.9 %, 17.8 %), but not at the slow corners at 45 % and 55 %: at ss, 85 C the binding rows
-hold only from about 49 % to 52 % duty. Over 16 fixed-seed mismatch samples at ss, 85 C
-the mean less three sigma is 8.10 dBm and 14.94 % PAE, so the PAE row is missed. The VDD
-supply draws 30.6 mW at tt against the 22 mW of our stretch row, and the PAE at the worst
-corner is 16.5 % (ss, 85 C) against its 20 %. Four redesigns of the chain were compared
+35.8 %, 17.8 %), but not at the slow corners at 45 % and 55 %: at ss, 85 C the binding rows
+hold only from about 49 % to 52 % duty (`signoff sim` of that bench at 48 %, 49 %, 52 %
+and 53 %: 7.56 dBm at 48 % and 27.1 % drain efficiency at 53 %). Over 16 fixed-seed
+mismatch samples at ss, 85 C the mean less three sigma is 8.35 dBm and 15.62 % PAE, so
+both rows are met. The VDD supply draws 30.6 mW at tt against the 22 mW of our stretch
+row, and the PAE at the worst corner is 16.5 % (ss, 85 C) against its 20 %. Four redesigns of the chain were compared
 and none was kept (design notes, Driver over rf_in's duty). The last, a charge-pump servo
 that holds the switch's gate above threshold for 65 % of the period, met every duty and
 mismatch row at the slow corners and every row of the margin configuration in a working
 tree, but put 2.12 V on the drain at ss, -40 C after the drive bench's pause in rf_in, a
-row of the specification; the misses stand in `signoff/pending`. These figures come from the working-tree run of `signoff run
+row of the specification; the misses stand in `signoff/pending`. The figures at 50 %
+duty, the mismatch figures and the VDD power come from the clean-clone run of `signoff run
 signoff/silepa.toml` of this release, extracted core.
 
 ## Layout
