@@ -121,7 +121,7 @@ Cc              5 by 6 array of 30 um cap_cmim, columns        the bottom plate'
                 through one TopVia1 drop beside the array
 Last stage      two PMOS rows of 36 fingers of 10 um and two   short connection to Cc's bottom plate, rails on
                 NMOS rows of 36 fingers of 5 um west of Cc;    the stage's own side; a stripe carries at most
-                drain bars of Metal3 to TopMetal1 over both    0.3 of its current past a bar's edge, and the
+                drain bars of Metal3 to TopMetal1 over both    0.31 of its current past a bar's edge, and the
                 ends of each row into a 13 um out bus, source  NMOS's 5 um fingers halve a stripe's current
                 bars over the middle into the VDDG and VSS
                 rails; the NMOS rows share their inner drain
@@ -236,7 +236,7 @@ the gate feed and in the core's drain and VSS ports, and takes RMS, mean and pea
 the 40 periods before en falls. The specification's limits are for DC, and we hold the
 RMS current to them, as the earlier estimate did. A stripe's Metal1 and Metal2 share its
 current by their conductance (0.51 in Metal1), and a stripe is worst where it meets its
-own bar, past which 0.53 of its current flows in the switch, 0.28 in the PMOS and 0.30
+own bar, past which 0.53 of its current flows in the switch, 0.28 in the PMOS and 0.31
 in the NMOS.
 
 The figures below are from the committed layout, extracted and merged (``signoff sim
@@ -249,7 +249,7 @@ Path                RMS (mA)   Mean (mA)  Peak (mA)  Stripes     Rows        Bar
 ==================  =========  =========  =========  ==========  ==========  ===========
 Switch drain        85.8       60.6       131        13 a row    10          0.53
 Switch source       90.5       60.6       243        13 a row    10          0.53
-Stage NMOS drain    50.2       18.0       178        19 a row    2           0.30
+Stage NMOS drain    50.2       18.0       178        19 a row    2           0.31
 Stage NMOS source   54.2       18.0       189        18 a row    2           0.28
 Stage PMOS drain    39.0       17.5       134        19 a row    2           0.28
 Stage PMOS source   44.4       17.5       146        18 a row    2           0.28
@@ -273,13 +273,13 @@ Switch stripe, Metal1                 0.36        0.194       0.54       0.36
 Switch stripe, Metal2                 0.6         0.187       0.31       0.21
 Switch stripe, Via2                   0.4         0.066       0.16       0.11
 Switch bar, Metal3 to TopMetal1       91          9.05        0.10       0.07
-Stage NMOS stripe, Metal1             0.36        0.233       0.65       0.21
-Stage NMOS stripe, Metal2             0.6         0.224       0.37       0.12
+Stage NMOS stripe, Metal1             0.36        0.238       0.66       0.22
+Stage NMOS stripe, Metal2             0.6         0.229       0.38       0.13
 Stage NMOS drain stripe, Via2         0.4         0.348       0.87       0.31
 Stage NMOS source stripe, Via2        0.4         0.301       0.75       0.25
 Stage NMOS source bar                 38.4        27.1        0.71       0.23
-Stage NMOS drain bar, outer           42.3        12.5        0.30       0.11
-Stage NMOS drain bar, shared          67.4        25.1        0.37       0.13
+Stage NMOS drain bar, outer           42.1        12.5        0.30       0.11
+Stage NMOS drain bar, shared          67.0        25.1        0.37       0.13
 Stage PMOS stripe, Metal1             0.36        0.176       0.49       0.19
 Stage PMOS stripe, Metal2             0.6         0.169       0.28       0.11
 Stage PMOS stripe, Via2               0.4         0.112       0.28       0.11
@@ -298,14 +298,15 @@ Stage gate bar, NMOS rows, shared     5.24        3.34        0.64       0.00
 Every part is under its limit by RMS, and the highest share is 0.87, in the Via2 of the
 NMOS drain stripes. The NMOS is drawn as two rows of 36 fingers of 5 um, 360 um as
 before, so a stripe carries half the current of a 10 um finger, and its Metal1 went from
-1.19 to 0.65 of the limit. The generator's stripe is 0.26 um of Metal1 and 0.2 um of
+1.19 to 0.66 of the limit. The generator's stripe is 0.26 um of Metal1 and 0.2 um of
 Metal2 at 0.51 um pitch, so it cannot be widened, and shorter fingers were the way to
 cut its current. In a 5 um row the source bar (Metal3 to Metal5 over 2.25 um with
 1.66 um of TopMetal1) sits over the middle, and the drain bars reach past the guard
 ring to 4.16 um off the row's centre, so that each carries TopMetal1 at its spacing from
-the source's. The rows are 7.5 um apart, and their inner drain bars merge into one. A
-drain stripe then holds 4 Via2 cuts and a source stripe 5, and moving the bars' shared
-edge trades one against the other. The rows sit where the single NMOS row was, so the
+the source's, and each keeps 0.24 um of Metal3 to Metal5 from the source bar (the
+kit's space beside a line wider than 0.39 um, Mn.e). The rows are 7.5 um apart, and
+their inner drain bars merge into one. A drain stripe then holds 4 Via2 cuts and a
+source stripe 5, and moving the bars' shared edge trades one against the other. The rows sit where the single NMOS row was, so the
 cell grew only by the 3 um added to the out bus.
 
 The gate feed went from 16 um to 19 um and the spine from 8 um to 10 um, and the out bus
@@ -496,9 +497,15 @@ Sign-off of the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/pa_core.toml`` passes DRC (the kit's KLayout deck, no violation),
-LVS (33 devices and 6 ports), pex (2329 fF and the gate feed's resistor), the core row at
+LVS (33 devices and 6 ports), pex (2603 fF and the gate feed's resistor), the core row at
 tt, ss_hot and ff_cold, and the planted layout fault (a missing TopVia1 array in the gate
-feed, which LVS refuses). The whole run takes about two minutes on the shared machine,
+feed, which LVS refuses). The kit's deck checks the space beside a wide line (M1.e, M1.f,
+Mn.e and Mn.f on Metal2 to Metal5) as a separation from the metal's own wide part, under
+KLayout's default shielding, which hides every gap between two wide lines: it reports
+none for a 0.21 um gap between two 2.25 um bars. ``scripts/wide_metal_space.py`` runs
+the same separation without shielding, with the values of the kit's rule table, and
+``tests/test_layout.py`` requires no violation of these rules in the drawn core (none
+now, in all ten rules) and a report of each planted gap in a drawn case. The whole run takes about two minutes on the shared machine,
 and ``make layout`` about 10 s from a clean build. The configuration's corners carry the
 metal parameter of the locked corners (0 at tt, 1 at ss_hot, -1 at ff_cold), and
 ``-D core_view=per_finger`` runs its benches on Magic's fingers kept apart.
@@ -515,17 +522,17 @@ so the fingers see the swing less the gate feed's drop.
 ==========  ==============  ==============  ==============
 Corner      Gate low (V)    Gate high (V)   Swing (V)
 ==========  ==============  ==============  ==============
-tt          0.087           1.224           1.137
-ss_hot      0.063           1.098           1.035
-ff_cold     0.113           1.333           1.219
+tt          0.083           1.231           1.148
+ss_hot      0.054           1.121           1.067
+ff_cold     0.112           1.336           1.224
 ==========  ==============  ==============  ==============
 
-Release 3 gave 1.066 V at ss_hot, and the margin there is now 15 mV. The switch's gate
-now holds its fingers' whole outer fringe, about 0.5 pF more against Cc than the ng
-merge had. On the schematic at tt the swing is
-1.164 V (``signoff sim signoff/pa_core.toml core --corner tt --schematic``). With only 10
-of the 30 Cc units, a schematic copy gave 1.003 V at tt, below the limit, so the row
-catches a broken array.
+The figures are from the ``signoff run signoff/pa_core.toml`` above, extracted core. The
+margin at ss_hot is 47 mV, with the switch's gate holding its fingers' whole outer fringe,
+about 0.5 pF more against Cc than one device with ng would hold. On the schematic at tt
+the swing is 1.175 V (``signoff sim signoff/pa_core.toml core --corner tt --schematic``).
+With only 10 of the 30 Cc units, a schematic copy gives 1.012 V at tt (the same command
+on the copy), below the limit, so the row catches a broken array.
 
 Drain charge for Csh
 ~~~~~~~~~~~~~~~~~~~~

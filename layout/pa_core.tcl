@@ -66,10 +66,12 @@ set bar_outer 4.96
 set top_bar_inner 0.82
 set gate_reach 6.35
 
-# last stage bars by finger width: Metal3 to Metal5 and TopMetal1 edges off the row's centre
+# last stage bars by finger width: Metal3 to Metal5 and TopMetal1 edges off the row's centre.
+# A drain bar keeps 0.24 um from the source bar, the kit's space beside a line wider than
+# 0.39 um (Mn.e).
 set stage_bars {
     10 {drain_inner 2.55 source_outer 2.25 top_drain_inner 3.3 top_source_outer 1.6 outer 4.96}
-    5 {drain_inner 1.335 source_outer 1.125 top_drain_inner 2.47 top_source_outer 0.83 outer 4.16}
+    5 {drain_inner 1.365 source_outer 1.125 top_drain_inner 2.47 top_source_outer 0.83 outer 4.16}
 }
 
 # One row of 10 um fingers. Drains get the north half of the Metal3 to TopMetal1 bars and

@@ -151,11 +151,15 @@ fingers), Cc as a 5 by 6 array of 30 um cap_cmim units, and the switch as 10 row
 fingers of 10 um with the drain bus on the east and the VSS bus on the west. The cell is
 301.88 um by 198.40 um, 59,894 um² (pa_core.area_um2 of `signoff run
 signoff/pa_core.toml`, which passes DRC, LVS and its own gate-swing row at tt, ss_hot
-and ff_cold). The script computes the wiring resistances from what it draws, at typical
-metal and 27 C: 0.016 ohm for the drain, 0.016 ohm for the source and 0.30 ohm for the
-gate, with a gate delay of 1.9 ps to the farthest finger. Every part of the core's
-metal carries less than its current limit at ff, -40 C (design notes, Electromigration).
-`make layout-png` draws the picture.
+and ff_cold). The kit's DRC deck misses a gap between two wide lines (its M1.e, M1.f,
+Mn.e and Mn.f checks are shielded by the wide part's own edges), so
+`scripts/wide_metal_space.py` checks those rules without shielding, and
+`tests/test_layout.py` requires the drawn core to keep them (no violation now). The
+script computes the wiring resistances from what it draws, at typical metal and 27 C:
+0.016 ohm for the drain, 0.016 ohm for the source and 0.30 ohm for the gate, with a gate
+delay of 1.9 ps to the farthest finger. Every part of the core's metal carries less than
+its current limit at ff, -40 C (design notes, Electromigration). `make layout-png` draws
+the picture.
 
 The schematics hold 533,428 um² of MIM in all, 3.05 times the kit's recommended total for
 a chip (MIM.gR, 174,800 um²), and every MIM device is within MIM.g's 5625 um² (`make mim`
@@ -303,6 +307,7 @@ and harmonics through a network that passes them, the gate and drain nodes again
 linear harmonic solution, a push that depends on the drain voltage, the sign of AM-PM, the
 gate source's identification, and missing or garbled parameter files, with five planted
 slips in the model that the tests must catch), the datasheet's table writer,
+the kit's wide-line space rules on the drawn core and on a drawn case of planted gaps,
 the sequencer (its self-checking bench with its upsets on the RTL and at gate level on
 the synthesised and routed netlists, the reset test on the routed netlist, the
 flip-flop finder for the upsets, the d_cosim wrapper in ngspice with its reset at time
