@@ -127,7 +127,7 @@ Routing violations                                                              
 .. end characteristics
 
 PAE is under 15 % where VDD is high and VDRAIN low at 85 C. With VDD at 1.32 V and VDRAIN
-at 0.31 V the same run gives 14.27 % at ss, 85 C and 14.58 % at ff, 85 C, against the
+at 0.31 V the same run gives 14.28 % at ss, 85 C and 14.58 % at ff, 85 C, against the
 specification's 15 %, while output power (9.13 dBm or more), drain efficiency, peak
 device voltage, wake-up and bias start-up hold there. At ss, 85 C and 0.31 V, PAE is
 under 15 % from about 1.12 V of VDD up, and at ff, 85 C above about 1.28 V. At 1.32 V and
@@ -135,7 +135,7 @@ under 15 % from about 1.12 V of VDD up, and at ff, 85 C above about 1.28 V. At 1
 bench at those supplies, extracted core).
 
 Over eight fixed-seed mismatch samples at tt in the same run, the output power stays
-within 9.62 dBm to 9.80 dBm and the drain efficiency within 43.92 % to 44.55 %. The
+within 9.62 dBm to 9.80 dBm and the drain efficiency within 43.93 % to 44.56 %. The
 drawn core occupies 59,894 um² (301.88 um by 198.40 um); area is reported only.
 
 Model

@@ -978,13 +978,13 @@ Half of VDD's charge at 1.32 V goes into the switch's gate, and a third into the
 that drives the last stage. Both move C times VDD, and the energy is that charge times
 VDD. Four attempts were made on copies of the tree, each judged first on the pa bench at
 ss_hot with 1.32 V and 0.31 V and on the margin view's pa bench at ss_hot, where the
-driver has the least margin (8.34 dBm, 32.2 % and 15.4 % PAE for the committed design in
+driver has the least margin (8.35 dBm, 32.2 % and 15.4 % PAE for the committed design in
 the sign-off run):
 
 ==============================================  ==========================  ===================  ==========================
 Candidate                                       ss, 85 C, 1.32 V, 0.31 V    ff, 85 C, same       Margin view, ss_hot
 ==============================================  ==========================  ===================  ==========================
-Committed                                       9.19 dBm, 38.8 %, 14.27 %   9.13 dBm, 14.58 %    8.34 dBm, 32.2 %, 15.4 %
+Committed                                       9.19 dBm, 38.8 %, 14.28 %   9.13 dBm, 14.58 %    8.35 dBm, 32.2 %, 15.4 %
 Last stage at 0.75                              9.11 dBm, 38.1 %, 14.47 %   9.14 dBm, 15.18 %    8.09 dBm, 32.1 %, 15.30 %
 Every stage at 0.75                             8.99 dBm, 37.7 %, 14.65 %   9.08 dBm, 15.57 %    7.85 dBm, 29.4 %, 15.06 %
 Every stage at 0.6                              8.77 dBm, 36.5 %, 14.66 %   9.02 dBm, 16.12 %    not run
@@ -2324,7 +2324,7 @@ Corner      Rail    Output    Drain eff.  PAE       VDD     Total    Wake-up   M
 tt          0.170   -0.01     29.0 %      10.02 %   6.28    9.72     22.1      0.168
 ss_hot      0.216   -0.03     19.4 %      10.10 %   4.54    9.66     24.1      0.213
 ss_cold     0.202   -0.04     21.2 %      10.45 %   4.64    9.30     23.9      0.200
-ff_hot      0.158   -0.01     34.7 %      8.84 %    8.09    10.97    19.2      0.156
+ff_hot      0.158   -0.01     34.7 %      8.85 %    8.09    10.97    19.2      0.156
 ff_cold     0.146   -0.01     37.9 %      9.05 %    8.08    10.71    19.0      0.145
 ==========  ======  ========  ==========  ========  ======  =======  ========  =======
 
@@ -2710,7 +2710,7 @@ Small core an eighth of the main one
    trims to 0.21 V there.
 
 PAE with VDD high and the drain rail low
-   With VDD at 1.32 V and VDRAIN at 0.31 V, PAE is 14.27 % at ss, 85 C and 14.58 % at ff,
+   With VDD at 1.32 V and VDRAIN at 0.31 V, PAE is 14.28 % at ss, 85 C and 14.58 % at ff,
    85 C, and at ss, 85 C it is under 15 % from about 1.12 V of VDD up. The five corners
    pair low VDD with the low rail, and the crossings run outside CI had none at 85 C with
    VDD high and the rail low. Cause: the gate's and the chain's charge from VDD grow with

@@ -388,7 +388,7 @@ about it and what covers it now.
      - A burst load-pull bench and a second stretch row at ff_cold, VSWR 2:1, 180 degrees.
      - peak_voltage_vswr2_burst (1.634 V, missed, in ``signoff/pending``).
    * - 42
-     - PAE at 85 C with VDD at 1.32 V and VDRAIN at 0.31 V: 14.27 % (ss), 14.58 % (ff).
+     - PAE at 85 C with VDD at 1.32 V and VDRAIN at 0.31 V: 14.28 % (ss), 14.58 % (ff).
      - serious
      - Four driver attempts, none kept; best 14.95 % with the margin view held.
      - pae_vdd_high_drain_low and five sibling rows in CI; open.

@@ -49,7 +49,9 @@ def read_raw(path):
 
     # spicelib reports a short binary section as 'not enough data'
     try:
-        raw = RawRead(path, dialect="ngspice", verbose=False)
+        # every trace in one pass: spicelib reads a single trace by reading the whole data
+        # section, and the trace keeps that copy, so one read per trace multiplies the memory
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
         header = raw.get_raw_property()
         flags = set(header.get("Flags", "").lower().split())
         if "complex" in flags:

@@ -107,3 +107,21 @@ def test_garbled_ascii_value(tmp_path):
     (tmp_path / "bad.raw").write_text(text)
     with pytest.raises(RawFileError, match="unparseable"):
         read_raw(tmp_path / "bad.raw")
+
+
+def test_many_vectors_read_without_a_copy_each(tmp_path, raw_writer):
+    # 60 vectors of 20000 points: 9.6 MB of data, which one copy per vector would make 576 MB
+    import tracemalloc
+    points = 20000
+    vectors = {"time": np.arange(points) * 1e-12}
+    vectors.update({f"v(n{index})": np.full(points, float(index)) for index in range(59)})
+    path = raw_writer(tmp_path / "wide.raw", vectors)
+    size = path.stat().st_size
+    tracemalloc.start()
+    try:
+        raw = read_raw(path)
+        _, peak = tracemalloc.get_traced_memory()
+    finally:
+        tracemalloc.stop()
+    assert raw["v(n58)"][-1] == 58.0
+    assert peak < 4 * size, f"reading took {peak / size:.1f} times the file's size"

@@ -49,8 +49,8 @@ are at the drain rail that the lp bench trims for 0 dBm at each corner.
 | Output power (dBm) | at least 8 | 9.69 | 8.56 | 8.95 | 10.18 | 10.34 |
 | Drain efficiency (%) | at least 30 | 44.2 | 35.3 | 37.1 | 49.3 | 51.0 |
 | PAE (%) | at least 15 | 17.9 | 16.5 | 17.8 | 17.2 | 17.9 |
-| PAE with VDD at 1.32 V and VDRAIN at 0.31 V (%) | at least 15 | | 14.27 (open) | | 14.58 (open) | |
-| Total supply power (mW) | at most 55 at tt | 51.7 | | | | |
+| PAE with VDD at 1.32 V and VDRAIN at 0.31 V (%) | at least 15 | | 14.28 (open) | | 14.58 (open) | |
+| Total supply power (mW) | at most 55 at tt | 51.6 | | | | |
 | Second harmonic (dBc) | stretch, -25 | -38.8 | -29.2 | -29.1 | -31.7 | -31.5 |
 | Peak device voltage, pa bench (V) | at most 1.5 | 1.27 | 1.20 | 1.24 | 1.38 | 1.39 |
 | Peak device voltage, modes bench (V) | at most 1.5 | 1.27 | 1.19 | 1.24 | 1.39 | 1.40 |
@@ -66,12 +66,12 @@ are at the drain rail that the lp bench trims for 0 dBm at each corner.
 | Model h2 error at 0.2 V (dB) | at most 1 | 0.65 | 0.51 | 0.53 | 0.69 | 0.69 |
 | Low-power mode: trimmed drain rail (V) | stretch, 0.33 | 0.170 | 0.216 | 0.202 | 0.158 | 0.146 |
 | Low-power mode: output error from 0 dBm (dB) | at most 0.1 (ours) | 0.015 | 0.032 | 0.044 | 0.010 | 0.012 |
-| Low-power mode: PAE (%) | at least 10 (ours) | 10.02 | 10.10 | 10.45 | 8.84 (open) | 9.05 (open) |
+| Low-power mode: PAE (%) | at least 10 (ours) | 10.02 | 10.10 | 10.45 | 8.85 (open) | 9.05 (open) |
 | Low-power mode: total supply power (mW) | at most 8 at tt (ours) | 9.72 (open) | | | | |
 | Low-power mode: peak device voltage (V) | at most 1.5 (ours) | 1.27 | 1.16 | 1.17 | 1.40 | 1.40 |
 | Low-power mode: wake-up (ns) | at most 100 (ours) | 22.1 | 24.1 | 23.9 | 19.2 | 19.0 |
 | Low-power mode: model output error (dB) | at most 0.5 (ours) | 0.117 | 0.111 | 0.117 | 0.107 | 0.097 |
-| Margin view: output power (dBm) | at least 8 | | 8.34 | 8.81 | | |
+| Margin view: output power (dBm) | at least 8 | | 8.35 | 8.81 | | |
 | Margin view: drain efficiency (%) | at least 30 | | 32.2 | 35.0 | | |
 | Margin view: PAE (%) | at least 15 | | 15.4 | 17.1 | | |
 | Margin view: low-power PAE (%) | at least 10 (ours) | | 10.24 | 10.64 | | |
@@ -95,7 +95,7 @@ slack of 0.113 ns over the slow and fast corners with a 5 % derate, and no routi
 violation.
 
 Over eight fixed-seed mismatch samples at tt, the output power lies between 9.62 and
-9.80 dBm and the drain efficiency between 43.92 % and 44.55 % (same run). The stretch
+9.80 dBm and the drain efficiency between 43.93 % and 44.56 % (same run). The stretch
 row on drain efficiency at tt is missed, 44.2 % against 45 %, and the second harmonic's
 is met, -29.1 dBc at worst against -25 dBc. Into a load at VSWR 2:1 the peak device
 voltage at ff, -40 C reaches 1.56 V at 25 ohm, over the 1.5 V of its stretch row;
@@ -201,7 +201,7 @@ layout-png` the layout picture.
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `signoff/pa_core.toml`
 ends in `SIGNOFF PASS`; `signoff/margin.toml` and `signoff/silepa.toml` end in `SIGNOFF
 OPEN`, so this release is not signed off. The specification's PAE row is missed
-with VDD at 1.32 V and VDRAIN at 0.31 V at 85 C (14.27 % at ss, 14.58 % at ff), and
+with VDD at 1.32 V and VDRAIN at 0.31 V at 85 C (14.28 % at ss, 14.58 % at ff), and
 every other row of the specification is met. The rest that is open are rows of our own that `signoff/pending` lists with their best figures:
 rf_in at 45 % and 55 % duty at the slow corners (both views and the low-power mode), the
 low-power mode's 8 mW at tt and its 10 % PAE at the fast corners, a 0.1 V margin on the
