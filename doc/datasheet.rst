@@ -98,7 +98,7 @@ Parameter                                     Conditions                        
 Output power                                  2.44 GHz into 50 ohms                 8.56   9.69   10.34  dBm   pa, all five
 Drain efficiency                                                                    35.3   44.2   51.0   %     pa, all five
 Power-added efficiency                        drain, VDD and RF input power         16.5   17.9   17.9   %     pa, all five
-Total supply power                            tt only                                      51.7          mW    pa, tt
+Total supply power                            tt only                                      51.6          mW    pa, tt
 Second harmonic                               relative to the carrier               -38.8  -38.8  -29.1  dBc   pa, all five
 Peak sg13_lv device voltage                   wake-up, steady state, sleep entry    1.197  1.274  1.392  V     pa, all five
 Peak sg13_lv device voltage                   short requests, clock stopping        1.193  1.274  1.400  V     modes, all five
@@ -109,12 +109,12 @@ Gate bias start-up                            en to gate mean within 10 mV      
 Power-down current                            ff, 1.32 V, 0.35 V, 85 C, clk still                 6.88   uA    sleep, ff_hot
 Current after sleep entry                     100 ns after the last sleep entry     0.00   0.10   5.75   uA    modes, all five
 Current in reset at power-up                  after the supply ramps, rst_n low     0.01   0.13   6.94   uA    powerup, all five
-Low-power output error                        trimmed rail, from 0 dBm              0.010  0.015  0.044  dB    lp, all five
+Low-power output error                        trimmed rail, from 0 dBm              0.010  0.015  0.047  dB    lp, all five
 Low-power PAE                                 trimmed rail                          8.8    10.0   10.4   %     lp, all five
 Low-power total supply power                  trimmed rail, tt only                        9.7           mW    lp, tt
 Low-power peak sg13_lv device voltage         trimmed rail, one burst               1.164  1.269  1.401  V     lp, all five
 Low-power wake-up time                        en to output within 1 dB              19.0   22.1   24.1   ns    lp, all five
-Model output power error                      model against transistors             0.006  0.006  0.052  dB    model, all five
+Model output power error                      model against transistors             0.007  0.007  0.052  dB    model, all five
 Model AM-PM error                             0.2 V drain against the corner's own  0.12   0.12   0.65   deg   model, all five
 Model second harmonic error                   0.2 V drain                           0.514  0.648  0.694  dB    model, all five
 Sequencer bench, failed checks                                                             0                   rtl
@@ -159,7 +159,7 @@ figures in the sign-off run above (``spec/model/CORNER/command.log``).
 =======  =================  ===========  ==========  ===========================  =====================
 Corner   Transistors (dBm)  Model (dBm)  Error (dB)  Drain eff., transistors (%)  Drain eff., model (%)
 =======  =================  ===========  ==========  ===========================  =====================
-tt       9.69               9.70         0.006       44.2                         43.2
+tt       9.69               9.70         0.007       44.2                         43.2
 ss_hot   8.59               8.60         0.014       35.4                         34.6
 ss_cold  8.97               8.97         0.007       37.2                         36.3
 ff_hot   10.18              10.23        0.052       49.2                         48.4
@@ -178,11 +178,11 @@ against theirs:
 =======  =======================  =================  ========================  ==================  ===========  =====================  ===============  ==========
 Corner   Pout, transistors (dBm)  Pout, model (dBm)  AM-PM, transistors (deg)  AM-PM, model (deg)  Error (deg)  h2, transistors (dBc)  h2, model (dBc)  Error (dB)
 =======  =======================  =================  ========================  ==================  ===========  =====================  ===============  ==========
-tt       5.38                     5.41               -4.58                     -4.46               0.12         -39.3                  -38.6            0.65
+tt       5.38                     5.42               -4.58                     -4.46               0.12         -39.3                  -38.6            0.65
 ss_hot   4.84                     4.87               -3.26                     -2.83               0.43         -29.9                  -29.4            0.51
 ss_cold  5.14                     5.16               -3.46                     -2.81               0.65         -29.9                  -29.4            0.53
 ff_hot   5.35                     5.42               -4.76                     -4.61               0.15         -31.8                  -31.1            0.69
-ff_cold  5.51                     5.57               -5.22                     -5.00               0.22         -31.7                  -31.0            0.69
+ff_cold  5.52                     5.57               -5.22                     -5.00               0.22         -31.7                  -31.0            0.69
 =======  =======================  =================  ========================  ==================  ===========  =====================  ===============  ==========
 
 .. end model at 0.2 V
@@ -244,7 +244,7 @@ higher than a 1 ps step does (design notes, Model), so these levels err on the h
 Harmonic  GHz    tt (dBm)  ss_hot (dBm)  ss_cold (dBm)  ff_hot (dBm)  ff_cold (dBm)  Worst (dBm)  Filter for -30 dBm (dB)  Filter for -41.2 dBm (dB)
 ========  =====  ========  ============  =============  ============  =============  ===========  =======================  =========================
 h2        4.88   -29.2     -20.7         -20.2          -21.5         -21.2          -20.2        9.8                      21.0
-h3        7.32   -19.5     -24.5         -23.3          -18.3         -17.5          -17.5        12.5                     23.7
+h3        7.32   -19.5     -24.4         -23.3          -18.3         -17.5          -17.5        12.5                     23.7
 h4        9.76   -44.0     -44.4         -43.2          -39.6         -40.0          -39.6        0.0                      not restricted
 h5        12.20  -42.3     -54.1         -51.7          -43.3         -41.5          -41.5        0.0                      0.0
 ========  =====  ========  ============  =============  ============  =============  ===========  =======================  =========================
@@ -331,7 +331,7 @@ Corner   Trimmed rail (V)  PAE (%)  Peak sg13_lv device voltage (V)  Wake-up tim
 =======  ================  =======  ===============================  =================
 tt       0.170             10.0     1.269                            22.1
 ss_hot   0.216             10.1     1.164                            24.1
-ss_cold  0.202             10.4     1.174                            23.9
+ss_cold  0.202             10.4     1.173                            23.9
 ff_hot   0.158             8.8      1.395                            19.2
 ff_cold  0.146             9.1      1.401                            19.0
 =======  ================  =======  ===============================  =================

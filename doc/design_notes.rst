@@ -299,15 +299,15 @@ Every part is under its limit by RMS, and the highest share is 0.87, in the Via2
 NMOS drain stripes. The NMOS is drawn as two rows of 36 fingers of 5 um, 360 um as
 before, so a stripe carries half the current of a 10 um finger, and its Metal1 went from
 1.19 to 0.66 of the limit. The generator's stripe is 0.26 um of Metal1 and 0.2 um of
-Metal2 at 0.51 um pitch, so it cannot be widened, and shorter fingers were the way to
-cut its current. In a 5 um row the source bar (Metal3 to Metal5 over 2.25 um with
-1.66 um of TopMetal1) sits over the middle, and the drain bars reach past the guard
-ring to 4.16 um off the row's centre, so that each carries TopMetal1 at its spacing from
-the source's, and each keeps 0.24 um of Metal3 to Metal5 from the source bar (the
-kit's space beside a line wider than 0.39 um, Mn.e). The rows are 7.5 um apart, and
-their inner drain bars merge into one. A drain stripe then holds 4 Via2 cuts and a
-source stripe 5, and moving the bars' shared edge trades one against the other. The rows sit where the single NMOS row was, so the
-cell grew only by the 3 um added to the out bus.
+Metal2 at 0.51 um pitch, so it cannot be widened, and shorter fingers were the way to cut
+its current. In a 5 um row the source bar (Metal3 to Metal5 over 2.25 um with 1.66 um of
+TopMetal1) sits over the middle, and the drain bars reach past the guard ring to 4.16 um
+off the row's centre, so that each carries TopMetal1 at its spacing from the source's,
+and each keeps 0.24 um of Metal3 to Metal5 from the source bar (the kit's space beside a
+line wider than 0.39 um, Mn.e). The rows are 7.5 um apart, and their inner drain bars
+merge into one. A drain stripe then holds 4 Via2 cuts and a source stripe 5, and moving
+the bars' shared edge trades one against the other. The rows sit where the single NMOS
+row was, so the cell grew only by the 3 um added to the out bus.
 
 The gate feed went from 16 um to 19 um and the spine from 8 um to 10 um, and the out bus
 from 10 um to 13 um. The generator's gate bars along each row are 0.2 um of Metal1 and
@@ -502,13 +502,14 @@ tt, ss_hot and ff_cold, and the planted layout fault (a missing TopVia1 array in
 feed, which LVS refuses). The kit's deck checks the space beside a wide line (M1.e, M1.f,
 Mn.e and Mn.f on Metal2 to Metal5) as a separation from the metal's own wide part, under
 KLayout's default shielding, which hides every gap between two wide lines: it reports
-none for a 0.21 um gap between two 2.25 um bars. ``scripts/wide_metal_space.py`` runs
-the same separation without shielding, with the values of the kit's rule table, and
+none for a 0.21 um gap between two 2.25 um bars. ``scripts/wide_metal_space.py`` runs the
+same separation without shielding, with the values of the kit's rule table, and
 ``tests/test_layout.py`` requires no violation of these rules in the drawn core (none
-now, in all ten rules) and a report of each planted gap in a drawn case. The whole run takes about two minutes on the shared machine,
-and ``make layout`` about 10 s from a clean build. The configuration's corners carry the
-metal parameter of the locked corners (0 at tt, 1 at ss_hot, -1 at ff_cold), and
-``-D core_view=per_finger`` runs its benches on Magic's fingers kept apart.
+now, in all ten rules) and a report of each planted gap in a drawn case. The whole run
+takes about two minutes on the shared machine, and ``make layout`` about 10 s from a
+clean build. The configuration's corners carry the metal parameter of the locked corners
+(0 at tt, 1 at ss_hot, -1 at ff_cold), and ``-D core_view=per_finger`` runs its benches
+on Magic's fingers kept apart.
 
 The core bench (``benches/core.sp``) drives pa_core from a 10 ohm source, the estimate of
 the second driver stage (9.4 ohm for its 80 um NMOS and 9.9 ohm for its 200 um PMOS at tt
@@ -2324,7 +2325,7 @@ Corner      Rail    Output    Drain eff.  PAE       VDD     Total    Wake-up   M
 tt          0.170   -0.01     29.0 %      10.02 %   6.28    9.72     22.1      0.168
 ss_hot      0.216   -0.03     19.4 %      10.10 %   4.54    9.66     24.1      0.213
 ss_cold     0.202   -0.04     21.2 %      10.45 %   4.64    9.30     23.9      0.200
-ff_hot      0.158   -0.01     34.7 %      8.85 %    8.09    10.97    19.2      0.156
+ff_hot      0.158   -0.01     34.7 %      8.84 %    8.09    10.97    19.2      0.156
 ff_cold     0.146   -0.01     37.9 %      9.05 %    8.08    10.71    19.0      0.145
 ==========  ======  ========  ==========  ========  ======  =======  ========  =======
 
