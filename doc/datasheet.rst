@@ -109,7 +109,7 @@ Gate bias start-up                            en to gate mean within 10 mV      
 Power-down current                            ff, 1.32 V, 0.35 V, 85 C, clk still                 6.88   uA    sleep, ff_hot
 Current after sleep entry                     100 ns after the last sleep entry     0.00   0.10   5.75   uA    modes, all five
 Current in reset at power-up                  after the supply ramps, rst_n low     0.01   0.13   6.94   uA    powerup, all five
-Low-power output error                        trimmed rail, from 0 dBm              0.010  0.015  0.047  dB    lp, all five
+Low-power output error                        trimmed rail, from 0 dBm              0.010  0.014  0.045  dB    lp, all five
 Low-power PAE                                 trimmed rail                          8.8    10.0   10.4   %     lp, all five
 Low-power total supply power                  trimmed rail, tt only                        9.7           mW    lp, tt
 Low-power peak sg13_lv device voltage         trimmed rail, one burst               1.164  1.269  1.401  V     lp, all five
@@ -331,7 +331,7 @@ Corner   Trimmed rail (V)  PAE (%)  Peak sg13_lv device voltage (V)  Wake-up tim
 =======  ================  =======  ===============================  =================
 tt       0.170             10.0     1.269                            22.1
 ss_hot   0.216             10.1     1.164                            24.1
-ss_cold  0.202             10.4     1.173                            23.9
+ss_cold  0.202             10.4     1.174                            23.9
 ff_hot   0.158             8.8      1.395                            19.2
 ff_cold  0.146             9.1      1.401                            19.0
 =======  ================  =======  ===============================  =================

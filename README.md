@@ -65,8 +65,8 @@ are at the drain rail that the lp bench trims for 0 dBm at each corner.
 | Model AM-PM error at 0.2 V (degrees) | at most 1 | 0.12 | 0.43 | 0.65 | 0.15 | 0.22 |
 | Model h2 error at 0.2 V (dB) | at most 1 | 0.65 | 0.51 | 0.53 | 0.69 | 0.69 |
 | Low-power mode: trimmed drain rail (V) | stretch, 0.33 | 0.170 | 0.216 | 0.202 | 0.158 | 0.146 |
-| Low-power mode: output error from 0 dBm (dB) | at most 0.1 (ours) | 0.015 | 0.032 | 0.047 | 0.010 | 0.012 |
-| Low-power mode: PAE (%) | at least 10 (ours) | 10.02 | 10.10 | 10.44 | 8.84 (open) | 9.05 (open) |
+| Low-power mode: output error from 0 dBm (dB) | at most 0.1 (ours) | 0.014 | 0.031 | 0.045 | 0.010 | 0.012 |
+| Low-power mode: PAE (%) | at least 10 (ours) | 10.02 | 10.10 | 10.45 | 8.84 (open) | 9.05 (open) |
 | Low-power mode: total supply power (mW) | at most 8 at tt (ours) | 9.72 (open) | | | | |
 | Low-power mode: peak device voltage (V) | at most 1.5 (ours) | 1.27 | 1.16 | 1.17 | 1.40 | 1.40 |
 | Low-power mode: wake-up (ns) | at most 100 (ours) | 22.1 | 24.1 | 23.9 | 19.2 | 19.0 |
@@ -254,7 +254,7 @@ drive, then clamps the gate and cuts the bias, then turns the header off, one cy
 | pa_core | charge | `benches/core_charge.sp` | drain and gate charge, for re-centring Csh (no row) | not run by CI, tt by hand | |
 
 The wall times are those of single-threaded ngspice runs in the working-tree sign-off
-run above, with six runs sharing eight cores. `.ci/run` on a clean clone of this release, with `../shared` beside it, an empty HOME and CI=true, took 66 minutes 6 seconds in all on eight cores: pytest 303 cases in 235 s, and in `signoff/silepa.toml` the spec check 2724 s and the planted faults 316 s. The previous release's run took 48 minutes 12 seconds, with a spec check of 2064 s; this release adds the two pa runs with VDD at 1.32 V and VDRAIN at 0.31 V. One pa run at tt on this release
+run above, with six runs sharing eight cores. `.ci/run` on a clean clone of this release, with `../shared` beside it, an empty HOME and CI=true, took 75 minutes 37 seconds in all on eight cores: pytest 303 cases in 260 s, and in `signoff/silepa.toml` the spec check 3219 s and the planted faults 333 s. The previous release's run took 48 minutes 12 seconds, with a spec check of 2064 s; this release adds the two pa runs with VDD at 1.32 V and VDRAIN at 0.31 V. One pa run at tt on this release
 took 3 minutes 9 seconds of CPU (181.9 s user and 6.8 s system time of `signoff sim signoff/silepa.toml pa --corner
 tt --samples 0`, measured with the shell's time while the clean-clone CI run shared the machine). In the comparison of the merged and the per-finger extracted core
 (design notes, Extraction and the reduced netlist), a pa run took 63 s of CPU at tt with
